@@ -1,0 +1,35 @@
+# prism-tile: one target per product; files as targets.
+# `make`       builds .venv and every netlist and layout that a signoff config lists, into build/
+# `make test`  pytest, the build, `signoff run` on every signoff/*.toml, then prints signoff/pending
+
+PY      := .venv/bin/python
+SRC     := $(shell find src/prism_tile -name '*.py')
+IHP     := xbody_pair guard_ring
+CONFIGS := $(wildcard signoff/*.toml)
+VIEWS   := $(foreach c,$(IHP),build/gds/$(c).gds build/netlist/$(c).spice)
+
+.PHONY: all test pytest signoff
+
+all: $(VIEWS)
+
+.venv/done: pyproject.toml
+	python3 -m venv .venv
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+build/gds/%.gds build/netlist/%.spice: $(SRC) .venv/done
+	PYTHONPATH=src $(PY) -m prism_tile.cli build $* --kit ihp-sg13g2 --out build
+
+pytest: all
+	$(PY) -m pytest -q
+
+signoff: all
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+test: all
+	@rc=0; \
+	$(PY) -m pytest -q || rc=1; \
+	for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$rc

@@ -1,0 +1,1 @@
+"""klayout.db drawing shared by every primitive. Coordinates are in um (DBox)."""

@@ -1,0 +1,112 @@
+"""A MOS device of given w, l and fingers: the kit's PCell on SG13G2, wired for use.
+
+`nmos(cell, kit, ...)` places the PCell in `cell` and adds three straps, so that each terminal is
+one piece of metal:
+  - gate: a GatPoly bar over the fingers' top ends, contacted, with a Metal1 strap (terminal g);
+  - source: the source strips (both outer strips: fingers come in even counts) run down to a
+    Metal1 bar under the device (terminal s);
+  - drain: each drain strip carries a Metal2 strip with a Via1 column, joined by a Metal2 bar
+    above the gate strap (terminal d).
+"""
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..kits import KitError
+from .route import cut_array, rect
+
+
+@dataclass
+class Mos:
+    """Terminal boxes (um) of a drawn device, and the extent of its drawing."""
+
+    g: db.DBox  # Metal1
+    s: db.DBox  # Metal1
+    d: db.DBox  # Metal2
+    bbox: db.DBox
+    activ: db.DBox
+
+
+def check_size(kit, device: str, w: float, l: float, ng: int):
+    """Raise a KitError naming kit, device and size when the kit can't draw it."""
+    r = kit.rules
+    if ng < 2 or ng % 2:
+        raise KitError(f"kit {kit.name}: {device} ng = {ng}: the straps need an even finger count of 2 or more")
+    if l < r.mos_l_min - 1e-9:
+        raise KitError(f"kit {kit.name}: {device} l = {l} um is below the minimum {r.mos_l_min} um")
+    kit.snap_check(f"{device} l", l)
+    kit.snap_check(f"{device} w", w)
+    wf = w / ng
+    if wf < r.finger_w_min - 1e-9:
+        raise KitError(f"kit {kit.name}: {device} finger width {wf:g} um is below the minimum {r.finger_w_min} um")
+    kit.snap_check(f"{device} finger width (w/ng)", wf)
+    if wf < r.finger_w_fine - 1e-9:
+        steps = round(wf / r.finger_w_step)
+        if abs(steps * r.finger_w_step - wf) > 1e-9:
+            raise KitError(
+                f"kit {kit.name}: {device} finger width {wf:g} um is under {r.finger_w_fine} um "
+                f"and no multiple of {r.finger_w_step * 1000:g} nm"
+            )
+
+
+def _boxes(cell, kit, layer):
+    li = kit.layer(cell.layout(), layer)
+    reg = db.Region(cell.begin_shapes_rec(li)).merged()
+    dbu = cell.layout().dbu
+    return sorted((p.bbox().to_dtype(dbu) for p in reg.each()), key=lambda b: b.left)
+
+
+def nmos(cell, kit, w: float, l: float, ng: int, at: db.DPoint, name: str = "nmos") -> Mos:
+    """Place an nfet of total width w (um), length l (um) and ng fingers with its Activ's lower
+    left corner at `at`, and strap its terminals."""
+    check_size(kit, kit.nfet, w, l, ng)
+    r = kit.rules
+    ly = cell.layout()
+    lib = kit.pcell_lib()
+    decl = lib.layout().pcell_declaration("nmos")
+    if decl is None:
+        raise KitError(f"kit {kit.name}: the PCell library has no nmos")
+    dev = ly.create_cell("nmos", lib.name(), {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng), "model": kit.nfet})
+    dx, dy = at.x, at.y
+    cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans(dx, dy)))
+
+    def moved(b):
+        return b.moved(dx, dy)
+
+    activ = db.DBox(at.x, at.y, at.x + dev.dbbox_per_layer(kit.layer(ly, "Activ")).width(), at.y + w / ng)
+    polys = [moved(b) for b in _boxes(dev, kit, "GatPoly")]
+    strips = [moved(b) for b in _boxes(dev, kit, "Metal1")]
+    if len(polys) != ng or len(strips) != ng + 1:
+        raise KitError(f"kit {kit.name}: nmos PCell gave {len(polys)} gates and {len(strips)} strips for ng = {ng}")
+
+    # gate: a poly bar over the fingers' top ends, contacted, with a Metal1 strap
+    ptop = max(p.top for p in polys)
+    bar_h = r.cont_w + 2 * r.poly_enc_cont
+    gbar = db.DBox(polys[0].left, ptop, polys[-1].right, ptop + bar_h)
+    rect(cell, kit, "GatPoly", gbar)
+    cut_array(cell, kit, "Cont", gbar, r.cont_w, r.cont_space, r.poly_enc_cont)
+    e = r.poly_enc_cont - r.m1_enc_cont
+    g = db.DBox(gbar.left + e, gbar.bottom + e, gbar.right - e, gbar.top - e)
+    rect(cell, kit, "Metal1", g)
+
+    # source: even strips run down to a Metal1 bar below the device
+    sbar_top = activ.bottom - r.m1_space - 0.02
+    s = db.DBox(strips[0].left, sbar_top - 0.36, strips[-1].right, sbar_top)
+    rect(cell, kit, "Metal1", s)
+    for st in strips[0::2]:
+        rect(cell, kit, "Metal1", db.DBox(st.left, s.bottom, st.right, st.bottom))
+
+    # drain: odd strips carry Metal2 with a Via1 column, joined by a Metal2 bar above the gate strap
+    dbar_bottom = g.top + r.mn_space
+    d = db.DBox(strips[1].left - 0.0, dbar_bottom, strips[-2].right, dbar_bottom + 0.3)
+    for st in strips[1::2]:
+        c = st.center().x
+        half = max(r.via_w / 2 + r.m1_enc_via, st.width() / 2)
+        rect(cell, kit, "Metal1", db.DBox(c - half, st.bottom, c + half, st.top))  # widened for Via1 (V1.c)
+        half2 = max(r.mn_w / 2, half)
+        rect(cell, kit, "Metal2", db.DBox(c - half2, st.bottom, c + half2, d.top))
+        col = db.DBox(c - r.via_w / 2, st.bottom + r.m1_enc_via_end, c + r.via_w / 2, st.top - r.m1_enc_via_end)
+        cut_array(cell, kit, "Via1", col, r.via_w, r.via_space, 0.0)
+    rect(cell, kit, "Metal2", d)
+    bbox = db.DBox(activ.left, s.bottom, activ.right, d.top) + gbar
+    return Mos(g=g, s=s, d=d, bbox=bbox, activ=activ)

@@ -1,0 +1,9 @@
+"""Pin labels on metal in the top cell: a pin shape and a text on the metal's pin and text layers."""
+import klayout.db as db
+
+
+def pin(cell, kit, metal: str, box: db.DBox, name: str):
+    """Label `box` (already drawn on `metal`) as port `name`."""
+    ly = cell.layout()
+    cell.shapes(kit.layer(ly, metal + ".pin")).insert(box)
+    cell.shapes(kit.layer(ly, metal + ".text")).insert(db.DText(name, db.DTrans(box.center().x, box.center().y)))

@@ -1,0 +1,90 @@
+"""Process kits. The kit module is the only place that knows a kit.
+
+`kit(name)` returns the Kit for "ihp-sg13g2" or "sky130"; any other name is an error that names
+the kits known here.
+"""
+from dataclasses import dataclass, field
+from typing import Callable
+
+
+class KitError(ValueError):
+    """A kit cannot draw what was asked, or the kit is not known."""
+
+
+@dataclass(frozen=True)
+class Rules:
+    """Rule values in um, each named after the kit rule it comes from."""
+
+    grid: float
+    mos_l_min: float
+    finger_w_min: float
+    finger_w_fine: float  # below this width a finger must be a multiple of finger_w_step
+    finger_w_step: float
+    cont_w: float  # Cnt.a
+    cont_space: float  # Cnt.b
+    activ_enc_cont: float  # Cnt.c
+    poly_enc_cont: float  # Cnt.d
+    cont_poly_to_activ: float  # Cnt.e
+    poly_to_activ: float  # Gat.d
+    poly_space: float  # Gat.b
+    activ_space: float  # Act.b
+    psd_enc_activ: float  # pSD.c1
+    m1_w: float  # M1.a
+    m1_space: float  # M1.b
+    m1_enc_cont: float  # M1.c (as drawn by the kit PCells)
+    mn_w: float  # Mn.a
+    mn_space: float  # Mn.b
+    mn_space_wide: float  # Mn.e
+    via_w: float  # V1.a, Vn.a
+    via_space: float  # V1.b, Vn.b
+    m1_enc_via: float  # V1.c
+    m1_enc_via_end: float  # V1.c1
+    mn_enc_via_end: float  # Vn.c1
+    nwell_enc_pactiv: float  # NW.c
+    nwell_to_nactiv: float  # NW.d
+    nwell_space_diff: float  # NW.b1
+    nbl_to_pactiv: float  # NBL.f
+    nbl_to_nactiv: float  # NBL.e
+    nbl_space: float  # NBL.b
+    well_ring_w: float  # the n-well ring of the isolated p-well (isolbox wellwidth)
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str  # the signoff kit name
+    vdd: float  # nominal supply, V
+    nfet: str
+    pfet: str
+    layers: dict[str, tuple[int, int]]
+    rules: Rules
+    hdl21_nfet: Callable = field(repr=False, default=None)
+    pcell_lib: Callable = field(repr=False, default=None)  # returns the kit's PCell library
+
+    def layer(self, layout, name):
+        """Layer index of `name` (e.g. 'Metal1', 'Metal1.pin') in `layout`."""
+        if name not in self.layers:
+            raise KitError(f"kit {self.name}: no layer {name!r}")
+        return layout.layer(*self.layers[name])
+
+    def snap_check(self, what: str, value_um: float) -> float:
+        """Return value_um if it lies on the kit grid, else raise a KitError naming it."""
+        steps = round(value_um / self.rules.grid)
+        if abs(steps * self.rules.grid - value_um) > 1e-9:
+            raise KitError(f"kit {self.name}: {what} = {value_um} um is off the {self.rules.grid} um grid")
+        return steps * self.rules.grid
+
+
+KNOWN = ("ihp-sg13g2", "sky130")
+
+
+def kit(name: str) -> Kit:
+    """The Kit of `name`; an unknown name is a KitError that lists the known kits."""
+    if name == "ihp-sg13g2":
+        from . import sg13g2
+
+        return sg13g2.KIT
+    if name == "sky130":
+        from . import sky130
+
+        return sky130.kit()
+    raise KitError(f"unknown kit {name!r}: known kits are {', '.join(KNOWN)}")

@@ -1,0 +1,111 @@
+"""IHP SG13G2 (1.2 V): devices from the kit's SG13_dev PCells, loaded in plain Python.
+
+Rule values come from the kit's KLayout DRC deck (libs.tech/klayout/tech/drc/rule_decks); each
+field of Rules names its rule.
+"""
+import functools
+import os
+import sys
+
+from . import Kit, KitError, Rules
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "Substrate": (40, 0),
+    "TEXT": (63, 0),
+}
+
+RULES = Rules(
+    grid=0.005,
+    mos_l_min=0.13,  # Gat.a1
+    finger_w_min=0.15,  # the nmos PCell's Wmin
+    finger_w_fine=0.3,  # signoff: a finger under 0.3 um that is no multiple of 10 nm gets no contacts
+    finger_w_step=0.01,
+    cont_w=0.16,  # Cnt.a
+    cont_space=0.18,  # Cnt.b
+    activ_enc_cont=0.07,  # Cnt.c
+    poly_enc_cont=0.07,  # Cnt.d
+    cont_poly_to_activ=0.14,  # Cnt.e
+    poly_to_activ=0.07,  # Gat.d
+    poly_space=0.18,  # Gat.b
+    activ_space=0.21,  # Act.b
+    psd_enc_activ=0.03,  # pSD.c1
+    m1_w=0.16,  # M1.a
+    m1_space=0.18,  # M1.b
+    m1_enc_cont=0.05,  # M1.c1 endcap, as the PCells draw it
+    mn_w=0.20,  # Mn.a
+    mn_space=0.21,  # Mn.b
+    mn_space_wide=0.24,  # Mn.e
+    via_w=0.19,  # V1.a
+    via_space=0.22,  # V1.b
+    m1_enc_via=0.01,  # V1.c
+    m1_enc_via_end=0.05,  # V1.c1
+    mn_enc_via_end=0.05,  # Vn.c1
+    nwell_enc_pactiv=0.31,  # NW.c
+    nwell_to_nactiv=0.31,  # NW.d
+    nwell_space_diff=1.80,  # NW.b1
+    nbl_to_pactiv=0.50,  # NBL.f
+    nbl_to_nactiv=1.00,  # NBL.e
+    nbl_space=1.50,  # NBL.b
+    well_ring_w=1.05,  # isolbox wellwidth
+)
+
+
+@functools.cache
+def pcell_lib():
+    """The kit's SG13_dev PCell library, registered with klayout.db.
+
+    The kit's `libs.tech/klayout/python` and its pycell4klayout API are put on sys.path; a missing
+    kit is a KitError.
+    """
+    import klayout.db as db
+
+    root = os.environ.get("PDK_ROOT", "")
+    base = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    api = os.path.join(base, "pycell4klayout-api", "source", "python")
+    if not os.path.isdir(os.path.join(base, "sg13g2_pycell_lib")):
+        raise KitError(f"kit ihp-sg13g2: no PCell library under {base} (is PDK_ROOT set?)")
+    for p in (base, api):
+        if p not in sys.path:
+            sys.path.append(p)
+    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+    lib = db.Library.library_by_name("SG13_dev")
+    if lib is None:
+        raise KitError("kit ihp-sg13g2: the SG13_dev PCell library did not register")
+    return lib
+
+
+def _hdl21_nfet():
+    import ihp_hdl21.primitives as prim
+
+    return prim.LV_NMOS
+
+
+KIT = Kit(
+    name="ihp-sg13g2",
+    vdd=1.2,
+    nfet="sg13_lv_nmos",
+    pfet="sg13_lv_pmos",
+    layers=LAYERS,
+    rules=RULES,
+    hdl21_nfet=_hdl21_nfet,
+    pcell_lib=pcell_lib,
+)

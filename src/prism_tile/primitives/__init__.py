@@ -1,0 +1,1 @@
+"""The five primitives: one file, one params dataclass and one build(params, kit) each."""

@@ -1,0 +1,64 @@
+"""Run a plain ngspice deck on the schematic at one corner, for the hand checks.
+
+The deck's title line is kept; the kit's models for the corner, the temperature, `vdd` and the
+netlists are put under it, as signoff does for its own runs. Results are the deck's printed
+`name = value` lines. A missing file, an ngspice error, a non-zero exit or a deck that prints no
+value raises RunError: a run that can't be read is never a pass.
+"""
+import os
+import re
+import subprocess
+
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
+LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=1.2, temp=27, timeout=120) -> dict:
+    root = os.environ.get("PDK_ROOT")
+    if not root or not os.path.isdir(os.path.join(root, MODELS)):
+        raise RunError("PDK_ROOT is unset or holds no ihp-sg13g2 models")
+    for path in [deck, *netlists]:
+        if not os.path.isfile(path):
+            raise RunError(f"no file {path}")
+    lines = open(deck).read().splitlines()
+    if not lines:
+        raise RunError(f"{deck} is empty")
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        for m in ("psp103.osdi", "psp103_nqs.osdi"):
+            f.write(f"osdi '{os.path.join(root, OSDI, m)}'\n")
+    head = [
+        lines[0],
+        f".lib {os.path.join(root, MODELS, 'cornerMOSlv.lib')} mos_{process}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        *[f".include {os.path.abspath(n)}" for n in netlists],
+    ]
+    run_sp = os.path.join(workdir, "run.sp")
+    with open(run_sp, "w") as f:
+        f.write("\n".join(head + lines[1:]) + "\n")
+    try:
+        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise RunError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise RunError(f"ngspice did not finish within {timeout} s")
+    out = p.stdout + p.stderr
+    with open(os.path.join(workdir, "run.out"), "w") as f:
+        f.write(out)
+    errors = [ln for ln in out.splitlines() if re.search(r"\berror\b", ln, re.I) and "no error" not in ln.lower()]
+    if p.returncode != 0 or errors:
+        raise RunError(f"ngspice failed (exit {p.returncode}): {'; '.join(errors[:3]) or out[-300:]}")
+    values = {}
+    for ln in p.stdout.splitlines():
+        m = LINE.match(ln)
+        if m:
+            values[m.group(1)] = float(m.group(2))
+    if not values:
+        raise RunError(f"{deck} printed no `name = value` line")
+    return values

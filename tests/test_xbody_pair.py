@@ -1,0 +1,98 @@
+"""xbody_pair: the netlist holds the cross-coupled bodies (and the twin does not), and the bench's
+gm_boost_pct agrees at tt with gmb/gm from the schematic's operating point."""
+import os
+import re
+
+import pytest
+
+from ngspice_run import RunError, run
+from prism_tile.kits import kit
+from prism_tile.primitives import xbody_pair
+
+from conftest import ROOT
+
+K = kit("ihp-sg13g2")
+
+
+def _devices(part):
+    import io
+
+    import hdl21 as h
+
+    buf = io.StringIO()
+    h.netlist(part.module, buf, fmt="spice")
+    text = buf.getvalue().replace("\n+", " ")
+    # xM1 D1 G1 S1 S2 sg13_lv_nmos ...  -> {"M1": ["D1", "G1", "S1", "S2"]}
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"^x(M\d)\s+((?:\S+\s+){4})sg13_lv_nmos", text, re.M)}
+
+
+def test_cross_coupled_bodies():
+    d = _devices(xbody_pair.build(xbody_pair.XbodyPairParams(), K))
+    assert d["M1"] == ["D1", "G1", "S1", "S2"]  # body of M1 on S2
+    assert d["M2"] == ["D2", "G2", "S2", "S1"]  # body of M2 on S1
+
+
+def test_self_twin_has_no_cross_coupling():
+    d = _devices(xbody_pair.build(xbody_pair.XbodyPairParams(body="self"), K))
+    assert d["M1"] == ["D1", "G1", "S1", "S1"]
+    assert d["M2"] == ["D2", "G2", "S2", "S2"]
+
+
+def test_unknown_body_mode_is_an_error():
+    with pytest.raises(ValueError, match="body 'both'"):
+        xbody_pair.build(xbody_pair.XbodyPairParams(body="both"), K)
+
+
+OP_DECK = """xbody hand check: operating point of M1 at the bench's bias
+Vdd vdd 0 {vdd}
+Ib1 vdd d1 150u
+Rfb d1 g1 1g
+Vd2 d2 0 {vdd/2}
+Vg2 g2 0 0.5
+Vs1 s1 0 0
+Vs2 s2 0 0
+Xdut d1 d2 g1 g2 s1 s2 vdd 0 xbody_pair
+.control
+op
+let gm_op = @n.xdut.xm1.nsg13_lv_nmos[gm]
+let gmb_op = @n.xdut.xm1.nsg13_lv_nmos[gmb]
+let ratio_pct = gmb_op / gm_op * 100
+print gm_op
+print gmb_op
+print ratio_pct
+.endc
+.end
+"""
+
+
+def test_gm_boost_matches_gmb_over_gm_at_tt(tmp_path):
+    netlist = os.path.join(ROOT, "build/netlist/xbody_pair.spice")
+    op_sp = tmp_path / "op.sp"
+    op_sp.write_text(OP_DECK)
+    op = run(str(op_sp), str(tmp_path / "op"), [netlist])
+    bench = run(os.path.join(ROOT, "benches/xbody_pair/xbody.sp"), str(tmp_path / "bench"), [netlist])
+    # the bench's ratio of two small-signal currents against the device's own gmb/gm: within 10 %,
+    # which a factor of 2 or a body driven in the wrong sense would break
+    assert bench["gm_boost_pct"] == pytest.approx(op["ratio_pct"], rel=0.10)
+    assert 5 < op["ratio_pct"] < 25
+    # and the bench's gm against the device's gm
+    assert bench["gm_ms"] == pytest.approx(op["gm_op"] * 1e3, rel=0.05)
+
+
+def test_run_fails_on_a_garbled_deck(tmp_path):
+    bad = tmp_path / "bad.sp"
+    bad.write_text("garbled\nXq 1 2 no_such_subckt\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(RunError):
+        run(str(bad), str(tmp_path / "r"), [])
+
+
+def test_run_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(RunError, match="no file"):
+        run(os.path.join(ROOT, "benches/xbody_pair/xbody.sp"), str(tmp_path / "r"), [str(tmp_path / "none.spice")])
+
+
+def test_run_fails_when_nothing_is_printed(tmp_path):
+    quiet = tmp_path / "quiet.sp"
+    quiet.write_text("quiet\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(RunError, match="printed no"):
+        run(str(quiet), str(tmp_path / "r"), [])
