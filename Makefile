@@ -5,7 +5,7 @@
 PY      := .venv/bin/python
 SRC     := $(shell find src/prism_tile -name '*.py')
 IHP     := xbody_pair guard_ring
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIEWS   := $(foreach c,$(IHP),build/gds/$(c).gds build/netlist/$(c).spice)
 
 .PHONY: all test pytest signoff
