@@ -57,7 +57,7 @@ class Kit:
     pfet: str
     layers: dict[str, tuple[int, int]]
     rules: Rules
-    hdl21_nfet: Callable = field(repr=False, default=None)
+    hdl21_mos: Callable = field(repr=False, default=None)  # (flavour, w, l, ng) -> Hdl21 device
     pcell_lib: Callable = field(repr=False, default=None)  # returns the kit's PCell library
 
     def layer(self, layout, name):

@@ -93,10 +93,16 @@ def pcell_lib():
     return lib
 
 
-def _hdl21_nfet():
+def hdl21_mos(flavour: str, w: float, l: float, ng: int):
+    """The kit's Hdl21 device for a MOS of flavour 'n' or 'p', total width w and length l in um."""
     import ihp_hdl21.primitives as prim
+    from hdl21.prefix import µ
+    from ihp_hdl21.pdk_data import IhpMosParams
 
-    return prim.LV_NMOS
+    dev = {"n": prim.LV_NMOS, "p": prim.LV_PMOS}.get(flavour)
+    if dev is None:
+        raise KitError(f"kit ihp-sg13g2: MOS flavour {flavour!r} is not 'n' or 'p'")
+    return dev(IhpMosParams(w=w * µ, l=l * µ, ng=ng))
 
 
 KIT = Kit(
@@ -106,6 +112,6 @@ KIT = Kit(
     pfet="sg13_lv_pmos",
     layers=LAYERS,
     rules=RULES,
-    hdl21_nfet=_hdl21_nfet,
+    hdl21_mos=hdl21_mos,
     pcell_lib=pcell_lib,
 )

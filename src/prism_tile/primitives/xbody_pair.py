@@ -21,7 +21,6 @@ from dataclasses import dataclass
 
 import hdl21 as h
 import klayout.db as db
-from hdl21.prefix import µ
 
 from .. import Part
 from ..draw.mos import nmos
@@ -57,13 +56,9 @@ def schematic(p: XbodyPairParams, kit, name: str) -> h.Module:
     m = h.Module(name=name)
     for port in PORTS:
         setattr(m, port, h.Port())
-    nfet = kit.hdl21_nfet()
-    from ihp_hdl21.pdk_data import IhpMosParams
-
-    mp = IhpMosParams(w=p.w * µ, l=p.l * µ, ng=p.ng)
     b1, b2 = (m.S2, m.S1) if p.body == "cross" else (m.S1, m.S2)
-    m.M1 = nfet(mp)(d=m.D1, g=m.G1, s=m.S1, b=b1)
-    m.M2 = nfet(mp)(d=m.D2, g=m.G2, s=m.S2, b=b2)
+    m.M1 = kit.hdl21_mos(p.flavour, p.w, p.l, p.ng)(d=m.D1, g=m.G1, s=m.S1, b=b1)
+    m.M2 = kit.hdl21_mos(p.flavour, p.w, p.l, p.ng)(d=m.D2, g=m.G2, s=m.S2, b=b2)
     return m
 
 
