@@ -1,14 +1,16 @@
 # prism-tile: one target per product; files as targets.
 # `make`       builds .venv and every netlist and layout that a signoff config lists, into build/
-# `make test`  pytest, the build, `signoff run` on every signoff/*.toml, then prints signoff/pending
+# `make test`  pytest, the build, the layout check, `signoff run` on every signoff/*.toml, then
+#              prints signoff/pending
 
 PY      := .venv/bin/python
 SRC     := $(shell find src/prism_tile -name '*.py')
-IHP     := xbody_pair guard_ring
+IHP     := xbody_pair xbody_pair_p reuse_stack guard_ring
+MOSCELLS := xbody_pair xbody_pair_p reuse_stack
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIEWS   := $(foreach c,$(IHP),build/gds/$(c).gds build/netlist/$(c).spice)
 
-.PHONY: all test pytest signoff
+.PHONY: all test pytest signoff check-layout
 
 all: $(VIEWS)
 
@@ -21,6 +23,9 @@ all: $(VIEWS)
 build/gds/%.gds build/netlist/%.spice: $(SRC) .venv/done
 	PYTHONPATH=src $(PY) -m prism_tile.cli build $* --kit ihp-sg13g2 --out build
 
+check-layout: all
+	@rc=0; for c in $(MOSCELLS); do PYTHONPATH=src $(PY) -m prism_tile.cli check-layout $$c --kit ihp-sg13g2 --build build || rc=1; done; exit $$rc
+
 pytest: all
 	$(PY) -m pytest -q
 
@@ -30,6 +35,7 @@ signoff: all
 test: all
 	@rc=0; \
 	$(PY) -m pytest -q || rc=1; \
+	$(MAKE) --no-print-directory check-layout || rc=1; \
 	for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$rc

@@ -30,11 +30,12 @@ def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=1.2, tem
         raise RunError(f"{deck} is empty")
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-        for m in ("psp103.osdi", "psp103_nqs.osdi"):
+        for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"):
             f.write(f"osdi '{os.path.join(root, OSDI, m)}'\n")
     head = [
         lines[0],
         f".lib {os.path.join(root, MODELS, 'cornerMOSlv.lib')} mos_{process}",
+        f".lib {os.path.join(root, MODELS, 'cornerRES.lib')} res_typ",
         f".temp {temp}",
         f".param vdd={vdd}",
         *[f".include {os.path.abspath(n)}" for n in netlists],

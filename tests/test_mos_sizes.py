@@ -2,7 +2,7 @@
 import klayout.db as db
 import pytest
 
-from prism_tile.draw.mos import check_size, nmos
+from prism_tile.draw.mos import check_size, mos
 from prism_tile.kits import KitError, kit
 
 K = kit("ihp-sg13g2")
@@ -11,7 +11,7 @@ K = kit("ihp-sg13g2")
 def test_minimum_length_draws():
     ly = db.Layout()
     cell = ly.create_cell("t")
-    m = nmos(cell, K, 2.0, 0.13, 2, db.DPoint(0, 0))
+    m = mos(cell, K, "n", 2.0, 0.13, 2, db.DPoint(0, 0))
     assert m.activ.height() == pytest.approx(1.0)
 
 
@@ -49,3 +49,9 @@ def test_finger_below_minimum_width():
 def test_odd_finger_count():
     with pytest.raises(KitError, match=r"ng = 3"):
         check_size(K, "sg13_lv_nmos", 3.0, 0.13, 3)
+
+
+def test_unknown_flavour():
+    ly = db.Layout()
+    with pytest.raises(KitError, match="flavour 'x'"):
+        mos(ly.create_cell("t"), K, "x", 2.0, 0.13, 2, db.DPoint(0, 0))

@@ -20,3 +20,4 @@ class Part:
     ports: list[str]
     body_nets: dict[str, str] = field(default_factory=dict)  # device -> body net
     isolated: list[str] = field(default_factory=list)  # devices that need an isolated p-well
+    landings: dict = field(default_factory=dict)  # terminal -> DBox (um) where a parent may land a via stack

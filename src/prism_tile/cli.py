@@ -7,12 +7,15 @@ import hdl21 as h
 import klayout.db as db
 
 from .kits import KitError, kit as get_kit
-from .primitives import guard_ring, xbody_pair
+from .primitives import guard_ring, reuse_stack, xbody_pair
 
 CELLS = {
     "xbody_pair": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(), k),
     "xbody_pair_self": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(body="self"), k),
+    "xbody_pair_p": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(w=40.0, flavour="p"), k),
+    "xbody_pair_p_self": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(w=40.0, flavour="p", body="self"), k),
     "guard_ring": lambda k: guard_ring.build(guard_ring.GuardRingParams(), k),
+    "reuse_stack": lambda k: reuse_stack.build(reuse_stack.ReuseStackParams(), k),
 }
 
 
@@ -38,6 +41,13 @@ def main(argv=None):
     b.add_argument("cell", choices=sorted(CELLS))
     b.add_argument("--kit", default="ihp-sg13g2")
     b.add_argument("--out", default="build")
+    sub.add_parser("check-layout", help="guard rings and isolated p-wells of a built cell", add_help=False)
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["check-layout"]:
+        from .checks import layout_rules
+
+        return layout_rules.main(argv[1:])
     a = ap.parse_args(argv)
     try:
         k = get_kit(a.kit)

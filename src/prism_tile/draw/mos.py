@@ -1,7 +1,7 @@
 """A MOS device of given w, l and fingers: the kit's PCell on SG13G2, wired for use.
 
-`nmos(cell, kit, ...)` places the PCell in `cell` and adds three straps, so that each terminal is
-one piece of metal:
+`mos(cell, kit, "n" | "p", ...)` places the PCell in `cell` and adds three straps, so that each
+terminal is one piece of metal:
   - gate: a GatPoly bar over the fingers' top ends, contacted, with a Metal1 strap (terminal g);
   - source: the source strips (both outer strips: fingers come in even counts) run down to a
     Metal1 bar under the device (terminal s);
@@ -56,17 +56,24 @@ def _boxes(cell, kit, layer):
     return sorted((p.bbox().to_dtype(dbu) for p in reg.each()), key=lambda b: b.left)
 
 
-def nmos(cell, kit, w: float, l: float, ng: int, at: db.DPoint, name: str = "nmos") -> Mos:
-    """Place an nfet of total width w (um), length l (um) and ng fingers with its Activ's lower
-    left corner at `at`, and strap its terminals."""
-    check_size(kit, kit.nfet, w, l, ng)
+GATE_BAR = 0.40  # um, poly bar over the gate ends: its Metal1 strap takes a Via1 with 0.05 um all round
+
+
+def mos(cell, kit, flavour: str, w: float, l: float, ng: int, at: db.DPoint) -> Mos:
+    """Place an nfet (flavour "n") or a pfet ("p", its PCell draws its own NWell and pSD) of total
+    width w (um), length l (um) and ng fingers with its Activ's lower left corner at `at`, and
+    strap its terminals."""
+    if flavour not in ("n", "p"):
+        raise KitError(f"kit {kit.name}: MOS flavour {flavour!r} is not 'n' or 'p'")
+    model, pcell = (kit.nfet, "nmos") if flavour == "n" else (kit.pfet, "pmos")
+    check_size(kit, model, w, l, ng)
     r = kit.rules
     ly = cell.layout()
     lib = kit.pcell_lib()
-    decl = lib.layout().pcell_declaration("nmos")
+    decl = lib.layout().pcell_declaration(pcell)
     if decl is None:
-        raise KitError(f"kit {kit.name}: the PCell library has no nmos")
-    dev = ly.create_cell("nmos", lib.name(), {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng), "model": kit.nfet})
+        raise KitError(f"kit {kit.name}: the PCell library has no {pcell}")
+    dev = ly.create_cell(pcell, lib.name(), {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng), "model": model})
     dx, dy = at.x, at.y
     cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans(dx, dy)))
 
@@ -77,11 +84,11 @@ def nmos(cell, kit, w: float, l: float, ng: int, at: db.DPoint, name: str = "nmo
     polys = [moved(b) for b in _boxes(dev, kit, "GatPoly")]
     strips = [moved(b) for b in _boxes(dev, kit, "Metal1")]
     if len(polys) != ng or len(strips) != ng + 1:
-        raise KitError(f"kit {kit.name}: nmos PCell gave {len(polys)} gates and {len(strips)} strips for ng = {ng}")
+        raise KitError(f"kit {kit.name}: {pcell} PCell gave {len(polys)} gates and {len(strips)} strips for ng = {ng}")
 
     # gate: a poly bar over the fingers' top ends, contacted, with a Metal1 strap
     ptop = max(p.top for p in polys)
-    bar_h = r.cont_w + 2 * r.poly_enc_cont
+    bar_h = GATE_BAR
     gbar = db.DBox(polys[0].left, ptop, polys[-1].right, ptop + bar_h)
     rect(cell, kit, "GatPoly", gbar)
     cut_array(cell, kit, "Cont", gbar, r.cont_w, r.cont_space, r.poly_enc_cont)

@@ -3,8 +3,8 @@ import math
 
 import klayout.db as db
 
-METALS = ("Metal1", "Metal2", "Metal3")
-VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
 
 
 def rect(cell, kit, layer: str, box: db.DBox):

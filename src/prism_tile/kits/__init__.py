@@ -41,6 +41,7 @@ class Rules:
     m1_enc_via_end: float  # V1.c1
     mn_enc_via_end: float  # Vn.c1
     nwell_enc_pactiv: float  # NW.c
+    nwell_enc_ntap: float  # NW.e
     nwell_to_nactiv: float  # NW.d
     nwell_space_diff: float  # NW.b1
     nbl_to_pactiv: float  # NBL.f
@@ -58,6 +59,7 @@ class Kit:
     layers: dict[str, tuple[int, int]]
     rules: Rules
     hdl21_mos: Callable = field(repr=False, default=None)  # (flavour, w, l, ng) -> Hdl21 device
+    hdl21_res: Callable = field(repr=False, default=None)  # (kind, w, l) -> Hdl21 resistor (p, n, b)
     pcell_lib: Callable = field(repr=False, default=None)  # returns the kit's PCell library
 
     def layer(self, layout, name):

@@ -26,6 +26,10 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "Substrate": (40, 0),
@@ -59,6 +63,7 @@ RULES = Rules(
     m1_enc_via_end=0.05,  # V1.c1
     mn_enc_via_end=0.05,  # Vn.c1
     nwell_enc_pactiv=0.31,  # NW.c
+    nwell_enc_ntap=0.24,  # NW.e
     nwell_to_nactiv=0.31,  # NW.d
     nwell_space_diff=1.80,  # NW.b1
     nbl_to_pactiv=0.50,  # NBL.f
@@ -105,6 +110,18 @@ def hdl21_mos(flavour: str, w: float, l: float, ng: int):
     return dev(IhpMosParams(w=w * µ, l=l * µ, ng=ng))
 
 
+def hdl21_res(kind: str, w: float, l: float):
+    """The kit's Hdl21 resistor (ports p, n, b) of kind 'rppd', width w and length l in um."""
+    import ihp_hdl21.primitives as prim
+    from hdl21.prefix import µ
+    from ihp_hdl21.pdk_data import IhpResParams
+
+    dev = {"rppd": prim.RPPD}.get(kind)
+    if dev is None:
+        raise KitError(f"kit ihp-sg13g2: resistor kind {kind!r} is not drawn (rppd only)")
+    return dev(IhpResParams(w=w * µ, l=l * µ))
+
+
 KIT = Kit(
     name="ihp-sg13g2",
     vdd=1.2,
@@ -113,5 +130,6 @@ KIT = Kit(
     layers=LAYERS,
     rules=RULES,
     hdl21_mos=hdl21_mos,
+    hdl21_res=hdl21_res,
     pcell_lib=pcell_lib,
 )

@@ -1,21 +1,29 @@
-"""xbody_pair: two nfets, each in its own isolated p-well, with cross-coupled bodies.
+"""xbody_pair: two nfets (or two pfets), each in its own well, with cross-coupled bodies.
 
 The back-gate coupling of the reference paper (section III.C): the body of M1 is tied to the
 source of M2 (S2) and the body of M2 to S1, so that in the balanced LNA each body carries the
 opposite input and the device works as a dual-gate transistor, gm -> gm + gmb.
 `body="self"` draws the uncoupled twin (each body on its own source), for the back-gate study.
 
-Ports: D1 D2 G1 G2 S1 S2 VDD VSS. VDD ties the n-well rings of the isolated p-wells; VSS ties the
-guard ring (`ring=True`, the default) in the substrate.
+nfet flavour: each nfet sits in its own isolated p-well (the kit's isolbox: nBuLay under the
+p-well, a closed NWell ring over its edge, tied to VDD), with a p-tap inside tied to the body net.
+Ports D1 D2 G1 G2 S1 S2 VDD VSS.
+pfet flavour: each pfet sits in its own n-well, with an n-tap tied to the body net. There is no
+VDD net in it. Ports D1 D2 G1 G2 S1 S2 VSS.
+VSS ties the guard ring (`ring=True`, the default) in the substrate. With `ring=False` nothing
+ties the substrate: that tile exists to test the layout check, and a parent that draws one ring
+around all its contents.
 
-Default size: W = 20 um in 8 fingers of 2.5 um, L = 0.13 um, the LNA's input nfet MN as first
-estimated (design review, finding 5: MN 20/0.13 um carried about 155 uA at ss, 1.08 V, -40 C).
+Default size (nfet): W = 20 um in 8 fingers of 2.5 um, L = 0.13 um, the LNA's input nfet MN as
+first estimated (design review, finding 5: MN 20/0.13 um carried about 155 uA at ss, 1.08 V, -40 C).
+The pfet MP of the reuse stack is 40/0.13 um in 8 fingers (reuse_stack.py).
 
-Layout: island A (M1) on the left, island B (M2) its mirror image on the right, 1.0 um apart.
-In each island the body tap is on the outer side, the device beside it; the source bar runs under
-the device and out towards the axis, where a via stack takes it to the cross-coupling wires:
-S1 to the body tap of M2 on Metal2, S2 to the body tap of M1 on Metal3, both along the bottom.
-Only the nfet flavour is drawn yet.
+Layout: island A (M1) on the left, island B (M2) its mirror image on the right. In each island the
+body tap is on the outer side, the device beside it; the source bar runs under the device and out
+towards the axis, where a via stack takes it to the cross-coupling wires: S1 to the body tap of M2
+on Metal2, S2 to the body tap of M1 on Metal3, both along the bottom. Each island also offers a
+parent three landings free of the tile's own Metal2 and Metal3 (`Part.landings`): the source bar's
+far end (s_up), the gate strap's end (g_up) and the drain bar's middle (d_up).
 """
 from dataclasses import dataclass
 
@@ -23,7 +31,7 @@ import hdl21 as h
 import klayout.db as db
 
 from .. import Part
-from ..draw.mos import nmos
+from ..draw.mos import mos
 from ..draw.pins import pin
 from ..draw.route import rect, via_stack, wire
 from ..draw.taps import tap_bar
@@ -36,25 +44,33 @@ class XbodyPairParams:
     w: float = 20.0  # um, total width of each device
     l: float = 0.13  # um
     ng: int = 8  # fingers of each device (even)
-    flavour: str = "n"
+    flavour: str = "n"  # "n": nfets in isolated p-wells; "p": pfets in their own n-wells
     body: str = "cross"  # "cross": body of 1 on S2, body of 2 on S1; "self": each on its own source
     ring: bool = True  # guard ring around the pair
 
 
-PORTS = ["D1", "D2", "G1", "G2", "S1", "S2", "VDD", "VSS"]
-
 TAP_W = 0.36  # um, body tap diffusion (one contact column)
 TAP_GAP = 0.45  # um, body tap to device Activ (pSD.d and Act.b with room)
-WELL_MARGIN = 0.6  # um, drawing to the inner edge of the n-well ring (nmosi.b: nBuLay 1.24 um around Activ, and nBuLay lies 0.65 um outside that edge)
-ISLAND_GAP = 1.0  # um, between the two n-well rings (NW.b 0.62; nBuLay 1.8 apart, NBL.b 1.5)
-RING_GAP = 0.6  # um, n-well ring to guard ring (nBuLay 1.0 clear of it, NBL.f 0.5)
+WELL_MARGIN = 0.6  # um, isolated p-well: drawing to the n-well ring's inner edge (nmosi.b: nBuLay 1.24 um around Activ, and nBuLay lies 0.65 um outside that edge)
+NWELL_MARGIN = 0.4  # um, pfet n-well: drawing to the n-well edge (NW.c 0.31 for the pfet's p+, NW.e 0.24 for the n-tap)
+ISLAND_GAP = {"n": 1.0, "p": 1.9}  # um, between the islands' wells (n: NW.b 0.62, nBuLay 1.8 apart > NBL.b 1.5; p: NW.b1 1.8, different nets)
+RING_GAP = 0.6  # um, well to guard ring (nBuLay 1.0 clear of it, NBL.f 0.5)
 TRUNK_W = 0.3  # um, cross-coupling wires
+LAND = 0.5  # um, landing width along a bar
+
+
+def ports(flavour: str) -> list[str]:
+    return ["D1", "D2", "G1", "G2", "S1", "S2", "VDD", "VSS"] if flavour == "n" else ["D1", "D2", "G1", "G2", "S1", "S2", "VSS"]
+
+
+def cell_name(p: XbodyPairParams) -> str:
+    return "xbody_pair" + ("" if p.flavour == "n" else "_p") + ("" if p.body == "cross" else "_self")
 
 
 def schematic(p: XbodyPairParams, kit, name: str) -> h.Module:
-    """Two kit nfets; bodies cross-coupled (or each on its own source for the twin)."""
+    """Two kit MOS devices; bodies cross-coupled (or each on its own source for the twin)."""
     m = h.Module(name=name)
-    for port in PORTS:
+    for port in ports(p.flavour):
         setattr(m, port, h.Port())
     b1, b2 = (m.S2, m.S1) if p.body == "cross" else (m.S1, m.S2)
     m.M1 = kit.hdl21_mos(p.flavour, p.w, p.l, p.ng)(d=m.D1, g=m.G1, s=m.S1, b=b1)
@@ -63,33 +79,50 @@ def schematic(p: XbodyPairParams, kit, name: str) -> h.Module:
 
 
 def _island(ly, kit, p: XbodyPairParams, name: str):
-    """One device with its body tap in an isolated p-well, as a cell; terminal boxes in its frame."""
+    """One device with its body tap in its own well, as a cell; terminal boxes in its frame."""
     cell = ly.create_cell(name)
-    dev = nmos(cell, kit, p.w, p.l, p.ng, db.DPoint(TAP_W + TAP_GAP, 0.0))
-    # source bar runs out towards the axis (+x here) to a via landing clear of the drain strips
-    s_land = db.DBox(dev.activ.right + 0.15, dev.s.bottom, dev.activ.right + 0.65, dev.s.top)
-    rect(cell, kit, "Metal1", db.DBox(dev.s.right - 0.01, dev.s.bottom, s_land.right, dev.s.top))
-    tap = db.DBox(0.0, dev.s.bottom, TAP_W, dev.g.top)
-    b = tap_bar(cell, kit, tap, "p")
-    contents = (dev.bbox + tap + s_land).enlarged(WELL_MARGIN, WELL_MARGIN)
-    well = isolated_pwell(cell, kit, contents)
+    dev = mos(cell, kit, p.flavour, p.w, p.l, p.ng, db.DPoint(TAP_W + TAP_GAP, 0.0))
+    r = dev.activ.right
+    # the source bar runs out towards the axis (+x here) to two landings clear of the drain strips
+    s_land = db.DBox(r + 0.15, dev.s.bottom, r + 0.15 + LAND, dev.s.top)
+    s_up = db.DBox(r + 0.95, dev.s.bottom, r + 0.95 + LAND, dev.s.top)
+    rect(cell, kit, "Metal1", db.DBox(dev.s.right - 0.01, dev.s.bottom, s_up.right, dev.s.top))
+    # the gate strap runs out the same way to its landing
+    g_up = db.DBox(r + 0.15, dev.g.bottom, r + 0.15 + LAND, dev.g.top)
+    rect(cell, kit, "Metal1", db.DBox(dev.g.right - 0.01, dev.g.bottom, g_up.right, dev.g.top))
+    d_up = db.DBox(dev.d.center().x - LAND / 2, dev.d.bottom, dev.d.center().x + LAND / 2, dev.d.top)
+    tap = db.DBox(0.0, dev.s.bottom, TAP_W, dev.activ.top)
+    b = tap_bar(cell, kit, tap, "p" if p.flavour == "n" else "n")
     b_land = db.DBox(b.left, b.bottom, b.right, b.bottom + 0.6)  # 0.19 um2 of Metal2 (Mn.d 0.144)
-    return cell, dict(g=dev.g, s=dev.s, d=dev.d, b=b, s_land=s_land, b_land=b_land, ring=well.ring_m1, outer=well.outer)
+    drawn = dev.bbox + tap + s_up + g_up
+    if p.flavour == "n":
+        well = isolated_pwell(cell, kit, drawn.enlarged(WELL_MARGIN, WELL_MARGIN))
+        outer, vdd = well.outer, well.ring_m1
+    else:
+        outer = drawn.enlarged(NWELL_MARGIN, NWELL_MARGIN)
+        rect(cell, kit, "NWell", outer)
+        vdd = None
+    t = dict(g=dev.g, s=dev.s, d=dev.d, b=b, s_land=s_land, b_land=b_land, s_up=s_up, g_up=g_up, d_up=d_up, outer=outer)
+    if vdd is not None:
+        t["ring"] = vdd
+    return cell, t
 
 
-def build(p: XbodyPairParams = XbodyPairParams(), kit=None, name: str | None = None) -> Part:
-    if p.flavour != "n":
-        raise ValueError(f"xbody_pair flavour {p.flavour!r}: only 'n' is drawn yet")
+def build(p: XbodyPairParams = XbodyPairParams(), kit=None, name: str | None = None, layout=None, labels=True) -> Part:
+    """The pair as a tile. With `layout` given, the cell is made in it (for a parent); with
+    `labels=False` it carries no pin labels (a parent labels its own ports)."""
+    if p.flavour not in ("n", "p"):
+        raise ValueError(f"xbody_pair flavour {p.flavour!r}: 'n' or 'p'")
     if p.body not in ("cross", "self"):
         raise ValueError(f"xbody_pair body {p.body!r}: 'cross' or 'self'")
-    name = name or ("xbody_pair" if p.body == "cross" else "xbody_pair_self")
-    ly = db.Layout()
+    name = name or cell_name(p)
+    ly = layout if layout is not None else db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(name)
     isl, t = _island(ly, kit, p, name + "_island")
 
-    # A on the left with its ring's outer edge ISLAND_GAP/2 left of the axis; B its mirror image
-    ax = -ISLAND_GAP / 2 - t["outer"].right
+    # A on the left with its well's outer edge half the gap left of the axis; B its mirror image
+    ax = -ISLAND_GAP[p.flavour] / 2 - t["outer"].right
     ta = db.DTrans(ax, 0.0)
     tb = db.DTrans(db.DTrans.M90, -ax, 0.0)
     top.insert(db.DCellInstArray(isl.cell_index(), ta))
@@ -98,7 +131,7 @@ def build(p: XbodyPairParams = XbodyPairParams(), kit=None, name: str | None = N
     B = {k: v.transformed(tb) for k, v in t.items()}
 
     # body ties: cross (body of M1 = S2, body of M2 = S1) or self
-    y_trunk = A["outer"].bottom + 0.5
+    y_trunk = A["s"].bottom - 0.6  # clear of the source bars and their landings
     if p.body == "cross":
         routes = [(A["s_land"], B["b_land"], "Metal2"), (B["s_land"], A["b_land"], "Metal3")]
     else:
@@ -109,36 +142,42 @@ def build(p: XbodyPairParams = XbodyPairParams(), kit=None, name: str | None = N
         xs, xd = src.center().x, dst.center().x
         wire(top, kit, metal, [(xs, src.center().y), (xs, y_trunk), (xd, y_trunk), (xd, dst.center().y)], TRUNK_W)
 
-    # VDD: join the two n-well rings across the gap on Metal1
-    mid = A["ring"].center().y
-    rect(top, kit, "Metal1", db.DBox(A["ring"].right - 0.3, mid - 0.5, B["ring"].left + 0.3, mid + 0.5))
+    vdd = None
+    if p.flavour == "n":
+        # VDD: join the two n-well rings across the gap on Metal1
+        mid = A["ring"].center().y
+        vdd = db.DBox(A["ring"].right - 0.3, mid - 0.5, B["ring"].left + 0.3, mid + 0.5)
+        rect(top, kit, "Metal1", vdd)
 
     bound = A["outer"] + B["outer"]
+    vss = None
     if p.ring:
         bound = guard_ring.around(top, kit, bound, RING_GAP)
         d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont
         vss = db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, bound.bottom + 0.36 - d)
-    else:
-        # without a ring the substrate is tied by a tap bar below the pair, so VSS still exists
-        vss = db.DBox(bound.left, bound.bottom - 1.2, bound.right, bound.bottom - 0.84)
-        tap_bar(top, kit, vss, "p")
-        vss = vss.enlarged(-0.02, -0.02)
 
-    pin(top, kit, "Metal1", A["g"], "G1")
-    pin(top, kit, "Metal1", B["g"], "G2")
-    pin(top, kit, "Metal1", A["s"], "S1")
-    pin(top, kit, "Metal1", B["s"], "S2")
-    pin(top, kit, "Metal2", A["d"], "D1")
-    pin(top, kit, "Metal2", B["d"], "D2")
-    pin(top, kit, "Metal1", db.DBox(A["ring"].right - 0.3, mid - 0.5, B["ring"].left + 0.3, mid + 0.5), "VDD")
-    pin(top, kit, "Metal1", vss, "VSS")
+    if labels:
+        for net, box, metal in [
+            ("G1", A["g"], "Metal1"), ("G2", B["g"], "Metal1"), ("S1", A["s"], "Metal1"), ("S2", B["s"], "Metal1"),
+            ("D1", A["d"], "Metal2"), ("D2", B["d"], "Metal2"), ("VDD", vdd, "Metal1"), ("VSS", vss, "Metal1"),
+        ]:
+            if box is not None:
+                pin(top, kit, metal, box, net)
 
+    landings = {}
+    for side, T in (("1", A), ("2", B)):
+        for k in ("s_up", "g_up", "d_up"):
+            landings[k[0].upper() + side] = T[k]
+    landings["outer1"], landings["outer2"] = A["outer"], B["outer"]
+    if vdd is not None:
+        landings["VDD"] = vdd
     return Part(
         name=name,
         module=schematic(p, kit, name),
         layout=ly,
         cell=top,
-        ports=list(PORTS),
+        ports=ports(p.flavour),
         body_nets={"M1": "S2" if p.body == "cross" else "S1", "M2": "S1" if p.body == "cross" else "S2"},
-        isolated=["M1", "M2"],
+        isolated=["M1", "M2"] if p.flavour == "n" else [],
+        landings=landings,
     )

@@ -1,0 +1,37 @@
+"""Resistors: the kit's rppd PCell on SG13G2, with Metal1 landing pads at both ends."""
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..kits import KitError
+from .route import rect
+
+PAD = 0.6  # um, height of a terminal's Metal1 pad: 0.46 x 0.6 um takes a via stack (Mn.d 0.144 um2)
+
+
+@dataclass
+class Res:
+    a: db.DBox  # Metal1 pad at the lower end
+    b: db.DBox  # Metal1 pad at the upper end
+    bbox: db.DBox
+
+
+def rppd(cell, kit, w: float, l: float, at: db.DPoint) -> Res:
+    """An rppd of width w and length l (um), body vertical, its body's lower left corner at `at`."""
+    kit.snap_check("rppd w", w)
+    kit.snap_check("rppd l", l)
+    if w < 0.5 - 1e-9 or l < 0.5 - 1e-9:
+        raise KitError(f"kit {kit.name}: rppd w = {w:g} um, l = {l:g} um: the minimum is 0.5 um each")
+    lib = kit.pcell_lib()
+    dev = cell.layout().create_cell("rppd", lib.name(), {"w": f"{w:g}u", "l": f"{l:g}u"})
+    cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans(at.x, at.y)))
+    m1 = db.Region(dev.begin_shapes_rec(kit.layer(cell.layout(), "Metal1"))).merged()
+    ends = sorted((p.bbox().to_dtype(cell.layout().dbu).moved(at.x, at.y) for p in m1.each()), key=lambda b: b.bottom)
+    if len(ends) != 2:
+        raise KitError(f"kit {kit.name}: rppd PCell gave {len(ends)} Metal1 terminals")
+    lo, hi = ends
+    a = db.DBox(lo.left, lo.top - PAD, lo.right, lo.top)
+    b = db.DBox(hi.left, hi.bottom, hi.right, hi.bottom + PAD)
+    rect(cell, kit, "Metal1", a)
+    rect(cell, kit, "Metal1", b)
+    return Res(a=a, b=b, bbox=dev.dbbox().moved(at.x, at.y) + a + b)

@@ -1,0 +1,243 @@
+"""reuse_stack: the differential current-reuse core of the SFBCG LNA (the reference paper,
+section III.A and Fig. 2; architecture, section 6).
+
+Each branch (A, B) is a stack from VDD to VSS:
+  Mbp (pfet current source, gate VBP) -> MP (amplifying pfet) -> OUT -> MN (amplifying nfet) -> Mbn
+  (nfet foot, gate at VDD, in triode).
+MN_A and MN_B are the nfet xbody_pair, MP_A and MP_B the pfet xbody_pair: their bodies are
+cross-coupled (body of MN_A on SN_B, body of MP_A on SP_B, and the reverse). MP and MN share their
+drain, the branch output OUT. Rf ties OUT to MN's gate GN. MP's gate GP is biased apart for DC from
+VBG through Rb, so that MP needs only its saturation voltage (design review, finding 5); the LNA
+joins GN and GP for signals with a MIM capacitor.
+
+Ports: GN_A GN_B GP_A GP_B SN_A SN_B SP_A SP_B OUT_A OUT_B VBP VBG VDD VSS.
+
+Default sizes, a first hand estimate for Gm = gmn + gmp + gmb of about 5 mS a branch at about
+0.15 mA (design review, finding 1); the sizing script of a later step sets the final ones:
+  MN 20/0.13 um (8 fingers), MP 40/0.13 um (8 fingers), Mbp 40/0.5 um (8 fingers, 10:1 from a
+  15 uA pfet diode of 4/0.5 um), Mbn 2/0.13 um (2 fingers; about 0.06 V across it at 150 uA),
+  Rf 1/3.8 um rppd (about 1 kohm: |Av| = (gmn + gmp) Rf - 1), Rb 0.5/19 um rppd (about 10 kohm).
+A schematic probe at these sizes (one branch, VBG = 0.2 V) carried 137 to 150 uA over the
+corners, with Mbp's VSD 0.26 V at ss, 1.08 V, -40 C.
+
+Layout: the nfet pair at the bottom, the pfet pair over it (mirrored, drains facing), the Mbp pair
+on top in one n-well with its n-tap on VDD, the Mbn pair below with its p-taps on VSS; Rf and Rb of
+each branch on its outer side. Wires between the parts run on Metal4 (VBP and the foot gates on
+Metal3); one guard ring encloses everything.
+"""
+from dataclasses import dataclass
+
+import hdl21 as h
+import klayout.db as db
+
+from .. import Part
+from ..draw.mos import mos
+from ..draw.pins import pin
+from ..draw.res import rppd
+from ..draw.route import rect, via_stack, wire
+from ..draw.taps import tap_bar
+from . import guard_ring, xbody_pair
+
+
+@dataclass
+class ReuseStackParams:
+    wn: float = 20.0  # um, MN
+    wp: float = 40.0  # um, MP
+    l: float = 0.13  # um, MN and MP
+    ng: int = 8
+    wbp: float = 40.0  # um, Mbp
+    lbp: float = 0.5  # um
+    ngbp: int = 8
+    wbn: float = 2.0  # um, Mbn
+    lbn: float = 0.13  # um
+    ngbn: int = 2
+    rf_w: float = 1.0  # um, Rf (rppd)
+    rf_l: float = 3.8
+    rb_w: float = 0.5  # um, Rb (rppd)
+    rb_l: float = 19.0
+    ring: bool = True
+
+
+PORTS = ["GN_A", "GN_B", "GP_A", "GP_B", "SN_A", "SN_B", "SP_A", "SP_B", "OUT_A", "OUT_B", "VBP", "VBG", "VDD", "VSS"]
+
+GAP_NP = 2.4  # um, nfet pair's n-well rings (VDD) to the pfet pair's n-wells (bodies): NW.b1 1.8, NBL.d 2.2 from nBuLay
+GAP_PB = 2.4  # um, pfet pair's n-wells to the Mbp devices (their n-well reaches 0.4 um further; NW.b1 1.8)
+GAP_NB = 2.0  # um, nfet pair's n-well rings to the Mbn pair (NBL.e 1.0 from nBuLay)
+RES_GAP = 1.5  # um, resistor columns from the rest
+BP_GAP = 1.8  # um, between the two Mbp devices: the VDD spine and the VBP wire pass there
+W4 = 0.3  # um, Metal4 wires (Mn.a 0.2; 0.24 clear of a drain landing next to a gate wire)
+W3 = 0.3  # um, Metal3 wires
+
+
+def schematic(p: ReuseStackParams, kit, name: str = "reuse_stack") -> h.Module:
+    m = h.Module(name=name)
+    for port in PORTS:
+        setattr(m, port, h.Port())
+    npair = xbody_pair.schematic(xbody_pair.XbodyPairParams(w=p.wn, l=p.l, ng=p.ng, flavour="n"), kit, "xbody_pair")
+    ppair = xbody_pair.schematic(xbody_pair.XbodyPairParams(w=p.wp, l=p.l, ng=p.ng, flavour="p"), kit, "xbody_pair_p")
+    m.XN = npair(D1=m.OUT_A, D2=m.OUT_B, G1=m.GN_A, G2=m.GN_B, S1=m.SN_A, S2=m.SN_B, VDD=m.VDD, VSS=m.VSS)
+    m.XP = ppair(D1=m.OUT_A, D2=m.OUT_B, G1=m.GP_A, G2=m.GP_B, S1=m.SP_A, S2=m.SP_B, VSS=m.VSS)
+    for s in ("A", "B"):
+        sp, sn, out, gn, gp = (getattr(m, f"{n}_{s}") for n in ("SP", "SN", "OUT", "GN", "GP"))
+        setattr(m, f"MBP_{s}", kit.hdl21_mos("p", p.wbp, p.lbp, p.ngbp)(d=sp, g=m.VBP, s=m.VDD, b=m.VDD))
+        setattr(m, f"MBN_{s}", kit.hdl21_mos("n", p.wbn, p.lbn, p.ngbn)(d=sn, g=m.VDD, s=m.VSS, b=m.VSS))
+        setattr(m, f"RF_{s}", kit.hdl21_res("rppd", p.rf_w, p.rf_l)(p=out, n=gn, b=m.VSS))
+        setattr(m, f"RB_{s}", kit.hdl21_res("rppd", p.rb_w, p.rb_l)(p=m.VBG, n=gp, b=m.VSS))
+    return m
+
+
+def _device(ly, kit, flavour, w, l, ng, name):
+    """One bias device with a tap under its source bar, merged with it; landings toward +x."""
+    cell = ly.create_cell(name)
+    dev = mos(cell, kit, flavour, w, l, ng, db.DPoint(0.0, 0.0))
+    r = dev.activ.right
+    g_up = db.DBox(r + 0.15, dev.g.bottom, r + 0.15 + xbody_pair.LAND, dev.g.top)
+    rect(cell, kit, "Metal1", db.DBox(dev.g.right - 0.01, dev.g.bottom, g_up.right, dev.g.top))
+    d_up = db.DBox(dev.d.center().x - xbody_pair.LAND / 2, dev.d.bottom, dev.d.center().x + xbody_pair.LAND / 2, dev.d.top)
+    s = dev.s
+    tap = db.DBox(s.left, s.bottom - 0.5, s.right, s.bottom - 0.14)
+    t_m1 = tap_bar(cell, kit, tap, "n" if flavour == "p" else "p")
+    rect(cell, kit, "Metal1", db.DBox(s.left, t_m1.top - 0.01, s.right, s.bottom + 0.01))
+    bbox = dev.bbox + tap + g_up
+    return cell, dict(g_up=g_up, d_up=d_up, tap=t_m1, bbox=bbox)
+
+
+def _moved(t: dict, tr: db.DTrans) -> dict:
+    return {k: v.transformed(tr) for k, v in t.items()}
+
+
+def _mirror_x(b: db.DBox) -> db.DBox:
+    return db.DBox(-b.right, b.bottom, -b.left, b.top)
+
+
+def build(p: ReuseStackParams = ReuseStackParams(), kit=None, name: str = "reuse_stack") -> Part:
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+
+    # the two pairs, without their own rings and labels
+    npp = xbody_pair.XbodyPairParams(w=p.wn, l=p.l, ng=p.ng, flavour="n", ring=False)
+    ppp = xbody_pair.XbodyPairParams(w=p.wp, l=p.l, ng=p.ng, flavour="p", ring=False)
+    N = xbody_pair.build(npp, kit, name="xbody_pair", layout=ly, labels=False)
+    P = xbody_pair.build(ppp, kit, name="xbody_pair_p", layout=ly, labels=False)
+    top.insert(db.DCellInstArray(N.cell.cell_index(), db.DTrans()))
+    BN = N.landings["outer1"] + N.landings["outer2"]
+    bp0 = P.landings["outer1"] + P.landings["outer2"]
+    tp = db.DTrans(db.DTrans.M0, 0.0, BN.top + GAP_NP + bp0.top)
+    top.insert(db.DCellInstArray(P.cell.cell_index(), tp))
+    n = N.landings
+    pl = {k: v.transformed(tp) for k, v in P.landings.items()}
+    BP = pl["outer1"] + pl["outer2"]
+
+    # Mbp pair above, mirrored so its drain bar faces the pfet pair, BP_GAP apart about the axis
+    cbp, tbp = _device(ly, kit, "p", p.wbp, p.lbp, p.ngbp, "mbp")
+    xa = -BP_GAP / 2 - tbp["bbox"].right
+    ya = BP.top + GAP_PB + tbp["bbox"].top
+    ta, tb = db.DTrans(db.DTrans.M0, xa, ya), db.DTrans(db.DTrans.R180, -xa, ya)
+    top.insert(db.DCellInstArray(cbp.cell_index(), ta))
+    top.insert(db.DCellInstArray(cbp.cell_index(), tb))
+    bpA, bpB = _moved(tbp, ta), _moved(tbp, tb)
+    nw = (bpA["bbox"] + bpB["bbox"]).enlarged(xbody_pair.NWELL_MARGIN, xbody_pair.NWELL_MARGIN)
+    rect(top, kit, "NWell", nw)
+
+    # Mbn pair below, drains under the nfet sources
+    cbn, tbn = _device(ly, kit, "n", p.wbn, p.lbn, p.ngbn, "mbn")
+    xa = n["S1"].center().x - tbn["d_up"].center().x
+    ya = BN.bottom - GAP_NB - tbn["bbox"].top
+    ta, tb = db.DTrans(xa, ya), db.DTrans(db.DTrans.M90, -xa, ya)
+    top.insert(db.DCellInstArray(cbn.cell_index(), ta))
+    top.insert(db.DCellInstArray(cbn.cell_index(), tb))
+    bnA, bnB = _moved(tbn, ta), _moved(tbn, tb)
+
+    core = BN + BP + nw + bnA["bbox"] + bnB["bbox"]
+    y_gn, y_gp = n["G1"].center().y, pl["G1"].center().y
+    y_out = (BN.top + BP.bottom) / 2
+
+    # resistors on the outer sides: Rf's lower end level with GN, Rb's upper end level with GP
+    x_rf = core.left - RES_GAP - p.rf_w
+    x_rb = x_rf - RES_GAP - p.rb_w
+    rfA = rppd(top, kit, p.rf_w, p.rf_l, db.DPoint(x_rf, y_gn + 0.43))
+    rbA = rppd(top, kit, p.rb_w, p.rb_l, db.DPoint(x_rb, y_gp - p.rb_l - 0.43))
+    rfB = rppd(top, kit, p.rf_w, p.rf_l, db.DPoint(-x_rf - p.rf_w, y_gn + 0.43))
+    rbB = rppd(top, kit, p.rb_w, p.rb_l, db.DPoint(-x_rb - p.rb_w, y_gp - p.rb_l - 0.43))
+    if rfA.b.bottom < y_out + W4 and rfA.b.top > y_gp - W4:
+        raise ValueError("reuse_stack: Rf's upper end reaches the GP wire; change GAP_NP or rf_l")
+    if rbA.a.top > bnA["bbox"].bottom - W4:
+        raise ValueError("reuse_stack: Rb's lower end is not below the foot devices; lengthen rb_l")
+
+    # Metal4 wiring, branch A then its mirror image B
+    y_vbg = rbA.a.center().y
+    for side, S, R, Rb, bp, bn in (("A", "1", rfA, rbA, bpA, bnA), ("B", "2", rfB, rbB, bpB, bnB)):
+        nd, pd, ng_, pg, ns, ps = n["D" + S], pl["D" + S], n["G" + S], pl["G" + S], n["S" + S], pl["S" + S]
+        for box in (nd, pd, bp["d_up"], bn["d_up"]):
+            via_stack(top, kit, box, "Metal2", "Metal4")
+        for box in (ng_, pg, ns, ps, R.a, R.b, Rb.a, Rb.b):
+            via_stack(top, kit, box, "Metal1", "Metal4")
+        xr = R.b.center().x
+        # OUT: nfet drain up to the gap, over to the pfet drain and out to Rf's upper end
+        wire(top, kit, "Metal4", [(nd.center().x, nd.center().y), (nd.center().x, y_out), (pd.center().x, y_out), (pd.center().x, pd.center().y)], W4)
+        wire(top, kit, "Metal4", [(nd.center().x, y_out), (xr, y_out), (xr, R.b.center().y)], W4)
+        # GN to Rf's lower end; GP to Rb's upper end
+        wire(top, kit, "Metal4", [(ng_.center().x, y_gn), (R.a.center().x, y_gn)], W4)
+        wire(top, kit, "Metal4", [(pg.center().x, y_gp), (Rb.b.center().x, y_gp)], W4)
+        # SN down to the foot's drain (one vertical), SP up to Mbp's drain
+        wire(top, kit, "Metal4", [(ns.center().x, ns.center().y), (ns.center().x, bn["d_up"].center().y)], W4)
+        y_sp = (BP.top + bp["bbox"].bottom) / 2
+        wire(top, kit, "Metal4", [(ps.center().x, ps.center().y), (ps.center().x, y_sp), (bp["d_up"].center().x, y_sp), (bp["d_up"].center().x, bp["d_up"].center().y)], W4)
+        # the foot's p-tap to the guard ring's bottom side comes with the ring, below
+        pin(top, kit, "Metal4", nd, f"OUT_{side}")
+        pin(top, kit, "Metal4", ng_, f"GN_{side}")
+        pin(top, kit, "Metal4", pg, f"GP_{side}")
+        pin(top, kit, "Metal4", ns, f"SN_{side}")
+        pin(top, kit, "Metal4", ps, f"SP_{side}")
+
+    # VBG: the lower ends of both Rb
+    wire(top, kit, "Metal4", [(rbA.a.center().x, y_vbg), (rbB.a.center().x, y_vbg)], W4)
+    pin(top, kit, "Metal4", rbA.a, "VBG")
+
+    # VBP: both Mbp gates, on Metal3
+    for g in (bpA["g_up"], bpB["g_up"]):
+        via_stack(top, kit, g, "Metal1", "Metal3")
+    y_vbp = bpA["g_up"].center().y
+    wire(top, kit, "Metal3", [(bpA["g_up"].center().x, y_vbp), (bpB["g_up"].center().x, y_vbp)], W3)
+    pin(top, kit, "Metal3", bpA["g_up"], "VBP")
+
+    # VDD: Mbp taps (joined across the axis), the foot gates (Metal3 across), the nfet pair's
+    # well rings; one Metal4 spine on the axis
+    tj = db.DBox(bpA["tap"].right - 0.1, bpA["tap"].bottom, bpB["tap"].left + 0.1, bpA["tap"].top)
+    rect(top, kit, "Metal1", tj)
+    for g in (bnA["g_up"], bnB["g_up"]):
+        via_stack(top, kit, g, "Metal1", "Metal3")
+    y_fg = bnA["g_up"].center().y
+    wire(top, kit, "Metal3", [(bnA["g_up"].center().x, y_fg), (bnB["g_up"].center().x, y_fg)], W3)
+    spine_lo = db.DBox(-0.25, y_fg - 0.15, 0.25, y_fg + 0.15)
+    via_stack(top, kit, spine_lo, "Metal3", "Metal4")
+    spine_hi = db.DBox(-0.25, tj.bottom, 0.25, tj.top)
+    via_stack(top, kit, spine_hi, "Metal1", "Metal4")
+    vb = n["VDD"]
+    spine_mid = db.DBox(-0.25, vb.center().y - 0.3, 0.25, vb.center().y + 0.3)
+    via_stack(top, kit, spine_mid, "Metal1", "Metal4")
+    wire(top, kit, "Metal4", [(0.0, y_fg), (0.0, tj.center().y)], W4)
+    pin(top, kit, "Metal4", spine_mid, "VDD")
+
+    bound = core + rbA.bbox + rbB.bbox + rfA.bbox + rfB.bbox
+    vss = None
+    if p.ring:
+        bound = guard_ring.around(top, kit, bound, xbody_pair.RING_GAP)
+        d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont
+        ring_top = bound.bottom + 0.36 - d
+        for bn in (bnA, bnB):
+            t = bn["tap"]
+            rect(top, kit, "Metal1", db.DBox(t.left, ring_top - 0.05, t.right, t.bottom + 0.05))
+        vss = db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, ring_top)
+        pin(top, kit, "Metal1", vss, "VSS")
+
+    return Part(
+        name=name,
+        module=schematic(p, kit, name),
+        layout=ly,
+        cell=top,
+        ports=list(PORTS),
+        body_nets={"XN.M1": "SN_B", "XN.M2": "SN_A", "XP.M1": "SP_B", "XP.M2": "SP_A"},
+        isolated=["XN.M1", "XN.M2"],
+    )

@@ -11,9 +11,15 @@ reuse and cross-coupled back gates, and a constant-gm bias cell beside it.
 
 | cell | kit | what it is | state |
 |---|---|---|---|
-| `xbody_pair` | ihp-sg13g2 | two sg13_lv_nmos, W = 20 um (8 x 2.5 um), L = 0.13 um, each in its own nBuLay-isolated p-well; body of M1 on S2, body of M2 on S1; guard ring | DRC, LVS, extraction and row xbody_boost at 21 corners |
-| `xbody_pair_self` | ihp-sg13g2 | the same pair with each body on its own source (back-gate study) | built; not yet in a signoff config |
+| `xbody_pair` | ihp-sg13g2 | two sg13_lv_nmos, W = 20 um (8 x 2.5 um), L = 0.13 um, each in its own nBuLay-isolated p-well; body of M1 on S2, body of M2 on S1; guard ring | DRC, LVS, extraction; row xbody_boost at 21 corners |
+| `xbody_pair_p` | ihp-sg13g2 | two sg13_lv_pmos, W = 40 um (8 x 5 um), L = 0.13 um, each in its own n-well; bodies cross-coupled; guard ring | DRC, LVS, extraction |
+| `xbody_pair_self`, `xbody_pair_p_self` | ihp-sg13g2 | the same pairs with each body on its own source (back-gate study) | built; not yet in a signoff config |
+| `reuse_stack` | ihp-sg13g2 | the LNA's differential current-reuse core: the pfet pair over the nfet pair, Mbp 40/0.5 um, Mbn 2/0.13 um, Rf about 1 kohm, Rb about 10 kohm (rppd) | DRC, LVS, extraction; row reuse_boost at 21 corners |
 | `guard_ring` | ihp-sg13g2 | closed p+ tap ring with contacts and Metal1, port RING | DRC; LVS stays open (see signoff/pending) |
+
+`make check-layout` runs the project's own layout check (`prism-tile check-layout CELL`) on every
+cell with transistors: each gate must lie in a closed guard ring that holds its wells, and each
+nfet whose body is not VSS in the schematic must lie in an isolated p-well.
 
 Everything not built or not met yet is listed in `signoff/pending`.
 
@@ -30,7 +36,8 @@ Everything not built or not met yet is listed in `signoff/pending`.
 ## Commands
 
     make         # makes .venv, then builds every netlist and layout into build/
-    make test    # pytest, the build, `signoff run` on every signoff/*.toml, then prints signoff/pending
+    make test    # pytest, the build, `make check-layout`, `signoff run` on every signoff/*.toml,
+                 # then prints signoff/pending
 
 `make test` fails when any of these fails. Single products: `make build/gds/xbody_pair.gds`,
 `.venv/bin/prism-tile build xbody_pair --kit ihp-sg13g2`.
