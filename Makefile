@@ -5,7 +5,7 @@
 
 PY      := .venv/bin/python
 SRC     := $(shell find src/prism_tile -name '*.py')
-IHP     := xbody_pair xbody_pair_p reuse_stack guard_ring
+IHP     := xbody_pair xbody_pair_p reuse_stack mim_array guard_ring
 MOSCELLS := xbody_pair xbody_pair_p reuse_stack
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIEWS   := $(foreach c,$(IHP),build/gds/$(c).gds build/netlist/$(c).spice)

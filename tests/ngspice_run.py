@@ -36,6 +36,7 @@ def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=1.2, tem
         lines[0],
         f".lib {os.path.join(root, MODELS, 'cornerMOSlv.lib')} mos_{process}",
         f".lib {os.path.join(root, MODELS, 'cornerRES.lib')} res_typ",
+        f".lib {os.path.join(root, MODELS, 'cornerCAP.lib')} cap_typ",
         f".temp {temp}",
         f".param vdd={vdd}",
         *[f".include {os.path.abspath(n)}" for n in netlists],

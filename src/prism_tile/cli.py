@@ -7,7 +7,7 @@ import hdl21 as h
 import klayout.db as db
 
 from .kits import KitError, kit as get_kit
-from .primitives import guard_ring, reuse_stack, xbody_pair
+from .primitives import guard_ring, mim_array, reuse_stack, xbody_pair
 
 CELLS = {
     "xbody_pair": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(), k),
@@ -16,6 +16,7 @@ CELLS = {
     "xbody_pair_p_self": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(w=40.0, flavour="p", body="self"), k),
     "guard_ring": lambda k: guard_ring.build(guard_ring.GuardRingParams(), k),
     "reuse_stack": lambda k: reuse_stack.build(reuse_stack.ReuseStackParams(), k),
+    "mim_array": lambda k: mim_array.build(mim_array.MimArrayParams(), k),
 }
 
 

@@ -60,6 +60,8 @@ class Kit:
     rules: Rules
     hdl21_mos: Callable = field(repr=False, default=None)  # (flavour, w, l, ng) -> Hdl21 device
     hdl21_res: Callable = field(repr=False, default=None)  # (kind, w, l) -> Hdl21 resistor (p, n, b)
+    hdl21_mim: Callable = field(repr=False, default=None)  # (w, l, m) -> Hdl21 MIM capacitor (p = top, n = bottom)
+    mim_nominal: Callable = field(repr=False, default=None)  # (w, l) -> F, one unit at the typical corner
     pcell_lib: Callable = field(repr=False, default=None)  # returns the kit's PCell library
 
     def layer(self, layout, name):

@@ -30,6 +30,16 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "MIM": (36, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "Vmim": (129, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "Substrate": (40, 0),
@@ -122,6 +132,27 @@ def hdl21_res(kind: str, w: float, l: float):
     return dev(IhpResParams(w=w * µ, l=l * µ))
 
 
+def hdl21_mim(w: float, l: float, m: int):
+    """The kit's Hdl21 MIM capacitor cap_cmim (ports p = top plate, n = bottom plate), w and l in
+    um, m units in parallel."""
+    import ihp_hdl21.primitives as prim
+    from hdl21.prefix import µ
+    from ihp_hdl21.pdk_data import IhpCapParams
+
+    return prim.CAP_CMIM(IhpCapParams(w=w * µ, l=l * µ, m=m))
+
+
+# cap_cmim in the kit's ngspice model (capacitors_mod.lib, cornerCAP.lib cap_typ): area and
+# perimeter terms, per um2 and per um
+MIM_CAREA = 1.5e-15  # F/um2, cap_carea
+MIM_CPERIM = 40e-18  # F/um, CJSW of cmim_core
+
+
+def mim_nominal(w: float, l: float) -> float:
+    """Nominal capacitance (F) of one cap_cmim of w x l um at the typical corner."""
+    return MIM_CAREA * w * l + MIM_CPERIM * 2 * (w + l)
+
+
 KIT = Kit(
     name="ihp-sg13g2",
     vdd=1.2,
@@ -131,5 +162,7 @@ KIT = Kit(
     rules=RULES,
     hdl21_mos=hdl21_mos,
     hdl21_res=hdl21_res,
+    hdl21_mim=hdl21_mim,
+    mim_nominal=mim_nominal,
     pcell_lib=pcell_lib,
 )
