@@ -53,7 +53,8 @@ def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=1.2, tem
     out = p.stdout + p.stderr
     with open(os.path.join(workdir, "run.out"), "w") as f:
         f.write(out)
-    errors = [ln for ln in out.splitlines() if re.search(r"\berror\b", ln, re.I) and "no error" not in ln.lower()]
+    # ngspice's own error lines start with the word (a title that holds it is no error)
+    errors = [ln for ln in out.splitlines() if re.match(r"\s*(error|fatal)\b", ln, re.I)]
     if p.returncode != 0 or errors:
         raise RunError(f"ngspice failed (exit {p.returncode}): {'; '.join(errors[:3]) or out[-300:]}")
     values = {}

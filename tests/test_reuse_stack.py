@@ -40,8 +40,8 @@ def test_branches_join_as_in_the_paper():
 OP_DECK = """reuse hand check: operating point of branch A at the bench's bias
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
-Iref vbp 0 15u
-Xref vbp vbp vref vref sg13_lv_pmos w=4u l=0.5u ng=1
+Iref vbp 0 75u
+Xref vbp vbp vref vref sg13_lv_pmos w=80u l=2u ng=4
 Vbg vbg 0 0.2
 Xdut gn_a gn_b gp_a gp_b sn_a sn_b sp_a sp_b out_a out_b vbp vbg vdd 0 reuse_stack
 .control
@@ -70,5 +70,5 @@ def test_gm_ratio_matches_operating_point_at_tt(tmp_path):
     assert bench["gmn_ms"] == pytest.approx(op["gmn_op"] * 1e3, rel=0.05)
     # the branch current is MN's drain current (the gate and Rf draw none)
     assert bench["ibranch_ua"] == pytest.approx(op["id_mn_ua"], rel=0.02)
-    # and 10 times the 15 uA reference within the mirror's 1:10 error at VSD < VSG
+    # and twice the diode's 75 uA, within the error of a 1:2 pfet mirror at VSD < VSG
     assert 120 < bench["ibranch_ua"] < 165

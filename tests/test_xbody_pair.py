@@ -96,3 +96,9 @@ def test_run_fails_when_nothing_is_printed(tmp_path):
     quiet.write_text("quiet\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
     with pytest.raises(RunError, match="printed no"):
         run(str(quiet), str(tmp_path / "r"), [])
+
+
+def test_run_reads_a_deck_whose_title_says_error(tmp_path):
+    deck = tmp_path / "t.sp"
+    deck.write_text("ratio error of a divider\nR1 a b 1k\nR2 b 0 1k\nV1 a 0 1\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n")
+    assert run(str(deck), str(tmp_path / "r"), [])["vb"] == pytest.approx(0.5)

@@ -7,16 +7,17 @@ reuse: transconductance ratio of the current-reuse stack reuse_stack
 * The current is taken at the sources, so that Rf (OUT_A to GN_A) does not enter it: SN_A and
 * SP_A are held at AC ground through 1 F and the ammeters Vsn and Vsp; the devices' current from
 * OUT_A is i(Vsn) + i(Vsp). OUT_A, branch B's nodes and the bodies sit at AC ground through 1 F.
-* Bias as in the LNA: VBP from a pfet diode of 4/0.5 um at 15 uA (10:1 into Mbp, 40/0.5 um), as
-* the cascoded mirror will give it; VBG = 0.2 V, MP's gate bias (design review, finding 5).
+* Bias as in the LNA: VBP from a pfet diode of 80/2 um (4 of Mbp's 20 um fingers) at 75 uA, 2:1
+* into Mbp (160/2 um), as the cascoded mirror gives it; VBG = 0.2 V, MP's gate bias (design
+* review, finding 5).
 * Also printed: the branch current (half the supply current) and Mbp's source-drain voltage, the
 * stack's headroom (design review, finding 5).
 * Port order: GN_A GN_B GP_A GP_B SN_A SN_B SP_A SP_B OUT_A OUT_B VBP VBG VDD VSS.
 
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
-Iref vbp 0 15u
-Xref vbp vbp vref vref sg13_lv_pmos w=4u l=0.5u ng=1
+Iref vbp 0 75u
+Xref vbp vbp vref vref sg13_lv_pmos w=80u l=2u ng=4
 Vbg vbg 0 0.2
 Vgn gnin 0 dc 0 ac 1
 Cgn gnin gn_a 1

@@ -7,7 +7,7 @@ import hdl21 as h
 import klayout.db as db
 
 from .kits import KitError, kit as get_kit
-from .primitives import guard_ring, mim_array, reuse_stack, xbody_pair
+from .primitives import cascode_mirror, guard_ring, mim_array, reuse_stack, xbody_pair
 
 CELLS = {
     "xbody_pair": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(), k),
@@ -17,6 +17,7 @@ CELLS = {
     "guard_ring": lambda k: guard_ring.build(guard_ring.GuardRingParams(), k),
     "reuse_stack": lambda k: reuse_stack.build(reuse_stack.ReuseStackParams(), k),
     "mim_array": lambda k: mim_array.build(mim_array.MimArrayParams(), k),
+    "cascode_mirror": lambda k: cascode_mirror.build(cascode_mirror.CascodeMirrorParams(), k),
 }
 
 

@@ -14,11 +14,11 @@ Ports: GN_A GN_B GP_A GP_B SN_A SN_B SP_A SP_B OUT_A OUT_B VBP VBG VDD VSS.
 
 Default sizes, a first hand estimate for Gm = gmn + gmp + gmb of about 5 mS a branch at about
 0.15 mA (design review, finding 1); the sizing script of a later step sets the final ones:
-  MN 20/0.13 um (8 fingers), MP 40/0.13 um (8 fingers), Mbp 40/0.5 um (8 fingers, 10:1 from a
-  15 uA pfet diode of 4/0.5 um), Mbn 2/0.13 um (2 fingers; about 0.06 V across it at 150 uA),
+  MN 20/0.13 um (8 fingers), MP 40/0.13 um (8 fingers), Mbp 160/2 um (8 fingers of 20 um, 2:1
+  from the bias mirror's pfet diode of 4 such fingers at 75 uA), Mbn 2/0.13 um (2 fingers; about
+  0.06 V across it at 150 uA),
   Rf 1/3.8 um rppd (about 1 kohm: |Av| = (gmn + gmp) Rf - 1), Rb 0.5/19 um rppd (about 10 kohm).
-A schematic probe at these sizes (one branch, VBG = 0.2 V) carried 137 to 150 uA over the
-corners, with Mbp's VSD 0.26 V at ss, 1.08 V, -40 C.
+The `reuse` bench gives the branch current and Mbp's VSD at each corner.
 
 Layout: the nfet pair at the bottom, the pfet pair over it (mirrored, drains facing), the Mbp pair
 on top in one n-well with its n-tap on VDD, the Mbn pair below with its p-taps on VSS; Rf and Rb of
@@ -45,8 +45,8 @@ class ReuseStackParams:
     wp: float = 40.0  # um, MP
     l: float = 0.13  # um, MN and MP
     ng: int = 8
-    wbp: float = 40.0  # um, Mbp
-    lbp: float = 0.5  # um
+    wbp: float = 160.0  # um, Mbp: 8 fingers of 20 um, the unit of the bias mirror's pfet diode
+    lbp: float = 2.0  # um: long, so that Mbp follows the diode within the mirror's 2 % (docs/mirror-design.md)
     ngbp: int = 8
     wbn: float = 2.0  # um, Mbn
     lbn: float = 0.13  # um
@@ -95,10 +95,26 @@ def _device(ly, kit, flavour, w, l, ng, name):
     rect(cell, kit, "Metal1", db.DBox(dev.g.right - 0.01, dev.g.bottom, g_up.right, dev.g.top))
     d_up = db.DBox(dev.d.center().x - xbody_pair.LAND / 2, dev.d.bottom, dev.d.center().x + xbody_pair.LAND / 2, dev.d.top)
     s = dev.s
-    tap = db.DBox(s.left, s.bottom - 0.5, s.right, s.bottom - 0.14)
-    t_m1 = tap_bar(cell, kit, tap, "n" if flavour == "p" else "p")
+    kind = "n" if flavour == "p" else "p"
+    left, right = s.left, s.right
+    sides = []
+    if flavour == "p":
+        # n-taps down both sides as well, so that no p+ lies 20 um or more from a tie (LU.a)
+        sides = [db.DBox(dev.activ.left - 0.96, s.bottom - 0.5, dev.activ.left - 0.6, dev.activ.top),
+                 db.DBox(g_up.right + 0.5, s.bottom - 0.5, g_up.right + 0.86, dev.activ.top)]
+        left, right = sides[0].left, sides[1].right
+    tap = db.DBox(left, s.bottom - 0.5, right, s.bottom - 0.14)
+    t_m1 = tap_bar(cell, kit, tap, kind)
+    for side in sides:
+        # the side bar keeps a contact space clear of the bottom bar's contacts; Activ and Metal1
+        # bridge the two
+        tap_bar(cell, kit, db.DBox(side.left, tap.top + 0.25, side.right, side.top), kind)
+        rect(cell, kit, "Activ", db.DBox(side.left, tap.top - 0.01, side.right, tap.top + 0.26))
+        rect(cell, kit, "Metal1", db.DBox(side.left + 0.02, t_m1.top - 0.01, side.right - 0.02, tap.top + 0.28))
     rect(cell, kit, "Metal1", db.DBox(s.left, t_m1.top - 0.01, s.right, s.bottom + 0.01))
     bbox = dev.bbox + tap + g_up
+    for side in sides:
+        bbox = bbox + side
     return cell, dict(g_up=g_up, d_up=d_up, tap=t_m1, bbox=bbox)
 
 

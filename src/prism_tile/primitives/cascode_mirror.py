@@ -1,0 +1,234 @@
+"""cascode_mirror: the LNA's bias. A wide-swing cascoded nfet mirror of ratio 1:K from IREF into a
+pfet diode matched to Mbp (output VBP), and a replica branch giving VBG for MP's gate.
+
+  IREF -> x: the cascode gates; Rbias from x to y: the lower gates; MC1 (cascode) from y to a,
+  M1 from a to VSS. M2 and MC2 mirror it K times into the pfet diode MDP (VBP). MDP is made of
+  fingers of Mbp (the reuse stack's pfet source), so Mbp carries N = K x (Mbp fingers / MDP
+  fingers) times IREF. MREP, one finger pair of the same pfet, feeds Rvbg: VBG = I(MREP) x Rvbg,
+  about 0.2 V, MP's gate bias (design review, finding 5).
+
+Self-biased wide swing: the lower devices' VDS is IREF x Rbias + VGS(M1) - VGS(MC1), the cascode's
+VDS is VGS(MC1) - IREF x Rbias. At ff, 125 C the kit's long nfets have a threshold near 0.1 V, so
+both can stay saturated only with low-overdrive cascodes (W/L = 8) over W/L = 0.5 lower devices
+and a small Rbias (schematic sweeps of this design, recorded in docs/mirror-design.md).
+
+Default: IREF 15 uA, K = 5, MDP 4 of Mbp's 8 fingers: N = 10, Mbp 150 uA.
+  M1 8/4 um (4 fingers), M2 40/4 um (20), MC1 32/4 um (4), MC2 160/4 um (20), Rbias rppd 0.5/17 um,
+  MDP 80/2 um (4 fingers of 20 um), MREP 20/2 um (2 fingers), Rvbg rppd 0.5/20.5 um.
+Common centroid: each row is split as M2 | M1 | M1 | M2 (and MC2 | MC1 | MC1 | MC2), halves
+mirrored about the axis, so that the two devices of each pair share their centroid.
+Ports: IREF VBP VBG VDD VSS.
+"""
+from dataclasses import dataclass
+
+import hdl21 as h
+import klayout.db as db
+
+from .. import Part
+from ..draw.mos import mos
+from ..draw.pins import pin
+from ..draw.res import rppd
+from ..draw.route import rect, via_stack, wire
+from ..draw.taps import tap_bar
+from . import guard_ring
+
+PORTS = ["IREF", "VBP", "VBG", "VDD", "VSS"]
+LAND = 0.5  # um, landing along a bar
+SEG_GAP = 1.6  # um, between segments of a row
+AXIS_GAP = 2.4  # um, between the two middle segments: the axis wire passes there
+ROW_GAP = 3.0  # um, between rows
+NW_GAP = 2.0  # um, cascode row to the pfet row's n-well (NW.d 0.31; room for the VBP wire)
+RES_GAP = 2.0  # um, resistor columns from the rows
+W3 = 0.3  # um, Metal3 wires
+W4 = 0.3  # um, Metal4 wires
+
+
+@dataclass
+class CascodeMirrorParams:
+    k: int = 5  # nfet mirror ratio
+    units: int = 2  # fingers of M1 in each half
+    wf_n: float = 2.0  # um, finger width of M1, M2
+    l_n: float = 4.0
+    wf_c: float = 8.0  # um, finger width of MC1, MC2
+    l_c: float = 4.0
+    wf_p: float = 20.0  # um, finger width of MDP and MREP: Mbp's finger
+    l_p: float = 2.0
+    ng_dp: int = 4  # MDP fingers
+    ng_rep: int = 2  # MREP fingers
+    wf_rep: float = 10.0  # um, MREP finger width: MREP is one Mbp finger (20 um) in two
+    rbias_l: float = 17.0  # um, rppd 0.5 um wide
+    rvbg_l: float = 20.5  # um, rppd 0.5 um wide
+    ring: bool = True
+
+
+def schematic(p: CascodeMirrorParams, kit, name: str = "cascode_mirror") -> h.Module:
+    m = h.Module(name=name)
+    for port in PORTS:
+        setattr(m, port, h.Port())
+    m.y, m.a, m.b = h.Signal(), h.Signal(), h.Signal()
+    ng1 = 2 * p.units
+    ng2 = p.k * ng1
+    m.M1 = kit.hdl21_mos("n", p.wf_n * ng1, p.l_n, ng1)(d=m.a, g=m.y, s=m.VSS, b=m.VSS)
+    m.M2 = kit.hdl21_mos("n", p.wf_n * ng2, p.l_n, ng2)(d=m.b, g=m.y, s=m.VSS, b=m.VSS)
+    m.MC1 = kit.hdl21_mos("n", p.wf_c * ng1, p.l_c, ng1)(d=m.y, g=m.IREF, s=m.a, b=m.VSS)
+    m.MC2 = kit.hdl21_mos("n", p.wf_c * ng2, p.l_c, ng2)(d=m.VBP, g=m.IREF, s=m.b, b=m.VSS)
+    m.MDP = kit.hdl21_mos("p", p.wf_p * p.ng_dp, p.l_p, p.ng_dp)(d=m.VBP, g=m.VBP, s=m.VDD, b=m.VDD)
+    m.MREP = kit.hdl21_mos("p", p.wf_rep * p.ng_rep, p.l_p, p.ng_rep)(d=m.VBG, g=m.VBP, s=m.VDD, b=m.VDD)
+    m.RBIAS = kit.hdl21_res("rppd", 0.5, p.rbias_l)(p=m.IREF, n=m.y, b=m.VSS)
+    m.RVBG = kit.hdl21_res("rppd", 0.5, p.rvbg_l)(p=m.VBG, n=m.VSS, b=m.VSS)
+    return m
+
+
+def _segment(ly, kit, flavour, wf, l, ng, name):
+    """One strapped device segment; landings at its +x end (s_up, g_up) and on its drain bar (d_up)."""
+    cell = ly.create_cell(name)
+    dev = mos(cell, kit, flavour, wf * ng, l, ng, db.DPoint(0.0, 0.0))
+    r = dev.activ.right
+    s_up = db.DBox(r + 0.15, dev.s.bottom, r + 0.15 + LAND, dev.s.top)
+    g_up = db.DBox(r + 0.15, dev.g.bottom, r + 0.15 + LAND, dev.g.top)
+    rect(cell, kit, "Metal1", db.DBox(dev.s.right - 0.01, dev.s.bottom, s_up.right, dev.s.top))
+    rect(cell, kit, "Metal1", db.DBox(dev.g.right - 0.01, dev.g.bottom, g_up.right, dev.g.top))
+    d_up = db.DBox(dev.d.center().x - LAND / 2, dev.d.bottom, dev.d.center().x + LAND / 2, dev.d.top)
+    bbox = dev.bbox + s_up + g_up
+    return cell, dict(s_up=s_up, g_up=g_up, d_up=d_up, s=dev.s, bbox=bbox, activ=dev.activ)
+
+
+def _row(top, ly, kit, cells, y0):
+    """Place segments [outer, inner] of each half left to right as outer|inner|inner|outer, the right
+    half mirrored; returns the landings of [outer_left, inner_left, inner_right, outer_right]."""
+    (co, to), (ci, ti) = cells
+    wi = ti["bbox"].width()
+    # inner left: its right edge AXIS_GAP/2 left of the axis; outer left: SEG_GAP further left
+    xi = -AXIS_GAP / 2 - ti["bbox"].right
+    xo = xi + ti["bbox"].left - SEG_GAP - to["bbox"].right
+    out = []
+    for c, t, x in ((co, to, xo), (ci, ti, xi)):
+        tr = db.DTrans(x, y0 - t["bbox"].bottom)
+        top.insert(db.DCellInstArray(c.cell_index(), tr))
+        out.append({k: v.transformed(tr) for k, v in t.items()})
+    for c, t, x in ((ci, ti, xi), (co, to, xo)):
+        tr = db.DTrans(db.DTrans.M90, -x, y0 - t["bbox"].bottom)
+        top.insert(db.DCellInstArray(c.cell_index(), tr))
+        out.append({k: v.transformed(tr) for k, v in t.items()})
+    del wi
+    return out
+
+
+def build(p: CascodeMirrorParams = CascodeMirrorParams(), kit=None, name: str = "cascode_mirror") -> Part:
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    u = p.units
+    # row 1: M2 | M1 | M1 | M2 (lower devices), row 2: MC2 | MC1 | MC1 | MC2 (cascodes)
+    r1 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half"), _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half")], 0.0)
+    y2 = max(s["bbox"].top for s in r1) + ROW_GAP
+    r2 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_c, p.l_c, p.k * u, "mc2_half"), _segment(ly, kit, "n", p.wf_c, p.l_c, u, "mc1_half")], y2)
+
+    # pfet row above, mirrored so its drain bars face the cascodes: MDP left of the axis, MREP right
+    cdp, tdp = _segment(ly, kit, "p", p.wf_p, p.l_p, p.ng_dp, "mdp")
+    crp, trp = _segment(ly, kit, "p", p.wf_rep, p.l_p, p.ng_rep, "mrep")
+    y3 = max(s["bbox"].top for s in r2) + NW_GAP + 0.4
+    tr_dp = db.DTrans(db.DTrans.M0, -AXIS_GAP / 2 - tdp["bbox"].right, y3 + tdp["bbox"].top)
+    tr_rp = db.DTrans(db.DTrans.M0, AXIS_GAP / 2 - trp["bbox"].left, y3 + trp["bbox"].top)
+    top.insert(db.DCellInstArray(cdp.cell_index(), tr_dp))
+    top.insert(db.DCellInstArray(crp.cell_index(), tr_rp))
+    dp = {k: v.transformed(tr_dp) for k, v in tdp.items()}
+    rp = {k: v.transformed(tr_rp) for k, v in trp.items()}
+    # n-tap above the pfets' source bars (VDD), joined to them; one n-well over the row
+    s_top = max(dp["s"].top, rp["s"].top)
+    tap = db.DBox(dp["s"].left, s_top + 0.14, rp["s"].right, s_top + 0.5)
+    tap_m1 = tap_bar(top, kit, tap, "n")
+    for t in (dp, rp):
+        s = t["s"] + t["s_up"]  # the source bar with its landing
+        rect(top, kit, "Metal1", db.DBox(s.left, s.bottom, s.right, tap_m1.bottom + 0.01))
+    # n-taps down both sides of the pfet row, so that no p+ lies 20 um or more from a tie (LU.a)
+    side_l = db.DBox(dp["bbox"].left - 0.6 - 0.36, dp["activ"].bottom, dp["bbox"].left - 0.6, tap.bottom - 0.3)
+    side_r = db.DBox(rp["bbox"].right + 0.6, rp["activ"].bottom, rp["bbox"].right + 0.96, tap.bottom - 0.3)
+    for side in (side_l, side_r):
+        m1 = tap_bar(top, kit, side, "n")
+        rect(top, kit, "Metal1", db.DBox(m1.left, m1.top - 0.01, m1.right, tap_m1.top))
+    tap = tap + side_l + side_r
+    nwell = (dp["bbox"] + rp["bbox"] + tap).enlarged(0.4, 0.4)
+    rect(top, kit, "NWell", nwell)
+
+    rows = r1 + r2
+    core = nwell
+    for s in rows:
+        core = core + s["bbox"]
+
+    # y: row-1 gates (Metal3 bus) + MC1 drains (Metal3 across the middle, Metal4 down the axis)
+    y_g1 = r1[0]["g_up"].center().y
+    for s in r1:
+        via_stack(top, kit, s["g_up"], "Metal1", "Metal3")
+    x_res = core.left - RES_GAP - 0.5
+    wire(top, kit, "Metal3", [(x_res + 0.25, y_g1), (r1[3]["g_up"].center().x, y_g1)], W3)
+    y_d2 = r2[1]["d_up"].center().y
+    for s in (r2[1], r2[2]):
+        via_stack(top, kit, s["d_up"], "Metal2", "Metal3")
+    wire(top, kit, "Metal3", [(r2[1]["d_up"].center().x, y_d2), (r2[2]["d_up"].center().x, y_d2)], W3)
+    via_stack(top, kit, db.DBox(-0.25, y_d2 - 0.15, 0.25, y_d2 + 0.15), "Metal3", "Metal4")
+    via_stack(top, kit, db.DBox(-0.25, y_g1 - 0.15, 0.25, y_g1 + 0.15), "Metal3", "Metal4")
+    wire(top, kit, "Metal4", [(0.0, y_g1), (0.0, y_d2)], W4)
+
+    # a and b: each lower segment's drain up to the source of the cascode segment over it
+    for lo, hi in zip(r1, r2):
+        via_stack(top, kit, lo["d_up"], "Metal2", "Metal4")
+        via_stack(top, kit, hi["s_up"], "Metal1", "Metal4")
+        xd, ys = lo["d_up"].center().x, hi["s_up"].center().y
+        wire(top, kit, "Metal4", [(xd, lo["d_up"].center().y), (xd, ys), (hi["s_up"].center().x, ys)], W4)
+
+    # the halves of each device share their nets: a (inner segments) and b (outer segments) are
+    # joined across the axis on Metal3 lines in the row gap, through the links' Metal4 verticals
+    row1_top = max(s["bbox"].top for s in r1)
+    for (left, right), yl in (((r1[0], r1[3]), row1_top + 1.0), ((r1[1], r1[2]), row1_top + 2.0)):
+        for s in (left, right):
+            x = s["d_up"].center().x
+            via_stack(top, kit, db.DBox(x - 0.25, yl - 0.15, x + 0.25, yl + 0.15), "Metal3", "Metal4")
+        wire(top, kit, "Metal3", [(left["d_up"].center().x, yl), (right["d_up"].center().x, yl)], W3)
+
+    # x (IREF): row-2 gates on a Metal3 bus out to Rbias's upper end
+    y_g2 = r2[0]["g_up"].center().y
+    for s in r2:
+        via_stack(top, kit, s["g_up"], "Metal1", "Metal3")
+    wire(top, kit, "Metal3", [(x_res + 0.25, y_g2), (r2[3]["g_up"].center().x, y_g2)], W3)
+    rb = rppd(top, kit, 0.5, p.rbias_l, db.DPoint(x_res, y_g1 + 0.43))
+    via_stack(top, kit, rb.a, "Metal1", "Metal3")
+    via_stack(top, kit, rb.b, "Metal1", "Metal4")
+    via_stack(top, kit, db.DBox(x_res, y_g2 - 0.15, x_res + 0.5, y_g2 + 0.15), "Metal3", "Metal4")
+    wire(top, kit, "Metal4", [(x_res + 0.25, rb.b.center().y), (x_res + 0.25, y_g2)], W4)
+    pin(top, kit, "Metal3", db.DBox(x_res, y_g2 - 0.15, x_res + 0.5, y_g2 + 0.15), "IREF")
+
+    # VBP: MC2 drains up on Metal4 to a Metal4 line under the pfet row; MDP drain and gate, MREP gate
+    y_vbp = (max(s["bbox"].top for s in r2) + nwell.bottom) / 2
+    for s in (r2[0], r2[3]):
+        via_stack(top, kit, s["d_up"], "Metal2", "Metal4")
+        wire(top, kit, "Metal4", [(s["d_up"].center().x, s["d_up"].center().y), (s["d_up"].center().x, y_vbp)], W4)
+    via_stack(top, kit, dp["d_up"], "Metal2", "Metal4")
+    via_stack(top, kit, dp["g_up"], "Metal1", "Metal4")
+    via_stack(top, kit, rp["g_up"], "Metal1", "Metal4")
+    for box in (dp["d_up"], dp["g_up"], rp["g_up"]):
+        wire(top, kit, "Metal4", [(box.center().x, box.center().y), (box.center().x, y_vbp)], W4)
+    wire(top, kit, "Metal4", [(r2[0]["d_up"].center().x, y_vbp), (r2[3]["d_up"].center().x, y_vbp)], W4)
+    pin(top, kit, "Metal4", dp["d_up"], "VBP")
+
+    # VBG: MREP drain on Metal3 out to Rvbg on the right; Rvbg's lower end to the guard ring
+    x_rv = core.right + RES_GAP
+    y_dr = rp["d_up"].center().y
+    rv = rppd(top, kit, 0.5, p.rvbg_l, db.DPoint(x_rv, y_dr - p.rvbg_l - 0.43 - 0.6 + 0.3))
+    via_stack(top, kit, rp["d_up"], "Metal2", "Metal3")
+    via_stack(top, kit, rv.b, "Metal1", "Metal3")
+    wire(top, kit, "Metal3", [(rp["d_up"].center().x, y_dr), (rv.b.center().x, y_dr), (rv.b.center().x, rv.b.center().y)], W3)
+    pin(top, kit, "Metal3", rv.b, "VBG")
+    pin(top, kit, "Metal1", tap_m1, "VDD")
+
+    bound = core + rb.bbox + rv.bbox
+    if p.ring:
+        bound = guard_ring.around(top, kit, bound, 0.8)
+        d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont
+        ring_top = bound.bottom + 0.36 - d
+        # VSS: row-1 sources and Rvbg's lower end down to the ring's bottom side on Metal1
+        for s in r1:
+            rect(top, kit, "Metal1", db.DBox(s["s"].left, ring_top - 0.05, s["s"].right, s["s"].top))
+        rect(top, kit, "Metal1", db.DBox(rv.a.left, ring_top - 0.05, rv.a.right, rv.a.top))
+        pin(top, kit, "Metal1", db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, ring_top), "VSS")
+    return Part(name=name, module=schematic(p, kit, name), layout=ly, cell=top, ports=list(PORTS))

@@ -1,0 +1,76 @@
+"""cascode_mirror: the netlist joins the mirror as drawn in its docstring, and the output current
+at tt agrees with N x IREF and with the devices' own operating point."""
+import io
+import os
+import re
+
+import hdl21 as h
+import pytest
+
+from ngspice_run import run
+from prism_tile.kits import kit
+from prism_tile.primitives import cascode_mirror
+
+from conftest import ROOT
+
+K = kit("ihp-sg13g2")
+P = cascode_mirror.CascodeMirrorParams()
+BENCH = os.path.join(ROOT, "benches/cascode_mirror/mirror.sp")
+
+
+def _instances(module):
+    buf = io.StringIO()
+    h.netlist(module, buf, fmt="spice")
+    text = buf.getvalue().replace("\n+", " ")
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"^x(\w+)\s+(.*)$", text, re.M)}
+
+
+def test_nets_as_drawn():
+    i = _instances(cascode_mirror.build(P, K).module)
+    assert i["MC2"][:4] == ["VBP", "IREF", "b", "VSS"]  # cascode gates on IREF, output into VBP
+    assert i["M2"][:4] == ["b", "y", "VSS", "VSS"]
+    assert i["MC1"][:4] == ["y", "IREF", "a", "VSS"]
+    assert i["RBIAS"][:2] == ["IREF", "y"]  # the self-biasing resistor
+    assert i["MDP"][:4] == ["VBP", "VBP", "VDD", "VDD"]  # the pfet diode
+    assert i["MREP"][:4] == ["VBG", "VBP", "VDD", "VDD"]
+    assert i["RVBG"][:2] == ["VBG", "VSS"]
+
+
+def test_ratio_is_k_times_fingers():
+    # N = K x (Mbp fingers / MDP fingers): the bench's N = 10 follows from the parameters
+    assert P.k * 8 // P.ng_dp == 10
+
+
+OP_DECK = """mirror hand check: device currents at tt
+Vdd vdd 0 {vdd}
+Iref vdd iref 15u
+Xdut iref vbp vbg vdd 0 cascode_mirror
+Xt t vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=8
+Vt t 0 {vdd/2}
+.control
+op
+let i_mc2_ua = @n.xdut.xmc2.nsg13_lv_nmos[ids] * 1e6
+let i_mdp_ua = -@n.xdut.xmdp.nsg13_lv_pmos[ids] * 1e6
+let i_test_ua = i(vt) * 1e6
+print i_mc2_ua
+print i_mdp_ua
+print i_test_ua
+.endc
+.end
+"""
+
+
+def test_output_current_against_n_times_iref(tmp_path):
+    netlist = os.path.join(ROOT, "build/netlist/cascode_mirror.spice")
+    op_sp = tmp_path / "op.sp"
+    op_sp.write_text(OP_DECK)
+    op = run(str(op_sp), str(tmp_path / "op"), [netlist])
+    bench = run(BENCH, str(tmp_path / "bench"), [netlist])
+    # the nfet mirror gives K x IREF = 75 uA into the diode, the test pfet twice that
+    assert op["i_mc2_ua"] == pytest.approx(5 * 15.0, rel=0.02)
+    assert abs(op["i_mdp_ua"]) == pytest.approx(op["i_mc2_ua"], rel=0.01)
+    assert op["i_test_ua"] == pytest.approx(10 * 15.0, rel=0.02)
+    # the bench's figure is the same current read another way
+    assert bench["ratio_err_pct"] == pytest.approx((op["i_test_ua"] / 150.0 - 1) * 100, abs=0.05)
+    # VBG near the 0.2 V the reuse bench assumes
+    assert 0.18 < bench["vbg_v"] < 0.26
