@@ -5,8 +5,8 @@
 
 PY      := .venv/bin/python
 SRC     := $(shell find src/prism_tile -name '*.py')
-IHP     := xbody_pair xbody_pair_p reuse_stack cascode_mirror mim_array guard_ring
-MOSCELLS := xbody_pair xbody_pair_p reuse_stack cascode_mirror
+IHP     := xbody_pair xbody_pair_self xbody_pair_p xbody_pair_p_self reuse_stack cascode_mirror mim_array guard_ring
+MOSCELLS := xbody_pair xbody_pair_self xbody_pair_p xbody_pair_p_self reuse_stack cascode_mirror
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIEWS   := $(foreach c,$(IHP),build/gds/$(c).gds build/netlist/$(c).spice)
 

@@ -102,3 +102,17 @@ def test_run_reads_a_deck_whose_title_says_error(tmp_path):
     deck = tmp_path / "t.sp"
     deck.write_text("ratio error of a divider\nR1 a b 1k\nR2 b 0 1k\nV1 a 0 1\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n")
     assert run(str(deck), str(tmp_path / "r"), [])["vb"] == pytest.approx(0.5)
+
+
+def test_bench_sees_no_boost_on_the_self_twin(tmp_path):
+    """The same bench on the uncoupled twin: S2 is then no body of M1, so the boost must vanish.
+    This holds the bench to the coupling it claims to measure."""
+    twin = os.path.join(ROOT, "build/netlist/xbody_pair_self.spice")
+    wrap = tmp_path / "wrap.spice"
+    wrap.write_text(
+        ".subckt xbody_pair D1 D2 G1 G2 S1 S2 VDD VSS\n"
+        "X0 D1 D2 G1 G2 S1 S2 VDD VSS xbody_pair_self\n"
+        ".ends\n"
+    )
+    v = run(os.path.join(ROOT, "benches/xbody_pair/xbody.sp"), str(tmp_path / "bench"), [twin, str(wrap)])
+    assert abs(v["gm_boost_pct"]) < 0.5

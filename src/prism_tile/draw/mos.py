@@ -117,3 +117,24 @@ def mos(cell, kit, flavour: str, w: float, l: float, ng: int, at: db.DPoint) -> 
     rect(cell, kit, "Metal2", d)
     bbox = db.DBox(activ.left, s.bottom, activ.right, d.top) + gbar
     return Mos(g=g, s=s, d=d, bbox=bbox, activ=activ)
+
+
+LAND = 0.5  # um, a landing's length along its bar
+LAND_STEP = 0.8  # um, from one source landing to the next
+
+
+def landings(cell, kit, dev: Mos, sources: int = 1) -> dict:
+    """Run the gate strap and the source bar out past the device's +x edge (the drain strips stay
+    inside the device, so Metal2 there is free) and return where a via stack may land:
+    g_up on the gate strap, s_up (and s_up2, ...) on the source bar, d_up on the drain bar."""
+    r = dev.activ.right
+    out = {"g_up": db.DBox(r + 0.15, dev.g.bottom, r + 0.15 + LAND, dev.g.top)}
+    rect(cell, kit, "Metal1", db.DBox(dev.g.right - 0.01, dev.g.bottom, out["g_up"].right, dev.g.top))
+    for i in range(sources):
+        x = r + 0.15 + i * LAND_STEP
+        out["s_up" + ("" if i == 0 else str(i + 1))] = db.DBox(x, dev.s.bottom, x + LAND, dev.s.top)
+    if sources:
+        rect(cell, kit, "Metal1", db.DBox(dev.s.right - 0.01, dev.s.bottom, r + 0.15 + (sources - 1) * LAND_STEP + LAND, dev.s.top))
+    c = dev.d.center().x
+    out["d_up"] = db.DBox(c - LAND / 2, dev.d.bottom, c + LAND / 2, dev.d.top)
+    return out

@@ -25,7 +25,7 @@ import hdl21 as h
 import klayout.db as db
 
 from .. import Part
-from ..draw.mos import mos
+from ..draw.mos import landings, mos
 from ..draw.pins import pin
 from ..draw.res import rppd
 from ..draw.route import rect, via_stack, wire
@@ -33,7 +33,6 @@ from ..draw.taps import tap_bar
 from . import guard_ring
 
 PORTS = ["IREF", "VBP", "VBG", "VDD", "VSS"]
-LAND = 0.5  # um, landing along a bar
 SEG_GAP = 1.6  # um, between segments of a row
 AXIS_GAP = 2.4  # um, between the two middle segments: the axis wire passes there
 ROW_GAP = 3.0  # um, between rows
@@ -83,21 +82,15 @@ def _segment(ly, kit, flavour, wf, l, ng, name):
     """One strapped device segment; landings at its +x end (s_up, g_up) and on its drain bar (d_up)."""
     cell = ly.create_cell(name)
     dev = mos(cell, kit, flavour, wf * ng, l, ng, db.DPoint(0.0, 0.0))
-    r = dev.activ.right
-    s_up = db.DBox(r + 0.15, dev.s.bottom, r + 0.15 + LAND, dev.s.top)
-    g_up = db.DBox(r + 0.15, dev.g.bottom, r + 0.15 + LAND, dev.g.top)
-    rect(cell, kit, "Metal1", db.DBox(dev.s.right - 0.01, dev.s.bottom, s_up.right, dev.s.top))
-    rect(cell, kit, "Metal1", db.DBox(dev.g.right - 0.01, dev.g.bottom, g_up.right, dev.g.top))
-    d_up = db.DBox(dev.d.center().x - LAND / 2, dev.d.bottom, dev.d.center().x + LAND / 2, dev.d.top)
-    bbox = dev.bbox + s_up + g_up
-    return cell, dict(s_up=s_up, g_up=g_up, d_up=d_up, s=dev.s, bbox=bbox, activ=dev.activ)
+    lands = landings(cell, kit, dev, sources=1)
+    bbox = dev.bbox + lands["s_up"] + lands["g_up"]
+    return cell, dict(lands, s=dev.s, bbox=bbox, activ=dev.activ)
 
 
 def _row(top, ly, kit, cells, y0):
     """Place segments [outer, inner] of each half left to right as outer|inner|inner|outer, the right
     half mirrored; returns the landings of [outer_left, inner_left, inner_right, outer_right]."""
     (co, to), (ci, ti) = cells
-    wi = ti["bbox"].width()
     # inner left: its right edge AXIS_GAP/2 left of the axis; outer left: SEG_GAP further left
     xi = -AXIS_GAP / 2 - ti["bbox"].right
     xo = xi + ti["bbox"].left - SEG_GAP - to["bbox"].right
@@ -110,7 +103,6 @@ def _row(top, ly, kit, cells, y0):
         tr = db.DTrans(db.DTrans.M90, -x, y0 - t["bbox"].bottom)
         top.insert(db.DCellInstArray(c.cell_index(), tr))
         out.append({k: v.transformed(tr) for k, v in t.items()})
-    del wi
     return out
 
 

@@ -31,7 +31,7 @@ import hdl21 as h
 import klayout.db as db
 
 from .. import Part
-from ..draw.mos import mos
+from ..draw.mos import landings, mos
 from ..draw.pins import pin
 from ..draw.res import rppd
 from ..draw.route import rect, via_stack, wire
@@ -90,10 +90,8 @@ def _device(ly, kit, flavour, w, l, ng, name):
     """One bias device with a tap under its source bar, merged with it; landings toward +x."""
     cell = ly.create_cell(name)
     dev = mos(cell, kit, flavour, w, l, ng, db.DPoint(0.0, 0.0))
-    r = dev.activ.right
-    g_up = db.DBox(r + 0.15, dev.g.bottom, r + 0.15 + xbody_pair.LAND, dev.g.top)
-    rect(cell, kit, "Metal1", db.DBox(dev.g.right - 0.01, dev.g.bottom, g_up.right, dev.g.top))
-    d_up = db.DBox(dev.d.center().x - xbody_pair.LAND / 2, dev.d.bottom, dev.d.center().x + xbody_pair.LAND / 2, dev.d.top)
+    lands = landings(cell, kit, dev, sources=0)
+    g_up, d_up = lands["g_up"], lands["d_up"]
     s = dev.s
     kind = "n" if flavour == "p" else "p"
     left, right = s.left, s.right

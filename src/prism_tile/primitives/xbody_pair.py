@@ -31,7 +31,7 @@ import hdl21 as h
 import klayout.db as db
 
 from .. import Part
-from ..draw.mos import mos
+from ..draw.mos import landings, mos
 from ..draw.pins import pin
 from ..draw.route import rect, via_stack, wire
 from ..draw.taps import tap_bar
@@ -56,7 +56,6 @@ NWELL_MARGIN = 0.4  # um, pfet n-well: drawing to the n-well edge (NW.c 0.31 for
 ISLAND_GAP = {"n": 1.0, "p": 1.9}  # um, between the islands' wells (n: NW.b 0.62, nBuLay 1.8 apart > NBL.b 1.5; p: NW.b1 1.8, different nets)
 RING_GAP = 0.6  # um, well to guard ring (nBuLay 1.0 clear of it, NBL.f 0.5)
 TRUNK_W = 0.3  # um, cross-coupling wires
-LAND = 0.5  # um, landing width along a bar
 
 
 def ports(flavour: str) -> list[str]:
@@ -82,15 +81,10 @@ def _island(ly, kit, p: XbodyPairParams, name: str):
     """One device with its body tap in its own well, as a cell; terminal boxes in its frame."""
     cell = ly.create_cell(name)
     dev = mos(cell, kit, p.flavour, p.w, p.l, p.ng, db.DPoint(TAP_W + TAP_GAP, 0.0))
-    r = dev.activ.right
-    # the source bar runs out towards the axis (+x here) to two landings clear of the drain strips
-    s_land = db.DBox(r + 0.15, dev.s.bottom, r + 0.15 + LAND, dev.s.top)
-    s_up = db.DBox(r + 0.95, dev.s.bottom, r + 0.95 + LAND, dev.s.top)
-    rect(cell, kit, "Metal1", db.DBox(dev.s.right - 0.01, dev.s.bottom, s_up.right, dev.s.top))
-    # the gate strap runs out the same way to its landing
-    g_up = db.DBox(r + 0.15, dev.g.bottom, r + 0.15 + LAND, dev.g.top)
-    rect(cell, kit, "Metal1", db.DBox(dev.g.right - 0.01, dev.g.bottom, g_up.right, dev.g.top))
-    d_up = db.DBox(dev.d.center().x - LAND / 2, dev.d.bottom, dev.d.center().x + LAND / 2, dev.d.top)
+    # the source bar runs out towards the axis (+x here) to two landings, the first for the
+    # cross-coupling, the second for a parent; the gate strap to one
+    lands = landings(cell, kit, dev, sources=2)
+    s_land, s_up, g_up, d_up = lands["s_up"], lands["s_up2"], lands["g_up"], lands["d_up"]
     tap = db.DBox(0.0, dev.s.bottom, TAP_W, dev.activ.top)
     b = tap_bar(cell, kit, tap, "p" if p.flavour == "n" else "n")
     b_land = db.DBox(b.left, b.bottom, b.right, b.bottom + 0.6)  # 0.19 um2 of Metal2 (Mn.d 0.144)

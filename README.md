@@ -13,7 +13,7 @@ reuse and cross-coupled back gates, and a constant-gm bias cell beside it.
 |---|---|---|---|
 | `xbody_pair` | ihp-sg13g2 | two sg13_lv_nmos, W = 20 um (8 x 2.5 um), L = 0.13 um, each in its own nBuLay-isolated p-well; body of M1 on S2, body of M2 on S1; guard ring | DRC, LVS, extraction; row xbody_boost at 21 corners |
 | `xbody_pair_p` | ihp-sg13g2 | two sg13_lv_pmos, W = 40 um (8 x 5 um), L = 0.13 um, each in its own n-well; bodies cross-coupled; guard ring | DRC, LVS, extraction |
-| `xbody_pair_self`, `xbody_pair_p_self` | ihp-sg13g2 | the same pairs with each body on its own source (back-gate study) | built; not yet in a signoff config |
+| `xbody_pair_self`, `xbody_pair_p_self` | ihp-sg13g2 | the same pairs with each body on its own source (back-gate study) | DRC, LVS, extraction; no row of their own yet |
 | `reuse_stack` | ihp-sg13g2 | the LNA's differential current-reuse core: the pfet pair over the nfet pair, Mbp 160/2 um, Mbn 2/0.13 um, Rf about 1 kohm, Rb about 10 kohm (rppd) | DRC, LVS, extraction; row reuse_boost at 21 corners |
 | `cascode_mirror` | ihp-sg13g2 | the LNA's bias: self-biased wide-swing cascoded nfet mirror 1:5 from IREF (15 uA) into a pfet diode of 4 Mbp fingers (VBP, N = 10), and a replica giving VBG of about 0.22 V | DRC, LVS, extraction; rows mirror_ratio at 21 corners and mirror_mc over 30 samples |
 | `mim_array` | ihp-sg13g2 | cap_cmim units of 30 x 30 um (1.355 pF) in parallel, 3 x 5 = 20.3 pF, shield ring to VSS | DRC, LVS, extraction; row mim_cap at 21 corners, mim_bottom (stretch) |
