@@ -5,7 +5,9 @@ field of Rules names its rule.
 """
 import functools
 import os
+import shutil
 import sys
+import tempfile
 
 from . import Kit, KitError, Rules
 
@@ -100,7 +102,16 @@ def pcell_lib():
     for p in (base, api):
         if p not in sys.path:
             sys.path.append(p)
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit's loader writes each preprocessed PCell module to a fixed name in the temporary
+    # folder and deletes it after import, so two processes loading at once (parallel builds, the
+    # faults check) delete each other's files. Each process gets a folder of its own.
+    saved = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="prism-tile-pcells-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = saved
 
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:

@@ -1,0 +1,20 @@
+"""The kit's PCell library loads in several processes at once (parallel builds, the faults check).
+
+The kit's loader writes preprocessed modules to fixed names in the temporary folder; without a
+folder of its own per process, two loads at once delete each other's files and one import fails.
+"""
+import os
+import subprocess
+import sys
+
+from conftest import ROOT
+
+LOAD = "from prism_tile.kits import kit; kit('ihp-sg13g2').pcell_lib(); print('loaded')"
+
+
+def test_eight_loads_at_once():
+    env = dict(os.environ, PYTHONPATH=os.path.join(ROOT, "src"))
+    procs = [subprocess.Popen([sys.executable, "-c", LOAD], env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for _ in range(8)]
+    results = [p.communicate(timeout=120) + (p.returncode,) for p in procs]
+    failed = [err[-300:] for out, err, rc in results if rc != 0 or "loaded" not in out]
+    assert not failed, failed
