@@ -31,6 +31,12 @@ def test_ring_with_one_grid_step_gap_fails(tmp_path):
     assert not v.ok and "guard ring missing: M1" in str(v)
 
 
+@pytest.mark.parametrize("sides", ["b", "btl", "tlr"])
+def test_ring_contacted_on_fewer_than_four_sides_fails(tmp_path, sides):
+    v = run(lc.ringed_nfet(str(tmp_path), sides=sides), "ringed")
+    assert not v.ok and "guard ring missing: M1" in str(v)
+
+
 def test_body_on_vss_needs_no_isolated_well(tmp_path):
     gds, spice = lc.ringed_nfet(str(tmp_path))
     v = layout_rules.check(gds, spice, "ringed", KIT, substrate="VSS")

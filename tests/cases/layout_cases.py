@@ -67,8 +67,9 @@ def finger(cell, x: float, y: float, g: str | None, s: str | None, d: str | None
     return db.DBox(activ.left, y - GAT_C, activ.right, cy + pad)
 
 
-def tap_ring(cell, inner: db.DBox, slit: float = 0.0, label: str | None = None) -> db.DBox:
-    """A tap annulus of width RING_W around `inner`, a contact on each side, Metal1 over it.
+def tap_ring(cell, inner: db.DBox, slit: float = 0.0, label: str | None = None, sides: str = "btlr") -> db.DBox:
+    """A tap annulus of width RING_W around `inner`, a contact on each of `sides` (b, t, l, r),
+    Metal1 over it.
 
     `slit` > 0 cuts a gap that wide through its Activ and Metal1 on the left side, a quarter of
     the way up. Returns the outer box."""
@@ -86,13 +87,14 @@ def tap_ring(cell, inner: db.DBox, slit: float = 0.0, label: str | None = None) 
     cell.shapes(K.layer(ly, "Metal1")).insert(metal)
     h = RING_W / 2
     c = outer.center()
-    for at in (
-        db.DPoint(c.x, outer.bottom + h),
-        db.DPoint(c.x, outer.top - h),
-        db.DPoint(outer.left + h, c.y),
-        db.DPoint(outer.right - h, c.y),
+    for side, at in (
+        ("b", db.DPoint(c.x, outer.bottom + h)),
+        ("t", db.DPoint(c.x, outer.top - h)),
+        ("l", db.DPoint(outer.left + h, c.y)),
+        ("r", db.DPoint(outer.right - h, c.y)),
     ):
-        _contact(cell, at)
+        if side in sides:
+            _contact(cell, at)
     if label:
         _label(cell, "Metal1", db.DBox(c.x - h, outer.bottom, c.x + h, outer.bottom + RING_W), label)
     return outer
@@ -142,11 +144,12 @@ def _new(name: str):
     return ly, ly.create_cell(name)
 
 
-def ringed_nfet(out: str, slit: float = 0.0, drop: tuple = ()) -> tuple[str, str]:
-    """Cell `ringed`: one nfet, body VSS, in a p+ guard ring labelled VSS; `slit` opens the ring."""
+def ringed_nfet(out: str, slit: float = 0.0, drop: tuple = (), sides: str = "btlr") -> tuple[str, str]:
+    """Cell `ringed`: one nfet, body VSS, in a p+ guard ring labelled VSS; `slit` opens the ring;
+    `sides` says which sides of the ring carry a contact."""
     ly, cell = _new("ringed")
     dev = finger(cell, 0.0, 0.0, "G", "S", "D")
-    tap_ring(cell, dev.enlarged(RING_GAP, RING_GAP), slit, "VSS")
+    tap_ring(cell, dev.enlarged(RING_GAP, RING_GAP), slit, "VSS", sides)
     net = spice("ringed", ["D", "G", "S", "VSS"], [("M1", "D", "G", "S", "VSS")])
     return write(ly, "ringed", net, out, drop)
 

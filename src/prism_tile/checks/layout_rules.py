@@ -5,7 +5,8 @@ is read. Two rules are held:
 
   guard ring missing: every transistor gate lies in the hole of a closed guard ring, and that
     hole holds the whole of every n-well that holds or touches the gate. A guard ring is an Activ
-    annulus that no GatPoly crosses and that carries contacts landed on Metal1. The n+ tap ring
+    annulus that no GatPoly crosses and that carries contacts landed on Metal1 on each of its four
+    sides. The n+ tap ring
     of an isolated p-well, or the n-tap ring of a pfet's own n-well, lies inside its n-well: its
     hole cannot hold the whole n-well, so it is no guard ring.
 
@@ -335,7 +336,7 @@ def check(gds_path: str, netlist_path: str, cell_name: str, kit_name: str, subst
 
     # guard rings: contacted taps with a hole; a gate is ringed when one hole holds it and its wells
     taps = active.not_interacting(poly)
-    rings = taps.interacting(cont & metal1)
+    rings = _contacted_rings(taps, cont & metal1)
     ring_holes = rings.holes()
     well_outlines = nwell.hulls()
     unringed = db.Region()
@@ -398,6 +399,27 @@ def check(gds_path: str, netlist_path: str, cell_name: str, kit_name: str, subst
             line += f", isolated p-well {'yes' if iso else 'no'}"
         found.append(line)
     return Verdict(cell_name, not problems, problems, notes, found)
+
+
+def _contacted_rings(taps: db.Region, landed: db.Region) -> db.Region:
+    """The tap annuli that carry landed contacts on each of their four sides: a ring tied on one
+    side only is no guard ring."""
+    rings = db.Region()
+    for poly in taps.each():
+        if poly.holes() == 0:
+            continue
+        outer = poly.bbox()
+        hole = db.Region(poly).holes().bbox()
+        sides = (
+            db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+            db.Box(outer.left, hole.top, outer.right, outer.top),
+            db.Box(outer.left, outer.bottom, hole.left, outer.top),
+            db.Box(hole.right, outer.bottom, outer.right, outer.top),
+        )
+        on_ring = landed & db.Region(poly)
+        if all(not (on_ring & db.Region(side)).is_empty() for side in sides):
+            rings.insert(poly)
+    return rings
 
 
 def _no_match(m: Mos, fingers: list[LayoutMos]) -> str:
