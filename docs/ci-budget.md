@@ -12,6 +12,7 @@ makes one more `.venv` in its copy of the project).
 | 2026-12-23 | c9076a3 | primitives_ihp: + xbody_pair_p, reuse_stack; bench reuse at 21 corners; `make check-layout` on 3 cells; faults no_deep_nwell_layout_check, no_guard_ring | 94 s | not timed |
 | 2026-12-23 | 8329391 | primitives_ihp: + cascode_mirror, mim_array, the two self twins; benches mirror (21 corners and 30 samples) and mim at 21 corners | 137 s | 149 s, and one fault failed: see below |
 | 2026-12-23 | e9f0280 | as 8329391, with the kit's PCell library loaded in a folder of each process's own | 162 s | 147 s |
+| 2026-12-23 | c5e7f34 | as e9f0280, a guard ring contacted on all four sides; run with PDK_ROOT, PDK and FLOW_HOME unset | 136 s | not timed |
 
 Where the time went in the first run (2 cores): `.venv` and the build about 20 s, pytest 1.7 s, signoff
 about 20 s (KLayout DRC 5 s, the fault's copy, build and LVS 4 to 14 s, 21 xbody runs 1 s).
