@@ -65,3 +65,14 @@ def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=1.2, tem
     if not values:
         raise RunError(f"{deck} printed no `name = value` line")
     return values
+
+
+def op_and_bench(tmp, op_deck: str, bench: str, cell: str, root: str) -> tuple[dict, dict]:
+    """A hand check's two runs on the schematic of `cell` at tt: the operating-point deck given as
+    text, and the bench deck; returns the printed values of each."""
+    netlist = os.path.join(root, "build", "netlist", cell + ".spice")
+    op_sp = os.path.join(str(tmp), "op.sp")
+    with open(op_sp, "w") as f:
+        f.write(op_deck)
+    op = run(op_sp, os.path.join(str(tmp), "op"), [netlist])
+    return op, run(bench, os.path.join(str(tmp), "bench"), [netlist])

@@ -7,7 +7,7 @@ import re
 import hdl21 as h
 import pytest
 
-from ngspice_run import run
+from ngspice_run import op_and_bench
 from prism_tile.kits import kit
 from prism_tile.primitives import cascode_mirror
 
@@ -61,11 +61,7 @@ print i_test_ua
 
 
 def test_output_current_against_n_times_iref(tmp_path):
-    netlist = os.path.join(ROOT, "build/netlist/cascode_mirror.spice")
-    op_sp = tmp_path / "op.sp"
-    op_sp.write_text(OP_DECK)
-    op = run(str(op_sp), str(tmp_path / "op"), [netlist])
-    bench = run(BENCH, str(tmp_path / "bench"), [netlist])
+    op, bench = op_and_bench(tmp_path, OP_DECK, BENCH, "cascode_mirror", ROOT)
     # the nfet mirror gives K x IREF = 75 uA into the diode, the test pfet twice that
     assert op["i_mc2_ua"] == pytest.approx(5 * 15.0, rel=0.02)
     assert abs(op["i_mdp_ua"]) == pytest.approx(op["i_mc2_ua"], rel=0.01)

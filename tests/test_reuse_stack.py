@@ -7,7 +7,7 @@ import re
 import hdl21 as h
 import pytest
 
-from ngspice_run import run
+from ngspice_run import op_and_bench
 from prism_tile.kits import kit
 from prism_tile.primitives import reuse_stack
 
@@ -60,11 +60,7 @@ print id_mn_ua
 
 
 def test_gm_ratio_matches_operating_point_at_tt(tmp_path):
-    netlist = os.path.join(ROOT, "build/netlist/reuse_stack.spice")
-    op_sp = tmp_path / "op.sp"
-    op_sp.write_text(OP_DECK)
-    op = run(str(op_sp), str(tmp_path / "op"), [netlist])
-    bench = run(os.path.join(ROOT, "benches/reuse_stack/reuse.sp"), str(tmp_path / "bench"), [netlist])
+    op, bench = op_and_bench(tmp_path, OP_DECK, os.path.join(ROOT, "benches/reuse_stack/reuse.sp"), "reuse_stack", ROOT)
     # (gmn + gmp) / gmn from the devices against the bench's two small-signal currents
     assert bench["gm_ratio"] == pytest.approx(op["ratio_op"], rel=0.05)
     assert bench["gmn_ms"] == pytest.approx(op["gmn_op"] * 1e3, rel=0.05)

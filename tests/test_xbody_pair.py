@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from ngspice_run import RunError, run
+from ngspice_run import RunError, op_and_bench, run
 from prism_tile.kits import kit
 from prism_tile.primitives import xbody_pair
 
@@ -66,11 +66,7 @@ print ratio_pct
 
 
 def test_gm_boost_matches_gmb_over_gm_at_tt(tmp_path):
-    netlist = os.path.join(ROOT, "build/netlist/xbody_pair.spice")
-    op_sp = tmp_path / "op.sp"
-    op_sp.write_text(OP_DECK)
-    op = run(str(op_sp), str(tmp_path / "op"), [netlist])
-    bench = run(os.path.join(ROOT, "benches/xbody_pair/xbody.sp"), str(tmp_path / "bench"), [netlist])
+    op, bench = op_and_bench(tmp_path, OP_DECK, os.path.join(ROOT, "benches/xbody_pair/xbody.sp"), "xbody_pair", ROOT)
     # the bench's ratio of two small-signal currents against the device's own gmb/gm: within 10 %,
     # which a factor of 2 or a body driven in the wrong sense would break
     assert bench["gm_boost_pct"] == pytest.approx(op["ratio_pct"], rel=0.10)
