@@ -1,18 +1,24 @@
-# prism-tile: one target per product; files as targets.
-# `make`       builds .venv and every netlist and layout that a signoff config lists, into build/
-# `make test`  pytest, the build, the layout check, `signoff run` on every signoff/*.toml, then
-#              prints signoff/pending
+# ------------------------------------------------------------------------------------------------
+# Makefile
+# Views, tests and sign-off of prism-tile
+# ------------------------------------------------------------------------------------------------
 
-PY      := .venv/bin/python
-SRC     := $(shell find src/prism_tile -name '*.py')
-IHP     := xbody_pair xbody_pair_self xbody_pair_p xbody_pair_p_self reuse_stack cascode_mirror mim_array guard_ring
-MOSCELLS := xbody_pair xbody_pair_self xbody_pair_p xbody_pair_p_self reuse_stack cascode_mirror
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VIEWS   := $(foreach c,$(IHP),build/gds/$(c).gds build/netlist/$(c).spice)
+PY       := .venv/bin/python
+TILE     := PYTHONPATH=src $(PY) -m prism_tile.cli
+SRC      := $(shell find src/prism_tile -name '*.py')
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KIT      := ihp-sg13g2
 
-.PHONY: all test pytest signoff check-layout
+# kits: the machine's own folder where the environment names none
+export PDK_ROOT ?= /opt/pdk
 
-all: $(VIEWS)
+# views in parallel, one job a core
+MAKEFLAGS += -j$(shell nproc)
+
+.PHONY: all test pytest signoff check-layout datasheet
+.DELETE_ON_ERROR:
+
+all:
 
 .venv/done: pyproject.toml
 	python3 -m venv .venv
@@ -20,17 +26,40 @@ all: $(VIEWS)
 	$(PY) -m pip install --quiet -e .
 	touch $@
 
+# cells of every signoff config
+build/cells.mk: $(CONFIGS) src/prism_tile/cli.py .venv/done
+	@mkdir -p build
+	$(TILE) cells $(CONFIGS) > $@
+
+include build/cells.mk
+
+VIEWS  := $(foreach c,$(CELLS),build/gds/$(c).gds build/netlist/$(c).spice)
+
+all: $(VIEWS) build/bench/lna_bias.param
+
 build/gds/%.gds build/netlist/%.spice: $(SRC) .venv/done
-	PYTHONPATH=src $(PY) -m prism_tile.cli build $* --kit ihp-sg13g2 --out build
+	$(TILE) build $* --kit $(KIT) --out build
+
+build/bench/lna_bias.param: $(SRC) .venv/done
+	@mkdir -p build/bench
+	$(TILE) bench-params --kit $(KIT) > $@
+
+# the project's layout check on every cell with transistors
+LAYOUT_CELLS := $(filter-out guard_ring% mim_array%,$(CELLS))
 
 check-layout: all
-	@rc=0; for c in $(MOSCELLS); do PYTHONPATH=src $(PY) -m prism_tile.cli check-layout $$c --kit ihp-sg13g2 --build build || rc=1; done; exit $$rc
+	$(TILE) check-layout $(LAYOUT_CELLS) --kit $(KIT) --build build
 
 pytest: all
 	$(PY) -m pytest -q
 
 signoff: all
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+doc/primitives_sg13g2.md: build/signoff/primitives_ihp/spec/values.csv $(SRC) .venv/done
+	$(TILE) datasheet signoff/primitives_ihp.toml --kit $(KIT) > $@
+
+datasheet: doc/primitives_sg13g2.md
 
 test: all
 	@rc=0; \
@@ -39,3 +68,7 @@ test: all
 	for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$rc
+
+# the primitives' rows at the passive crossings, a run outside CI
+doc/passives_sg13g2.csv: $(VIEWS) signoff/primitives_ihp.toml signoff/primitives_ihp.limits.toml $(wildcard benches/*/*.sp) src/prism_tile/views/passives.py
+	PYTHONPATH=src $(PY) -m prism_tile.views.passives --out $@

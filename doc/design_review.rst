@@ -1,34 +1,512 @@
-Second review of the plan: cases that held
-==========================================
+Design review: findings and what shows them
+===========================================
 
-Cases of the second review, read against the plan and the specification. Each that held is
-entered here in short. Neither part is built yet, so neither case was simulated; each rule is
-written into the pending row of the part it binds (signoff/pending), and is dropped with it only
-when the part is built and meets the rule.
+1. What was reviewed
+--------------------
 
-Case 1: no bench starts the constant-gm bias cell from zero
------------------------------------------------------------
+This document holds, in one table, every finding of three reviews and what covers it now. Rows 1 to
+13 are the findings of "prism-tile: design review of the plan", sections 1 to 13, its review of the
+plan before any work began. Rows 14 to 19 are sections 14 to 19 of the same document, its review of
+the LNA steps after Release 1 on SG13G2. Rows C1 and C2 are the two cases of the second review of
+the plan that held. That review read the plan against the specification. Rows R1 to R16 are the
+findings of the review repairs of Release 1 on SG13G2, found on Release 1 as committed at a1a1f86.
 
-Held. A constant-gm loop has a second stable state at zero current. Every planned bench solves a
-DC operating point first, and ngspice may find the conducting state whether or not a supply ramp
-reaches it; the ``iip3`` transient starts from that point. The idd row has only a maximum, so a
-cell that never starts passes it. No planned fault removes the start-up device.
+2. How to read the table
+------------------------
 
-Rule for ``cgm_bias`` (rows ``unbuilt:ihp:cgm_bias`` and ``unbuilt:sky130:cgm_bias``): a start-up
-bench ramps VDD from 0 V with every node at 0 V (``uic``), slowly and fast, at all 21 corners, and
-requires the supply current to settle at its operating-point value; ``make test`` runs it; a
-planted fault that removes the start-up device must fail it.
+The column No. gives the finding's number in its review, and the finding column names it. The
+failing case is what fails without the fix. Its figures are the reviews' own, made as each review's
+section states.
 
-Case 2: the output polarity is not defined
-------------------------------------------
+Severity is high where a row or gate would be met falsely or not at all, medium where a figure is
+off and a later check would catch it, and low where the finding concerns a budget or the process.
+Where a review gave H, M or L, that grade is kept.
 
-Held. INP drives the gate of branch A and the sources of branch B, so OUT_A falls and OUT_B rises
-when INP rises. The plan does not say which branch output is OUTP. Every row measures magnitudes
-only, LVS compares layout and schematic that share one choice, and the Verilog-A model is held to
-magnitudes, so an inverted LNA or model passes everything. A receiver that decodes pulse polarity
-would get inverted data.
+The fix column gives the fix now in the plan or in the code, or the reason there is none. The column
+of the test or run names what covers the fix. A step is a step of the order of work ("prism-tile:
+architecture", section 12), and "architecture, section N" cites the same document.
 
-Rule for ``sfbcg_lna`` and its Verilog-A view (rows ``unbuilt:*:sfbcg_lna`` and
-``unbuilt:*:view_veriloga``): OUTP is OUT_B and OUTN is OUT_A, so the LNA is non-inverting; a test
-holds the real part of v(outp,outn)/v(inp,inn) at 400 MHz positive on the extracted LNA of each
-kit and on the Verilog-A model.
+The state gives what that test or run shows now, naming the run and the commit it ran at, or "not
+built" with the step that will build it. The rows R1 to R16 read "to be measured" until the repaired
+Release 1 is signed off.
+
+3. Findings
+-----------
+
+Table 1 lists the findings in the order of the reviews, the review of the plan first.
+
+.. list-table:: Table 1. Findings, fixes and what shows them
+   :header-rows: 1
+   :widths: 4 12 22 6 22 14 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or the reason for none
+     - Test or run that covers it
+     - State
+
+   * - 1
+     - Input transconductance target twice too large.
+     - The plan sized each branch for Gm = 10 mS. An ideal SFBCG model gives a differential Zin of
+       50 ohm at 10 mS and 100 ohm at 5 mS, so S11 is -9.5 dB at every corner.
+     - high
+     - Gm = gmn + gmp + gmb of about 5 mS a branch, about 0.15 mA a branch (architecture,
+       section 6).
+     - A sizing test that compares the ideal-model Zin with eq. (5) at one point (step 5).
+     - Not built. Step 5 writes the sizing test. At the fix's current the reuse stack gives gmn +
+       gmp = 3.97 mS at tt and 3.17 to 4.32 mS over the corners, before gmb, which the xbody bench
+       puts at 11 to 13 % of gmn (benches ``reuse`` and ``xbody`` of
+       ``signoff run signoff/primitives_ihp.toml`` at c9076a3, extracted).
+
+   * - 2
+     - Equation (8) has the wrong sign on its 1.
+     - With Gm = 5 mS a branch and Rf = 1 kohm the ideal model gives a gain of 9.0 and eq. (8)
+       gives 11. Rf sized from eq. (8) for 11 dB gives 3.8 dB.
+     - medium
+     - The sizing uses the form that KCL at a branch output gives, ``|Av| = (gm1 + gm2) Rf - 1``,
+       and records the paper's sign as a finding. The gain hand check compares against the derived
+       form (architecture, section 6).
+     - A sizing test of both forms against a simulation at one point (step 5).
+     - Not built. Step 5 writes the sizing test.
+
+   * - 3
+     - ngspice refuses a one-port .sp, and the inputs have no DC path.
+     - A deck with one floating 100 ohm port stops with "Only one RF Port is found, we need at least
+       two!" on ngspice 45. With the inputs reached only through MIM capacitors the operating point
+       is singular. Every S11, gain and band row would give no value.
+     - high
+     - Port 2 lies across the outputs at 1 Mohm, 10 Mohm DC paths hold the inputs, and gain and band
+       come from .ac in the same run (architecture, sections 1 and 6).
+     - The ``ac`` bench at tt and its hand check (step 5).
+     - Not built. Step 5 writes the bench and its hand check.
+
+   * - 4
+     - The primitives could not compose the LNA.
+     - MN and MP were claimed by both reuse_stack and xbody_pair. Mbp, Mbn and Rf had no owner. The
+       mirror gave a current where the Mbp gates need a voltage, and the MIM shield ring had no pin.
+     - high
+     - Each device has one owner. The reuse_stack holds the two xbody_pairs, Mbp, Mbn, Rf and the
+       bias resistors. The cascode_mirror ends in a pfet diode (VBP) and a replica (VBG), and
+       mim_array has a VSS pin (architecture, section 5).
+     - LVS of the LNA built only from the primitives (step 6).
+     - Not built. Step 6 builds the LNA. Each primitive holds only its own devices, and the LVS of
+       ``signoff run signoff/primitives_ihp.toml`` at 9ab04b9 gave xbody_pair "2 devices and 8 ports
+       match", xbody_pair_p "2 devices and 7 ports match", reuse_stack "12 devices and 14 ports
+       match", cascode_mirror "8 devices and 5 ports match" and mim_array "1 devices and 3 ports
+       match". Row R9 found that two sizes of one primitive merge their cells in one layout.
+
+   * - 5
+     - The stack has no headroom at ss, 1.08 V, -40 C, and SKY130 none at 1.62 V.
+     - With both gates on node G and Rf to the output, each amplifying device sits at VDS = VGS. At
+       ss_lv_cold the NMOS and PMOS need 0.60 + 0.60 V on SG13G2 before Mbp and the foot. A branch
+       set for 235 uA at tt carries 57 uA there, with Mbp in triode (17 mV), Gm -59 % and S11 about
+       -7.7 dB. SKY130 needs 0.83 + 1.00 V against 1.62 V.
+     - high
+     - MP's gate is joined to MN's gate by a MIM capacitor for signals and biased apart for DC (VBG
+       through a high-ohmic rppd from a replica), so that MP needs only its saturation voltage.
+       Sizing starts at ss_lv_cold (architecture, section 6).
+     - An ``ac`` run at ss_lv_cold on the schematic (step 5), and the branch current and Mbp's VSD
+       from the ``reuse`` bench (step 2).
+     - The ``reuse`` bench of ``signoff run signoff/primitives_ihp.toml`` at 9ab04b9, on the
+       extracted reuse_stack with VBG = 0.2 V and VBP from an 80/2 um pfet diode at 75 uA (the
+       mirror's MDP), gave 145.2 uA a branch at ss_lv_cold with Mbp's VSD at 0.254 V and MP's at
+       0.156 V, and 149.3 uA at tt with 0.478 V and 0.154 V. The tightest device is MP. At sf_lv_hot
+       its VSD is 0.078 V and gm_ratio falls to 1.732, still above 1.5. The mirror's replica gives
+       VBG as "The bias mirror on SG13G2: how its sizes were reached", section 5, states. The ``ac``
+       run is not built, and step 5 writes it.
+
+   * - 6
+     - Wildcard pending rows could hide a met row that regresses.
+     - A met row (gain) regresses later while ``lna_ihp:*`` stays locked. The project could list
+       ``lna_ihp:spec:gain`` again, and CI would pass.
+     - high
+     - The locked ``NAME:*`` rows are first-layout permissions. At each review the lock is narrowed
+       to the items still unmet, so that a met row can only fail CI (architecture, section 1).
+     - The comparison of the project's pending list with the lock, at each review.
+     - The project's pending list names each failing item of primitives_ihp in place of
+       ``primitives_ihp:*``. The lock check of ``signoff run signoff/primitives_ihp.toml`` at
+       5c8a584 printed "0 pending rows are not on the locked list". The lock's rows
+       ``primitives_ihp:drc:*``, ``primitives_ihp:lvs:*`` and ``primitives_ihp:pex:*`` for sets of
+       the size list likewise permit only cells listed by name.
+
+   * - 7
+     - half_width_input may not fail S11.
+     - The mirror fixes the branch current, so halving W moves gm by 1/sqrt(2) at most in strong
+       inversion and hardly at all in weak inversion. A matched 100 ohm Zin rises to about 125 to
+       141 ohm, and an S11 of about -15 to -19 dB passes.
+     - high
+     - The fault halves all four input devices (MN and MP of both branches). The sizing report shows
+       the faulted S11 and gain at all 21 corners on the schematic before layout. A fault that the
+       rows don't catch is a listed miss that blocks a release and goes to review, and no row is
+       moved toward its limit (architecture, section 9).
+     - The sizing report's table of the faulted S11 and gain at 21 corners (step 5).
+     - Not built. Step 5 writes the sizing report, and step 6c plants the fault on the LNA.
+
+   * - 8
+     - wrong_mirror_ratio against a maximum-only idd row.
+     - At 0.35 to 0.7 mA, a ratio drawn 25 % high or any ratio drawn low never exceeds 1.2 mA. At
+       twice the current Mbp leaves saturation at the 1.08 V corners.
+     - high
+     - The planted error is upward, 1:N to 1:4N. The sizing report states the smallest upward ratio
+       error that idd catches at some corner (architecture, section 9).
+     - The fault entry and that threshold in the sizing report (steps 3 and 5).
+     - The mirror is built with K = 5 and N = 10, so that Mbp carries 150 uA from an IREF of 15 uA,
+       and its ratio and mismatch rows hold ("The bias mirror on SG13G2: how its sizes were
+       reached", section 5). The fault and the threshold are not built. Step 5 writes the threshold,
+       and step 6c plants the fault on the LNA.
+
+   * - 9
+     - The guard-ring check had no valid target.
+     - The check fails any gate outside a closed ring, but only the guard_ring tile drew a ring. The
+       clean reuse_stack fails the check, and on guard_ring alone a removed ring leaves no gate.
+     - high
+     - Every transistor primitive draws its ring by default (``ring`` parameter). The fault is
+       planted on xbody_pair, then on sfbcg_lna, and a ringless tile is a test case that must fail
+       (architecture, sections 5 and 8).
+     - The layout check's tests (tests/test_layout_rules.py) and the fault no_guard_ring (step 2).
+     - At c9076a3 every transistor primitive drew its ring, ``make check-layout`` passed on
+       xbody_pair, xbody_pair_p and reuse_stack, and ``signoff run signoff/primitives_ihp.toml``
+       caught the faults no_guard_ring ("guard ring missing") and no_deep_nwell ("isolated p-well
+       missing") with it. The check's tests gave a closed ring, a gap of one grid step, an nBuLay
+       edge in and out, two devices in both orders, ``ring=False`` and unreadable inputs their
+       verdicts. From e0fcad5 a ring must also carry contacts on all four sides. Row R10 found that
+       the check claims a ring for devices it never located, so its verdict on cascode_mirror shows
+       nothing until R10 is measured.
+
+   * - 10
+     - A constant-gm bias raises idd 1.3 to 1.5 times at 125 C.
+     - Constant gm needs I proportional to T/R (weak inversion) up to T^1.5/R^2 (strong), and rppd
+       rises 2 % from 27 to 125 C. A 0.8 mA design at tt reads 1.1 to 1.3 mA at ss_hv_hot in Release
+       3, after idd was met in Release 2 with a flat reference, and the row could not be listed
+       again.
+     - high
+     - idd is budgeted at 0.7 mA at tt, the Release 2 bench's reference follows I proportional to
+       T^1.5, and the bias cell has a start-up device (architecture, section 6). Row 15 widens the
+       reference to both bounds of the law.
+     - idd at all 21 corners under the T^1.5 reference law (step 5).
+     - Not built. Step 5 writes the benches and their reference.
+
+   * - 11
+     - CI would not end within 60 minutes on 2 cores.
+     - About 650 ngspice runs across both kits (the plan counted 300), 12 Magic extractions of the
+       whole LNA with 800 to 1,600 MIM units, and DRC and LVS on four configs take 45 to 95 minutes
+       on 2 cores.
+     - low
+     - One ``ac`` bench serves .op, .sp, .ac and .noise (one run a corner), short-form runs take
+       near 3 s (``iip3`` near 10 s), an LNA has at most 64 MIM units, and CI is timed on 2 cores
+       whenever a config or fault is added. Every corner and fault stays (architecture, section 7).
+     - The timings of "CI time budget", sections 3 and 6.
+     - CI was timed on 2 cores after each config or fault was added, and every 2-core time is under
+       three minutes ("CI time budget", section 3). Magic extracts a 64-unit MIM array, the LNA's
+       whole budget, in under two seconds ("CI time budget", section 6).
+
+   * - 12
+     - Steps too large for three-hour issues.
+     - Five SKY130 primitives with hand-drawn devices fell in one issue, and the whole LNA layout,
+       sign-off and two faults in another. Corners were closed after layout, though row 5 changes
+       the topology.
+     - low
+     - Steps 4, 6 and 8 are split, and corners are closed on the schematic in step 5 before any
+       layout (architecture, section 12).
+     - Each issue's closing figures.
+     - Step 1 closed with its figures in the issue's closing note. The closing notes of steps 2
+       and 3 are not recorded here.
+
+   * - 13
+     - Coupling capacitors against the area row on SG13G2.
+     - cap_cmim is 1.5 fF/um2, so six capacitors of 20 to 40 pF need 80,000 to 160,000 um2 of plate
+       against the 100,000 um2 area row (stretch), and row 5 adds two bridges.
+     - low
+     - MIM lies over the core, and the sizing reports area against the row with each capacitor sized
+       at its worst corner (architecture, section 6).
+     - The area figure of each signoff run (steps 5 and 6).
+     - In ``signoff run signoff/primitives_ihp.toml`` at 9ab04b9 the MIM unit is 30 x 30 um
+       and 1.355 pF, and the 15-unit array (20.3 pF nominal, 20.39 pF extracted at tt) takes
+       17,043 um2 with its ring, 839 um2 a pF. The reuse_stack takes 3,076 um2 and the
+       cascode_mirror 5,714 um2. At that density 64 units take about 73,000 um2, so the area row
+       holds only if the core and the mirror stay near 9,000 um2. The sizing (step 5) sets the
+       capacitor counts, and row 18 carries the area forward.
+
+   * - 14
+     - The NF definition is not fixed.
+     - ngspice 45 gives a port's z0 no noise, while every real resistor is noisy at the corner's
+       temperature. A deck that divides by the noise of a source resistor at 398 K reads a true
+       5.40 dB as 4.47 dB at ss_lv_hot, and the half-width fault's 6.63 dB as 5.59 dB, so the only
+       row that catches that fault would miss it. At -40 C the same form reads 6.09 dB. A hand check
+       fitted to the same simulations can't tell the forms apart.
+     - high
+     - F = 1 + inoise^2 / (4 k 290 K 100 ohm) with the noiseless port, written once. The schematic
+       probe used this form, so its figures stand.
+     - A test that runs the same deck code on a matched resistive attenuator of loss L at -40, 27
+       and 125 C and expects F = 1 + (L - 1) T / 290 K.
+     - Not built. Step 5 writes the ``ac`` bench and the attenuator test.
+
+   * - 15
+     - The bench reference covers one bound of the constant-gm law.
+     - A constant-gm cell gives I proportional to T/R up to T^1.5/R^2, 1.33 to 1.53 times the 27 C
+       current at 125 C. Closing the rows under T^1.5 alone leaves the T law unshown (265 against
+       306 uA a branch at ss_lv_hot, the NF corner), and the reference ignores rppd's corners. MP's
+       VSD is tightest at sf_lv_hot (0.078 V), so sizing at ss_lv_cold alone starts at the wrong
+       corner.
+     - medium
+     - The law's exponent is a bench parameter. The project's config adds the hot low-supply corners
+       under the T law and scales IREF by 1/R in the resistor crossings. Sizing checks ss_lv_cold
+       (stack headroom) and the hot low-supply corners (MP's VSD, NF) together.
+     - Those corners in CI.
+     - Not built. Step 5 writes the reference and the project's LNA config.
+
+   * - 16
+     - The bench's well capacitance can drop out silently.
+     - The benches add the junction of each isolated p-well (40 to 50 fF, about 106 um2 of nBuLay
+       island at 7.5 um fingers) on inner body nets. signoff's extracted netlist renames inner nets,
+       and under a layout fault only nets labelled in the top cell are reachable. ngspice accepts a
+       capacitor on a node that does not exist, warns of a singular matrix and finishes, so S11, the
+       upper band edge and the Monte Carlo rows are computed without the wells.
+     - medium
+     - Both body nets are labelled in the LNA's top cell. Each deck prints the DC difference between
+       each capacitor's node and its body net, held under 1 mV by a [[goal]].
+     - That goal in every run, and a planted misnamed node that must fail it.
+     - Not built. Step 5 writes the decks and their goal, and step 6 labels the body nets in the
+       LNA's top cell. Row R16 sets the load that the benches add.
+
+   * - 17
+     - bias_drift measures the bench's law.
+     - Every current is a multiple of IREF, so under T^1.5 the row reads 84 % by construction
+       against 25 %. A law written as .param is evaluated once at the corner's temperature, so the
+       deck's own sweep keeps IREF flat and reads only the block's small drift.
+     - low
+     - The law is a B source with ``temper``, tested at 13.7 uA (-40 C) and 30.6 uA (125 C) for
+       20 uA at 27 C. The Release 2 figure is labelled as the bench's law, and Release 3 measures
+       the cell's own.
+     - That test of the B source.
+     - Not built. Step 5 writes the reference source and its test, and step 7 measures bias_drift
+       under it.
+
+   * - 18
+     - The area row is missed as planned.
+     - The built mim_array takes 1,136 um2 a unit with its ring, so six 15-unit couplers take
+       102,255 um2 before the core, against 100,000 um2 for the whole LNA.
+     - low
+     - The three couplers of one input share its plate, so each input gets one split array in one
+       shield ring, and the bridges are small. The sizing report states area against the row, and
+       the layout issue measures it.
+     - The area figure of the LNA's signoff run.
+     - Not built. Step 5 writes the sizing report, and step 6a draws the split arrays.
+
+   * - 19
+     - Mbp leaves saturation at every low-supply hot corner.
+     - In every sizing studied, at ss_lv_hot Mbp's VSD is 0.17 to 0.19 V against a VDSAT of 0.32 to
+       0.42 V, and the mirror's output cascode MC2 sits at 0.04 V against 0.25 V. The stack, not the
+       mirror, then sets the branch current (196 against 207 uA at tt), while every row still
+       passes. VBG is IREF times a resistor, so the constant-gm reference, 1.5 times larger at
+       125 C, lifts MP's source into Mbp's headroom.
+     - high
+     - VBG comes from a replica that tracks the devices, and a row of the project's own config holds
+       every current source's VDS - VDSAT at 50 mV or more at every corner (architecture,
+       section 6).
+     - That row in CI.
+     - Not built. The cascode_mirror of Release 1 (a1a1f86) still makes VBG as the current of MREP
+       in Rvbg. Step 5 writes the ``ac`` bench that prints each VDS - VDSAT, and the row.
+
+   * - C1
+     - No bench starts the constant-gm bias cell from zero.
+     - A constant-gm loop has a second stable state at zero current. Every planned bench solves a DC
+       operating point first, and ngspice may find the conducting state whether or not a supply ramp
+       reaches it. The ``iip3`` transient starts from that point. The idd row has only a maximum, so
+       a cell that never starts passes it, and no planned fault removes the start-up device.
+     - high
+     - The rule for ``cgm_bias`` is that a start-up bench ramps VDD from 0 V with every node at 0 V
+       (``uic``), slowly and fast, at all 21 corners, and requires the supply current to settle at
+       its operating-point value. ``make test`` runs it, and a planted fault that removes the
+       start-up device must fail it.
+     - That start-up bench, and that fault.
+     - Not built, and the case was not simulated. Step 8 builds the cell (8a on SKY130, 8c on
+       SG13G2). The rule stands in the pending rows ``unbuilt:ihp:cgm_bias`` and
+       ``unbuilt:sky130:cgm_bias``, and is dropped with them only when the cell is built and meets
+       it.
+
+   * - C2
+     - The output polarity is not defined.
+     - INP drives the gate of branch A and the sources of branch B, so OUT_A falls and OUT_B rises
+       when INP rises. The plan does not say which branch output is OUTP. Every row measures
+       magnitudes only, LVS compares layout and schematic that share one choice, and the Verilog-A
+       model is held to magnitudes, so an inverted LNA or model passes everything. A receiver that
+       decodes pulse polarity would get inverted data.
+     - high
+     - The rule for ``sfbcg_lna`` and its Verilog-A view is that OUTP is OUT_B and OUTN is OUT_A, so
+       that the LNA is non-inverting.
+     - A test that holds the real part of v(outp,outn)/v(inp,inn) at 400 MHz positive on the
+       extracted LNA of each kit and on the Verilog-A model.
+     - Not built, and the case was not simulated. Step 6 builds the LNA on SG13G2, step 8b on
+       SKY130, and step 9 the Verilog-A view. The rule stands in the pending rows
+       ``unbuilt:*:sfbcg_lna`` and ``unbuilt:*:view_veriloga``, and is dropped with them only when
+       the part is built and meets it.
+
+   * - R1
+     - A reuse_stack with a short Rf fails DRC.
+     - reuse_stack at rf_l 4.5 um fails DRC M4.b twice.
+     - high
+     - Rb moves to the inner resistor column, its lower end level with GP, running up. Rf lies in
+       the outer column, its lower end level with GN. Only the wires to Rf cross Rb's column, below
+       Rb, and the VBG wire joins the upper ends of both Rb over the core.
+     - The size list's reuse_stack cells at rf_l 4.5, 5 and 10 um, judged by
+       ``signoff run signoff/primitives_ihp.toml`` (drc, lvs, pex) and ``make check-layout``.
+     - To be measured.
+
+   * - R2
+     - A reuse_stack with a longer Rf shorts GP to OUT.
+     - reuse_stack at rf_l 5, 6, 8 and 10 um fails LVS with "ports GP_A and OUT_A are shorted", and
+       the same for branch B. The guard that should refuse it could never fire.
+     - high
+     - The fix of row R1 covers both.
+     - The size list's reuse_stack cells at rf_l 4.5, 5 and 10 um, judged by
+       ``signoff run signoff/primitives_ihp.toml`` (drc, lvs, pex) and ``make check-layout``.
+     - To be measured.
+
+   * - R3
+     - A pfet pair of long fingers fails latch-up.
+     - xbody_pair of flavour p at w 10 and 40 um, ng 16 and l 1 um fails DRC LU.a twice, with its
+       n-tap on the outer side only.
+     - high
+     - Each pfet island's n-tap runs under the source bar as well as beside the device.
+     - The size list's pfet cells at ng 16 and l 1 um.
+     - To be measured.
+
+   * - R4
+     - A pair of the narrowest fingers fails Metal1 area.
+     - xbody_pair of flavours n and p at w 0.6 um and ng 2 fails DRC M1.d twice.
+     - medium
+     - Each drain strip's Metal1 spans the whole Activ and is widened until it holds the M1.d area.
+     - The size list's cells at w 0.6 um and ng 2, in both flavours.
+     - To be measured.
+
+   * - R5
+     - A mirror with a long Rvbg fails latch-up.
+     - cascode_mirror at rvbg_l 40 um fails DRC LU.b four times.
+     - high
+     - The fix is to be entered.
+     - The size list's cascode_mirror cell at rvbg_l 40 um.
+     - To be measured.
+
+   * - R6
+     - A small MIM array fails the pin rule.
+     - mim_array of 2 x 2 units of 5 um fails DRC Pin.g, because the TOP pin box is fixed at 2 to
+       6 um.
+     - medium
+     - The pins and the BOT tab scale with the unit, and bridges are 0.4 x unit wide, at most 4 um.
+       Units under 4.1 um are refused naming ``unit`` and TM1.a, and units over 75 um naming MIM.g.
+     - The size list's mim_array of 2 x 2 units of 5.5 um, and its refused sets at a unit of 4 um
+       (TM1.a) and of 80 um (MIM.g) in tests/test_sizes.py.
+     - To be measured.
+
+   * - R7
+     - A small guard ring fails without naming a parameter.
+     - guard_ring at an inner size of 0.5 x 0.5 um raises "no Cont cut fits" and names no parameter.
+     - medium
+     - A short side is contacted at the corners only, an implant hole narrower than pSD.b (or NW.b)
+       is filled, and an inner size under Act.b is refused naming ``inner_w`` or ``inner_h``.
+     - The size list's guard_ring cells at an inner size of 0.5 x 0.5 um (p and n), and its refused
+       set at ``inner_w`` 0.2 um (Act.b) in tests/test_sizes.py.
+     - To be measured.
+
+   * - R8
+     - A refused mirror size names the wrong parameter.
+     - cascode_mirror at k 10 with units 1 is refused with an error that names ng, not units.
+     - low
+     - The size is refused naming ``units``, because each half of M1 is one device of ``units``
+       fingers and the source straps need an even count.
+     - The size list's refused set at k 10 and units 1 in tests/test_sizes.py, and its cell at k 10.
+     - To be measured.
+
+   * - R9
+     - Two sizes of one primitive share cell and subcircuit names.
+     - xbody_pair at w 10 um and ng 4 wrote the top cell and ``.SUBCKT xbody_pair``, and
+       reuse_stack(wn=10) wrote a ``.SUBCKT xbody_pair`` of w = 10u, so two GDS read into one layout
+       merge their cells.
+     - high
+     - A size other than the default is named after its changed parameters
+       (``xbody_pair_n_w10_ng4``), down through composed cells, and every subcell of a tile's GDS is
+       named after the tile (``TILE__NAME``).
+     - tests/test_naming.py, which reads two sizes of each composed primitive into one layout and
+       into one deck and finds no clash.
+     - To be measured.
+
+   * - R10
+     - check-layout claims rings and passes what it never checked.
+     - check-layout claims "guard ring yes" for devices it never located (cascode_mirror M1, M2, MC1
+       and MC2) and gives PASS to an empty .SUBCKT next to the full layout. It exits 2 from build
+       and 1 from check-layout for an unknown kit, and prints 16 lines for one missing ring.
+     - high
+     - Devices that are not located say so, and gates that no schematic transistor accounts for are
+       a finding. One finding is given per missing ring, and each cause has one exit code.
+     - tests/test_layout_rules.py.
+     - To be measured.
+
+   * - R11
+     - build leaves half a view behind and takes no sizes.
+     - ``prism-tile build`` writes the SPICE before the GDS and leaves it behind, with a traceback,
+       when the GDS fails. ``build(p, kit=None)`` fails with AttributeError, guard_ring.build has
+       another signature, and build takes no sizes.
+     - medium
+     - build writes both views or neither, with one error line and fixed exit codes (1 findings, 2
+       usage, 3 refused size or unknown kit, 4 unreadable input, 5 crash). Every primitive has
+       ``build(params, kit)`` with the kit required, and the command takes ``--param NAME=VALUE``.
+     - tests/test_cli.py.
+     - To be measured.
+
+   * - R12
+     - make, the README and the packages.
+     - ``make`` stops when PDK_ROOT is unset. The README gives no Python example, never mentions
+       ``signoff sim``, and claims the library is proved on the LNA before it exists. psutil is
+       pinned and imported nowhere.
+     - low
+     - The Makefile takes the machine's kit folder where PDK_ROOT is unset, the README is rewritten,
+       and psutil is dropped.
+     - The test or run is to be entered.
+     - To be measured.
+
+   * - R13
+     - Two documentation folders, and the review table not in the specification's columns.
+     - The documents lay in two folders, doc/ and docs/, and the review table was not in the
+       specification's columns.
+     - low
+     - doc/ is the only documentation folder, and this table holds every finding.
+     - A search of the project's sources and documents for the old folder's name.
+     - To be measured.
+
+   * - R14
+     - Passives against transistors.
+     - With res and cap at bcs and wcs against ss_lv_cold, ff_lv_hot, ff_hv_hot and sf_lv_hot, the
+       mim bench's cap_err_pct reaches +10.3 % and -9.7 %, the kit's cap_cmim spread. VBG from the
+       mirror's replica moves from 0.203 to 0.252 V. The rows of the reuse and xbody benches do not
+       move.
+     - medium
+     - None to the rows, because the MIM array follows the kit's cap spread, which is stated beside
+       the row. The primitives' datasheet states the passive-corner results.
+     - ``signoff sim`` on a copy of the config with res and cap corners.
+     - To be measured.
+
+   * - R15
+     - The pair's cross wires lie on different metals.
+     - S1 runs on Metal2 and S2 on Metal3. The extracted capacitance of S1 to VDD is 1.25 fF against
+       1.02 fF for S2, with 1.63 fF between S1 and S2, which are opposite inputs in the LNA.
+     - medium
+     - Both wires run on Metal2 with one Metal3 piece of the same length each, with the same total
+       length, below the wells over the substrate alone.
+     - tests/test_xbody_pair.py, which reads the netlist of ``signoff extract`` and holds S1 and S2
+       to VDD and to VSS within 5 % of each other.
+     - To be measured.
+
+   * - R16
+     - Each isolated p-well's junction loads its body net unseen.
+     - Each isolated p-well (7.84 x 5.33 um at the default size) loads its body net with about 37 fF
+       of junction (the kit's isolbox diode model at 0.06 V). That is five times the extracted
+       wiring on S1, and the extracted netlist has no device for it.
+     - high (for the LNA)
+     - The primitives' datasheet states the load, computed from the kit's isolbox model and checked
+       against a hand calculation from area and perimeter. The LNA's benches add it as a capacitor
+       on each body net (architecture, section 6).
+     - A check of the computed load against a hand calculation from area and perimeter.
+     - To be measured.

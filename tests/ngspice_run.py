@@ -1,10 +1,7 @@
-"""Run a plain ngspice deck on the schematic at one corner, for the hand checks.
-
-The deck's title line is kept; the kit's models for the corner, the temperature, `vdd` and the
-netlists are put under it, as signoff does for its own runs. Results are the deck's printed
-`name = value` lines. A missing file, an ngspice error, a non-zero exit or a deck that prints no
-value raises RunError: a run that can't be read is never a pass.
-"""
+# ------------------------------------------------------------------------------------------------
+# tests/ngspice_run.py
+# One ngspice run of a deck on the schematic
+# ------------------------------------------------------------------------------------------------
 import os
 import re
 import subprocess
@@ -25,7 +22,8 @@ def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=1.2, tem
     for path in [deck, *netlists]:
         if not os.path.isfile(path):
             raise RunError(f"no file {path}")
-    lines = open(deck).read().splitlines()
+    root_dir = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    lines = open(deck).read().replace("$ROOT", root_dir).splitlines()
     if not lines:
         raise RunError(f"{deck} is empty")
     os.makedirs(workdir, exist_ok=True)

@@ -1,5 +1,7 @@
-"""cascode_mirror: the netlist joins the mirror as drawn in its docstring, and the output current
-at tt agrees with N x IREF and with the devices' own operating point."""
+# ------------------------------------------------------------------------------------------------
+# tests/test_cascode_mirror.py
+# Mirror netlist, and its currents against K and N x IREF
+# ------------------------------------------------------------------------------------------------
 import io
 import os
 import re
@@ -9,12 +11,13 @@ import pytest
 
 from ngspice_run import op_and_bench
 from prism_tile.kits import kit
-from prism_tile.primitives import cascode_mirror
+from prism_tile.primitives import cascode_mirror, reuse_stack
 
 from conftest import ROOT
 
 K = kit("ihp-sg13g2")
 P = cascode_mirror.CascodeMirrorParams()
+BIAS = cascode_mirror.bench_params(P, reuse_stack.ReuseStackParams())
 BENCH = os.path.join(ROOT, "benches/cascode_mirror/mirror.sp")
 
 
@@ -37,15 +40,16 @@ def test_nets_as_drawn():
 
 
 def test_ratio_is_k_times_fingers():
-    # N = K x (Mbp fingers / MDP fingers): the bench's N = 10 follows from the parameters
-    assert P.k * 8 // P.ng_dp == 10
+    # N = K x (Mbp fingers / MDP fingers)
+    assert BIAS["mirror_n"] == P.k * reuse_stack.ReuseStackParams().ngbp / P.ng_dp == 10
 
 
 OP_DECK = """mirror hand check: device currents at tt
+.include $ROOT/build/bench/lna_bias.param
 Vdd vdd 0 {vdd}
-Iref vdd iref 15u
+Iref vdd iref {iref}
 Xdut iref vbp vbg vdd 0 cascode_mirror
-Xt t vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=8
+Xt t vbp vdd vdd sg13_lv_pmos w={mbp_w} l={mbp_l} ng={mbp_ng}
 Vt t 0 {vdd/2}
 .control
 op
@@ -62,11 +66,12 @@ print i_test_ua
 
 def test_output_current_against_n_times_iref(tmp_path):
     op, bench = op_and_bench(tmp_path, OP_DECK, BENCH, "cascode_mirror", ROOT)
-    # the nfet mirror gives K x IREF = 75 uA into the diode, the test pfet twice that
-    assert op["i_mc2_ua"] == pytest.approx(5 * 15.0, rel=0.02)
+    # the nfet mirror gives K x IREF into the diode, the test pfet N x IREF
+    iref_ua = BIAS["iref"] * 1e6
+    assert op["i_mc2_ua"] == pytest.approx(P.k * iref_ua, rel=0.02)
     assert abs(op["i_mdp_ua"]) == pytest.approx(op["i_mc2_ua"], rel=0.01)
-    assert op["i_test_ua"] == pytest.approx(10 * 15.0, rel=0.02)
+    assert op["i_test_ua"] == pytest.approx(BIAS["mirror_n"] * iref_ua, rel=0.02)
     # the bench's figure is the same current read another way
-    assert bench["ratio_err_pct"] == pytest.approx((op["i_test_ua"] / 150.0 - 1) * 100, abs=0.05)
+    assert bench["ratio_err_pct"] == pytest.approx((op["i_test_ua"] / (BIAS["mirror_n"] * iref_ua) - 1) * 100, abs=0.05)
     # VBG near the 0.2 V the reuse bench assumes
     assert 0.18 < bench["vbg_v"] < 0.26

@@ -1,4 +1,7 @@
-"""The stand-in for LVS on the device-less guard_ring tile (prism_tile.checks.ring_net)."""
+# ------------------------------------------------------------------------------------------------
+# tests/test_guard_ring.py
+# The guard ring's stand-in for LVS
+# ------------------------------------------------------------------------------------------------
 import os
 
 from cases import rings

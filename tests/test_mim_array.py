@@ -1,5 +1,7 @@
-"""mim_array: the bench's capacitance against area x density + perimeter from the kit's model,
-and its bottom-plate share against the Metal5-to-substrate capacitance of the drawn plates."""
+# ------------------------------------------------------------------------------------------------
+# tests/test_mim_array.py
+# MIM capacitance and bottom plate against hand figures
+# ------------------------------------------------------------------------------------------------
 import os
 import subprocess
 

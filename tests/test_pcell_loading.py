@@ -1,8 +1,7 @@
-"""The kit's PCell library loads in several processes at once (parallel builds, the faults check).
-
-The kit's loader writes preprocessed modules to fixed names in the temporary folder; without a
-folder of its own per process, two loads at once delete each other's files and one import fails.
-"""
+# ------------------------------------------------------------------------------------------------
+# tests/test_pcell_loading.py
+# The kit's PCells load in parallel processes
+# ------------------------------------------------------------------------------------------------
 import os
 import subprocess
 import sys

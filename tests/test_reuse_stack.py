@@ -1,5 +1,7 @@
-"""reuse_stack: its netlist joins the two pairs as the reference paper's Fig. 2 does, and the
-bench's gm_ratio agrees at tt with (gmn + gmp) / gmn from the schematic's operating point."""
+# ------------------------------------------------------------------------------------------------
+# tests/test_reuse_stack.py
+# Stack netlist, and gm_ratio against the operating point
+# ------------------------------------------------------------------------------------------------
 import io
 import os
 import re
@@ -9,7 +11,7 @@ import pytest
 
 from ngspice_run import op_and_bench
 from prism_tile.kits import kit
-from prism_tile.primitives import reuse_stack
+from prism_tile.primitives import cascode_mirror, reuse_stack
 
 from conftest import ROOT
 
@@ -38,10 +40,11 @@ def test_branches_join_as_in_the_paper():
 
 
 OP_DECK = """reuse hand check: operating point of branch A at the bench's bias
+.include $ROOT/build/bench/lna_bias.param
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
-Iref vbp 0 75u
-Xref vbp vbp vref vref sg13_lv_pmos w=80u l=2u ng=4
+Iref vbp 0 {idiode}
+Xref vbp vbp vref vref sg13_lv_pmos w={mdp_w} l={mdp_l} ng={mdp_ng}
 Vbg vbg 0 0.2
 Xdut gn_a gn_b gp_a gp_b sn_a sn_b sp_a sp_b out_a out_b vbp vbg vdd 0 reuse_stack
 .control
@@ -66,5 +69,6 @@ def test_gm_ratio_matches_operating_point_at_tt(tmp_path):
     assert bench["gmn_ms"] == pytest.approx(op["gmn_op"] * 1e3, rel=0.05)
     # the branch current is MN's drain current (the gate and Rf draw none)
     assert bench["ibranch_ua"] == pytest.approx(op["id_mn_ua"], rel=0.02)
-    # and twice the diode's 75 uA, within the error of a 1:2 pfet mirror at VSD < VSG
-    assert 120 < bench["ibranch_ua"] < 165
+    # and twice the diode's current, within the error of a 1:2 pfet mirror at VSD < VSG
+    idiode_ua = cascode_mirror.bench_params(cascode_mirror.CascodeMirrorParams(), reuse_stack.ReuseStackParams())["idiode"] * 1e6
+    assert 0.8 * 2 * idiode_ua < bench["ibranch_ua"] < 1.1 * 2 * idiode_ua

@@ -1,7 +1,10 @@
-"""xbody_pair: the netlist holds the cross-coupled bodies (and the twin does not), and the bench's
-gm_boost_pct agrees at tt with gmb/gm from the schematic's operating point."""
+# ------------------------------------------------------------------------------------------------
+# tests/test_xbody_pair.py
+# Cross-coupled bodies, gm boost hand check, symmetric wiring
+# ------------------------------------------------------------------------------------------------
 import os
 import re
+import subprocess
 
 import pytest
 
@@ -39,13 +42,14 @@ def test_self_twin_has_no_cross_coupling():
 
 
 def test_unknown_body_mode_is_an_error():
-    with pytest.raises(ValueError, match="body 'both'"):
+    with pytest.raises(ValueError, match="body = 'both'"):
         xbody_pair.build(xbody_pair.XbodyPairParams(body="both"), K)
 
 
 OP_DECK = """xbody hand check: operating point of M1 at the bench's bias
+.include $ROOT/build/bench/lna_bias.param
 Vdd vdd 0 {vdd}
-Ib1 vdd d1 150u
+Ib1 vdd d1 {ibranch}
 Rfb d1 g1 1g
 Vd2 d2 0 {vdd/2}
 Vg2 g2 0 0.5
@@ -112,3 +116,34 @@ def test_bench_sees_no_boost_on_the_self_twin(tmp_path):
     )
     v = run(os.path.join(ROOT, "benches/xbody_pair/xbody.sp"), str(tmp_path / "bench"), [twin, str(wrap)])
     assert abs(v["gm_boost_pct"]) < 0.5
+
+
+def _caps(path: str) -> dict:
+    """Wiring capacitors of an extracted netlist, {frozenset((a, b)): F}."""
+    caps = {}
+    for line in open(path):
+        words = line.split()
+        if words and words[0].upper().startswith("C") and len(words) >= 4:
+            caps[frozenset((words[1], words[2]))] = caps.get(frozenset((words[1], words[2])), 0.0) + float(words[3])
+    if not caps:
+        raise AssertionError(f"{path} holds no capacitor")
+    return caps
+
+
+@pytest.mark.parametrize("cell", ["xbody_pair", "xbody_pair_p"])
+def test_sources_see_the_same_supplies_after_extraction(cell):
+    """S1 and S2 drive opposite inputs of the LNA: their wiring to each supply within 5 %."""
+    p = subprocess.run(["signoff", "extract", "signoff/primitives_ihp.toml", cell], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    caps = _caps(os.path.join(ROOT, "build/extracted", cell + ".spice"))
+    supplies = ["VDD", "VSS"] if cell == "xbody_pair" else ["VSS"]
+    for supply in supplies:
+        c1, c2 = caps[frozenset(("S1", supply))], caps[frozenset(("S2", supply))]
+        assert abs(c1 - c2) <= 0.05 * max(c1, c2), f"{supply}: S1 {c1 * 1e15:.3f} fF, S2 {c2 * 1e15:.3f} fF"
+
+
+def test_caps_reader_fails_on_a_netlist_without_capacitors(tmp_path):
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".subckt x a b\nR1 a b 1k\n.ends\n")
+    with pytest.raises(AssertionError, match="holds no capacitor"):
+        _caps(str(bare))

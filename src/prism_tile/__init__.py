@@ -1,8 +1,7 @@
-"""prism-tile: analog layout primitives drawn on IHP SG13G2 and SKY130.
-
-Each primitive is one generator, `build(params, kit) -> Part`, that returns its schematic
-(an Hdl21 module) and its layout (a klayout.db cell).
-"""
+# ------------------------------------------------------------------------------------------------
+# __init__.py
+# Part: what a generator returns
+# ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
 import hdl21 as h

@@ -1,65 +1,199 @@
-"""`prism-tile build CELL [--kit KIT] [--out DIR]`: write DIR/netlist/CELL.spice and DIR/gds/CELL.gds."""
+# ------------------------------------------------------------------------------------------------
+# cli.py
+# prism-tile build and check-layout
+# ------------------------------------------------------------------------------------------------
 import argparse
+import io
 import os
 import sys
+import tempfile
+import tomllib
 
 import hdl21 as h
 import klayout.db as db
 
+from . import naming
+from .checks.layout_rules import InputError
 from .kits import KitError, kit as get_kit
 from .primitives import cascode_mirror, guard_ring, mim_array, reuse_stack, xbody_pair
 
-CELLS = {
-    "xbody_pair": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(), k),
-    "xbody_pair_self": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(body="self"), k),
-    "xbody_pair_p": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(w=40.0, flavour="p"), k),
-    "xbody_pair_p_self": lambda k: xbody_pair.build(xbody_pair.XbodyPairParams(w=40.0, flavour="p", body="self"), k),
-    "guard_ring": lambda k: guard_ring.build(guard_ring.GuardRingParams(), k),
-    "reuse_stack": lambda k: reuse_stack.build(reuse_stack.ReuseStackParams(), k),
-    "mim_array": lambda k: mim_array.build(mim_array.MimArrayParams(), k),
-    "cascode_mirror": lambda k: cascode_mirror.build(cascode_mirror.CascodeMirrorParams(), k),
+# exit codes, the same for the same cause in every subcommand
+FINDINGS = 1  # the check ran and found faults
+USAGE    = 2  # the command line is wrong
+REFUSED  = 3  # the kit is unknown, or the kit or a generator refuses the size
+INPUT    = 4  # an input is missing or can't be read
+CRASH    = 5  # the program failed
+
+PRIMITIVES = {
+    "xbody_pair":     (xbody_pair, xbody_pair.XbodyPairParams),
+    "reuse_stack":    (reuse_stack, reuse_stack.ReuseStackParams),
+    "cascode_mirror": (cascode_mirror, cascode_mirror.CascodeMirrorParams),
+    "mim_array":      (mim_array, mim_array.MimArrayParams),
+    "guard_ring":     (guard_ring, guard_ring.GuardRingParams),
 }
 
 
-def write_part(part, out: str):
-    os.makedirs(os.path.join(out, "netlist"), exist_ok=True)
-    os.makedirs(os.path.join(out, "gds"), exist_ok=True)
-    spice = os.path.join(out, "netlist", part.name + ".spice")
-    with open(spice, "w") as f:
-        f.write(f"* {part.name}: written by prism-tile build from its generator; do not edit\n")
-        h.netlist(part.module, f, fmt="spice")
-    opts = db.SaveLayoutOptions()
-    opts.write_context_info = False
-    opts.add_cell(part.cell.cell_index())
-    gds = os.path.join(out, "gds", part.name + ".gds")
-    part.layout.write(gds, opts)
-    return spice, gds
+class UsageError(ValueError):
+    """A command line that names no cell or parameter of the library."""
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(prog="prism-tile")
-    sub = ap.add_subparsers(dest="cmd", required=True)
-    b = sub.add_parser("build", help="write a cell's netlist and layout")
-    b.add_argument("cell", choices=sorted(CELLS))
-    b.add_argument("--kit", default="ihp-sg13g2")
-    b.add_argument("--out", default="build")
-    sub.add_parser("check-layout", help="guard rings and isolated p-wells of a built cell", add_help=False)
-    if argv is None:
-        argv = sys.argv[1:]
-    if argv[:1] == ["check-layout"]:
-        from .checks import layout_rules
+def resolve(cell: str, changes: list[str]):
+    """The primitive module and parameters of a cell name, with `name=value` changes applied."""
+    for base, (module, _) in PRIMITIVES.items():
+        if cell == base or cell.startswith(base + "_"):
+            try:
+                params = module.from_name(cell)
+                for change in changes:
+                    params = naming.set_param(params, change)
+            except ValueError as e:
+                raise UsageError(str(e)) from None
+            return module, params
+    raise UsageError(f"no primitive makes a cell {cell!r}: the primitives are {', '.join(PRIMITIVES)}")
 
-        return layout_rules.main(argv[1:])
-    a = ap.parse_args(argv)
+
+def write_part(part, out: str) -> tuple[str, str]:
+    """Write OUT/netlist/NAME.spice and OUT/gds/NAME.gds, both or neither."""
+    text = io.StringIO()
+    text.write(f"* {part.name}: written by prism-tile build from its generator; do not edit\n")
+    h.netlist(part.module, text, fmt="spice")
+    paths = [os.path.join(out, "netlist", part.name + ".spice"), os.path.join(out, "gds", part.name + ".gds")]
+    temps = []
     try:
-        k = get_kit(a.kit)
-        part = CELLS[a.cell](k)
-        for path in write_part(part, a.out):
-            print(f"wrote {path}")
-    except KitError as e:
-        print(f"prism-tile: {e}", file=sys.stderr)
-        return 2
+        for path in paths:
+            os.makedirs(os.path.dirname(path), exist_ok=True)
+            fd, temp = tempfile.mkstemp(dir=os.path.dirname(path), prefix=".part-")
+            os.close(fd)
+            temps.append(temp)
+        with open(temps[0], "w") as f:
+            f.write(text.getvalue())
+        opts = db.SaveLayoutOptions()
+        opts.format = "GDS2"
+        opts.write_context_info = False
+        opts.add_cell(part.cell.cell_index())
+        part.layout.write(temps[1], opts)
+        for temp, path in zip(temps, paths):
+            os.replace(temp, path)
+    finally:
+        for temp in temps:
+            if os.path.exists(temp):
+                os.remove(temp)
+    return paths[0], paths[1]
+
+
+def _parser() -> argparse.ArgumentParser:
+    class OneLine(argparse.ArgumentParser):
+        def error(self, message):
+            raise UsageError(message)
+
+    ap = OneLine(prog="prism-tile", description="analog layout primitives on IHP SG13G2")
+    sub = ap.add_subparsers(dest="command", required=True, parser_class=OneLine)
+    b = sub.add_parser("build", help="write a cell's netlist and layout",
+                       description="Write OUT/netlist/NAME.spice and OUT/gds/NAME.gds, both or neither. "
+                       "NAME carries every parameter that differs from the cell's default.")
+    b.add_argument("cell", help=f"a primitive ({', '.join(PRIMITIVES)}) or a cell name such as xbody_pair_n_w10_ng4")
+    b.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2")
+    b.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                   help="a parameter of the primitive's params dataclass, e.g. w=10 or ring=false; repeatable")
+    b.add_argument("--out", default="build", help="the folder of netlist/ and gds/ (default build)")
+    c = sub.add_parser("check-layout", help="guard rings and isolated p-wells of a built cell",
+                       description="Read BUILD/gds/CELL.gds and BUILD/netlist/CELL.spice of each cell and check that "
+                       "every gate lies in a closed guard ring and every nfet off the substrate net in an isolated "
+                       "p-well. Exit 1 when a cell fails, 4 when a cell's views can't be read.")
+    c.add_argument("cell", nargs="+", help="built cells")
+    c.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2")
+    c.add_argument("--build", default="build", help="the folder holding gds/ and netlist/ (default build)")
+    s = sub.add_parser("cells", help="the cells that signoff configs list, as a make variable",
+                       description="Print `CELLS := ...` with every cell of the configs' [library] and [[cell]] tables.")
+    s.add_argument("configs", nargs="+", help="signoff/NAME.toml files")
+    p = sub.add_parser("bench-params", help="the LNA bias that the benches take from the generators",
+                       description="Print .param lines of the default sizes and currents that the benches use.")
+    p.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2")
+    d = sub.add_parser("datasheet", help="the primitives' datasheet from a sign-off run",
+                       description="Print the Markdown datasheet of a config's primitives from its last sign-off run.")
+    d.add_argument("config", help="signoff/NAME.toml")
+    d.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2")
+    return ap
+
+
+def _build(a) -> int:
+    module, params = resolve(a.cell, a.param)
+    part = module.build(params, get_kit(a.kit))
+    for path in write_part(part, a.out):
+        print(f"wrote {path}")
     return 0
+
+
+def _check_layout(a) -> int:
+    from .checks import layout_rules
+
+    get_kit(a.kit)
+    code = 0
+    for cell in a.cell:
+        gds = os.path.join(a.build, "gds", cell + ".gds")
+        spice = os.path.join(a.build, "netlist", cell + ".spice")
+        try:
+            verdict = layout_rules.check(gds, spice, cell, a.kit)
+        except InputError as e:
+            print(f"prism-tile: {e}", file=sys.stderr)
+            code = INPUT
+            continue
+        print(verdict)
+        if not verdict.ok and code == 0:
+            code = FINDINGS
+    return code
+
+
+def _cells(a) -> int:
+    names = []
+    for path in a.configs:
+        with open(path, "rb") as f:
+            try:
+                config = tomllib.load(f)
+            except tomllib.TOMLDecodeError as e:
+                raise InputError(f"{path}: {e}") from None
+        for cell in config.get("library", {}).get("cells", []) + [c["name"] for c in config.get("cell", [])]:
+            if cell not in names:
+                names.append(cell)
+    print("# written by prism-tile cells from the signoff configs; do not edit")
+    print("CELLS := " + " ".join(names))
+    return 0
+
+
+def _bench_params(a) -> int:
+    k = get_kit(a.kit)
+    stack, mirror = reuse_stack.ReuseStackParams(), cascode_mirror.CascodeMirrorParams()
+    values = cascode_mirror.bench_params(mirror, stack)
+    values["mim_cnom"] = mim_array.nominal(mim_array.MimArrayParams(), k)
+    print("* written by prism-tile bench-params from the generators' defaults; do not edit")
+    for key, value in values.items():
+        print(f".param {key} = {value:g}")
+    return 0
+
+
+def _datasheet(a) -> int:
+    from .views import datasheet
+
+    get_kit(a.kit)
+    print(datasheet.render(a.config, a.kit), end="")
+    return 0
+
+
+def main(argv=None) -> int:
+    try:
+        a = _parser().parse_args(sys.argv[1:] if argv is None else argv)
+        run = {"build": _build, "check-layout": _check_layout, "cells": _cells, "bench-params": _bench_params,
+               "datasheet": _datasheet}
+        return run[a.command](a)
+    except UsageError as e:
+        code, message = USAGE, str(e)
+    except KitError as e:
+        code, message = REFUSED, str(e)
+    except (InputError, OSError) as e:
+        code, message = INPUT, str(e)
+    except Exception as e:  # a crash is a failure with its reason, on one line
+        code, message = CRASH, f"{type(e).__name__}: {e}"
+    print(f"prism-tile: {message}", file=sys.stderr)
+    return code
 
 
 if __name__ == "__main__":

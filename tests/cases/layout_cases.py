@@ -1,9 +1,8 @@
-"""Layouts and netlists for check-layout (prism_tile.checks.layout_rules), drawn at test time.
-
-Each case draws plain rectangles with klayout.db and writes a small SPICE netlist in the form
-Hdl21 writes. Implants (pSD, nSD) are not drawn: the check does not read them. Each function
-returns (gds path, spice path) under `out`.
-"""
+# ------------------------------------------------------------------------------------------------
+# cases/layout_cases.py
+# Test layouts and netlists for check-layout
+# ------------------------------------------------------------------------------------------------
+# Implants (pSD, nSD) are not drawn: the check does not read them.
 import os
 
 import klayout.db as db
@@ -115,11 +114,12 @@ def isolation(cell, inner: db.DBox, nbl: db.DBox | None) -> db.DBox:
     return outer
 
 
-def spice(cell: str, ports: list[str], devices: list[tuple], model: str = K.nfet) -> str:
-    """A netlist as Hdl21 writes it; devices are (name, d, g, s, b) of `model`, W x 0.13 um."""
+def spice(cell: str, ports: list[str], devices: list[tuple], model: str = K.nfet, counts: str = "ng='1' m='1'") -> str:
+    """A netlist as Hdl21 writes it; devices are (name, d, g, s, b) of `model`, W x 0.13 um, with
+    `counts` after the size."""
     text = [f".SUBCKT {cell}", "+ " + " ".join(ports) + " ", "* No parameters", ""]
     for name, d, g, s, b in devices:
-        size = f"+ w='{W:g}u' l='{R.mos_l_min:g}u' ng='1' m='1' "
+        size = f"+ w='{W:g}u' l='{R.mos_l_min:g}u' {counts} "
         text += [f"x{name}", f"+ {d} {g} {s} {b} ", f"+ {model}", size, ""]
     return "\n".join(text + [".ENDS", ""])
 
@@ -174,13 +174,13 @@ def isolated_nfet(out: str, nbl_past_gate: float, labels=("G", "S", "D"), drop: 
     return write(ly, "isolated", net, out, drop)
 
 
-def two_nfets(out: str, order: tuple[str, str], ringed: str) -> tuple[str, str]:
-    """Cell `pair`: nfets M1 and M2 (body VSS) drawn left to right in `order`; only `ringed` has
-    a guard ring."""
+def two_nfets(out: str, order: tuple[str, str], ringed: str | None, pitch: float = PITCH) -> tuple[str, str]:
+    """Cell `pair`: nfets M1 and M2 (body VSS) drawn left to right in `order`, `pitch` apart;
+    only `ringed` (None: neither) has a guard ring."""
     ly, cell = _new("pair")
     for i, name in enumerate(order):
         n = name[-1]
-        dev = finger(cell, i * PITCH, 0.0, "G" + n, "S" + n, "D" + n)
+        dev = finger(cell, i * pitch, 0.0, "G" + n, "S" + n, "D" + n)
         if name == ringed:
             tap_ring(cell, dev.enlarged(RING_GAP, RING_GAP), label="VSS")
     devices = [(m, "D" + m[-1], "G" + m[-1], "S" + m[-1], "VSS") for m in ("M1", "M2")]
@@ -200,3 +200,69 @@ def pfet_in_nwell(out: str, guard_ring: bool) -> tuple[str, str]:
         tap_ring(cell, well.enlarged(RING_GAP, RING_GAP), label="VSS")
     net = spice("pwell_ring", ["D", "G", "S", "VDD", "VSS"], [("M1", "D", "G", "S", "VDD")], K.pfet)
     return write(ly, "pwell_ring", net, out)
+
+
+def gate_gap_pitch(gap: float) -> float:
+    """The pitch of two_nfets that leaves `gap` um between the two gates."""
+    return gap + R.mos_l_min
+
+
+def two_pfets(out: str, order: tuple[str, str], well_gap: float) -> tuple[str, str]:
+    """Cell `pfets`: pfets M1 and M2 (body VDD) drawn left to right in `order`, each in its own
+    NWell with its own n+ tap ring, the two NWells `well_gap` um apart; no guard ring."""
+    ly, cell = _new("pfets")
+    x = 0.0
+    for name in order:
+        n = name[-1]
+        dev = finger(cell, x, 0.0, "G" + n, "S" + n, "D" + n)
+        tap = tap_ring(cell, dev.enlarged(RING_GAP, RING_GAP), label="VDD")
+        well = tap.enlarged(NW_E, NW_E)
+        _box(cell, "NWell", well)
+        x += well.width() + well_gap
+    devices = [(m, "D" + m[-1], "G" + m[-1], "S" + m[-1], "VDD") for m in ("M1", "M2")]
+    net = spice("pfets", ["D1", "D2", "G1", "G2", "S1", "S2", "VDD"], devices, K.pfet)
+    return write(ly, "pfets", net, out)
+
+
+def located_and_not(out: str, order: tuple[str, str], ringed: tuple[str, ...]) -> tuple[str, str]:
+    """Cell `mixed`: nfet M1 on labelled nets and nfet M2 on the inner net A, which the layout
+    leaves unlabelled, drawn left to right in `order`; `ringed` names the devices in one guard
+    ring (two names: one ring round both)."""
+    ly, cell = _new("mixed")
+    labels = {"M1": ("G1", "S1", "D1"), "M2": ("G2", None, "D2")}
+    inside = db.DBox()
+    for i, name in enumerate(order):
+        dev = finger(cell, i * PITCH, 0.0, *labels[name])
+        if name in ringed:
+            inside += dev
+    if not inside.empty():
+        tap_ring(cell, inside.enlarged(RING_GAP, RING_GAP), label="VSS")
+    devices = [("M1", "D1", "G1", "S1", "VSS"), ("M2", "D2", "G2", "A", "VSS")]
+    net = spice("mixed", ["D1", "D2", "G1", "G2", "S1", "VSS"], devices)
+    return write(ly, "mixed", net, out)
+
+
+def fingers_in_ring(out: str, labels: list[tuple], devices: list[tuple], counts: str = "ng='1' m='1'"):
+    """Cell `row`: one finger per (g, s, d) of `labels`, left to right, all in one guard ring;
+    the netlist holds `devices` (name, d, g, s, b), each with `counts`."""
+    ly, cell = _new("row")
+    inside = db.DBox()
+    for i, (g, s, d) in enumerate(labels):
+        inside += finger(cell, i * PITCH, 0.0, g, s, d)
+    tap_ring(cell, inside.enlarged(RING_GAP, RING_GAP), label="VSS")
+    ports = sorted({n for _, d, g, s, b in devices for n in (d, g, s, b)} | {"VSS"})
+    net = spice("row", ports, devices, counts=counts)
+    return write(ly, "row", net, out)
+
+
+def ringed_with_stray_gate(out: str) -> tuple[str, str]:
+    """Cell `ringed`: ringed_nfet's finger and, in the same ring, a gate over the end of a second
+    Activ, with diffusion on one side only (the extractor makes no device of it)."""
+    ly, cell = _new("ringed")
+    dev = finger(cell, 0.0, 0.0, "G", "S", "D")
+    stub = db.DBox(PITCH, 0.0, PITCH + W, W)
+    _box(cell, "Activ", stub)
+    _box(cell, "GatPoly", db.DBox(stub.right - R.mos_l_min * 3, -GAT_C, stub.right + GAT_C, W + GAT_C))
+    tap_ring(cell, (dev + stub).enlarged(RING_GAP, RING_GAP), label="VSS")
+    net = spice("ringed", ["D", "G", "S", "VSS"], [("M1", "D", "G", "S", "VSS")])
+    return write(ly, "ringed", net, out)

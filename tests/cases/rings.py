@@ -1,4 +1,7 @@
-"""Ring layouts drawn at test time for the guard_ring stand-in check (no GDS is committed)."""
+# ------------------------------------------------------------------------------------------------
+# tests/cases/rings.py
+# Guard rings drawn at test time
+# ------------------------------------------------------------------------------------------------
 import klayout.db as db
 
 from prism_tile.cli import write_part

@@ -1,30 +1,10 @@
-"""check-layout: guard rings and isolated p-wells, from the built views only.
-
-Intent comes from the schematic netlist (SPICE from Hdl21), geometry from the GDS. No generator
-is read. Two rules are held:
-
-  guard ring missing: every transistor gate lies in the hole of a closed guard ring, and that
-    hole holds the whole of every n-well that holds or touches the gate. A guard ring is an Activ
-    annulus that no GatPoly crosses and that carries contacts landed on Metal1 on each of its four
-    sides. The n+ tap ring
-    of an isolated p-well, or the n-tap ring of a pfet's own n-well, lies inside its n-well: its
-    hole cannot hold the whole n-well, so it is no guard ring.
-
-  isolated p-well missing: an nfet whose body is not the substrate net lies in the hole of a
-    closed NWell ring and wholly over nBuLay.
-
-Gates are GatPoly & Activ: nfet gates lie outside NWell, pfet gates inside. Layout devices and
-their nets come from klayout.db.LayoutToNetlist on the flattened cell; nets take the names of
-the labels on the metal text layers. A schematic device maps to the layout devices of its flavour
-whose gate net carries its gate name and whose source and drain nets carry its {s, d} names.
-
-An input that cannot be read, a missing layer, an unparsed netlist line or a device that needs
-isolation and cannot be mapped is a failure, never a pass.
-"""
-import argparse
+# ------------------------------------------------------------------------------------------------
+# checks/layout_rules.py
+# Guard rings and isolated p-wells from built views
+# ------------------------------------------------------------------------------------------------
+import math
 import os
 import re
-import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -33,30 +13,35 @@ from ..kits import KitError, kit as get_kit
 
 # wiring from diffusion and poly up to Metal4, with the text layer of each metal
 CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
-LABELS = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text", "Metal4": "Metal4.text"}
-LAYERS = ("Activ", "GatPoly", "NWell", "nBuLay") + CONDUCTORS + tuple(LABELS.values())
+LABELS     = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text", "Metal4": "Metal4.text"}
+LAYERS     = ("Activ", "GatPoly", "NWell", "nBuLay") + CONDUCTORS + tuple(LABELS.values())
+
+# one statement's tokens: name=value with its quotes kept whole, or a bare word
+TOKEN = re.compile(r"""[^\s=]+=(?:'[^']*'|"[^"]*"|[^\s'"]*)|\S+""")
+COUNT = re.compile(r"""(['"]?)([0-9]+)\1""")
 
 
 @dataclass
 class Mos:
-    """A schematic transistor: flavour 'n' or 'p', its model and its d g s b nets."""
+    """A schematic transistor: flavour 'n' or 'p', its model, its d g s b nets and its fingers."""
 
-    name: str
+    name:    str
     flavour: str
-    model: str
-    d: str
-    g: str
-    s: str
-    b: str
+    model:   str
+    d:       str
+    g:       str
+    s:       str
+    b:       str
+    fingers: int = 1  # ng x m, times the m of the instances above it
 
 
 @dataclass
 class Verdict:
-    cell: str
-    ok: bool
+    cell:     str
+    ok:       bool
     findings: list[str] = field(default_factory=list)
-    notes: list[str] = field(default_factory=list)  # what the check did not look at
-    found: list[str] = field(default_factory=list)  # what the check saw, device by device
+    notes:    list[str] = field(default_factory=list)  # what the check did not look at
+    found:    list[str] = field(default_factory=list)  # what the check saw, device by device
 
     def summary(self) -> str:
         if self.ok:
@@ -94,11 +79,21 @@ def _logical_lines(path: str):
     return out
 
 
+def _count(path: str, n: int, inst: str, params: dict, key: str) -> int:
+    """The count `key` (ng or m) of an instance; 1 when absent, an InputError when garbled."""
+    if key not in params:
+        return 1
+    match = COUNT.fullmatch(params[key])
+    if match is None or int(match.group(2)) < 1:
+        raise InputError(f"cannot parse {path} line {n}: {inst} {key}={params[key]} is no whole number of one or more")
+    return int(match.group(2))
+
+
 def _subckts(path: str) -> dict:
-    """Each .SUBCKT of the file: NAME -> (ports, [(line, instance name, nets, model)])."""
+    """Each .SUBCKT of the file: NAME -> (ports, [(line, instance name, nets, model, params)])."""
     subs, cur = {}, None
     for n, line in _logical_lines(path):
-        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        tokens = TOKEN.findall(re.sub(r"\s*=\s*", "=", line))
         head = tokens[0].upper()
         if head == ".SUBCKT":
             if cur is not None or len(tokens) < 2:
@@ -115,7 +110,13 @@ def _subckts(path: str) -> dict:
             positional = [t for t in tokens[1:] if "=" not in t]
             if not positional:
                 raise InputError(f"cannot parse {path} line {n}: an instance with no model: {line}")
-            subs[cur][1].append((n, tokens[0], [t.upper() for t in positional[:-1]], positional[-1]))
+            named = [i for i, t in enumerate(tokens) if "=" in t]
+            loose = [t for t in positional if "'" in t or '"' in t]
+            if loose or (named and tokens.index(positional[-1]) > named[0]):
+                raise InputError(f"cannot parse {path} line {n}: {line}")
+            params = dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
+            params = {k.lower(): v for k, v in params.items()}
+            subs[cur][1].append((n, tokens[0], [t.upper() for t in positional[:-1]], positional[-1], params))
         else:
             raise InputError(f"cannot parse {path} line {n}: {line}")
     if cur is not None:
@@ -140,26 +141,28 @@ def read_netlist(path: str, cell_name: str, kit) -> tuple[list[Mos], list[str]]:
     flavours = {kit.nfet.upper(): "n", kit.pfet.upper(): "p"}
     mos, others = [], []
 
-    def expand(sub: str, nets: dict, prefix: str, depth: int):
+    def expand(sub: str, nets: dict, prefix: str, depth: int, times: int):
         if depth > 32:
             raise InputError(f"{path}: .SUBCKT {sub} instantiates itself")
-        for n, inst, pins, model in subs[sub][1]:
+        for n, inst, pins, model, params in subs[sub][1]:
             name = prefix + (inst[1:] if inst[:1] in "xX" else inst)
             mapped = [nets.get(p, prefix + p) for p in pins]
+            m = _count(path, n, inst, params, "m")
             if model.upper() in subs:
                 ports = subs[model.upper()][0]
                 if len(ports) != len(mapped):
                     raise InputError(f"{path} line {n}: {inst} has {len(mapped)} nets, {model} {len(ports)} ports")
-                expand(model.upper(), dict(zip(ports, mapped)), name + "/", depth + 1)
+                expand(model.upper(), dict(zip(ports, mapped)), name + "/", depth + 1, times * m)
             elif model.upper() in flavours:
                 if len(mapped) != 4:
                     raise InputError(f"{path} line {n}: {inst} ({model}) has {len(mapped)} nets, not d g s b")
-                mos.append(Mos(name, flavours[model.upper()], model, *mapped))
+                fingers = times * m * _count(path, n, inst, params, "ng")
+                mos.append(Mos(name, flavours[model.upper()], model, *mapped, fingers=fingers))
             else:
                 others.append(f"{name} ({model})")
 
     top_ports = subs[cell_name.upper()][0]
-    expand(cell_name.upper(), {p: p for p in top_ports}, "", 0)
+    expand(cell_name.upper(), {p: p for p in top_ports}, "", 0, 1)
     return mos, others
 
 
@@ -172,9 +175,9 @@ class LayoutMos:
     when unlabelled), and its gate area."""
 
     flavour: str
-    g: str | None
-    sd: frozenset
-    gate: db.Region
+    g:       str | None
+    sd:      frozenset
+    gate:    db.Region
 
     def describe(self) -> str:
         sd = ",".join(sorted(n or "?" for n in self.sd))
@@ -220,7 +223,8 @@ def extract(ly, cell, kit) -> list[LayoutMos]:
     nwell = l2n.make_layer(_layer(ly, kit, "NWell"), "nwell")
     wiring = [l2n.make_layer(_layer(ly, kit, name), name) for name in CONDUCTORS]
     texts = {m: l2n.make_text_layer(_layer(ly, kit, t), t) for m, t in LABELS.items()}
-    # the bulk: the cell's extent outside NWell for nfets, NWell for pfets
+
+    # bulk: the cell's extent outside NWell for nfets, NWell for pfets
     extent = ly.insert_layer(db.LayerInfo())
     cell.shapes(extent).insert(cell.bbox())
     pwell = l2n.make_layer(extent, "extent") - nwell
@@ -275,34 +279,41 @@ def _where(region: db.Region, dbu: float) -> str:
     return f"({b.left:g}, {b.bottom:g})-({b.right:g}, {b.top:g}) um"
 
 
+def _union(regions) -> db.Region:
+    out = db.Region()
+    for region in regions:
+        out += region
+    return out
+
+
+def _gates(n: int) -> str:
+    return f"{n} gate{'s' if n != 1 else ''}"
+
+
 # --- the check ---------------------------------------------------------------------------------
+
+# Rules held, on gates (GatPoly & Activ; nfets outside NWell, pfets inside):
+#   guard ring missing: a gate lies in the hole of a closed Activ annulus that no GatPoly
+#     crosses, contacted to Metal1 on all four sides, and that hole holds the whole of every
+#     n-well that holds or touches the gate. The tap ring of an isolated p-well or of a pfet's
+#     own n-well lies inside its n-well, so it is no guard ring.
+#   isolated p-well missing: an nfet off the substrate net lies in the hole of a closed NWell
+#     ring and wholly over nBuLay.
+# A schematic device is located at the layout fingers of its flavour with its gate net and its
+# {s, d} nets by label; an unlabelled inner net locates nothing.
 
 
 def check(gds_path: str, netlist_path: str, cell_name: str, kit_name: str, substrate: str = "VSS") -> Verdict:
-    """Check guard rings and isolated p-wells of `cell_name`; every failure is a finding."""
-    problems = []
-    kit = None
+    """Check guard rings and isolated p-wells of `cell_name`; unusable inputs raise."""
+    kit = get_kit(kit_name)
+    unknown = [n for n in LAYERS if n not in kit.layers]
+    if unknown:
+        raise KitError(f"kit {kit.name} names no layer {', '.join(unknown)}")
     try:
-        kit = get_kit(kit_name)
-    except KitError as e:
-        problems.append(str(e))
-    if kit is not None:
-        unknown = [n for n in LAYERS if n not in kit.layers]
-        if unknown:
-            problems.append(f"kit {kit.name} names no layer {', '.join(unknown)}")
-            kit = None
-    mos, others = [], []
-    if kit is not None:
-        try:
-            mos, others = read_netlist(netlist_path, cell_name, kit)
-        except (InputError, OSError) as e:
-            problems.append(str(e))
-    try:
-        ly, cell = read_layout(gds_path, cell_name)
-    except InputError as e:
-        problems.append(str(e))
-    if problems:
-        return Verdict(cell_name, False, problems)
+        mos, others = read_netlist(netlist_path, cell_name, kit)
+    except OSError as e:
+        raise InputError(f"cannot read {netlist_path}: {e}") from None
+    ly, cell = read_layout(gds_path, cell_name)
     flatten(ly, cell, kit)
 
     def region(name):
@@ -312,6 +323,9 @@ def check(gds_path: str, netlist_path: str, cell_name: str, kit_name: str, subst
     active, poly, cont, metal1 = region("Activ"), region("GatPoly"), region("Cont"), region("Metal1")
     nwell, nbl = region("NWell"), region("nBuLay")
     gates = poly & active
+
+    # layers a schematic with transistors needs
+    problems = []
     if mos:
         held = f"but the schematic holds {len(mos)} transistor(s)"
         for name, reg in (("Activ", active), ("GatPoly", poly)):
@@ -326,44 +340,43 @@ def check(gds_path: str, netlist_path: str, cell_name: str, kit_name: str, subst
         return Verdict(cell_name, False, [nothing])
 
     dbu = ly.dbu
-    fingers = extract(ly, cell, kit)
     sub = substrate.upper()
+    fingers = extract(ly, cell, kit)
 
-    def maps_to(m: Mos) -> list[LayoutMos]:
-        return [f for f in fingers if f.flavour == m.flavour and f.g == m.g and f.sd == frozenset((m.s, m.d))]
+    # gates the extractor made no device of still count as layout gates
+    extracted = _union(f.gate for f in fingers)
+    for g in gates.not_interacting(extracted).each():
+        flavour = "p" if not db.Region(g).overlapping(nwell).is_empty() else "n"
+        fingers.append(LayoutMos(flavour, None, frozenset(), db.Region(g)))
 
-    mapped = {m.name: maps_to(m) for m in mos}
+    def key(m: Mos):
+        return (m.flavour, m.g, frozenset((m.s, m.d)))
+
+    mapped = {m.name: [f for f in fingers if (f.flavour, f.g, f.sd) == key(m)] for m in mos}
+    located = [m for m in mos if mapped[m.name]]
+    owned = {m.name: _union(f.gate for f in mapped[m.name]) for m in located}
 
     # guard rings: contacted taps with a hole; a gate is ringed when one hole holds it and its wells
     taps = active.not_interacting(poly)
-    rings = _contacted_rings(taps, cont & metal1)
-    ring_holes = rings.holes()
+    ring_holes = _contacted_rings(taps, cont & metal1).holes()
     well_outlines = nwell.hulls()
-    unringed = db.Region()
+    unringed, reaches = [], []
     for g in gates.each():
         gate = db.Region(g)
         reach = gate + well_outlines.interacting(gate)
         if not (reach - ring_holes).is_empty():
-            unringed.insert(g)
-    named = db.Region()
-    for m in mos:
-        own = db.Region()
-        for f in mapped[m.name]:
-            own += f.gate
-        hit = unringed.interacting(own)
-        if not hit.is_empty():
-            problems.append(f"guard ring missing: {m.name} ({m.model}), gates in {_where(hit, dbu)}")
-            named += hit
-    rest = unringed - named
-    for f in fingers:
-        hit = rest.interacting(f.gate)
-        if not hit.is_empty():
-            problems.append(
-                f"guard ring missing: {f.describe()}, no schematic device maps to it, gates in {_where(hit, dbu)}"
-            )
-            rest -= hit
-    if not rest.is_empty():
-        problems.append(f"guard ring missing: gates in {_where(rest, dbu)}")
+            unringed.append(gate)
+            reaches.append(reach.merged())
+    tie = round(kit.rules.tie_distance / dbu)
+    for cluster in _clusters(reaches, tie):
+        hit = _union(unringed[i] for i in cluster)
+        names = sorted(m.name for m in located if not hit.interacting(owned[m.name]).is_empty())
+        stray = hit.not_interacting(_union(owned[name] for name in names)).count()
+        who = ", ".join(names)
+        if stray:
+            who += (" and " if names else "") + f"{_gates(stray)} of no located device"
+        count = f" ({_gates(len(cluster))})" if names else ""
+        problems.append(f"guard ring missing: {who}{count} in {_where(hit, dbu)}")
 
     # isolated p-wells: a closed NWell ring around the gate and nBuLay under all of it
     well_holes = nwell.holes()
@@ -373,32 +386,128 @@ def check(gds_path: str, netlist_path: str, cell_name: str, kit_name: str, subst
         if not mapped[m.name]:
             problems.append(f"cannot map device {m.name}: {_no_match(m, fingers)}")
             continue
-        own = db.Region()
-        for f in mapped[m.name]:
-            own += f.gate
-        outside_ring = own.not_inside(well_holes)
-        off_nbl = own - nbl
+        gates_m = owned[m.name]
+        outside_ring = gates_m.not_inside(well_holes)
+        off_nbl = gates_m - nbl
         why = []
         if not outside_ring.is_empty():
             why.append("not inside a closed NWell ring" + _absent(nwell, kit, "NWell"))
         if not off_nbl.is_empty():
             why.append("not wholly over nBuLay" + _absent(nbl, kit, "nBuLay"))
         if why:
-            bad = _where(outside_ring + own.interacting(off_nbl), dbu)
+            bad = _where(outside_ring + gates_m.interacting(off_nbl), dbu)
             problems.append(f"isolated p-well missing: {m.name} (body {m.b}), gates in {bad}: {'; '.join(why)}")
+
+    problems += _accounts(mos, fingers, mapped, dbu)
+
     notes = [f"devices of other models are not checked: {', '.join(others)}"] if others else []
     found = []
     for m in mos:
-        own = db.Region()
-        for f in mapped[m.name]:
-            own += f.gate
-        ringed = "no" if not unringed.interacting(own).is_empty() else "yes"
-        line = f"{m.name} ({m.model}, body {m.b}): {len(mapped[m.name])} gate finger(s), guard ring {ringed}"
-        if m.flavour == "n" and m.b.upper() != sub and mapped[m.name]:
-            iso = own.inside(well_holes).count() == own.count() and (own - nbl).is_empty()
+        head = f"{m.name} ({m.model}, body {m.b}): "
+        isolated = m.flavour == "n" and m.b.upper() != sub
+        if not mapped[m.name]:
+            found.append(head + "not located: its gates were judged with the rest")
+            continue
+        gates_m = owned[m.name]
+        ringed = "no" if any(not u.interacting(gates_m).is_empty() for u in unringed) else "yes"
+        line = head + f"{len(mapped[m.name])} gate finger(s), guard ring {ringed}"
+        if isolated:
+            iso = gates_m.inside(well_holes).count() == gates_m.count() and (gates_m - nbl).is_empty()
             line += f", isolated p-well {'yes' if iso else 'no'}"
         found.append(line)
     return Verdict(cell_name, not problems, problems, notes, found)
+
+
+def _accounts(mos: list[Mos], fingers: list[LayoutMos], mapped: dict, dbu: float) -> list[str]:
+    """Layout gates beyond the schematic's transistors, and schematic fingers the layout lacks."""
+    # devices located on the same nets share their fingers; unlocated ones take from the rest by count
+    problems = []
+    for flavour in ("n", "p"):
+        kind = f"{flavour}fet"
+        extra, extra_at, short, short_of = 0, db.Region(), 0, []
+        groups = {}
+        for m in mos:
+            if m.flavour == flavour and mapped[m.name]:
+                groups.setdefault((m.g, frozenset((m.s, m.d))), []).append(m)
+        taken = set()
+        for devices in groups.values():
+            held = mapped[devices[0].name]
+            taken.update(id(f) for f in held)
+            want = sum(m.fingers for m in devices)
+            if len(held) > want:
+                extra += len(held) - want
+                extra_at += _union(f.gate for f in held)
+            elif len(held) < want:
+                short += want - len(held)
+                short_of += [m.name for m in devices]
+        pool = [f for f in fingers if f.flavour == flavour and id(f) not in taken]
+        unlocated = [m for m in mos if m.flavour == flavour and not mapped[m.name]]
+        left = len(pool) - sum(m.fingers for m in unlocated)
+        if left > 0:
+            extra += left
+            extra_at += _union(f.gate for f in pool)
+        elif left < 0:
+            short -= left
+            short_of += [m.name for m in unlocated]
+        if extra:
+            where = _where(extra_at, dbu)
+            problems.append(f"layout gates that no schematic transistor accounts for: {extra} {kind} gate(s) in {where}")
+        if short:
+            names = ", ".join(sorted(short_of))
+            problems.append(f"schematic transistors the layout holds no gates for: {short} {kind} finger(s) of {names}")
+    return problems
+
+
+def _clusters(reaches: list[db.Region], reach_dbu: int) -> list[list[int]]:
+    """Indices of `reaches` in groups chained by gaps of at most `reach_dbu`."""
+    parent = list(range(len(reaches)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    boxes = [r.bbox() for r in reaches]
+    edges = [[(e.p1.x, e.p1.y, e.p2.x, e.p2.y) for e in r.edges().each()] for r in reaches]
+    for i in range(len(reaches)):
+        for j in range(i + 1, len(reaches)):
+            a, b = root(i), root(j)
+            if a == b or _box_gap(boxes[i], boxes[j]) > reach_dbu:
+                continue
+            if not reaches[i].interacting(reaches[j]).is_empty() or _gap(edges[i], edges[j]) <= reach_dbu:
+                parent[max(a, b)] = min(a, b)
+    groups = {}
+    for i in range(len(reaches)):
+        groups.setdefault(root(i), []).append(i)
+    return [groups[k] for k in sorted(groups)]
+
+
+def _box_gap(a: db.Box, b: db.Box) -> float:
+    dx = max(0, a.left - b.right, b.left - a.right)
+    dy = max(0, a.bottom - b.top, b.bottom - a.top)
+    return math.hypot(dx, dy)
+
+
+def _gap(a: list, b: list) -> float:
+    """Least distance between two sets of non-crossing edges, from each end to the other edges."""
+    best = math.inf
+    for p in a:
+        for q in b:
+            best = min(
+                best,
+                _to_edge(p[0], p[1], q), _to_edge(p[2], p[3], q),
+                _to_edge(q[0], q[1], p), _to_edge(q[2], q[3], p),
+            )
+    return best
+
+
+def _to_edge(x: float, y: float, e: tuple) -> float:
+    x1, y1, x2, y2 = e
+    dx, dy = x2 - x1, y2 - y1
+    span = dx * dx + dy * dy
+    t = 0.0 if span == 0 else max(0.0, min(1.0, ((x - x1) * dx + (y - y1) * dy) / span))
+    return math.hypot(x - x1 - t * dx, y - y1 - t * dy)
 
 
 def _contacted_rings(taps: db.Region, landed: db.Region) -> db.Region:
@@ -428,24 +537,3 @@ def _no_match(m: Mos, fingers: list[LayoutMos]) -> str:
     if not seen:
         return want + f" (the layout has no {m.flavour}fet)"
     return want + " (found: " + "; ".join(seen[:4]) + (" ..." if len(seen) > 4 else "") + ")"
-
-
-def main(argv=None) -> int:
-    """`check-layout CELL [--kit ihp-sg13g2] [--build build]`: 0 on pass, 1 on fail."""
-    ap = argparse.ArgumentParser(prog="check-layout", description="guard rings and isolated p-wells of a built cell")
-    ap.add_argument("cell")
-    ap.add_argument("--kit", default="ihp-sg13g2")
-    ap.add_argument("--build", default="build")
-    a = ap.parse_args(argv)
-    gds = os.path.join(a.build, "gds", a.cell + ".gds")
-    spice = os.path.join(a.build, "netlist", a.cell + ".spice")
-    try:
-        v = check(gds, spice, a.cell, a.kit)
-    except Exception as e:  # a crash is a failure with its reason
-        v = Verdict(a.cell, False, [f"check crashed: {type(e).__name__}: {e}"])
-    print(v)
-    return 0 if v.ok else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,13 +1,7 @@
-"""Stand-in for LVS on the guard_ring tile, which has no device.
-
-signoff's lvs refuses a schematic with no device (pending row `primitives_ihp:lvs:guard_ring`,
-reason 'tool:'). What LVS would hold for this tile is held here, from the GDS alone:
-  - the tap diffusion (Activ), its contacts and its Metal1 form exactly one net, and that net
-    carries the port label RING and no other label;
-  - the ring is closed: Activ and Metal1 are each one polygon with one hole;
-  - contacts join the diffusion to the metal on all four sides.
-Any unreadable input, a missing layer or a missing label is a failure, never a pass.
-"""
+# ------------------------------------------------------------------------------------------------
+# checks/ring_net.py
+# Guard ring tile: one closed labelled net
+# ------------------------------------------------------------------------------------------------
 import os
 from dataclasses import dataclass, field
 

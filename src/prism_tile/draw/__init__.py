@@ -1,1 +1,4 @@
-"""klayout.db drawing shared by every primitive. Coordinates are in um (DBox)."""
+# ------------------------------------------------------------------------------------------------
+# draw/__init__.py
+# klayout.db drawing shared by the primitives
+# ------------------------------------------------------------------------------------------------

@@ -1,18 +1,13 @@
-"""A MOS device of given w, l and fingers: the kit's PCell on SG13G2, wired for use.
-
-`mos(cell, kit, "n" | "p", ...)` places the PCell in `cell` and adds three straps, so that each
-terminal is one piece of metal:
-  - gate: a GatPoly bar over the fingers' top ends, contacted, with a Metal1 strap (terminal g);
-  - source: the source strips (both outer strips: fingers come in even counts) run down to a
-    Metal1 bar under the device (terminal s);
-  - drain: each drain strip carries a Metal2 strip with a Via1 column, joined by a Metal2 bar
-    above the gate strap (terminal d).
-"""
+# ------------------------------------------------------------------------------------------------
+# draw/mos.py
+# Strapped MOS devices from the kit's PCells
+# ------------------------------------------------------------------------------------------------
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..kits import KitError
+from ..kits import KitError, SizeError
 from .route import cut_array, rect
 
 
@@ -27,25 +22,29 @@ class Mos:
     activ: db.DBox
 
 
-def check_size(kit, device: str, w: float, l: float, ng: int):
-    """Raise a KitError naming kit, device and size when the kit can't draw it."""
+def check_size(kit, device: str, w: float, l: float, ng: int, names=("w", "l", "ng"), owner: str = ""):
+    """Raise a SizeError naming kit, device, parameter and rule when the kit can't draw the size;
+    `names` are the parameters as `owner`, the primitive, knows them."""
     r = kit.rules
+    nw, nl, nn = names[:3]
+    nf = names[3] if len(names) > 3 else f"{nw}/{nn}"  # the finger width
+    where = f"kit {kit.name}: {owner} ({device})" if owner else f"kit {kit.name}: {device}"
     if ng < 2 or ng % 2:
-        raise KitError(f"kit {kit.name}: {device} ng = {ng}: the straps need an even finger count of 2 or more")
+        raise SizeError(f"{where}: {nn} = {ng}: the source straps need an even finger count of 2 or more")
     if l < r.mos_l_min - 1e-9:
-        raise KitError(f"kit {kit.name}: {device} l = {l} um is below the minimum {r.mos_l_min} um")
-    kit.snap_check(f"{device} l", l)
-    kit.snap_check(f"{device} w", w)
+        raise SizeError(f"{where}: {nl} = {l} um is below the minimum {r.mos_l_min} um (Gat.a)")
+    kit.snap_check(f"{device} {nl}", l)
+    kit.snap_check(f"{device} {nw}", w)
     wf = w / ng
     if wf < r.finger_w_min - 1e-9:
-        raise KitError(f"kit {kit.name}: {device} finger width {wf:g} um is below the minimum {r.finger_w_min} um")
-    kit.snap_check(f"{device} finger width (w/ng)", wf)
+        raise SizeError(f"{where}: finger width {nf} = {wf:g} um is below the minimum {r.finger_w_min} um")
+    kit.snap_check(f"{device} finger width {nf}", wf)
     if wf < r.finger_w_fine - 1e-9:
         steps = round(wf / r.finger_w_step)
         if abs(steps * r.finger_w_step - wf) > 1e-9:
-            raise KitError(
-                f"kit {kit.name}: {device} finger width {wf:g} um is under {r.finger_w_fine} um "
-                f"and no multiple of {r.finger_w_step * 1000:g} nm"
+            raise SizeError(
+                f"{where}: finger width {nf} = {wf:g} um is under {r.finger_w_fine} um "
+                f"and no multiple of {r.finger_w_step * 1000:g} nm (the PCell draws no contacts)"
             )
 
 
@@ -54,6 +53,10 @@ def _boxes(cell, kit, layer):
     reg = db.Region(cell.begin_shapes_rec(li)).merged()
     dbu = cell.layout().dbu
     return sorted((p.bbox().to_dtype(dbu) for p in reg.each()), key=lambda b: b.left)
+
+
+def _up(value: float, grid: float) -> float:
+    return math.ceil(value / grid - 1e-9) * grid
 
 
 GATE_BAR = 0.40  # um, poly bar over the gate ends: its Metal1 strap takes a Via1 with 0.05 um all round
@@ -80,7 +83,7 @@ def mos(cell, kit, flavour: str, w: float, l: float, ng: int, at: db.DPoint) -> 
     def moved(b):
         return b.moved(dx, dy)
 
-    activ = db.DBox(at.x, at.y, at.x + dev.dbbox_per_layer(kit.layer(ly, "Activ")).width(), at.y + w / ng)
+    activ = moved(dev.dbbox_per_layer(kit.layer(ly, "Activ")))
     polys = [moved(b) for b in _boxes(dev, kit, "GatPoly")]
     strips = [moved(b) for b in _boxes(dev, kit, "Metal1")]
     if len(polys) != ng or len(strips) != ng + 1:
@@ -108,11 +111,17 @@ def mos(cell, kit, flavour: str, w: float, l: float, ng: int, at: db.DPoint) -> 
     d = db.DBox(strips[1].left - 0.0, dbar_bottom, strips[-2].right, dbar_bottom + 0.3)
     for st in strips[1::2]:
         c = st.center().x
+        # drain strip over the whole Activ, widened for Via1 (V1.c) and for its area (M1.d)
         half = max(r.via_w / 2 + r.m1_enc_via, st.width() / 2)
-        rect(cell, kit, "Metal1", db.DBox(c - half, st.bottom, c + half, st.top))  # widened for Via1 (V1.c)
+        half = max(half, _up(r.m1_area / activ.height() / 2, r.grid))
+        pitch = strips[1].center().x - strips[0].center().x
+        if pitch - half - strips[0].width() / 2 < r.m1_space - 1e-9:
+            raise SizeError(f"kit {kit.name}: {model} w/ng = {w / ng:g} um: its drain strip can't reach {r.m1_area} um2 (M1.d)")
+        strip = db.DBox(c - half, activ.bottom, c + half, activ.top)
+        rect(cell, kit, "Metal1", strip)
         half2 = max(r.mn_w / 2, half)
-        rect(cell, kit, "Metal2", db.DBox(c - half2, st.bottom, c + half2, d.top))
-        col = db.DBox(c - r.via_w / 2, st.bottom + r.m1_enc_via_end, c + r.via_w / 2, st.top - r.m1_enc_via_end)
+        rect(cell, kit, "Metal2", db.DBox(c - half2, strip.bottom, c + half2, d.top))
+        col = db.DBox(c - r.via_w / 2, strip.bottom + r.m1_enc_via_end, c + r.via_w / 2, strip.top - r.m1_enc_via_end)
         cut_array(cell, kit, "Via1", col, r.via_w, r.via_space, 0.0)
     rect(cell, kit, "Metal2", d)
     bbox = db.DBox(activ.left, s.bottom, activ.right, d.top) + gbar

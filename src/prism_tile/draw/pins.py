@@ -1,4 +1,7 @@
-"""Pin labels on metal in the top cell: a pin shape and a text on the metal's pin and text layers."""
+# ------------------------------------------------------------------------------------------------
+# draw/pins.py
+# Pin labels on metal in the top cell
+# ------------------------------------------------------------------------------------------------
 import klayout.db as db
 
 

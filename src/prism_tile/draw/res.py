@@ -1,12 +1,16 @@
-"""Resistors: the kit's rppd PCell on SG13G2, with Metal1 landing pads at both ends."""
+# ------------------------------------------------------------------------------------------------
+# draw/res.py
+# rppd resistors with Metal1 landing pads
+# ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..kits import KitError
+from ..kits import KitError, SizeError
 from .route import rect
 
-PAD = 0.6  # um, height of a terminal's Metal1 pad: 0.46 x 0.6 um takes a via stack (Mn.d 0.144 um2)
+PAD   = 0.6  # um, a terminal's Metal1 pad: 0.46 x 0.6 um takes a via stack (Mn.d 0.144 um2)
+R_MIN = 0.5  # um, rppd's least width and length (the PCell's)
 
 
 @dataclass
@@ -16,12 +20,13 @@ class Res:
     bbox: db.DBox
 
 
-def rppd(cell, kit, w: float, l: float, at: db.DPoint) -> Res:
-    """An rppd of width w and length l (um), body vertical, its body's lower left corner at `at`."""
-    kit.snap_check("rppd w", w)
-    kit.snap_check("rppd l", l)
-    if w < 0.5 - 1e-9 or l < 0.5 - 1e-9:
-        raise KitError(f"kit {kit.name}: rppd w = {w:g} um, l = {l:g} um: the minimum is 0.5 um each")
+def rppd(cell, kit, w: float, l: float, at: db.DPoint, names=("w", "l")) -> Res:
+    """An rppd of width w and length l (um), body vertical, its body's lower left corner at `at`;
+    `names` are the parameters as the caller knows them."""
+    for name, value in zip(names, (w, l)):
+        kit.snap_check(f"rppd {name}", value)
+        if value < R_MIN - 1e-9:
+            raise SizeError(f"kit {kit.name}: rppd {name} = {value:g} um is below the PCell's {R_MIN} um")
     lib = kit.pcell_lib()
     dev = cell.layout().create_cell("rppd", lib.name(), {"w": f"{w:g}u", "l": f"{l:g}u"})
     cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans(at.x, at.y)))

@@ -1,4 +1,7 @@
-"""Wires and via stacks on metal. Boxes are klayout.db DBox in um."""
+# ------------------------------------------------------------------------------------------------
+# draw/route.py
+# Wires, cut arrays and via stacks
+# ------------------------------------------------------------------------------------------------
 import math
 
 import klayout.db as db

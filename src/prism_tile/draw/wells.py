@@ -1,5 +1,7 @@
-"""Wells. On SG13G2 the isolated p-well is the kit's isolbox PCell: nBuLay under the p-well and a
-closed NWell ring over its edge, with an n+ tap ring contacted all round on Metal1 (tied to VDD)."""
+# ------------------------------------------------------------------------------------------------
+# draw/wells.py
+# Isolated p-wells from the kit's isolbox
+# ------------------------------------------------------------------------------------------------
 import math
 from dataclasses import dataclass
 

@@ -1,14 +1,17 @@
-"""Process kits. The kit module is the only place that knows a kit.
-
-`kit(name)` returns the Kit for "ihp-sg13g2" or "sky130"; any other name is an error that names
-the kits known here.
-"""
+# ------------------------------------------------------------------------------------------------
+# kits/__init__.py
+# Kit facts: layers, rules, devices, supply
+# ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass, field
 from typing import Callable
 
 
 class KitError(ValueError):
     """A kit cannot draw what was asked, or the kit is not known."""
+
+
+class SizeError(KitError):
+    """A primitive refuses a size: the message names the parameter and the rule."""
 
 
 @dataclass(frozen=True)
@@ -28,10 +31,13 @@ class Rules:
     poly_to_activ: float  # Gat.d
     poly_space: float  # Gat.b
     activ_space: float  # Act.b
+    activ_hole_area: float  # Act.e, um2
     psd_enc_activ: float  # pSD.c1
     m1_w: float  # M1.a
     m1_space: float  # M1.b
     m1_enc_cont: float  # M1.c (as drawn by the kit PCells)
+    m1_area: float  # M1.d, um2
+    mn_area: float  # Mn.d, um2
     mn_w: float  # Mn.a
     mn_space: float  # Mn.b
     mn_space_wide: float  # Mn.e
@@ -43,11 +49,15 @@ class Rules:
     nwell_enc_pactiv: float  # NW.c
     nwell_enc_ntap: float  # NW.e
     nwell_to_nactiv: float  # NW.d
+    nwell_space: float  # NW.b
     nwell_space_diff: float  # NW.b1
     nbl_to_pactiv: float  # NBL.f
     nbl_to_nactiv: float  # NBL.e
     nbl_space: float  # NBL.b
     well_ring_w: float  # the n-well ring of the isolated p-well (isolbox wellwidth)
+    psd_space: float  # pSD.b
+    psd_hole_area: float  # pSD.l, um2
+    tie_distance: float  # LU.a, LU.b: diffusion to its well tie
 
 
 @dataclass(frozen=True)
@@ -74,8 +84,15 @@ class Kit:
         """Return value_um if it lies on the kit grid, else raise a KitError naming it."""
         steps = round(value_um / self.rules.grid)
         if abs(steps * self.rules.grid - value_um) > 1e-9:
-            raise KitError(f"kit {self.name}: {what} = {value_um} um is off the {self.rules.grid} um grid")
+            raise SizeError(f"kit {self.name}: {what} = {value_um} um is off the {self.rules.grid} um grid")
         return steps * self.rules.grid
+
+
+def require(kit) -> "Kit":
+    """`kit` itself; anything else is a TypeError, so a missing kit never reaches the drawing."""
+    if not isinstance(kit, Kit):
+        raise TypeError(f"a Kit is required (from prism_tile.kits.kit(name)), not {kit!r}")
+    return kit
 
 
 KNOWN = ("ihp-sg13g2", "sky130")

@@ -1,8 +1,7 @@
-"""IHP SG13G2 (1.2 V): devices from the kit's SG13_dev PCells, loaded in plain Python.
-
-Rule values come from the kit's KLayout DRC deck (libs.tech/klayout/tech/drc/rule_decks); each
-field of Rules names its rule.
-"""
+# ------------------------------------------------------------------------------------------------
+# kits/sg13g2.py
+# IHP SG13G2 at 1.2 V, devices from SG13_dev PCells
+# ------------------------------------------------------------------------------------------------
 import functools
 import os
 import shutil
@@ -62,10 +61,13 @@ RULES = Rules(
     poly_to_activ=0.07,  # Gat.d
     poly_space=0.18,  # Gat.b
     activ_space=0.21,  # Act.b
+    activ_hole_area=0.15,  # Act.e
     psd_enc_activ=0.03,  # pSD.c1
     m1_w=0.16,  # M1.a
     m1_space=0.18,  # M1.b
     m1_enc_cont=0.05,  # M1.c1 endcap, as the PCells draw it
+    m1_area=0.09,  # M1.d
+    mn_area=0.144,  # Mn.d
     mn_w=0.20,  # Mn.a
     mn_space=0.21,  # Mn.b
     mn_space_wide=0.24,  # Mn.e
@@ -77,11 +79,15 @@ RULES = Rules(
     nwell_enc_pactiv=0.31,  # NW.c
     nwell_enc_ntap=0.24,  # NW.e
     nwell_to_nactiv=0.31,  # NW.d
+    nwell_space=0.62,  # NW.b
     nwell_space_diff=1.80,  # NW.b1
     nbl_to_pactiv=0.50,  # NBL.f
     nbl_to_nactiv=1.00,  # NBL.e
     nbl_space=1.50,  # NBL.b
     well_ring_w=1.05,  # isolbox wellwidth
+    psd_space=0.31,  # pSD.b
+    psd_hole_area=0.25,  # pSD.l
+    tie_distance=20.0,  # LU.a, LU.b
 )
 
 

@@ -1,4 +1,7 @@
-"""SKY130 (1.8 V). Devices are drawn by the project in klayout.db (a later step); not drawn yet."""
+# ------------------------------------------------------------------------------------------------
+# kits/sky130.py
+# SKY130 at 1.8 V, not drawn yet
+# ------------------------------------------------------------------------------------------------
 from . import KitError
 
 

@@ -1,45 +1,32 @@
-"""cascode_mirror: the LNA's bias. A wide-swing cascoded nfet mirror of ratio 1:K from IREF into a
-pfet diode matched to Mbp (output VBP), and a replica branch giving VBG for MP's gate.
-
-  IREF -> x: the cascode gates; Rbias from x to y: the lower gates; MC1 (cascode) from y to a,
-  M1 from a to VSS. M2 and MC2 mirror it K times into the pfet diode MDP (VBP). MDP is made of
-  fingers of Mbp (the reuse stack's pfet source), so Mbp carries N = K x (Mbp fingers / MDP
-  fingers) times IREF. MREP, one finger pair of the same pfet, feeds Rvbg: VBG = I(MREP) x Rvbg,
-  about 0.2 V, MP's gate bias (design review, finding 5).
-
-Self-biased wide swing: the lower devices' VDS is IREF x Rbias + VGS(M1) - VGS(MC1), the cascode's
-VDS is VGS(MC1) - IREF x Rbias. At ff, 125 C the kit's long nfets have a threshold near 0.1 V, so
-both can stay saturated only with low-overdrive cascodes (W/L = 8) over W/L = 0.5 lower devices
-and a small Rbias (schematic sweeps of this design, recorded in docs/mirror-design.md).
-
-Default: IREF 15 uA, K = 5, MDP 4 of Mbp's 8 fingers: N = 10, Mbp 150 uA.
-  M1 8/4 um (4 fingers), M2 40/4 um (20), MC1 32/4 um (4), MC2 160/4 um (20), Rbias rppd 0.5/17 um,
-  MDP 80/2 um (4 fingers of 20 um), MREP 20/2 um (2 fingers), Rvbg rppd 0.5/20.5 um.
-Common centroid: each row is split as M2 | M1 | M1 | M2 (and MC2 | MC1 | MC1 | MC2), halves
-mirrored about the axis, so that the two devices of each pair share their centroid.
-Ports: IREF VBP VBG VDD VSS.
-"""
+# ------------------------------------------------------------------------------------------------
+# cascode_mirror.py
+# LNA bias: cascoded nfet mirror, pfet diode, VBG replica
+# ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
 import hdl21 as h
 import klayout.db as db
 
-from .. import Part
-from ..draw.mos import landings, mos
+from .. import Part, naming
+from ..draw.cells import own_names
+from ..draw.mos import check_size, landings, mos
 from ..draw.pins import pin
-from ..draw.res import rppd
+from ..draw.res import R_MIN, rppd
 from ..draw.route import rect, via_stack, wire
 from ..draw.taps import tap_bar
+from ..kits import SizeError, require
 from . import guard_ring
 
-PORTS = ["IREF", "VBP", "VBG", "VDD", "VSS"]
-SEG_GAP = 1.6  # um, between segments of a row
-AXIS_GAP = 2.4  # um, between the two middle segments: the axis wire passes there
-ROW_GAP = 3.0  # um, between rows
-NW_GAP = 2.0  # um, cascode row to the pfet row's n-well (NW.d 0.31; room for the VBP wire)
-RES_GAP = 2.0  # um, resistor columns from the rows
-W3 = 0.3  # um, Metal3 wires
-W4 = 0.3  # um, Metal4 wires
+IREF     = 15e-6  # A, the LNA's reference current
+PORTS    = ["IREF", "VBP", "VBG", "VDD", "VSS"]
+SEG_GAP  = 1.6  # um, between segments of a row
+AXIS_GAP = 2.4  # um, between the two middle segments: the axis wire
+ROW_GAP  = 3.0  # um, between rows
+NW_GAP   = 2.0  # um, cascode row to the pfet row's n-well (NW.d 0.31; the VBP wire)
+RES_GAP  = 2.0  # um, resistor columns from the rows
+R_W      = 0.5  # um, Rbias and Rvbg width
+W3       = 0.3  # um, Metal3 wires
+W4       = 0.3  # um, Metal4 wires
 
 
 @dataclass
@@ -57,10 +44,55 @@ class CascodeMirrorParams:
     wf_rep: float = 10.0  # um, MREP finger width: MREP is one Mbp finger (20 um) in two
     rbias_l: float = 17.0  # um, rppd 0.5 um wide
     rvbg_l: float = 20.5  # um, rppd 0.5 um wide
-    ring: bool = True
+    ring: bool = True  # guard ring round the mirror
 
 
-def schematic(p: CascodeMirrorParams, kit, name: str = "cascode_mirror") -> h.Module:
+def cell_name(p: CascodeMirrorParams) -> str:
+    return naming.name("cascode_mirror", p, CascodeMirrorParams())
+
+
+def from_name(name: str) -> CascodeMirrorParams:
+    if name != "cascode_mirror" and not name.startswith("cascode_mirror_"):
+        raise ValueError(f"{name} is no cascode_mirror cell")
+    p = naming.parse_tokens([t for t in name[len("cascode_mirror"):].split("_") if t], CascodeMirrorParams())
+    if cell_name(p) != name:
+        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
+    return p
+
+
+def check(p: CascodeMirrorParams, kit) -> None:
+    """Refuse a size the kit can't draw, naming the parameter and the rule."""
+    if p.k < 1 or p.units < 1:
+        raise SizeError(f"cascode_mirror k = {p.k}, units = {p.units}: each at least 1")
+    if p.units % 2:
+        raise SizeError(f"cascode_mirror units = {p.units}: each half of M1 and MC1 is one device of `units` fingers, and the source straps need an even count")
+    c = "cascode_mirror "
+    for device, sizes, names in ((kit.nfet, (p.wf_n * p.units, p.l_n, p.units), ("wf_n x units", "l_n", "units", "wf_n")),
+                                 (kit.nfet, (p.wf_c * p.units, p.l_c, p.units), ("wf_c x units", "l_c", "units", "wf_c")),
+                                 (kit.pfet, (p.wf_p * p.ng_dp, p.l_p, p.ng_dp), ("wf_p x ng_dp", "l_p", "ng_dp", "wf_p")),
+                                 (kit.pfet, (p.wf_rep * p.ng_rep, p.l_p, p.ng_rep), ("wf_rep x ng_rep", "l_p", "ng_rep", "wf_rep"))):
+        check_size(kit, device, *sizes, names=names, owner="cascode_mirror")
+    for field in ("rbias_l", "rvbg_l"):
+        value = getattr(p, field)
+        kit.snap_check(c + field, value)
+        if value < R_MIN - 1e-9:
+            raise SizeError(f"kit {kit.name}: {c}{field} = {value:g} um is below the rppd PCell's {R_MIN} um")
+
+
+def bench_params(p: CascodeMirrorParams, stack) -> dict:
+    """The bias that the benches set from the generators: IREF, the ratio N into Mbp of the reuse
+    stack `stack`, Mbp's and MDP's sizes (m, as SPICE takes them), and the currents they carry."""
+    if abs(p.wf_p - stack.wbp / stack.ngbp) > 1e-9 or p.l_p != stack.lbp:
+        raise SizeError(f"cascode_mirror wf_p = {p.wf_p:g} um, l_p = {p.l_p:g} um: MDP's fingers are Mbp's ({stack.wbp / stack.ngbp:g}/{stack.lbp:g} um)")
+    n = p.k * stack.ngbp / p.ng_dp
+    return {
+        "iref": IREF, "mirror_n": n, "idiode": p.k * IREF, "ibranch": n * IREF,
+        "mbp_w": stack.wbp * 1e-6, "mbp_l": stack.lbp * 1e-6, "mbp_ng": stack.ngbp,
+        "mdp_w": p.wf_p * p.ng_dp * 1e-6, "mdp_l": p.l_p * 1e-6, "mdp_ng": p.ng_dp,
+    }
+
+
+def schematic(p: CascodeMirrorParams, kit, name: str) -> h.Module:
     m = h.Module(name=name)
     for port in PORTS:
         setattr(m, port, h.Port())
@@ -73,17 +105,25 @@ def schematic(p: CascodeMirrorParams, kit, name: str = "cascode_mirror") -> h.Mo
     m.MC2 = kit.hdl21_mos("n", p.wf_c * ng2, p.l_c, ng2)(d=m.VBP, g=m.IREF, s=m.b, b=m.VSS)
     m.MDP = kit.hdl21_mos("p", p.wf_p * p.ng_dp, p.l_p, p.ng_dp)(d=m.VBP, g=m.VBP, s=m.VDD, b=m.VDD)
     m.MREP = kit.hdl21_mos("p", p.wf_rep * p.ng_rep, p.l_p, p.ng_rep)(d=m.VBG, g=m.VBP, s=m.VDD, b=m.VDD)
-    m.RBIAS = kit.hdl21_res("rppd", 0.5, p.rbias_l)(p=m.IREF, n=m.y, b=m.VSS)
-    m.RVBG = kit.hdl21_res("rppd", 0.5, p.rvbg_l)(p=m.VBG, n=m.VSS, b=m.VSS)
+    m.RBIAS = kit.hdl21_res("rppd", R_W, p.rbias_l)(p=m.IREF, n=m.y, b=m.VSS)
+    m.RVBG = kit.hdl21_res("rppd", R_W, p.rvbg_l)(p=m.VBG, n=m.VSS, b=m.VSS)
     return m
 
 
-def _segment(ly, kit, flavour, wf, l, ng, name):
-    """One strapped device segment; landings at its +x end (s_up, g_up) and on its drain bar (d_up)."""
+def _segment(ly, kit, flavour, wf, l, ng, name, tap=False):
+    """One strapped device segment; landings at its +x end (s_up, g_up) and on its drain bar
+    (d_up); `tap` puts a p-tap under a VSS source bar."""
     cell = ly.create_cell(name)
     dev = mos(cell, kit, flavour, wf * ng, l, ng, db.DPoint(0.0, 0.0))
     lands = landings(cell, kit, dev, sources=1)
     bbox = dev.bbox + lands["s_up"] + lands["g_up"]
+
+    # substrate tie under the row, whatever the ring's distance (LU.b)
+    if tap:
+        s = dev.s
+        t = tap_bar(cell, kit, db.DBox(s.left, s.bottom - 0.5, s.right, s.bottom - 0.14), "p")
+        rect(cell, kit, "Metal1", db.DBox(s.left, t.top - 0.01, s.right, s.bottom + 0.01))
+        bbox = bbox + t
     return cell, dict(lands, s=dev.s, bbox=bbox, activ=dev.activ)
 
 
@@ -106,13 +146,17 @@ def _row(top, ly, kit, cells, y0):
     return out
 
 
-def build(p: CascodeMirrorParams = CascodeMirrorParams(), kit=None, name: str = "cascode_mirror") -> Part:
+def build(params: CascodeMirrorParams, kit) -> Part:
+    p = params
+    require(kit)
+    check(p, kit)
+    name = cell_name(p)
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(name)
     u = p.units
     # row 1: M2 | M1 | M1 | M2 (lower devices), row 2: MC2 | MC1 | MC1 | MC2 (cascodes)
-    r1 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half"), _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half")], 0.0)
+    r1 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half", tap=True), _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half", tap=True)], 0.0)
     y2 = max(s["bbox"].top for s in r1) + ROW_GAP
     r2 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_c, p.l_c, p.k * u, "mc2_half"), _segment(ly, kit, "n", p.wf_c, p.l_c, u, "mc1_half")], y2)
 
@@ -223,4 +267,5 @@ def build(p: CascodeMirrorParams = CascodeMirrorParams(), kit=None, name: str = 
             rect(top, kit, "Metal1", db.DBox(s["s"].left, ring_top - 0.05, s["s"].right, s["s"].top))
         rect(top, kit, "Metal1", db.DBox(rv.a.left, ring_top - 0.05, rv.a.right, rv.a.top))
         pin(top, kit, "Metal1", db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, ring_top), "VSS")
+    own_names(ly, top)
     return Part(name=name, module=schematic(p, kit, name), layout=ly, cell=top, ports=list(PORTS))

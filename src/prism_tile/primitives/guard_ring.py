@@ -1,58 +1,95 @@
-"""guard_ring: a closed ring of tap diffusion with contacts to Metal1.
-
-kind "p": p+ in the substrate, tied to VSS; kind "n": n+ in an n-well, tied to VDD. Port RING.
-The tile is the ring itself: its boundary is the ring's outer edge. Transistor primitives call
-`around()` to draw the same ring around their contents (`ring=True`, the default).
-"""
+# ------------------------------------------------------------------------------------------------
+# guard_ring.py
+# Closed contacted tap ring, p+ to VSS or n+ to VDD
+# ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
 import hdl21 as h
 import klayout.db as db
 
-from .. import Part
+from .. import Part, naming
 from ..draw.pins import pin
 from ..draw.taps import tap_ring
+from ..kits import SizeError, require
 
 
 @dataclass
 class GuardRingParams:
     inner_w: float = 10.0  # um, clear width inside the ring
     inner_h: float = 10.0  # um
-    width: float = 0.36  # um, tap diffusion width (one contact, Cnt.c each side)
-    kind: str = "p"
+    width: float = 0.36  # um, tap diffusion width
+    kind: str = "p"  # "p": p+ in the substrate; "n": n+ in an n-well
+
+
+def cell_name(p: GuardRingParams) -> str:
+    return naming.name("guard_ring", p, GuardRingParams(kind=p.kind), ["n"] if p.kind == "n" else [])
+
+
+def from_name(name: str) -> GuardRingParams:
+    if name != "guard_ring" and not name.startswith("guard_ring_"):
+        raise ValueError(f"{name} is no guard_ring cell")
+    tokens = [t for t in name[len("guard_ring"):].split("_") if t]
+    kind = "n" if "n" in tokens else "p"
+    p = naming.parse_tokens([t for t in tokens if t != "n"], GuardRingParams(kind=kind))
+    if cell_name(p) != name:
+        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
+    return p
+
+
+def check(p: GuardRingParams, kit) -> None:
+    """Refuse a ring the kit's rules forbid, naming the parameter and the rule."""
+    r = kit.rules
+    if p.kind not in ("p", "n"):
+        raise SizeError(f"guard_ring kind = {p.kind!r}: 'p' or 'n'")
+    for field in ("inner_w", "inner_h", "width"):
+        kit.snap_check(f"guard_ring {field}", getattr(p, field))
+    for field in ("inner_w", "inner_h"):
+        if getattr(p, field) < r.activ_space - 1e-9:
+            raise SizeError(f"guard_ring {field} = {getattr(p, field):g} um: the ring's inner Activ edges need {r.activ_space} um (Act.b)")
+    if p.inner_w * p.inner_h < r.activ_hole_area - 1e-9:
+        raise SizeError(f"guard_ring inner_w x inner_h = {p.inner_w * p.inner_h:g} um2: the ring's hole needs {r.activ_hole_area} um2 (Act.e)")
+    need = r.cont_w + 2 * r.activ_enc_cont
+    if p.width < need - 1e-9:
+        raise SizeError(f"guard_ring width = {p.width:g} um: a contact needs {need:g} um of tap (Cnt.a, Cnt.c)")
 
 
 def around(cell, kit, contents: db.DBox, gap: float, width: float = 0.36, kind: str = "p") -> db.DBox:
-    """Draw a closed ring `gap` um clear of `contents`; return the outer box of its tap diffusion
-    (um). An n ring's NWell reaches 0.24 um (NW.e) further."""
+    """A closed ring `gap` um clear of `contents`; returns the outer box of its tap diffusion.
+    An n ring's NWell reaches NW.e further."""
     inner = contents.enlarged(gap, gap)
     g = kit.rules.grid
     snap = lambda v: round(v / g) * g  # noqa: E731
     outer = db.DBox(snap(inner.left - width), snap(inner.bottom - width), snap(inner.right + width), snap(inner.top + width))
     tap_ring(cell, kit, outer, width, kind)
     if kind == "n":
-        e = 0.24  # NW.e: NWell enclosure of an n-well tie
-        nw = db.Region(outer.enlarged(e, e).to_itype(cell.layout().dbu))
-        nw -= db.Region(outer.enlarged(-width - e, -width - e).to_itype(cell.layout().dbu))
-        cell.shapes(kit.layer(cell.layout(), "NWell")).insert(nw)
+        e = kit.rules.nwell_enc_ntap
+        dbu = cell.layout().dbu
+        well = db.Region(outer.enlarged(e, e).to_itype(dbu))
+        hole = outer.enlarged(-width - e, -width - e)
+        # a hole narrower than NW.b would be a notch: fill it
+        if min(hole.width(), hole.height()) >= kit.rules.nwell_space - 1e-9:
+            well -= db.Region(hole.to_itype(dbu))
+        cell.shapes(kit.layer(cell.layout(), "NWell")).insert(well)
     return outer
 
 
-def schematic(name: str = "guard_ring") -> h.Module:
+def schematic(name: str) -> h.Module:
     m = h.Module(name=name)
     m.RING = h.Port()
     return m
 
 
-def build(params: GuardRingParams, kit, name: str = "guard_ring") -> Part:
-    if params.kind not in ("p", "n"):
-        raise ValueError(f"guard_ring kind {params.kind!r}: 'p' or 'n'")
+def build(params: GuardRingParams, kit) -> Part:
+    p = params
+    require(kit)
+    check(p, kit)
+    name = cell_name(p)
     ly = db.Layout()
     ly.dbu = 0.001
     cell = ly.create_cell(name)
-    clear = db.DBox(0, 0, params.inner_w, params.inner_h)
-    outer = around(cell, kit, clear, 0.0, params.width, params.kind)
+    clear = db.DBox(0, 0, p.inner_w, p.inner_h)
+    outer = around(cell, kit, clear, 0.0, p.width, p.kind)
     d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont
-    label = db.DBox(outer.left + d, outer.bottom + d, outer.right - d, outer.bottom + params.width - d)
+    label = db.DBox(outer.left + d, outer.bottom + d, outer.right - d, outer.bottom + p.width - d)
     pin(cell, kit, "Metal1", label, "RING")
     return Part(name=name, module=schematic(name), layout=ly, cell=cell, ports=["RING"])

@@ -1,32 +1,28 @@
-"""mim_array: unit MIM capacitors in parallel, a shield ring around them tied to VSS.
-
-Ports TOP (TopMetal1, the top plate) BOT (Metal5, the bottom plate) VSS (the shield ring).
-The units sit in a rows x cols grid, symmetric about the array's centre, so that the array's
-centroid is its centre whatever the count; bottom plates are joined by Metal5 bridges in the
-lower part of each gap, top plates by TopMetal1 bridges in the upper part, so the two bridge sets
-never overlap.
-
-Unit: cap_cmim 30 x 30 um, 1.355 pF at the typical corner (1.5 fF/um2 x 900 um2 + 0.04 fF/um x
-120 um, the kit's model). The LNA's coupling capacitors (six of 10 to 20 pF and two GN-GP bridges
-of a few pF, architecture section 6, estimate) then take at most 64 units; the sizing step sets
-their counts. The `mim` bench measures a 15-unit array (3 x 5), 20.3 pF nominal.
-"""
+# ------------------------------------------------------------------------------------------------
+# mim_array.py
+# Unit MIM capacitors in parallel, shield ring to VSS
+# ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
 import hdl21 as h
 import klayout.db as db
 
-from .. import Part
+from .. import Part, naming
+from ..draw.cells import own_names
 from ..draw.pins import pin
 from ..draw.route import rect
+from ..kits import SizeError, require
 from . import guard_ring
 
-M5_ENC = 0.6  # um, Metal5 around the MIM as the kit's cmim PCell draws it (MIM.c)
-TM1_COLLAR = 0.65  # um, TopMetal1 drawn around each MIM, so that a bridge leaving it keeps 0.6 um from the MIM (MIM.e)
-PLATE_GAP = 2.0  # um, between neighbouring units' Metal5 plates (Mn.f 0.6 for wide lines, with room)
-BRIDGE = 4.0  # um, width of a bridge between plates (TM1.a 1.64)
-SHIELD_GAP = 1.0  # um, Metal5 plates to the shield ring
-PORTS = ["TOP", "BOT", "VSS"]
+M5_ENC     = 0.6   # um, Metal5 round the MIM as the cmim PCell draws it (MIM.c)
+TM1_COLLAR = 0.65  # um, TopMetal1 round each MIM: a bridge leaving it keeps 0.6 um from the MIM (MIM.e)
+PLATE_GAP  = 2.0   # um, between neighbouring Metal5 plates (Mn.f)
+BRIDGE     = 4.0   # um, widest bridge between plates
+BRIDGE_MIN = 1.64  # um, TM1.a
+MIM_AREA   = 5625  # um2, MIM.g: largest unit
+SHIELD_GAP = 1.0   # um, Metal5 plates to the shield ring
+BOT_TAB    = 3.0   # um, Metal5 tab out of the first plate for the BOT pin
+PORTS      = ["TOP", "BOT", "VSS"]
 
 
 @dataclass
@@ -34,7 +30,31 @@ class MimArrayParams:
     rows: int = 3
     cols: int = 5
     unit: float = 30.0  # um, side of one square cap_cmim
-    ring: bool = True
+    ring: bool = True  # shield ring to VSS
+
+
+def cell_name(p: MimArrayParams) -> str:
+    return naming.name("mim_array", p, MimArrayParams())
+
+
+def from_name(name: str) -> MimArrayParams:
+    if name != "mim_array" and not name.startswith("mim_array_"):
+        raise ValueError(f"{name} is no mim_array cell")
+    p = naming.parse_tokens([t for t in name[len("mim_array"):].split("_") if t], MimArrayParams())
+    if cell_name(p) != name:
+        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
+    return p
+
+
+def check(p: MimArrayParams, kit) -> None:
+    """Refuse an array the kit's rules forbid, naming the parameter and the rule."""
+    if p.rows < 1 or p.cols < 1:
+        raise SizeError(f"mim_array rows = {p.rows}, cols = {p.cols}: at least one unit")
+    kit.snap_check("mim_array unit", p.unit)
+    if p.unit * p.unit > MIM_AREA + 1e-9:
+        raise SizeError(f"mim_array unit = {p.unit:g} um: a cap_cmim holds at most {MIM_AREA} um2 (MIM.g)")
+    if 0.4 * p.unit < BRIDGE_MIN - 1e-9:
+        raise SizeError(f"mim_array unit = {p.unit:g} um: its TopMetal1 bridges, 0.4 x unit, need {BRIDGE_MIN} um (TM1.a)")
 
 
 def schematic(p: MimArrayParams, kit, name: str) -> h.Module:
@@ -50,10 +70,11 @@ def nominal(p: MimArrayParams, kit) -> float:
     return p.rows * p.cols * kit.mim_nominal(p.unit, p.unit)
 
 
-def build(p: MimArrayParams = MimArrayParams(), kit=None, name: str = "mim_array") -> Part:
-    if p.rows < 1 or p.cols < 1:
-        raise ValueError(f"mim_array {p.rows} x {p.cols}: at least one unit")
-    kit.snap_check("cmim side", p.unit)
+def build(params: MimArrayParams, kit) -> Part:
+    p = params
+    require(kit)
+    check(p, kit)
+    name = cell_name(p)
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(name)
@@ -68,21 +89,25 @@ def build(p: MimArrayParams = MimArrayParams(), kit=None, name: str = "mim_array
             x, y = x0 + c * pitch, y0 + r * pitch
             top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, y)))
             rect(top, kit, "TopMetal1", db.DBox(x - TM1_COLLAR, y - TM1_COLLAR, x + u + TM1_COLLAR, y + u + TM1_COLLAR))
-    # bridges: Metal5 low in each gap, TopMetal1 high in each gap
-    lo, hi = 0.1 * u, 0.9 * u - BRIDGE
+    # bridges: Metal5 low in each gap, TopMetal1 high
+    g = kit.rules.grid
+    snap = lambda v: round(v / g) * g  # noqa: E731
+    bridge = snap(min(BRIDGE, 0.4 * u))
+    lo, hi = snap(0.1 * u), snap(0.9 * u) - bridge
     for r in range(p.rows):
         for c in range(p.cols):
             x, y = x0 + c * pitch, y0 + r * pitch
             if c + 1 < p.cols:
-                rect(top, kit, "Metal5", db.DBox(x + u, y + lo, x + pitch, y + lo + BRIDGE))
-                rect(top, kit, "TopMetal1", db.DBox(x + u, y + hi, x + pitch, y + hi + BRIDGE))
+                rect(top, kit, "Metal5", db.DBox(x + u, y + lo, x + pitch, y + lo + bridge))
+                rect(top, kit, "TopMetal1", db.DBox(x + u, y + hi, x + pitch, y + hi + bridge))
             if r + 1 < p.rows:
-                rect(top, kit, "Metal5", db.DBox(x + lo, y + u, x + lo + BRIDGE, y + pitch))
-                rect(top, kit, "TopMetal1", db.DBox(x + hi, y + u, x + hi + BRIDGE, y + pitch))
-    plates = db.DBox(x0 - M5_ENC - 3.0, y0 - M5_ENC, x0 + (p.cols - 1) * pitch + u + M5_ENC, y0 + (p.rows - 1) * pitch + u + M5_ENC)
-    # pins: TOP on the first unit's top plate, BOT on its bottom plate's rim outside the top plate
-    pin(top, kit, "TopMetal1", db.DBox(x0 + 2, y0 + 2, x0 + 6, y0 + 6), "TOP")
-    tab = db.DBox(x0 - M5_ENC - 3.0, y0 + 2, x0 - M5_ENC + 0.1, y0 + 6)  # a Metal5 tab out of the first plate
+                rect(top, kit, "Metal5", db.DBox(x + lo, y + u, x + lo + bridge, y + pitch))
+                rect(top, kit, "TopMetal1", db.DBox(x + hi, y + u, x + hi + bridge, y + pitch))
+    plates = db.DBox(x0 - M5_ENC - BOT_TAB, y0 - M5_ENC, x0 + (p.cols - 1) * pitch + u + M5_ENC, y0 + (p.rows - 1) * pitch + u + M5_ENC)
+    # pins: TOP on the first unit's top plate, BOT on a tab out of its bottom plate
+    a, b = snap(0.25 * u), snap(0.75 * u)
+    pin(top, kit, "TopMetal1", db.DBox(x0 + a, y0 + a, x0 + b, y0 + b), "TOP")
+    tab = db.DBox(x0 - M5_ENC - BOT_TAB, y0 + a, x0 - M5_ENC + 0.1, y0 + b)
     rect(top, kit, "Metal5", tab)
     pin(top, kit, "Metal5", tab, "BOT")
     bound = plates
@@ -90,4 +115,5 @@ def build(p: MimArrayParams = MimArrayParams(), kit=None, name: str = "mim_array
         bound = guard_ring.around(top, kit, plates, SHIELD_GAP)
         d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont
         pin(top, kit, "Metal1", db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, bound.bottom + 0.36 - d), "VSS")
+    own_names(ly, top)
     return Part(name=name, module=schematic(p, kit, name), layout=ly, cell=top, ports=list(PORTS))

@@ -1,41 +1,20 @@
-"""reuse_stack: the differential current-reuse core of the SFBCG LNA (the reference paper,
-section III.A and Fig. 2; architecture, section 6).
-
-Each branch (A, B) is a stack from VDD to VSS:
-  Mbp (pfet current source, gate VBP) -> MP (amplifying pfet) -> OUT -> MN (amplifying nfet) -> Mbn
-  (nfet foot, gate at VDD, in triode).
-MN_A and MN_B are the nfet xbody_pair, MP_A and MP_B the pfet xbody_pair: their bodies are
-cross-coupled (body of MN_A on SN_B, body of MP_A on SP_B, and the reverse). MP and MN share their
-drain, the branch output OUT. Rf ties OUT to MN's gate GN. MP's gate GP is biased apart for DC from
-VBG through Rb, so that MP needs only its saturation voltage (design review, finding 5); the LNA
-joins GN and GP for signals with a MIM capacitor.
-
-Ports: GN_A GN_B GP_A GP_B SN_A SN_B SP_A SP_B OUT_A OUT_B VBP VBG VDD VSS.
-
-Default sizes, a first hand estimate for Gm = gmn + gmp + gmb of about 5 mS a branch at about
-0.15 mA (design review, finding 1); the sizing script of a later step sets the final ones:
-  MN 20/0.13 um (8 fingers), MP 40/0.13 um (8 fingers), Mbp 160/2 um (8 fingers of 20 um, 2:1
-  from the bias mirror's pfet diode of 4 such fingers at 75 uA), Mbn 2/0.13 um (2 fingers; about
-  0.06 V across it at 150 uA),
-  Rf 1/3.8 um rppd (about 1 kohm: |Av| = (gmn + gmp) Rf - 1), Rb 0.5/19 um rppd (about 10 kohm).
-The `reuse` bench gives the branch current and Mbp's VSD at each corner.
-
-Layout: the nfet pair at the bottom, the pfet pair over it (mirrored, drains facing), the Mbp pair
-on top in one n-well with its n-tap on VDD, the Mbn pair below with its p-taps on VSS; Rf and Rb of
-each branch on its outer side. Wires between the parts run on Metal4 (VBP and the foot gates on
-Metal3); one guard ring encloses everything.
-"""
+# ------------------------------------------------------------------------------------------------
+# reuse_stack.py
+# Differential current-reuse core of the SFBCG LNA
+# ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
 import hdl21 as h
 import klayout.db as db
 
-from .. import Part
-from ..draw.mos import landings, mos
+from .. import Part, naming
+from ..draw.cells import adopt, own_names
+from ..draw.mos import check_size, landings, mos
 from ..draw.pins import pin
-from ..draw.res import rppd
+from ..draw.res import R_MIN, rppd
 from ..draw.route import rect, via_stack, wire
 from ..draw.taps import tap_bar
+from ..kits import SizeError, require
 from . import guard_ring, xbody_pair
 
 
@@ -46,7 +25,7 @@ class ReuseStackParams:
     l: float = 0.13  # um, MN and MP
     ng: int = 8
     wbp: float = 160.0  # um, Mbp: 8 fingers of 20 um, the unit of the bias mirror's pfet diode
-    lbp: float = 2.0  # um: long, so that Mbp follows the diode within the mirror's 2 % (docs/mirror-design.md)
+    lbp: float = 2.0  # um, long so that Mbp follows the mirror's diode within 2 %
     ngbp: int = 8
     wbn: float = 2.0  # um, Mbn
     lbn: float = 0.13  # um
@@ -55,26 +34,58 @@ class ReuseStackParams:
     rf_l: float = 3.8
     rb_w: float = 0.5  # um, Rb (rppd)
     rb_l: float = 19.0
-    ring: bool = True
+    ring: bool = True  # guard ring round the stack
+
+
+def cell_name(p: ReuseStackParams) -> str:
+    return naming.name("reuse_stack", p, ReuseStackParams())
+
+
+def from_name(name: str) -> ReuseStackParams:
+    if name != "reuse_stack" and not name.startswith("reuse_stack_"):
+        raise ValueError(f"{name} is no reuse_stack cell")
+    p = naming.parse_tokens([t for t in name[len("reuse_stack"):].split("_") if t], ReuseStackParams())
+    if cell_name(p) != name:
+        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
+    return p
+
+
+def _pairs(p: ReuseStackParams):
+    return (xbody_pair.XbodyPairParams(w=p.wn, l=p.l, ng=p.ng, flavour="n", ring=False),
+            xbody_pair.XbodyPairParams(w=p.wp, l=p.l, ng=p.ng, flavour="p", ring=False))
+
+
+def check(p: ReuseStackParams, kit) -> None:
+    """Refuse a size the kit can't draw, naming the parameter and the rule."""
+    name = "reuse_stack "
+    for device, sizes, names in ((kit.nfet, (p.wn, p.l, p.ng), ("wn", "l", "ng")),
+                                 (kit.pfet, (p.wp, p.l, p.ng), ("wp", "l", "ng")),
+                                 (kit.pfet, (p.wbp, p.lbp, p.ngbp), ("wbp", "lbp", "ngbp")),
+                                 (kit.nfet, (p.wbn, p.lbn, p.ngbn), ("wbn", "lbn", "ngbn"))):
+        check_size(kit, device, *sizes, names=names, owner="reuse_stack")
+    for field in ("rf_w", "rf_l", "rb_w", "rb_l"):
+        value = getattr(p, field)
+        kit.snap_check(name + field, value)
+        if value < R_MIN - 1e-9:
+            raise SizeError(f"kit {kit.name}: {name}{field} = {value:g} um is below the rppd PCell's {R_MIN} um")
 
 
 PORTS = ["GN_A", "GN_B", "GP_A", "GP_B", "SN_A", "SN_B", "SP_A", "SP_B", "OUT_A", "OUT_B", "VBP", "VBG", "VDD", "VSS"]
 
-GAP_NP = 2.4  # um, nfet pair's n-well rings (VDD) to the pfet pair's n-wells (bodies): NW.b1 1.8, NBL.d 2.2 from nBuLay
-GAP_PB = 2.4  # um, pfet pair's n-wells to the Mbp devices (their n-well reaches 0.4 um further; NW.b1 1.8)
-GAP_NB = 2.0  # um, nfet pair's n-well rings to the Mbn pair (NBL.e 1.0 from nBuLay)
+GAP_NP  = 2.4  # um, nfet pair's well rings to the pfet pair's n-wells (NW.b1 1.8, NBL.d 2.2)
+GAP_PB  = 2.4  # um, pfet pair's n-wells to the Mbp devices (NW.b1 1.8)
+GAP_NB  = 2.0  # um, nfet pair's well rings to the Mbn pair (NBL.e 1.0)
 RES_GAP = 1.5  # um, resistor columns from the rest
-BP_GAP = 1.8  # um, between the two Mbp devices: the VDD spine and the VBP wire pass there
-W4 = 0.3  # um, Metal4 wires (Mn.a 0.2; 0.24 clear of a drain landing next to a gate wire)
-W3 = 0.3  # um, Metal3 wires
+BP_GAP  = 1.8  # um, between the two Mbp devices: the VDD spine and the VBP wire
+VBG_GAP = 1.0  # um, the VBG wire over the core
+W4      = 0.3  # um, Metal4 wires (Mn.a 0.2)
+W3      = 0.3  # um, Metal3 wires
 
 
-def schematic(p: ReuseStackParams, kit, name: str = "reuse_stack") -> h.Module:
+def schematic(p: ReuseStackParams, kit, name: str, npair: h.Module, ppair: h.Module) -> h.Module:
     m = h.Module(name=name)
     for port in PORTS:
         setattr(m, port, h.Port())
-    npair = xbody_pair.schematic(xbody_pair.XbodyPairParams(w=p.wn, l=p.l, ng=p.ng, flavour="n"), kit, "xbody_pair")
-    ppair = xbody_pair.schematic(xbody_pair.XbodyPairParams(w=p.wp, l=p.l, ng=p.ng, flavour="p"), kit, "xbody_pair_p")
     m.XN = npair(D1=m.OUT_A, D2=m.OUT_B, G1=m.GN_A, G2=m.GN_B, S1=m.SN_A, S2=m.SN_B, VDD=m.VDD, VSS=m.VSS)
     m.XP = ppair(D1=m.OUT_A, D2=m.OUT_B, G1=m.GP_A, G2=m.GP_B, S1=m.SP_A, S2=m.SP_B, VSS=m.VSS)
     for s in ("A", "B"):
@@ -124,24 +135,26 @@ def _mirror_x(b: db.DBox) -> db.DBox:
     return db.DBox(-b.right, b.bottom, -b.left, b.top)
 
 
-def build(p: ReuseStackParams = ReuseStackParams(), kit=None, name: str = "reuse_stack") -> Part:
+def build(params: ReuseStackParams, kit) -> Part:
+    p = params
+    require(kit)
+    check(p, kit)
+    name = cell_name(p)
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(name)
 
     # the two pairs, without their own rings and labels
-    npp = xbody_pair.XbodyPairParams(w=p.wn, l=p.l, ng=p.ng, flavour="n", ring=False)
-    ppp = xbody_pair.XbodyPairParams(w=p.wp, l=p.l, ng=p.ng, flavour="p", ring=False)
-    N = xbody_pair.build(npp, kit, name="xbody_pair", layout=ly, labels=False)
-    P = xbody_pair.build(ppp, kit, name="xbody_pair_p", layout=ly, labels=False)
-    top.insert(db.DCellInstArray(N.cell.cell_index(), db.DTrans()))
-    BN = N.landings["outer1"] + N.landings["outer2"]
-    bp0 = P.landings["outer1"] + P.landings["outer2"]
+    npp, ppp = _pairs(p)
+    N, P = xbody_pair.build(npp, kit), xbody_pair.build(ppp, kit)
+    ncell, pcell = adopt(ly, N, kit), adopt(ly, P, kit)
+    top.insert(db.DCellInstArray(ncell.cell_index(), db.DTrans()))
+    BN, bp0 = N.landings["bound"], P.landings["bound"]
     tp = db.DTrans(db.DTrans.M0, 0.0, BN.top + GAP_NP + bp0.top)
-    top.insert(db.DCellInstArray(P.cell.cell_index(), tp))
+    top.insert(db.DCellInstArray(pcell.cell_index(), tp))
     n = N.landings
     pl = {k: v.transformed(tp) for k, v in P.landings.items()}
-    BP = pl["outer1"] + pl["outer2"]
+    BP = pl["bound"]
 
     # Mbp pair above, mirrored so its drain bar faces the pfet pair, BP_GAP apart about the axis
     cbp, tbp = _device(ly, kit, "p", p.wbp, p.lbp, p.ngbp, "mbp")
@@ -167,20 +180,17 @@ def build(p: ReuseStackParams = ReuseStackParams(), kit=None, name: str = "reuse
     y_gn, y_gp = n["G1"].center().y, pl["G1"].center().y
     y_out = (BN.top + BP.bottom) / 2
 
-    # resistors on the outer sides: Rf's lower end level with GN, Rb's upper end level with GP
-    x_rf = core.left - RES_GAP - p.rf_w
-    x_rb = x_rf - RES_GAP - p.rb_w
-    rfA = rppd(top, kit, p.rf_w, p.rf_l, db.DPoint(x_rf, y_gn + 0.43))
-    rbA = rppd(top, kit, p.rb_w, p.rb_l, db.DPoint(x_rb, y_gp - p.rb_l - 0.43))
-    rfB = rppd(top, kit, p.rf_w, p.rf_l, db.DPoint(-x_rf - p.rf_w, y_gn + 0.43))
-    rbB = rppd(top, kit, p.rb_w, p.rb_l, db.DPoint(-x_rb - p.rb_w, y_gp - p.rb_l - 0.43))
-    if rfA.b.bottom < y_out + W4 and rfA.b.top > y_gp - W4:
-        raise ValueError("reuse_stack: Rf's upper end reaches the GP wire; change GAP_NP or rf_l")
-    if rbA.a.top > bnA["bbox"].bottom - W4:
-        raise ValueError("reuse_stack: Rb's lower end is not below the foot devices; lengthen rb_l")
+    # resistors beside the core: Rb inner, its lower end level with GP, running up; Rf outer, its
+    # lower end level with GN; only the wires to Rf cross Rb's column, below Rb
+    x_rb = core.left - RES_GAP - p.rb_w
+    x_rf = x_rb - RES_GAP - p.rf_w
+    names_f, names_b = ("reuse_stack rf_w", "reuse_stack rf_l"), ("reuse_stack rb_w", "reuse_stack rb_l")
+    rfA = rppd(top, kit, p.rf_w, p.rf_l, db.DPoint(x_rf, y_gn + 0.43), names_f)
+    rbA = rppd(top, kit, p.rb_w, p.rb_l, db.DPoint(x_rb, y_gp + 0.43), names_b)
+    rfB = rppd(top, kit, p.rf_w, p.rf_l, db.DPoint(-x_rf - p.rf_w, y_gn + 0.43), names_f)
+    rbB = rppd(top, kit, p.rb_w, p.rb_l, db.DPoint(-x_rb - p.rb_w, y_gp + 0.43), names_b)
 
     # Metal4 wiring, branch A then its mirror image B
-    y_vbg = rbA.a.center().y
     for side, S, R, Rb, bp, bn in (("A", "1", rfA, rbA, bpA, bnA), ("B", "2", rfB, rbB, bpB, bnB)):
         nd, pd, ng_, pg, ns, ps = n["D" + S], pl["D" + S], n["G" + S], pl["G" + S], n["S" + S], pl["S" + S]
         for box in (nd, pd, bp["d_up"], bn["d_up"]):
@@ -191,9 +201,9 @@ def build(p: ReuseStackParams = ReuseStackParams(), kit=None, name: str = "reuse
         # OUT: nfet drain up to the gap, over to the pfet drain and out to Rf's upper end
         wire(top, kit, "Metal4", [(nd.center().x, nd.center().y), (nd.center().x, y_out), (pd.center().x, y_out), (pd.center().x, pd.center().y)], W4)
         wire(top, kit, "Metal4", [(nd.center().x, y_out), (xr, y_out), (xr, R.b.center().y)], W4)
-        # GN to Rf's lower end; GP to Rb's upper end
-        wire(top, kit, "Metal4", [(ng_.center().x, y_gn), (R.a.center().x, y_gn)], W4)
-        wire(top, kit, "Metal4", [(pg.center().x, y_gp), (Rb.b.center().x, y_gp)], W4)
+        # GN to Rf's lower end; GP to Rb's lower end
+        wire(top, kit, "Metal4", [(ng_.center().x, y_gn), (R.a.center().x, y_gn), (R.a.center().x, R.a.center().y)], W4)
+        wire(top, kit, "Metal4", [(pg.center().x, y_gp), (Rb.a.center().x, y_gp), (Rb.a.center().x, Rb.a.center().y)], W4)
         # SN down to the foot's drain (one vertical), SP up to Mbp's drain
         wire(top, kit, "Metal4", [(ns.center().x, ns.center().y), (ns.center().x, bn["d_up"].center().y)], W4)
         y_sp = (BP.top + bp["bbox"].bottom) / 2
@@ -205,9 +215,10 @@ def build(p: ReuseStackParams = ReuseStackParams(), kit=None, name: str = "reuse
         pin(top, kit, "Metal4", ns, f"SN_{side}")
         pin(top, kit, "Metal4", ps, f"SP_{side}")
 
-    # VBG: the lower ends of both Rb
-    wire(top, kit, "Metal4", [(rbA.a.center().x, y_vbg), (rbB.a.center().x, y_vbg)], W4)
-    pin(top, kit, "Metal4", rbA.a, "VBG")
+    # VBG: the upper ends of both Rb, joined over the core
+    y_vbg = max(core.top, rbA.b.top) + VBG_GAP
+    wire(top, kit, "Metal4", [(rbA.b.center().x, rbA.b.center().y), (rbA.b.center().x, y_vbg), (rbB.b.center().x, y_vbg), (rbB.b.center().x, rbB.b.center().y)], W4)
+    pin(top, kit, "Metal4", rbA.b, "VBG")
 
     # VBP: both Mbp gates, on Metal3
     for g in (bpA["g_up"], bpB["g_up"]):
@@ -235,6 +246,7 @@ def build(p: ReuseStackParams = ReuseStackParams(), kit=None, name: str = "reuse
     pin(top, kit, "Metal4", spine_mid, "VDD")
 
     bound = core + rbA.bbox + rbB.bbox + rfA.bbox + rfB.bbox
+    bound = bound + db.DBox(bound.left, bound.bottom, bound.right, y_vbg + W4 / 2)
     vss = None
     if p.ring:
         bound = guard_ring.around(top, kit, bound, xbody_pair.RING_GAP)
@@ -246,9 +258,10 @@ def build(p: ReuseStackParams = ReuseStackParams(), kit=None, name: str = "reuse
         vss = db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, ring_top)
         pin(top, kit, "Metal1", vss, "VSS")
 
+    own_names(ly, top)
     return Part(
         name=name,
-        module=schematic(p, kit, name),
+        module=schematic(p, kit, name, N.module, P.module),
         layout=ly,
         cell=top,
         ports=list(PORTS),

@@ -1,73 +1,92 @@
-"""xbody_pair: two nfets (or two pfets), each in its own well, with cross-coupled bodies.
-
-The back-gate coupling of the reference paper (section III.C): the body of M1 is tied to the
-source of M2 (S2) and the body of M2 to S1, so that in the balanced LNA each body carries the
-opposite input and the device works as a dual-gate transistor, gm -> gm + gmb.
-`body="self"` draws the uncoupled twin (each body on its own source), for the back-gate study.
-
-nfet flavour: each nfet sits in its own isolated p-well (the kit's isolbox: nBuLay under the
-p-well, a closed NWell ring over its edge, tied to VDD), with a p-tap inside tied to the body net.
-Ports D1 D2 G1 G2 S1 S2 VDD VSS.
-pfet flavour: each pfet sits in its own n-well, with an n-tap tied to the body net. There is no
-VDD net in it. Ports D1 D2 G1 G2 S1 S2 VSS.
-VSS ties the guard ring (`ring=True`, the default) in the substrate. With `ring=False` nothing
-ties the substrate: that tile exists to test the layout check, and a parent that draws one ring
-around all its contents.
-
-Default size (nfet): W = 20 um in 8 fingers of 2.5 um, L = 0.13 um, the LNA's input nfet MN as
-first estimated (design review, finding 5: MN 20/0.13 um carried about 155 uA at ss, 1.08 V, -40 C).
-The pfet MP of the reuse stack is 40/0.13 um in 8 fingers (reuse_stack.py).
-
-Layout: island A (M1) on the left, island B (M2) its mirror image on the right. In each island the
-body tap is on the outer side, the device beside it; the source bar runs under the device and out
-towards the axis, where a via stack takes it to the cross-coupling wires: S1 to the body tap of M2
-on Metal2, S2 to the body tap of M1 on Metal3, both along the bottom. Each island also offers a
-parent three landings free of the tile's own Metal2 and Metal3 (`Part.landings`): the source bar's
-far end (s_up), the gate strap's end (g_up) and the drain bar's middle (d_up).
-"""
+# ------------------------------------------------------------------------------------------------
+# xbody_pair.py
+# Two MOS devices in own wells, bodies cross-coupled
+# ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
 import hdl21 as h
 import klayout.db as db
 
-from .. import Part
-from ..draw.mos import landings, mos
+from .. import Part, naming
+from ..draw.cells import own_names
+from ..draw.mos import check_size, landings, mos
 from ..draw.pins import pin
 from ..draw.route import rect, via_stack, wire
 from ..draw.taps import tap_bar
 from ..draw.wells import isolated_pwell
+from ..kits import SizeError, require
 from . import guard_ring
 
 
 @dataclass
 class XbodyPairParams:
-    w: float = 20.0  # um, total width of each device
+    w: float = 20.0  # um, total width of each device (the pfet pair's cell xbody_pair_p: 40 um)
     l: float = 0.13  # um
-    ng: int = 8  # fingers of each device (even)
-    flavour: str = "n"  # "n": nfets in isolated p-wells; "p": pfets in their own n-wells
-    body: str = "cross"  # "cross": body of 1 on S2, body of 2 on S1; "self": each on its own source
+    ng: int = 8  # fingers of each device, even
+    flavour: str = "n"  # "n": nfets in isolated p-wells; "p": pfets in own n-wells
+    body: str = "cross"  # "cross": body of 1 on S2, of 2 on S1; "self": each on its own source
     ring: bool = True  # guard ring around the pair
 
 
-TAP_W = 0.36  # um, body tap diffusion (one contact column)
-TAP_GAP = 0.45  # um, body tap to device Activ (pSD.d and Act.b with room)
-WELL_MARGIN = 0.6  # um, isolated p-well: drawing to the n-well ring's inner edge (nmosi.b: nBuLay 1.24 um around Activ, and nBuLay lies 0.65 um outside that edge)
-NWELL_MARGIN = 0.4  # um, pfet n-well: drawing to the n-well edge (NW.c 0.31 for the pfet's p+, NW.e 0.24 for the n-tap)
-ISLAND_GAP = {"n": 1.0, "p": 1.9}  # um, between the islands' wells (n: NW.b 0.62, nBuLay 1.8 apart > NBL.b 1.5; p: NW.b1 1.8, different nets)
-RING_GAP = 0.6  # um, well to guard ring (nBuLay 1.0 clear of it, NBL.f 0.5)
-TRUNK_W = 0.3  # um, cross-coupling wires
+TAP_W        = 0.36  # um, body tap diffusion: one contact column
+TAP_GAP      = 0.45  # um, body tap to device Activ (pSD.d, Act.b)
+WELL_MARGIN  = 0.6   # um, drawing to the isolated p-well's ring (nmosi.b: nBuLay 1.24 um round Activ)
+NWELL_MARGIN = 0.4   # um, drawing to the pfet's n-well edge (NW.c 0.31, NW.e 0.24)
+ISLAND_GAP   = {"n": 1.0, "p": 1.9}  # um, between the islands' wells (NW.b, NBL.b; NW.b1 1.8)
+RING_GAP     = 0.6   # um, well to guard ring (NBL.f 0.5)
+TRUNK_W      = 0.3   # um, cross-coupling wires
+TRACK_PITCH  = 0.6   # um, between the cross-coupling tracks (Mn.b 0.21)
+TRACK_DROP   = 0.5   # um, well edge to the upper track
+CROSS_X      = 0.3   # um, each wire's turn down, either side of the axis
+CROSS_CLEAR  = 0.6   # um, S2's Metal3 hop clear of its turn
 
 
-def ports(flavour: str) -> list[str]:
-    return ["D1", "D2", "G1", "G2", "S1", "S2", "VDD", "VSS"] if flavour == "n" else ["D1", "D2", "G1", "G2", "S1", "S2", "VSS"]
+def default(p: XbodyPairParams) -> XbodyPairParams:
+    """The default size of p's flavour and body mode: the cells xbody_pair(_p)(_self)."""
+    return XbodyPairParams(w=20.0 if p.flavour == "n" else 40.0, flavour=p.flavour, body=p.body)
 
 
 def cell_name(p: XbodyPairParams) -> str:
-    return "xbody_pair" + ("" if p.flavour == "n" else "_p") + ("" if p.body == "cross" else "_self")
+    """xbody_pair, xbody_pair_self, xbody_pair_p, xbody_pair_p_self at the default sizes;
+    otherwise the flavour, the body mode and each changed parameter, as xbody_pair_n_w10_ng4."""
+    words = (["p"] if p.flavour == "p" else []) + (["self"] if p.body == "self" else [])
+    if p == default(p):
+        return naming.name("xbody_pair", p, p, words)
+    if p.flavour == "n":
+        words = ["n"] + words
+    return naming.name("xbody_pair", p, default(p), words)
+
+
+def from_name(name: str) -> XbodyPairParams:
+    """The parameters of a cell name that `cell_name` gives; anything else is a ValueError."""
+    if name != "xbody_pair" and not name.startswith("xbody_pair_"):
+        raise ValueError(f"{name} is no xbody_pair cell")
+    tokens = [t for t in name[len("xbody_pair"):].split("_") if t]
+    flavour = "p" if "p" in tokens else "n"
+    body = "self" if "self" in tokens else "cross"
+    rest = [t for t in tokens if t not in ("n", "p", "self")]
+    p = naming.parse_tokens(rest, default(XbodyPairParams(flavour=flavour, body=body)))
+    if cell_name(p) != name:
+        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
+    return p
+
+
+def ports(flavour: str) -> list[str]:
+    base = ["D1", "D2", "G1", "G2", "S1", "S2"]
+    return base + (["VDD", "VSS"] if flavour == "n" else ["VSS"])
+
+
+def check(p: XbodyPairParams, kit) -> None:
+    """Refuse a size the kit can't draw, naming the parameter and the rule."""
+    if p.flavour not in ("n", "p"):
+        raise SizeError(f"xbody_pair flavour = {p.flavour!r}: 'n' or 'p'")
+    if p.body not in ("cross", "self"):
+        raise SizeError(f"xbody_pair body = {p.body!r}: 'cross' or 'self'")
+    device = kit.nfet if p.flavour == "n" else kit.pfet
+    check_size(kit, device, p.w, p.l, p.ng, owner="xbody_pair")
 
 
 def schematic(p: XbodyPairParams, kit, name: str) -> h.Module:
-    """Two kit MOS devices; bodies cross-coupled (or each on its own source for the twin)."""
     m = h.Module(name=name)
     for port in ports(p.flavour):
         setattr(m, port, h.Port())
@@ -78,17 +97,33 @@ def schematic(p: XbodyPairParams, kit, name: str) -> h.Module:
 
 
 def _island(ly, kit, p: XbodyPairParams, name: str):
-    """One device with its body tap in its own well, as a cell; terminal boxes in its frame."""
+    """One device with its body tap in its own well; terminal boxes in the island's frame."""
     cell = ly.create_cell(name)
     dev = mos(cell, kit, p.flavour, p.w, p.l, p.ng, db.DPoint(TAP_W + TAP_GAP, 0.0))
-    # the source bar runs out towards the axis (+x here) to two landings, the first for the
-    # cross-coupling, the second for a parent; the gate strap to one
+
+    # source bar out to two landings: cross-coupling, parent
     lands = landings(cell, kit, dev, sources=2)
     s_land, s_up, g_up, d_up = lands["s_up"], lands["s_up2"], lands["g_up"], lands["d_up"]
+
+    # body tap beside the device; a pfet's also runs under its source bar (LU.a)
+    kind = "p" if p.flavour == "n" else "n"
     tap = db.DBox(0.0, dev.s.bottom, TAP_W, dev.activ.top)
-    b = tap_bar(cell, kit, tap, "p" if p.flavour == "n" else "n")
-    b_land = db.DBox(b.left, b.bottom, b.right, b.bottom + 0.6)  # 0.19 um2 of Metal2 (Mn.d 0.144)
+    if p.flavour == "n":
+        b = tap_bar(cell, kit, tap, kind)
+    else:
+        # side tap's contacts a contact space above the lower bar's
+        low = db.DBox(0.0, dev.s.bottom - 0.22 - TAP_W, dev.activ.right, dev.s.bottom - 0.22)
+        low_m1 = tap_bar(cell, kit, low, kind)
+        side = db.DBox(0.0, low.top + kit.rules.cont_space, TAP_W, dev.activ.top)
+        b = tap_bar(cell, kit, side, kind)
+        rect(cell, kit, "Activ", db.DBox(0.0, low.top - 0.01, TAP_W, side.bottom + 0.01))
+        b = db.DBox(b.left, low_m1.bottom, b.right, b.top)
+        rect(cell, kit, "Metal1", b)
+        tap = tap + low
+    b_land = db.DBox(b.left, b.bottom, b.right, b.bottom + 0.6)
     drawn = dev.bbox + tap + s_up + g_up
+
+    # own well
     if p.flavour == "n":
         well = isolated_pwell(cell, kit, drawn.enlarged(WELL_MARGIN, WELL_MARGIN))
         outer, vdd = well.outer, well.ring_m1
@@ -102,20 +137,65 @@ def _island(ly, kit, p: XbodyPairParams, name: str):
     return cell, t
 
 
-def build(p: XbodyPairParams = XbodyPairParams(), kit=None, name: str | None = None, layout=None, labels=True) -> Part:
-    """The pair as a tile. With `layout` given, the cell is made in it (for a parent); with
-    `labels=False` it carries no pin labels (a parent labels its own ports)."""
-    if p.flavour not in ("n", "p"):
-        raise ValueError(f"xbody_pair flavour {p.flavour!r}: 'n' or 'p'")
-    if p.body not in ("cross", "self"):
-        raise ValueError(f"xbody_pair body {p.body!r}: 'cross' or 'self'")
-    name = name or cell_name(p)
-    ly = layout if layout is not None else db.Layout()
+def _landing(x: float, y: float) -> db.DBox:
+    h_ = TRUNK_W / 2
+    return db.DBox(x - h_, y - h_, x + h_, y + h_)
+
+
+def _cross(top, kit, A: dict, B: dict, y_top: float):
+    """S1 to the body of M2 and S2 to the body of M1, on the same metals with the same lengths.
+
+    S1 runs on the top track, S2 on the middle one, and both end on the bottom track, S1 to the
+    right of the axis and S2 to the left; S1's turn down crosses S2's track on Metal3, and S2
+    carries a Metal3 hop of the same length, so that the two differ only by one crossing."""
+    y_a, y_b, y_low = y_top, y_top - TRACK_PITCH, y_top - 2 * TRACK_PITCH
+    xs_a, xb_a = A["s_land"].center().x, A["b_land"].center().x
+    xs_b, xb_b = B["s_land"].center().x, B["b_land"].center().x
+    for box in (A["s_land"], A["b_land"], B["s_land"], B["b_land"]):
+        via_stack(top, kit, box, "Metal1", "Metal2")
+
+    # S1: top track, down on Metal3 over S2's track, bottom track to the body of M2
+    wire(top, kit, "Metal2", [(xs_a, A["s_land"].center().y), (xs_a, y_a), (CROSS_X, y_a)], TRUNK_W)
+    wire(top, kit, "Metal3", [(CROSS_X, y_a), (CROSS_X, y_low)], TRUNK_W)
+    wire(top, kit, "Metal2", [(CROSS_X, y_low), (xb_b, y_low), (xb_b, B["b_land"].center().y)], TRUNK_W)
+    for y in (y_a, y_low):
+        via_stack(top, kit, _landing(CROSS_X, y), "Metal2", "Metal3")
+
+    # S2: middle track, down, bottom track with a Metal3 hop to the body of M1
+    hop = y_a - y_low
+    x1 = -CROSS_X - CROSS_CLEAR
+    x0 = x1 - hop
+    if x0 - CROSS_CLEAR < xb_a:
+        raise SizeError("xbody_pair: no room for the Metal3 hop on the bottom track")
+    wire(top, kit, "Metal2", [(xs_b, B["s_land"].center().y), (xs_b, y_b), (-CROSS_X, y_b), (-CROSS_X, y_low), (x1, y_low)], TRUNK_W)
+    wire(top, kit, "Metal3", [(x1, y_low), (x0, y_low)], TRUNK_W)
+    wire(top, kit, "Metal2", [(x0, y_low), (xb_a, y_low), (xb_a, A["b_land"].center().y)], TRUNK_W)
+    for x in (x0, x1):
+        via_stack(top, kit, _landing(x, y_low), "Metal2", "Metal3")
+    return db.DBox(xb_a - TRUNK_W / 2, y_low - TRUNK_W / 2, xb_b + TRUNK_W / 2, y_a + TRUNK_W / 2)
+
+
+def _own(top, kit, A: dict, B: dict, y_hi: float):
+    """Each body on its own source, one track a side."""
+    for T in (A, B):
+        via_stack(top, kit, T["s_land"], "Metal1", "Metal2")
+        via_stack(top, kit, T["b_land"], "Metal1", "Metal2")
+        xs, xb = T["s_land"].center().x, T["b_land"].center().x
+        wire(top, kit, "Metal2", [(xs, T["s_land"].center().y), (xs, y_hi), (xb, y_hi), (xb, T["b_land"].center().y)], TRUNK_W)
+    return db.DBox(A["b_land"].left, y_hi - TRUNK_W / 2, B["b_land"].right, y_hi + TRUNK_W / 2)
+
+
+def build(params: XbodyPairParams, kit) -> Part:
+    p = params
+    require(kit)
+    check(p, kit)
+    name = cell_name(p)
+    ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(name)
-    isl, t = _island(ly, kit, p, name + "_island")
+    isl, t = _island(ly, kit, p, "island")
 
-    # A on the left with its well's outer edge half the gap left of the axis; B its mirror image
+    # A left of the axis, B its mirror image
     ax = -ISLAND_GAP[p.flavour] / 2 - t["outer"].right
     ta = db.DTrans(ax, 0.0)
     tb = db.DTrans(db.DTrans.M90, -ax, 0.0)
@@ -124,47 +204,42 @@ def build(p: XbodyPairParams = XbodyPairParams(), kit=None, name: str | None = N
     A = {k: v.transformed(ta) for k, v in t.items()}
     B = {k: v.transformed(tb) for k, v in t.items()}
 
-    # body ties: cross (body of M1 = S2, body of M2 = S1) or self
-    y_trunk = A["s"].bottom - 0.6  # clear of the source bars and their landings
-    if p.body == "cross":
-        routes = [(A["s_land"], B["b_land"], "Metal2"), (B["s_land"], A["b_land"], "Metal3")]
-    else:
-        routes = [(A["s_land"], A["b_land"], "Metal2"), (B["s_land"], B["b_land"], "Metal2")]
-    for src, dst, metal in routes:
-        via_stack(top, kit, src, "Metal1", metal)
-        via_stack(top, kit, dst, "Metal1", metal)
-        xs, xd = src.center().x, dst.center().x
-        wire(top, kit, metal, [(xs, src.center().y), (xs, y_trunk), (xd, y_trunk), (xd, dst.center().y)], TRUNK_W)
+    # body ties below the wells, over the substrate alone, so that both see the same ground
+    y_hi = A["outer"].bottom - TRACK_DROP
+    tracks = (_cross if p.body == "cross" else _own)(top, kit, A, B, y_hi)
 
+    # VDD: the two n-well rings joined across the gap
     vdd = None
     if p.flavour == "n":
-        # VDD: join the two n-well rings across the gap on Metal1
         mid = A["ring"].center().y
         vdd = db.DBox(A["ring"].right - 0.3, mid - 0.5, B["ring"].left + 0.3, mid + 0.5)
         rect(top, kit, "Metal1", vdd)
 
-    bound = A["outer"] + B["outer"]
+    # guard ring
+    bound = A["outer"] + B["outer"] + tracks
     vss = None
     if p.ring:
         bound = guard_ring.around(top, kit, bound, RING_GAP)
         d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont
         vss = db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, bound.bottom + 0.36 - d)
 
-    if labels:
-        for net, box, metal in [
-            ("G1", A["g"], "Metal1"), ("G2", B["g"], "Metal1"), ("S1", A["s"], "Metal1"), ("S2", B["s"], "Metal1"),
-            ("D1", A["d"], "Metal2"), ("D2", B["d"], "Metal2"), ("VDD", vdd, "Metal1"), ("VSS", vss, "Metal1"),
-        ]:
-            if box is not None:
-                pin(top, kit, metal, box, net)
+    # pins
+    for net, box, metal in [
+        ("G1", A["g"], "Metal1"), ("G2", B["g"], "Metal1"), ("S1", A["s"], "Metal1"), ("S2", B["s"], "Metal1"),
+        ("D1", A["d"], "Metal2"), ("D2", B["d"], "Metal2"), ("VDD", vdd, "Metal1"), ("VSS", vss, "Metal1"),
+    ]:
+        if box is not None:
+            pin(top, kit, metal, box, net)
+    own_names(ly, top)
 
-    landings = {}
+    spots = {}
     for side, T in (("1", A), ("2", B)):
         for k in ("s_up", "g_up", "d_up"):
-            landings[k[0].upper() + side] = T[k]
-    landings["outer1"], landings["outer2"] = A["outer"], B["outer"]
+            spots[k[0].upper() + side] = T[k]
+    spots["outer1"], spots["outer2"] = A["outer"], B["outer"]
+    spots["bound"] = bound
     if vdd is not None:
-        landings["VDD"] = vdd
+        spots["VDD"] = vdd
     return Part(
         name=name,
         module=schematic(p, kit, name),
@@ -173,5 +248,6 @@ def build(p: XbodyPairParams = XbodyPairParams(), kit=None, name: str | None = N
         ports=ports(p.flavour),
         body_nets={"M1": "S2" if p.body == "cross" else "S1", "M2": "S1" if p.body == "cross" else "S2"},
         isolated=["M1", "M2"] if p.flavour == "n" else [],
-        landings=landings,
+        landings=spots,
     )
+

@@ -1,0 +1,75 @@
+# ------------------------------------------------------------------------------------------------
+# naming.py
+# Cell names that carry a primitive's parameters
+# ------------------------------------------------------------------------------------------------
+import dataclasses
+import re
+
+TOKEN = re.compile(r"^([a-z]+)(m?\d+(?:p\d+)?)$")
+
+
+def value_token(value) -> str:
+    """1.5 -> '1p5', -2 -> 'm2', 20.0 -> '20'."""
+    return f"{value:g}".replace("-", "m").replace(".", "p")
+
+
+def field_token(field: str) -> str:
+    """rf_l -> 'rfl': the field's letters, so that a token splits on '_' alone."""
+    return field.replace("_", "")
+
+
+def name(base: str, params, default, words: list[str] = ()) -> str:
+    """`base`, then each word, then a token for each numeric field that differs from `default`,
+    then 'noring' where the ring is off."""
+    parts = [base, *words]
+    for f in dataclasses.fields(params):
+        value, was = getattr(params, f.name), getattr(default, f.name)
+        if f.name == "ring" or isinstance(value, str) or value == was:
+            continue
+        parts.append(field_token(f.name) + value_token(value))
+    if hasattr(params, "ring") and not params.ring:
+        parts.append("noring")
+    return "_".join(parts)
+
+
+def parse_tokens(tokens: list[str], params):
+    """Apply numeric tokens and 'noring' to `params`; returns the new params."""
+    fields = {field_token(f.name): f for f in dataclasses.fields(params)}
+    changes = {}
+    for token in tokens:
+        if token == "noring" and "ring" in fields:
+            changes["ring"] = False
+            continue
+        match = TOKEN.match(token)
+        if not match or match.group(1) not in fields:
+            raise ValueError(f"'{token}' names no parameter")
+        f = fields[match.group(1)]
+        text = match.group(2).replace("m", "-").replace("p", ".")
+        value = float(text)
+        if f.type in (int, "int"):
+            if value != int(value):
+                raise ValueError(f"'{token}': {f.name} is a whole number")
+            value = int(value)
+        changes[f.name] = value
+    return dataclasses.replace(params, **changes)
+
+
+def set_param(params, text: str):
+    """Apply one `name=value` of the command line; the value takes the field's type."""
+    key, eq, raw = text.partition("=")
+    fields = {f.name: f for f in dataclasses.fields(params)}
+    if not eq or key not in fields:
+        known = ", ".join(fields)
+        raise ValueError(f"--param {text!r}: give name=value with a name of {known}")
+    f = fields[key]
+    kind = f.type if isinstance(f.type, type) else {"int": int, "float": float, "bool": bool, "str": str}[f.type]
+    try:
+        if kind is bool:
+            if raw.lower() not in ("true", "false", "1", "0"):
+                raise ValueError(raw)
+            value = raw.lower() in ("true", "1")
+        else:
+            value = kind(raw)
+    except ValueError:
+        raise ValueError(f"--param {key}={raw}: {key} takes a value of type {kind.__name__}") from None
+    return dataclasses.replace(params, **{key: value})

@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------------------------------
+# tests/test_sizes.py
+# The size list: in the sign-off, drawn or refused by name
+# ------------------------------------------------------------------------------------------------
+import dataclasses
+import os
+import tomllib
+
+import pytest
+
+from cases.sizes import REFUSED, SIZES
+from prism_tile.checks import ring_net
+from prism_tile.cli import PRIMITIVES, resolve
+from prism_tile.kits import SizeError, kit
+
+from conftest import ROOT
+
+K = kit("ihp-sg13g2")
+DEFAULTS = ["xbody_pair", "xbody_pair_self", "xbody_pair_p", "xbody_pair_p_self", "reuse_stack", "cascode_mirror", "mim_array", "guard_ring"]
+
+
+def params(primitive: str, changes: dict):
+    module, cls = PRIMITIVES[primitive]
+    base = cls(**changes)
+    if primitive == "xbody_pair":
+        base = dataclasses.replace(module.default(base), **changes)
+    return module, base
+
+
+def names() -> list[str]:
+    return [params(p, kw)[0].cell_name(params(p, kw)[1]) for p, kw, _ in SIZES]
+
+
+def config_cells() -> list[str]:
+    with open(os.path.join(ROOT, "signoff/primitives_ihp.toml"), "rb") as f:
+        return tomllib.load(f)["library"]["cells"]
+
+
+def test_config_holds_the_defaults_and_the_size_list():
+    assert config_cells() == DEFAULTS + names()
+
+
+def test_size_list_names_are_all_different():
+    assert len(set(names())) == len(SIZES)
+
+
+def test_size_list_covers_the_ranges():
+    pairs = [kw for p, kw, _ in SIZES if p == "xbody_pair"]
+    for flavour in ("n", "p"):
+        sets = [params("xbody_pair", kw)[1] for kw in pairs if kw.get("flavour", "n") == flavour]
+        assert len(sets) >= 8
+        assert min(s.w for s in sets) <= 1.0 and max(s.w for s in sets) >= 80.0
+        assert min(s.ng for s in sets) == 2 and max(s.ng for s in sets) == 32
+        assert max(s.l for s in sets) >= 2.0
+    for primitive in ("reuse_stack", "cascode_mirror"):
+        assert sum(p == primitive for p, _, _ in SIZES) >= 8
+    mims = [params("mim_array", kw)[1] for p, kw, _ in SIZES if p == "mim_array"]
+    assert min(m.rows * m.cols for m in mims) == 1 and max(m.rows * m.cols for m in mims) == 64
+    assert min(m.unit for m in mims) == 5.5 and max(m.unit for m in mims) == 60.0
+    rings = [params("guard_ring", kw)[1] for p, kw, _ in SIZES if p == "guard_ring"]
+    assert min(r.inner_w for r in rings) == K.rules.activ_space and max(r.inner_w for r in rings) == 100.0
+
+
+@pytest.mark.parametrize("name", DEFAULTS + names())
+def test_every_name_reads_back(name):
+    module, p = resolve(name, [])
+    assert module.cell_name(p) == name
+
+
+@pytest.mark.parametrize("primitive, changes, says", REFUSED, ids=[f"{p}-{i}" for i, (p, _, _) in enumerate(REFUSED)])
+def test_refused_size_names_parameter_and_rule(primitive, changes, says):
+    module, p = params(primitive, changes)
+    with pytest.raises(SizeError) as e:
+        module.build(p, K)
+    assert says in str(e.value)
+
+
+@pytest.mark.parametrize("name", [n for n in DEFAULTS + names() if n.startswith("guard_ring")])
+def test_guard_rings_are_one_closed_labelled_net(name):
+    # the stand-in for LVS, which refuses a cell with no device
+    v = ring_net.check(os.path.join(ROOT, "build/gds", name + ".gds"), name, "ihp-sg13g2")
+    assert v.ok, str(v)

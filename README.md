@@ -1,59 +1,135 @@
 # prism-tile
 
 A Python library of analog layout primitives for designers of sub-GHz impulse-radio receivers for
-sensor nodes. One generator draws each primitive on IHP SG13G2 (1.2 V) and, later, on SKY130
-(1.8 V), and returns its schematic (an Hdl21 module, written as SPICE) and its layout (klayout.db,
-written as GDS). The library is proved on one block: the fully differential shunt-feedback /
-common-gate (SFBCG) LNA of "A Sub-mW 960-MHz Ultra-Wideband CMOS LNA", with NMOS/PMOS current
-reuse and cross-coupled back gates, and a constant-gm bias cell beside it.
+sensor nodes. One generator draws each primitive and returns its schematic (an Hdl21 module,
+written as SPICE) and its layout (klayout.db, written as GDS). The primitives are drawn on IHP
+SG13G2 (1.2 V) now and on SKY130 (1.8 V) later. They are the parts of one block that is not built
+yet: the fully differential shunt-feedback / common-gate (SFBCG) LNA of "A Sub-mW 960-MHz
+Ultra-Wideband CMOS LNA", with NMOS/PMOS current reuse and cross-coupled back gates, and a
+constant-gm bias cell beside it.
 
-## What is built
+## 1. What is built
 
-| cell | kit | what it is | state |
+Each primitive draws a clean tile at every size it accepts, or refuses the size with an error
+that names the parameter and the rule. The table gives each primitive's default cell and its
+state on SG13G2.
+
+| primitive | default cell | what it is | state |
 |---|---|---|---|
-| `xbody_pair` | ihp-sg13g2 | two sg13_lv_nmos, W = 20 um (8 x 2.5 um), L = 0.13 um, each in its own nBuLay-isolated p-well; body of M1 on S2, body of M2 on S1; guard ring | DRC, LVS, extraction; row xbody_boost at 21 corners |
-| `xbody_pair_p` | ihp-sg13g2 | two sg13_lv_pmos, W = 40 um (8 x 5 um), L = 0.13 um, each in its own n-well; bodies cross-coupled; guard ring | DRC, LVS, extraction |
-| `xbody_pair_self`, `xbody_pair_p_self` | ihp-sg13g2 | the same pairs with each body on its own source (back-gate study) | DRC, LVS, extraction; no row of their own yet |
-| `reuse_stack` | ihp-sg13g2 | the LNA's differential current-reuse core: the pfet pair over the nfet pair, Mbp 160/2 um, Mbn 2/0.13 um, Rf about 1 kohm, Rb about 10 kohm (rppd) | DRC, LVS, extraction; row reuse_boost at 21 corners |
-| `cascode_mirror` | ihp-sg13g2 | the LNA's bias: self-biased wide-swing cascoded nfet mirror 1:5 from IREF (15 uA) into a pfet diode of 4 Mbp fingers (VBP, N = 10), and a replica giving VBG of about 0.22 V | DRC, LVS, extraction; rows mirror_ratio at 21 corners and mirror_mc over 30 samples |
-| `mim_array` | ihp-sg13g2 | cap_cmim units of 30 x 30 um (1.355 pF) in parallel, 3 x 5 = 20.3 pF, shield ring to VSS | DRC, LVS, extraction; row mim_cap at 21 corners, mim_bottom (stretch) |
-| `guard_ring` | ihp-sg13g2 | closed p+ tap ring with contacts and Metal1, port RING | DRC; LVS stays open (see signoff/pending) |
+| `xbody_pair` | `xbody_pair`, `xbody_pair_p` | two nfets (or two pfets), each in its own well (nfets: nBuLay-isolated p-wells), body of M1 on S2 and of M2 on S1; `body="self"` draws the uncoupled twin (`xbody_pair_self`, `xbody_pair_p_self`) | DRC, LVS, extraction, row xbody_boost |
+| `reuse_stack` | `reuse_stack` | the LNA's differential current-reuse core: the pfet pair over the nfet pair, the pfet sources Mbp, the triode feet Mbn, the feedback resistors Rf and MP's gate-bias resistors Rb | DRC, LVS, extraction, row reuse_boost |
+| `cascode_mirror` | `cascode_mirror` | the LNA's bias: a self-biased wide-swing cascoded nfet mirror from IREF into a pfet diode of Mbp's fingers (VBP), and a replica giving VBG | DRC, LVS, extraction, rows mirror_ratio and mirror_mc |
+| `mim_array` | `mim_array` | cap_cmim units in parallel, shield ring to VSS | DRC, LVS, extraction, rows mim_cap and mim_bottom |
+| `guard_ring` | `guard_ring` | a closed p+ (or n+) tap ring with contacts and Metal1, port RING | DRC; LVS stays open (a pending 'tool:' row) |
 
-`make check-layout` runs the project's own layout check (`prism-tile check-layout CELL`) on every
-cell with transistors: each gate must lie in a closed guard ring that holds its wells, and each
-nfet whose body is not VSS in the schematic must lie in an isolated p-well.
+A fixed list of further sizes (tests/cases/sizes.py) is signed off beside the defaults: every set
+is a cell of `signoff/primitives_ihp.toml`, built by `make` and judged by `signoff run` and by
+`make check-layout`. The datasheet "prism-tile primitives on IHP SG13G2" (doc/) gives each
+primitive's ports, parameters, the range the size list covers and the measured figures. Everything
+not built or not met yet is listed in `signoff/pending`.
 
-Everything not built or not met yet is listed in `signoff/pending`.
+## 2. Cell names
 
-## Tools it needs on the machine
+A cell at its default size keeps the primitive's name. Any other size is named after the
+parameters that differ from the default, so that two sizes never share a cell or a subcircuit:
+`xbody_pair(w=10, ng=4)` is `xbody_pair_n_w10_ng4`, `reuse_stack(rf_l=4.5)` is
+`reuse_stack_rfl4p5` (a decimal point is written `p`). Every subcell in a tile's GDS is named
+after the tile (`reuse_stack_wn10__xbody_pair_n_w10_noring`), so that tiles read into one layout
+keep apart. `prism-tile build` takes either a primitive or such a name.
 
-- Python 3.11 with `venv` (the Makefile makes `.venv` and installs the pinned packages of
-  `pyproject.toml`: Hdl21 7.0 with its IHP and SKY130 packages, the klayout 0.30.8 wheel, pytest).
-- The process kits under `$PDK_ROOT` (`ihp-sg13g2`; `sky130A` later).
-- ngspice 45, Magic, netgen and KLayout.
-- `signoff`, the project's sign-off. It judges DRC, LVS, extraction, the specification's rows over
-  corners and mismatch, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is
-  signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+## 3. Tools it needs on the machine
 
-## Commands
+The following table lists what the project runs and where it comes from.
 
-    make         # makes .venv, then builds every netlist and layout into build/
-    make test    # pytest, the build, `make check-layout`, `signoff run` on every signoff/*.toml,
-                 # then prints signoff/pending
+| tool | use | from |
+|---|---|---|
+| Python 3.11 with `venv` | the library; the Makefile makes `.venv` with the pinned packages of `pyproject.toml` (Hdl21 7.0 with its IHP package, the klayout 0.30.8 wheel, pytest) | the machine, PyPI |
+| process kits | `ihp-sg13g2` now, `sky130A` later, under `$PDK_ROOT` | the machine |
+| ngspice 45, Magic, netgen, KLayout | run by `signoff` | the machine |
+| `signoff` | the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list | the machine |
 
-`make test` fails when any of these fails. Single products: `make build/gds/xbody_pair.gds`,
-`.venv/bin/prism-tile build xbody_pair --kit ihp-sg13g2`.
+`PDK_ROOT` names the folder of the kits. Where the environment does not set it, the Makefile and
+`.ci/run` take the machine's own folder, `/opt/pdk`.
 
-## Where things are
+The next table says which tool each of signoff's checks runs on each kit, as its report and
+`signoff help drawn` give them.
+
+| check | SG13G2 | SKY130 |
+|---|---|---|
+| drc | the kit's KLayout decks (`ihp-sg13g2.drc` by table, and `sg13g2_maximal.drc`) | the kit's KLayout deck and Magic's full rules |
+| lvs | Magic's extraction of the flattened layout, matched by netgen; the specification names the kit's KLayout LVS deck for SG13G2, which signoff does not run | Magic's extraction, matched by netgen |
+| pex | Magic's extraction (capacitance, "c") | Magic's extraction |
+| spec | ngspice 45 on the extracted netlists, at the config's corners and mismatch samples | the same |
+| faults | each [[fault]] patch planted in a copy of the project, rebuilt, and the named check run | the same |
+
+The project's own layout check (`prism-tile check-layout`, run by `make check-layout`) holds two
+rules that no deck holds: every gate lies in a closed, contacted guard ring that holds its wells,
+and every nfet whose body is not VSS in the schematic lies in an isolated p-well.
+
+## 4. Commands
+
+    make              # makes .venv, then every netlist and layout that a signoff config lists
+    make test         # pytest, the build, `make check-layout`, `signoff run` on every config,
+                      # then prints signoff/pending
+    make datasheet    # doc/primitives_sg13g2.md from the last `signoff run` of primitives_ihp
+
+`make test` fails when any of its parts fails. One cell at a size:
+
+    .venv/bin/prism-tile build xbody_pair --kit ihp-sg13g2 --param w=10 --param ng=4
+    .venv/bin/prism-tile check-layout xbody_pair_n_w10_ng4 --kit ihp-sg13g2
+
+`prism-tile build` writes both views or neither. Every subcommand exits 1 when a check finds a
+fault, 2 on a wrong command line, 3 when the kit is unknown or refuses the size, 4 when an input is
+missing or can't be read and 5 when the program fails, each with one error line.
+
+## 5. From Python
+
+A pair at a size of its own, its views, and the xbody bench on it at tt after extraction:
+
+```python
+from prism_tile.cli import write_part
+from prism_tile.kits import kit
+from prism_tile.primitives import xbody_pair
+
+part = xbody_pair.build(xbody_pair.XbodyPairParams(w=10.0, ng=4), kit("ihp-sg13g2"))
+write_part(part, "build")  # build/netlist/xbody_pair_n_w10_ng4.spice and build/gds/xbody_pair_n_w10_ng4.gds
+```
+
+`signoff sim` runs a bench of a config on its cells. A config of one's own lists the new cell and a
+copy of the bench that instantiates it:
+
+```sh
+sed 's/ xbody_pair$/ xbody_pair_n_w10_ng4/' benches/xbody_pair/xbody.sp > my_xbody.sp
+cat > my_pair.toml <<'EOF'
+include = "signoff/primitives_ihp.limits.toml"
+[library]
+cells = ["xbody_pair_n_w10_ng4"]
+layout = "build/gds/{cell}.gds"
+schematic = "build/netlist/{cell}.spice"
+[[bench]]
+name = "xbody"
+deck = "my_xbody.sp"
+EOF
+signoff sim my_pair.toml xbody --corner tt            # add --schematic for the schematic alone
+```
+
+It prints the bench's figures and the row it feeds (`row xbody_boost, met: ...`), and says that it
+is not a sign-off.
+
+## 6. Where things are
 
 - `src/prism_tile/kits/`: the only place that knows a kit (layers, rules named after the kit's
   rules, devices, supply). `kit("nokit")` is an error that lists the known kits.
 - `src/prism_tile/draw/`: MOS devices (the kit's PCells on SG13G2), taps, isolated p-wells, via
-  stacks, pin labels.
+  stacks, resistors, pin labels, and the naming of a tile's cells.
 - `src/prism_tile/primitives/`: one file a primitive, one params dataclass, one `build(params, kit)`.
-- `benches/<cell>/*.sp`: plain ngspice decks that signoff runs at every corner after extraction.
+- `src/prism_tile/checks/`: the project's layout check and the guard ring's stand-in for LVS.
+- `src/prism_tile/views/`: the datasheet generator.
+- `benches/<cell>/*.sp`: plain ngspice decks that signoff runs at every corner after extraction;
+  they take their sizes and currents from `build/bench/lna_bias.param`, which `make` writes from
+  the generators.
 - `signoff/`: the configs (`NAME.toml`), the copies of the locked limits and the pending list.
-- `tests/`: pytest; `tests/cases/` draws test layouts at test time; `tests/faults/` holds
-  deliberate test bugs as patches.
-- `docs/`: the design-review table and the CI time budget; `doc/design_review.rst`: the cases of
-  the second review of the plan.
+- `tests/`: pytest; `tests/cases/` holds the size list and the layouts drawn at test time;
+  `tests/faults/` holds deliberate test bugs as patches.
+- `doc/`: the datasheet, the design-review table, the bias mirror's design notes and the CI time
+  budget.

@@ -1,0 +1,61 @@
+# CI time budget
+
+## 1. Limit
+
+The project's CI, `.ci/run`, must end within 60 minutes on a machine of 2 cores
+("prism-tile: architecture", section 7). It is timed again on 2 cores whenever a config or a fault
+is added, and each time is entered in section 3.
+
+## 2. Method
+
+Each timing is one run of `bash .ci/run` on a fresh clone of main, with the shared folder beside it
+and an empty HOME. A run on 2 cores is `taskset -c 0,1 bash .ci/run`, and a run on all cores uses
+the machine's 8 cores. The time given is the wall-clock `real` of that run. It includes making
+`.venv`, for which pip reads its cache in the empty HOME, and the faults check makes one more
+`.venv` in its copy of the project.
+
+## 3. Timings
+
+Every run below judged the one config of its commit, `signoff/primitives_ihp.toml`. Table 1 names
+each run by its date and commit, with the cells, benches and faults it judged and its time.
+
+Table 1. Wall-clock time of `.ci/run`.
+
+| Date       | Commit  | Cells, benches and faults judged                                                                                                                  | 2 cores | All 8 cores                         |
+|------------|---------|---------------------------------------------------------------------------------------------------------------------------------------------------|---------|-------------------------------------|
+| 2026-12-23 | ba03291 | xbody_pair and guard_ring, bench xbody at 21 corners, fault no_deep_nwell                                                                         | 41 s    | 38 s                                |
+| 2026-12-23 | c9076a3 | adds xbody_pair_p and reuse_stack, bench reuse at 21 corners, `make check-layout` on 3 cells, faults no_deep_nwell_layout_check and no_guard_ring | 94 s    | not timed                           |
+| 2026-12-23 | 8329391 | adds cascode_mirror, mim_array and the two self twins, bench mirror at 21 corners and 30 samples, bench mim at 21 corners                         | 137 s   | 149 s, one fault failed (section 5) |
+| 2026-12-23 | e9f0280 | as 8329391, with the kit's PCell library loaded in a folder of each process's own                                                                 | 162 s   | 147 s                               |
+| 2026-12-23 | c5e7f34 | as e9f0280, with a guard ring contacted on all four sides, run with PDK_ROOT, PDK and FLOW_HOME unset                                             | 136 s   | not timed                           |
+
+## 4. Where the time went
+
+In the run at ba03291 on 2 cores, making `.venv` and the build took about 20 s, pytest took 1.7 s
+and signoff took about 20 s. Of signoff's time, KLayout DRC took 5 s, the fault's copy, build and
+LVS took 4 to 14 s, and the 21 runs of the xbody bench took 1 s.
+
+In the run at c9076a3, each of the three faults built its own `.venv` in its copy of the project
+before it rebuilt the layouts. That accounts for most of the minute added since ba03291.
+
+## 5. The fault that failed on all cores
+
+The run on all cores at 8329391 failed one fault, no_deep_nwell_layout_check. The faults check
+builds its three copies at once, and the kit's PCell loader writes its preprocessed modules to
+fixed names in the temporary folder and deletes them after import, so one build's import lost its
+file. From e9f0280 on, each process loads the library in a folder of its own, and
+tests/test_pcell_loading.py loads it in eight processes at once.
+
+## 6. MIM extraction
+
+The time Magic needs to extract MIM arrays was taken with `signoff extract` (parasitics "c", on
+all cores) and recorded at e0fcad5. The 15-unit array is the mim_array cell of
+`signoff/primitives_ihp.toml`, and the 64-unit array is the LNA's whole MIM budget. No config of
+the project holds the 64-unit array. Table 2 gives both times.
+
+Table 2. Extraction time of MIM arrays.
+
+| Array                      | Units | Capacitance | Extraction time |
+|----------------------------|-------|-------------|-----------------|
+| the `mim` bench's array    | 15    | 20.3 pF     | 1.2 s           |
+| the LNA's whole MIM budget | 64    | 86.7 pF     | 1.8 s           |
