@@ -56,7 +56,11 @@ pytest: all
 signoff: all
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
-doc/primitives_sg13g2.md: build/signoff/primitives_ihp/spec/values.csv $(SRC) .venv/done
+# the sign-off run that the datasheet reads
+build/signoff/primitives_ihp/report.json: $(VIEWS) build/bench/lna_bias.param signoff/primitives_ihp.toml $(wildcard benches/*/*.sp)
+	signoff run signoff/primitives_ihp.toml
+
+doc/primitives_sg13g2.md: build/signoff/primitives_ihp/report.json doc/passives_sg13g2.csv benches/xbody_pair/well_junction.sp $(SRC) .venv/done
 	$(TILE) datasheet signoff/primitives_ihp.toml --kit $(KIT) > $@
 
 datasheet: doc/primitives_sg13g2.md

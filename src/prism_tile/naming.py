@@ -54,6 +54,18 @@ def parse_tokens(tokens: list[str], params):
     return dataclasses.replace(params, **changes)
 
 
+def parse(name: str, base: str, default, cell_name, words: tuple = ()):
+    """The parameters that `cell_name` names `name`, from `default` and the name's tokens;
+    anything else is a ValueError."""
+    if name != base and not name.startswith(base + "_"):
+        raise ValueError(f"{name} is no {base} cell")
+    tokens = [t for t in name[len(base):].split("_") if t and t not in words]
+    p = parse_tokens(tokens, default)
+    if cell_name(p) != name:
+        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
+    return p
+
+
 def set_param(params, text: str):
     """Apply one `name=value` of the command line; the value takes the field's type."""
     key, eq, raw = text.partition("=")

@@ -15,6 +15,8 @@ SIZES = [
     ("xbody_pair", dict(w=80.0, ng=32), "greatest w and ng"),
     ("xbody_pair", dict(w=20.0, ng=8, l=2.0), "greatest l"),
     ("xbody_pair", dict(w=10.0, ng=4, body="self"), "the uncoupled twin at a size"),
+    ("xbody_pair", dict(w=0.6, l=1.0, ng=4, body="self"), "probe: 0.15 um fingers, M1.b at the gate strap"),
+    ("xbody_pair", dict(w=1.0, l=0.5, ng=4, body="self"), "probe: 0.25 um fingers, M1.b at the gate strap"),
     # xbody_pair, pfets
     ("xbody_pair", dict(flavour="p", w=1.0, ng=2), "least w"),
     ("xbody_pair", dict(flavour="p", w=0.6, ng=2), "review: M1.d on 0.3 um fingers"),
@@ -36,6 +38,10 @@ SIZES = [
     ("reuse_stack", dict(wbp=80.0, lbp=1.0, ngbp=4), "a smaller Mbp"),
     ("reuse_stack", dict(rb_w=1.0, rb_l=5.0), "a short Rb"),
     ("reuse_stack", dict(wbn=1.0, ngbn=2, lbn=0.5), "a weak foot"),
+    ("reuse_stack", dict(wn=4.0, wp=16.0, ng=16, wbp=80.0, lbp=0.5, ngbp=2, wbn=8.0, rf_w=2.0, rf_l=12.0, rb_w=1.0, rb_l=30.0),
+     "probe: 0.25 um input fingers, M1.b"),
+    ("reuse_stack", dict(wn=8.0, wp=8.0, ng=16, lbp=0.5, wbn=1.0, ngbn=4, rf_w=0.5, rf_l=20.0, rb_w=1.0, rb_l=10.0),
+     "probe: 0.5 um input fingers and a 0.25 um foot, M1.b"),
     # cascode_mirror
     ("cascode_mirror", dict(rvbg_l=40.0), "review: LU.b"),
     ("cascode_mirror", dict(k=10), "review: k 10"),
@@ -45,6 +51,11 @@ SIZES = [
     ("cascode_mirror", dict(wf_c=16.0), "tall cascodes"),
     ("cascode_mirror", dict(rbias_l=5.0), "a short Rbias"),
     ("cascode_mirror", dict(ng_dp=2, ng_rep=4, wf_rep=5.0), "another diode and replica"),
+    ("cascode_mirror", dict(k=12, wf_n=4.0, l_n=8.0, wf_c=2.0, l_c=1.0, ng_dp=2, ng_rep=4, wf_rep=20.0, rbias_l=50.0, rvbg_l=10.0),
+     "probe: wide lower devices under narrow cascodes shorted a to b"),
+    ("cascode_mirror", dict(k=1, wf_n=1.0, l_n=1.0, l_c=1.0, ng_dp=8, rbias_l=50.0, rvbg_l=0.5),
+     "probe: a diode wider than the rows cut VBP"),
+    ("cascode_mirror", dict(units=4, wf_n=1.0, ng_dp=8, wf_rep=20.0, rvbg_l=60.0), "probe: Metal1 to VSS wider than Slt.c"),
     # mim_array
     ("mim_array", dict(rows=1, cols=1), "one unit"),
     ("mim_array", dict(rows=2, cols=2, unit=5.5), "review: Pin.g at small units"),
@@ -63,6 +74,8 @@ SIZES = [
     ("guard_ring", dict(kind="n"), "an n+ ring"),
     ("guard_ring", dict(kind="n", inner_w=0.5, inner_h=0.5), "a small n+ ring"),
     ("guard_ring", dict(width=1.0), "a wide ring"),
+    ("guard_ring", dict(inner_w=0.21, inner_h=1.0, width=2.0), "probe: contact arrays past 4 x 4 (Cnt.b1)"),
+    ("guard_ring", dict(kind="n", inner_w=3.0, inner_h=0.72, width=2.0), "probe: contact arrays past 4 x 4 (Cnt.b1)"),
 ]
 
 # primitive, parameters, the parameter and rule that the error must name

@@ -5,6 +5,13 @@
 import klayout.db as db
 
 
+def tile(name: str) -> tuple[db.Layout, db.Cell]:
+    """A new layout in um-scale database units, with the tile's top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
 def adopt(layout: db.Layout, part, kit) -> db.Cell:
     """A copy of `part`'s cell tree in `layout`, without its pin shapes and labels: the parent
     labels its own ports."""

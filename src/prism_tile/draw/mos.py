@@ -28,17 +28,18 @@ def check_size(kit, device: str, w: float, l: float, ng: int, names=("w", "l", "
     r = kit.rules
     nw, nl, nn = names[:3]
     nf = names[3] if len(names) > 3 else f"{nw}/{nn}"  # the finger width
-    where = f"kit {kit.name}: {owner} ({device})" if owner else f"kit {kit.name}: {device}"
+    label = f"{owner} ({device})" if owner else device
+    where = f"kit {kit.name}: {label}"
     if ng < 2 or ng % 2:
         raise SizeError(f"{where}: {nn} = {ng}: the source straps need an even finger count of 2 or more")
     if l < r.mos_l_min - 1e-9:
         raise SizeError(f"{where}: {nl} = {l} um is below the minimum {r.mos_l_min} um (Gat.a)")
-    kit.snap_check(f"{device} {nl}", l)
-    kit.snap_check(f"{device} {nw}", w)
+    kit.snap_check(f"{label} {nl}", l)
+    kit.snap_check(f"{label} {nw}", w)
     wf = w / ng
     if wf < r.finger_w_min - 1e-9:
         raise SizeError(f"{where}: finger width {nf} = {wf:g} um is below the minimum {r.finger_w_min} um")
-    kit.snap_check(f"{device} finger width {nf}", wf)
+    kit.snap_check(f"{label} finger width {nf}", wf)
     if wf < r.finger_w_fine - 1e-9:
         steps = round(wf / r.finger_w_step)
         if abs(steps * r.finger_w_step - wf) > 1e-9:
@@ -90,34 +91,38 @@ def mos(cell, kit, flavour: str, w: float, l: float, ng: int, at: db.DPoint) -> 
         raise KitError(f"kit {kit.name}: {pcell} PCell gave {len(polys)} gates and {len(strips)} strips for ng = {ng}")
 
     # gate: a poly bar over the fingers' top ends, contacted, with a Metal1 strap
+    # a narrow finger's strips reach past its gates' ends: the strap keeps M1.b from them
     ptop = max(p.top for p in polys)
-    bar_h = GATE_BAR
-    gbar = db.DBox(polys[0].left, ptop, polys[-1].right, ptop + bar_h)
-    rect(cell, kit, "GatPoly", gbar)
-    cut_array(cell, kit, "Cont", gbar, r.cont_w, r.cont_space, r.poly_enc_cont)
     e = r.poly_enc_cont - r.m1_enc_cont
-    g = db.DBox(gbar.left + e, gbar.bottom + e, gbar.right - e, gbar.top - e)
+    g_bottom = max(ptop + e, max(st.top for st in strips) + r.m1_space)
+    g = db.DBox(polys[0].left + e, g_bottom, polys[-1].right - e, g_bottom + GATE_BAR - 2 * e)
+    gbar = db.DBox(polys[0].left, ptop, polys[-1].right, g.top + e)
+    rect(cell, kit, "GatPoly", gbar)
+    cut_array(cell, kit, "Cont", db.DBox(gbar.left, g.bottom - e, gbar.right, gbar.top), r.cont_w, r.cont_space, r.poly_enc_cont)
     rect(cell, kit, "Metal1", g)
 
+    # drain strips: over the Activ, clear of the gate strap, long enough for a Via1 (V1.c1) and
+    # wide enough for their area (M1.d); a narrow finger's strip reaches below its Activ
+    top = min(activ.top, g.bottom - r.m1_space)
+    bottom = min(activ.bottom, top - (r.via_w + 2 * r.m1_enc_via_end))
+    half = max(r.via_w / 2 + r.m1_enc_via, strips[1].width() / 2, _up(r.m1_area / (top - bottom) / 2, r.grid))
+    pitch = strips[1].center().x - strips[0].center().x
+    if pitch - half - strips[0].width() / 2 < r.m1_space - 1e-9:
+        raise SizeError(f"kit {kit.name}: {model} w/ng = {w / ng:g} um: its drain strip can't reach {r.m1_area} um2 (M1.d)")
+
     # source: even strips run down to a Metal1 bar below the device
-    sbar_top = activ.bottom - r.m1_space - 0.02
+    sbar_top = bottom - r.m1_space - 0.02
     s = db.DBox(strips[0].left, sbar_top - 0.36, strips[-1].right, sbar_top)
     rect(cell, kit, "Metal1", s)
     for st in strips[0::2]:
         rect(cell, kit, "Metal1", db.DBox(st.left, s.bottom, st.right, st.bottom))
 
-    # drain: odd strips carry Metal2 with a Via1 column, joined by a Metal2 bar above the gate strap
+    # drain: each strip carries Metal2 with a Via1 column, joined by a Metal2 bar over the gate strap
     dbar_bottom = g.top + r.mn_space
-    d = db.DBox(strips[1].left - 0.0, dbar_bottom, strips[-2].right, dbar_bottom + 0.3)
+    d = db.DBox(strips[1].left, dbar_bottom, strips[-2].right, dbar_bottom + 0.3)
     for st in strips[1::2]:
         c = st.center().x
-        # drain strip over the whole Activ, widened for Via1 (V1.c) and for its area (M1.d)
-        half = max(r.via_w / 2 + r.m1_enc_via, st.width() / 2)
-        half = max(half, _up(r.m1_area / activ.height() / 2, r.grid))
-        pitch = strips[1].center().x - strips[0].center().x
-        if pitch - half - strips[0].width() / 2 < r.m1_space - 1e-9:
-            raise SizeError(f"kit {kit.name}: {model} w/ng = {w / ng:g} um: its drain strip can't reach {r.m1_area} um2 (M1.d)")
-        strip = db.DBox(c - half, activ.bottom, c + half, activ.top)
+        strip = db.DBox(c - half, bottom, c + half, top)
         rect(cell, kit, "Metal1", strip)
         half2 = max(r.mn_w / 2, half)
         rect(cell, kit, "Metal2", db.DBox(c - half2, strip.bottom, c + half2, d.top))

@@ -17,24 +17,33 @@ def rect(cell, kit, layer: str, box: db.DBox):
 
 
 def cut_array(cell, kit, layer: str, box: db.DBox, size: float, space: float, enc: float):
-    """As many square cuts (contacts or vias) as fit in `box` less `enc` on each side, centred.
+    """As many square cuts (contacts or vias) as fit in `box` less `enc` on each side, centred;
+    a large array takes the wider array space across its columns (Cnt.b1, V1.b1, Vn.b1).
 
-    Raises ValueError when not even one cut fits: a wire too small for its via is a drawing error.
-    """
-    g = kit.rules.grid
+    Raises ValueError when not even one cut fits: a wire too small for its via is a drawing error."""
+    r = kit.rules
+    g = r.grid
     w, h = box.width() - 2 * enc, box.height() - 2 * enc
-    nx = math.floor((w + space) / (size + space) + 1e-9)
-    ny = math.floor((h + space) / (size + space) + 1e-9)
+
+    def count(length, pitch_space):
+        return math.floor((length + pitch_space) / (size + pitch_space) + 1e-9)
+
+    nx, ny = count(w, space), count(h, space)
+    most, wide = (4, r.cont_space_array) if layer == "Cont" else (3, r.via_space_array)
+    space_x = space
+    if nx > most and ny > most:
+        space_x = max(space, wide)
+        nx = count(w, space_x)
     if nx < 1 or ny < 1:
         raise ValueError(f"kit {kit.name}: no {layer} cut fits in {box}")
-    span_x = nx * size + (nx - 1) * space
+    span_x = nx * size + (nx - 1) * space_x
     span_y = ny * size + (ny - 1) * space
     x0 = round((box.left + (box.width() - span_x) / 2) / g) * g
     y0 = round((box.bottom + (box.height() - span_y) / 2) / g) * g
     li = kit.layer(cell.layout(), layer)
     for i in range(nx):
         for j in range(ny):
-            x = x0 + i * (size + space)
+            x = x0 + i * (size + space_x)
             y = y0 + j * (size + space)
             cell.shapes(li).insert(db.DBox(x, y, x + size, y + size))
     return nx * ny

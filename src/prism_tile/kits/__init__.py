@@ -25,6 +25,7 @@ class Rules:
     finger_w_step: float
     cont_w: float  # Cnt.a
     cont_space: float  # Cnt.b
+    cont_space_array: float  # Cnt.b1: arrays of more than 4 x 4
     activ_enc_cont: float  # Cnt.c
     poly_enc_cont: float  # Cnt.d
     cont_poly_to_activ: float  # Cnt.e
@@ -43,6 +44,7 @@ class Rules:
     mn_space_wide: float  # Mn.e
     via_w: float  # V1.a, Vn.a
     via_space: float  # V1.b, Vn.b
+    via_space_array: float  # V1.b1, Vn.b1: arrays of more than 3 x 3
     m1_enc_via: float  # V1.c
     m1_enc_via_end: float  # V1.c1
     mn_enc_via_end: float  # Vn.c1
@@ -84,7 +86,7 @@ class Kit:
         """Return value_um if it lies on the kit grid, else raise a KitError naming it."""
         steps = round(value_um / self.rules.grid)
         if abs(steps * self.rules.grid - value_um) > 1e-9:
-            raise SizeError(f"kit {self.name}: {what} = {value_um} um is off the {self.rules.grid} um grid")
+            raise SizeError(f"kit {self.name}: {what} = {value_um:.6g} um is off the {self.rules.grid} um grid")
         return steps * self.rules.grid
 
 

@@ -2,13 +2,14 @@
 # cascode_mirror.py
 # LNA bias: cascoded nfet mirror, pfet diode, VBG replica
 # ------------------------------------------------------------------------------------------------
+import math
 from dataclasses import dataclass
 
 import hdl21 as h
 import klayout.db as db
 
 from .. import Part, naming
-from ..draw.cells import own_names
+from ..draw.cells import own_names, tile
 from ..draw.mos import check_size, landings, mos
 from ..draw.pins import pin
 from ..draw.res import R_MIN, rppd
@@ -27,6 +28,8 @@ RES_GAP  = 2.0  # um, resistor columns from the rows
 R_W      = 0.5  # um, Rbias and Rvbg width
 W3       = 0.3  # um, Metal3 wires
 W4       = 0.3  # um, Metal4 wires
+STRAP_W     = 2.0   # um, Metal1 straps from row 1 to the ring
+STRAP_PITCH = 10.0  # um
 
 
 @dataclass
@@ -52,12 +55,7 @@ def cell_name(p: CascodeMirrorParams) -> str:
 
 
 def from_name(name: str) -> CascodeMirrorParams:
-    if name != "cascode_mirror" and not name.startswith("cascode_mirror_"):
-        raise ValueError(f"{name} is no cascode_mirror cell")
-    p = naming.parse_tokens([t for t in name[len("cascode_mirror"):].split("_") if t], CascodeMirrorParams())
-    if cell_name(p) != name:
-        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
-    return p
+    return naming.parse(name, "cascode_mirror", CascodeMirrorParams(), cell_name)
 
 
 def check(p: CascodeMirrorParams, kit) -> None:
@@ -110,6 +108,16 @@ def schematic(p: CascodeMirrorParams, kit, name: str) -> h.Module:
     return m
 
 
+def _straps(left: float, right: float, width: float = STRAP_W, pitch: float = STRAP_PITCH, grid: float = 0.005):
+    """Spans of Metal1 straps along [left, right], one at each end, on the grid."""
+    if right - left <= width + pitch:
+        return [(left, right)] if right - left <= 2 * width else [(left, left + width), (right - width, right)]
+    n = math.ceil((right - left - width) / pitch)
+    step = (right - left - width) / n
+    starts = [round((left + i * step) / grid) * grid for i in range(n + 1)]
+    return [(x, x + width) for x in starts]
+
+
 def _segment(ly, kit, flavour, wf, l, ng, name, tap=False):
     """One strapped device segment; landings at its +x end (s_up, g_up) and on its drain bar
     (d_up); `tap` puts a p-tap under a VSS source bar."""
@@ -124,7 +132,8 @@ def _segment(ly, kit, flavour, wf, l, ng, name, tap=False):
         t = tap_bar(cell, kit, db.DBox(s.left, s.bottom - 0.5, s.right, s.bottom - 0.14), "p")
         rect(cell, kit, "Metal1", db.DBox(s.left, t.top - 0.01, s.right, s.bottom + 0.01))
         bbox = bbox + t
-    return cell, dict(lands, s=dev.s, bbox=bbox, activ=dev.activ)
+    d_end = db.DBox(dev.d.right - 0.5, dev.d.bottom, dev.d.right, dev.d.top)
+    return cell, dict(lands, s=dev.s, d_end=d_end, bbox=bbox, activ=dev.activ)
 
 
 def _row(top, ly, kit, cells, y0):
@@ -151,9 +160,7 @@ def build(params: CascodeMirrorParams, kit) -> Part:
     require(kit)
     check(p, kit)
     name = cell_name(p)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
+    ly, top = tile(name)
     u = p.units
     # row 1: M2 | M1 | M1 | M2 (lower devices), row 2: MC2 | MC1 | MC1 | MC2 (cascodes)
     r1 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half", tap=True), _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half", tap=True)], 0.0)
@@ -206,21 +213,23 @@ def build(params: CascodeMirrorParams, kit) -> Part:
     via_stack(top, kit, db.DBox(-0.25, y_g1 - 0.15, 0.25, y_g1 + 0.15), "Metal3", "Metal4")
     wire(top, kit, "Metal4", [(0.0, y_g1), (0.0, y_d2)], W4)
 
-    # a and b: each lower segment's drain up to the source of the cascode segment over it
-    for lo, hi in zip(r1, r2):
-        via_stack(top, kit, lo["d_up"], "Metal2", "Metal4")
-        via_stack(top, kit, hi["s_up"], "Metal1", "Metal4")
-        xd, ys = lo["d_up"].center().x, hi["s_up"].center().y
-        wire(top, kit, "Metal4", [(xd, lo["d_up"].center().y), (xd, ys), (hi["s_up"].center().x, ys)], W4)
-
-    # the halves of each device share their nets: a (inner segments) and b (outer segments) are
-    # joined across the axis on Metal3 lines in the row gap, through the links' Metal4 verticals
+    # a and b: each lower segment's drain up to a Metal3 line in the row gap, which joins the halves
+    # and takes the cascode segments' sources up again; the inner net a runs below the outer b, so
+    # that the Metal4 risers of the two never share a height at any widths
     row1_top = max(s["bbox"].top for s in r1)
-    for (left, right), yl in (((r1[0], r1[3]), row1_top + 1.0), ((r1[1], r1[2]), row1_top + 2.0)):
-        for s in (left, right):
-            x = s["d_up"].center().x
-            via_stack(top, kit, db.DBox(x - 0.25, yl - 0.15, x + 0.25, yl + 0.15), "Metal3", "Metal4")
-        wire(top, kit, "Metal3", [(left["d_up"].center().x, yl), (right["d_up"].center().x, yl)], W3)
+    for (lows, highs), yl in ((((r1[1], r1[2]), (r2[1], r2[2])), row1_top + 1.0),
+                             (((r1[0], r1[3]), (r2[0], r2[3])), row1_top + 2.0)):
+        xs = []
+        for lo, hi in zip(lows, highs):
+            via_stack(top, kit, lo["d_end"], "Metal2", "Metal4")
+            via_stack(top, kit, hi["s_up"], "Metal1", "Metal4")
+            xd, xu = lo["d_end"].center().x, hi["s_up"].center().x
+            wire(top, kit, "Metal4", [(xd, lo["d_end"].center().y), (xd, yl)], W4)
+            wire(top, kit, "Metal4", [(xu, yl), (xu, hi["s_up"].center().y)], W4)
+            for x in (xd, xu):
+                via_stack(top, kit, db.DBox(x - 0.25, yl - 0.15, x + 0.25, yl + 0.15), "Metal3", "Metal4")
+            xs += [xd, xu]
+        wire(top, kit, "Metal3", [(min(xs), yl), (max(xs), yl)], W3)
 
     # x (IREF): row-2 gates on a Metal3 bus out to Rbias's upper end
     y_g2 = r2[0]["g_up"].center().y
@@ -244,7 +253,8 @@ def build(params: CascodeMirrorParams, kit) -> Part:
     via_stack(top, kit, rp["g_up"], "Metal1", "Metal4")
     for box in (dp["d_up"], dp["g_up"], rp["g_up"]):
         wire(top, kit, "Metal4", [(box.center().x, box.center().y), (box.center().x, y_vbp)], W4)
-    wire(top, kit, "Metal4", [(r2[0]["d_up"].center().x, y_vbp), (r2[3]["d_up"].center().x, y_vbp)], W4)
+    xs = [b.center().x for b in (r2[0]["d_up"], r2[3]["d_up"], dp["d_up"], dp["g_up"], rp["g_up"])]
+    wire(top, kit, "Metal4", [(min(xs), y_vbp), (max(xs), y_vbp)], W4)
     pin(top, kit, "Metal4", dp["d_up"], "VBP")
 
     # VBG: MREP drain on Metal3 out to Rvbg on the right; Rvbg's lower end to the guard ring
@@ -263,8 +273,10 @@ def build(params: CascodeMirrorParams, kit) -> Part:
         d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont
         ring_top = bound.bottom + 0.36 - d
         # VSS: row-1 sources and Rvbg's lower end down to the ring's bottom side on Metal1
+        # straps a slit's width apart at most (Slt.c)
         for s in r1:
-            rect(top, kit, "Metal1", db.DBox(s["s"].left, ring_top - 0.05, s["s"].right, s["s"].top))
+            for x0, x1 in _straps(s["s"].left, s["s"].right, grid=kit.rules.grid):
+                rect(top, kit, "Metal1", db.DBox(x0, ring_top - 0.05, x1, s["s"].top))
         rect(top, kit, "Metal1", db.DBox(rv.a.left, ring_top - 0.05, rv.a.right, rv.a.top))
         pin(top, kit, "Metal1", db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, ring_top), "VSS")
     own_names(ly, top)

@@ -8,6 +8,7 @@ import hdl21 as h
 import klayout.db as db
 
 from .. import Part, naming
+from ..draw.cells import tile
 from ..draw.pins import pin
 from ..draw.taps import tap_ring
 from ..kits import SizeError, require
@@ -26,14 +27,8 @@ def cell_name(p: GuardRingParams) -> str:
 
 
 def from_name(name: str) -> GuardRingParams:
-    if name != "guard_ring" and not name.startswith("guard_ring_"):
-        raise ValueError(f"{name} is no guard_ring cell")
-    tokens = [t for t in name[len("guard_ring"):].split("_") if t]
-    kind = "n" if "n" in tokens else "p"
-    p = naming.parse_tokens([t for t in tokens if t != "n"], GuardRingParams(kind=kind))
-    if cell_name(p) != name:
-        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
-    return p
+    kind = "n" if "n" in name.split("_")[2:] else "p"
+    return naming.parse(name, "guard_ring", GuardRingParams(kind=kind), cell_name, ("n",))
 
 
 def check(p: GuardRingParams, kit) -> None:
@@ -84,9 +79,7 @@ def build(params: GuardRingParams, kit) -> Part:
     require(kit)
     check(p, kit)
     name = cell_name(p)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = ly.create_cell(name)
+    ly, cell = tile(name)
     clear = db.DBox(0, 0, p.inner_w, p.inner_h)
     outer = around(cell, kit, clear, 0.0, p.width, p.kind)
     d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont

@@ -8,7 +8,7 @@ import hdl21 as h
 import klayout.db as db
 
 from .. import Part, naming
-from ..draw.cells import own_names
+from ..draw.cells import own_names, tile
 from ..draw.pins import pin
 from ..draw.route import rect
 from ..kits import SizeError, require
@@ -38,12 +38,7 @@ def cell_name(p: MimArrayParams) -> str:
 
 
 def from_name(name: str) -> MimArrayParams:
-    if name != "mim_array" and not name.startswith("mim_array_"):
-        raise ValueError(f"{name} is no mim_array cell")
-    p = naming.parse_tokens([t for t in name[len("mim_array"):].split("_") if t], MimArrayParams())
-    if cell_name(p) != name:
-        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
-    return p
+    return naming.parse(name, "mim_array", MimArrayParams(), cell_name)
 
 
 def check(p: MimArrayParams, kit) -> None:
@@ -75,9 +70,7 @@ def build(params: MimArrayParams, kit) -> Part:
     require(kit)
     check(p, kit)
     name = cell_name(p)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
+    ly, top = tile(name)
     lib = kit.pcell_lib()
     unit = ly.create_cell("cmim", lib.name(), {"w": f"{p.unit:g}u", "l": f"{p.unit:g}u"})
     u = p.unit

@@ -8,7 +8,7 @@ import hdl21 as h
 import klayout.db as db
 
 from .. import Part, naming
-from ..draw.cells import adopt, own_names
+from ..draw.cells import adopt, own_names, tile
 from ..draw.mos import check_size, landings, mos
 from ..draw.pins import pin
 from ..draw.res import R_MIN, rppd
@@ -42,12 +42,7 @@ def cell_name(p: ReuseStackParams) -> str:
 
 
 def from_name(name: str) -> ReuseStackParams:
-    if name != "reuse_stack" and not name.startswith("reuse_stack_"):
-        raise ValueError(f"{name} is no reuse_stack cell")
-    p = naming.parse_tokens([t for t in name[len("reuse_stack"):].split("_") if t], ReuseStackParams())
-    if cell_name(p) != name:
-        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
-    return p
+    return naming.parse(name, "reuse_stack", ReuseStackParams(), cell_name)
 
 
 def _pairs(p: ReuseStackParams):
@@ -140,9 +135,7 @@ def build(params: ReuseStackParams, kit) -> Part:
     require(kit)
     check(p, kit)
     name = cell_name(p)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
+    ly, top = tile(name)
 
     # the two pairs, without their own rings and labels
     npp, ppp = _pairs(p)

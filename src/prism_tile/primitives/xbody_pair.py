@@ -8,7 +8,7 @@ import hdl21 as h
 import klayout.db as db
 
 from .. import Part, naming
-from ..draw.cells import own_names
+from ..draw.cells import own_names, tile
 from ..draw.mos import check_size, landings, mos
 from ..draw.pins import pin
 from ..draw.route import rect, via_stack, wire
@@ -59,16 +59,9 @@ def cell_name(p: XbodyPairParams) -> str:
 
 def from_name(name: str) -> XbodyPairParams:
     """The parameters of a cell name that `cell_name` gives; anything else is a ValueError."""
-    if name != "xbody_pair" and not name.startswith("xbody_pair_"):
-        raise ValueError(f"{name} is no xbody_pair cell")
-    tokens = [t for t in name[len("xbody_pair"):].split("_") if t]
-    flavour = "p" if "p" in tokens else "n"
-    body = "self" if "self" in tokens else "cross"
-    rest = [t for t in tokens if t not in ("n", "p", "self")]
-    p = naming.parse_tokens(rest, default(XbodyPairParams(flavour=flavour, body=body)))
-    if cell_name(p) != name:
-        raise ValueError(f"{name} is not the name of a size: those parameters are named {cell_name(p)}")
-    return p
+    words = name.split("_")[2:]
+    start = XbodyPairParams(flavour="p" if "p" in words else "n", body="self" if "self" in words else "cross")
+    return naming.parse(name, "xbody_pair", default(start), cell_name, ("n", "p", "self"))
 
 
 def ports(flavour: str) -> list[str]:
@@ -190,9 +183,7 @@ def build(params: XbodyPairParams, kit) -> Part:
     require(kit)
     check(p, kit)
     name = cell_name(p)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
+    ly, top = tile(name)
     isl, t = _island(ly, kit, p, "island")
 
     # A left of the axis, B its mirror image

@@ -1,0 +1,753 @@
+# ------------------------------------------------------------------------------------------------
+# views/datasheet.py
+# The primitives' datasheet from a sign-off run
+# ------------------------------------------------------------------------------------------------
+import csv
+import dataclasses
+import json
+import math
+import os
+import re
+import subprocess
+import tempfile
+import tomllib
+
+import klayout.db as db
+
+from ..checks.layout_rules import InputError
+from ..kits import KitError, kit as get_kit
+from . import passives
+
+PRIMITIVES   = ("xbody_pair", "reuse_stack", "cascode_mirror", "mim_array", "guard_ring")
+KIT          = "ihp-sg13g2"
+PASSIVES_CSV = "doc/passives_sg13g2.csv"
+JUNCTION     = "benches/xbody_pair/well_junction.sp"
+DIODES       = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
+CAP_CORNERS  = "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib"
+CARD         = "dincaparea_mod"  # the p-well junction's capacitance in the kit's dpwdnw
+CARD_KEYS    = ("cj", "cjsw", "mj", "mjsw", "vj", "php")
+TIMEOUT      = 60  # s, one ngspice run
+
+DESCRIPTIONS = {
+    "xbody_pair": (
+        "Two MOS devices of equal size, M1 and M2, each in a well of its own, with their bodies cross-coupled so "
+        "that the body of M1 is tied to the source S2 of M2 and the body of M2 to S1. The nfet flavour puts each "
+        "device in an isolated p-well (the kit's isolbox, with nBuLay under the p-well and an NWell ring round it "
+        "tied to VDD), and the pfet flavour puts each in an n-well of its own. With `body` = self each body sits "
+        "on its own source, which gives the uncoupled twin, and a guard ring to VSS surrounds the pair unless "
+        "`ring` is off."
+    ),
+    "reuse_stack": (
+        "The differential current-reuse core of the SFBCG LNA, with one branch for A and one for B. In each "
+        "branch the pfet source Mbp (gate VBP) feeds the amplifying pfet MP of a body-coupled pfet pair, MP and "
+        "the amplifying nfet MN of a body-coupled nfet pair share the branch output OUT, and the foot Mbn, its "
+        "gate at VDD so that it works in triode, ties MN's source to VSS. The rppd resistor Rf ties each output "
+        "to its nfet gate GN, a second rppd resistor Rb biases each pfet gate GP from VBG, and a guard ring "
+        "surrounds the stack."
+    ),
+    "cascode_mirror": (
+        "The LNA's bias, in which a wide-swing cascoded nfet mirror of ratio 1 to `k` takes the reference "
+        "current at IREF and sinks `k` times it from the pfet diode MDP, whose gate gives VBP. MDP's fingers are "
+        "those of Mbp in the reuse stack, so that Mbp carries `k` times its own finger count over `ng_dp` times "
+        "IREF. The replica MREP on VBP drives its current into the rppd resistor RVBG to set VBG, the gate bias "
+        "of MP, and the rppd resistor RBIAS above the mirror's input sets the cascodes' gate bias."
+    ),
+    "mim_array": (
+        "Unit MIM capacitors (the kit's cap_cmim of `unit` by `unit` um, between Metal5 and TopMetal1) in a grid "
+        "of `rows` by `cols`, all in parallel. Neighbouring units are joined by bridges on Metal5 for the bottom "
+        "plates and on TopMetal1 for the top plates, and a p+ guard ring tied to VSS shields the array unless "
+        "`ring` is off."
+    ),
+    "guard_ring": (
+        "A closed ring of tap diffusion `width` um wide, contacted to Metal1 all round, with a clear space of "
+        "`inner_w` by `inner_h` um inside it. With `kind` = p it is p+ in the substrate (to VSS), and with "
+        "`kind` = n it is n+ in an n-well (to VDD). Every transistor primitive draws one round itself unless its "
+        "`ring` parameter is off."
+    ),
+}
+
+PORTS = {
+    "xbody_pair": {
+        "D1": "drain of M1",
+        "D2": "drain of M2",
+        "G1": "gate of M1",
+        "G2": "gate of M2",
+        "S1": "source of M1, and with body = cross the body of M2",
+        "S2": "source of M2, and with body = cross the body of M1",
+        "VDD": "the NWell rings and nBuLay of the two isolated p-wells",
+        "VSS": "the guard ring and the substrate",
+    },
+    "reuse_stack": {
+        "GN_A": "gate of MN in branch A, the far end of its Rf",
+        "GN_B": "gate of MN in branch B, the far end of its Rf",
+        "GP_A": "gate of MP in branch A, biased from VBG through its Rb",
+        "GP_B": "gate of MP in branch B, biased from VBG through its Rb",
+        "SN_A": "source of MN in branch A on the drain of its foot Mbn, and the body of MN in branch B",
+        "SN_B": "source of MN in branch B on the drain of its foot Mbn, and the body of MN in branch A",
+        "SP_A": "source of MP in branch A on the drain of Mbp, and the body of MP in branch B",
+        "SP_B": "source of MP in branch B on the drain of Mbp, and the body of MP in branch A",
+        "OUT_A": "output of branch A, the drains of MP and MN",
+        "OUT_B": "output of branch B, the drains of MP and MN",
+        "VBP": "gate of both Mbp devices",
+        "VBG": "DC bias of both pfet gates",
+        "VDD": "supply of the Mbp sources, the feet's gates and the isolated p-wells' NWell rings",
+        "VSS": "ground of the feet's sources, the resistors' substrate and the guard ring",
+    },
+    "cascode_mirror": {
+        "IREF": "reference current input, and the cascodes' gate bias above RBIAS",
+        "VBP": "gate and drain of the pfet diode MDP, the gate bias of Mbp",
+        "VBG": "the replica's output on RVBG, the DC bias of MP's gate",
+        "VDD": "supply",
+        "VSS": "ground and the guard ring",
+    },
+    "mim_array": {
+        "TOP": "top plates (TopMetal1)",
+        "BOT": "bottom plates (Metal5), which carry the bottom-plate capacitance to the substrate",
+        "VSS": "the shield ring",
+    },
+    "guard_ring": {
+        "RING": "the ring's Metal1",
+    },
+}
+
+
+@dataclasses.dataclass
+class Row:
+    name: str
+    figure: str
+    min: float = None
+    max: float = None
+    unit: str = ""
+    samples: int = 0
+    statistic: str = "worst"
+    stretch: bool = False
+
+    def margin(self, value: float) -> float:
+        """Distance to the nearer limit, negative where the value is past it."""
+        return min(sign * (value - bar) for sign, bar in ((1, self.min), (-1, self.max)) if bar is not None)
+
+    def worst(self, values: list[tuple[float, str]]) -> tuple[float, str]:
+        """A min-only row's least value, a max-only row's greatest, else the one nearest a limit."""
+        if self.max is None:
+            return min(values, key=lambda v: v[0])
+        if self.min is None:
+            return max(values, key=lambda v: v[0])
+        return min(values, key=lambda v: self.margin(v[0]))
+
+    def limit(self) -> str:
+        unit = f" {self.unit}" if self.unit else ""
+        if self.min is not None and self.max is not None:
+            text = f"from {_num(self.min)} to {_num(self.max)}{unit}"
+        elif self.min is not None:
+            text = f"at least {_num(self.min)}{unit}"
+        else:
+            text = f"at most {_num(self.max)}{unit}"
+        if self.samples:
+            text += f", mean ± 3 sigma of {self.samples} samples" if self.statistic == "3sigma" else f", {self.statistic} of {self.samples} samples"
+        return text + (" (stretch)" if self.stretch else "")
+
+
+def _num(value: float) -> str:
+    return f"{value:.4g}"
+
+
+def _fail(path: str, what: str):
+    raise InputError(f"{path}: {what}")
+
+
+# ------------------------------------------------------------------------------------------------
+# inputs
+
+def commit(root: str = ".") -> str:
+    """The short commit of `root`, with a note where tracked files differ from it."""
+    return passives.commit(root)
+
+
+def _toml(path: str) -> dict:
+    try:
+        with open(path, "rb") as f:
+            return tomllib.load(f)
+    except OSError as e:
+        raise OSError(f"{path}: {e.strerror or e}") from None
+    except tomllib.TOMLDecodeError as e:
+        _fail(path, f"not TOML ({e})")
+
+
+def read_limits(path: str) -> tuple[list[Row], dict, str]:
+    """The [[spec]] rows, the corners by name and the kit of a limits file."""
+    data = _toml(path)
+    rows = []
+    for entry in data.get("spec", []):
+        try:
+            row = Row(name=entry["name"], figure=entry["figure"], min=entry.get("min"), max=entry.get("max"),
+                      unit=entry.get("unit", ""), samples=entry.get("samples", 0), statistic=entry.get("statistic", "worst"),
+                      stretch=entry.get("stretch", False))
+        except KeyError as e:
+            _fail(path, f"a [[spec]] row lacks {e.args[0]}")
+        if row.min is None and row.max is None:
+            _fail(path, f"row {row.name} has neither min nor max")
+        if "." not in row.figure:
+            _fail(path, f"row {row.name}: figure {row.figure!r} is not BENCH.NAME")
+        rows.append(row)
+    if not rows:
+        _fail(path, "no [[spec]] row")
+    corners = {c.get("name"): c for c in data.get("corner", [])}
+    return rows, corners, data.get("kit", "")
+
+
+def read_values(path: str) -> dict[str, list[tuple[float, str, str]]]:
+    """row -> [(value, where, netlist)] from signoff's spec/values.csv."""
+    try:
+        with open(path, newline="") as f:
+            lines = list(csv.reader(f))
+    except OSError as e:
+        raise OSError(f"{path}: {e.strerror or e}") from None
+    except csv.Error as e:
+        _fail(path, f"not CSV ({e})")
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        _fail(path, "the first line is not row,where,value,unit,netlist")
+    found = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != 5 or not line[0] or not line[1]:
+            _fail(path, f"line {number} is not row,where,value,unit,netlist: {','.join(line)!r}")
+        row, where, value, _, netlist = line
+        try:
+            number_ = float(value)
+        except ValueError:
+            _fail(path, f"line {number}: value {value!r} is no number")
+        if not math.isfinite(number_):
+            _fail(path, f"line {number}: value {value!r} is not finite")
+        found.setdefault(row, []).append((number_, where, netlist))
+    return found
+
+
+def read_figures(path: str) -> dict:
+    try:
+        with open(path) as f:
+            report = json.load(f)
+    except OSError as e:
+        raise OSError(f"{path}: {e.strerror or e}") from None
+    except json.JSONDecodeError as e:
+        _fail(path, f"not JSON ({e})")
+    if not isinstance(report, dict) or not isinstance(report.get("figures"), dict):
+        _fail(path, "no figures")
+    return report
+
+
+def read_passives(path: str) -> tuple[str, dict[str, list[tuple[float, str]]], dict[str, str]]:
+    """The run's comment line, row -> [(value, corner)], and row -> unit from the crossings' report."""
+    try:
+        with open(path, newline="") as f:
+            text = f.read()
+    except OSError as e:
+        raise OSError(f"{path}: {e.strerror or e}") from None
+    lines = text.splitlines()
+    named = re.match(r"# (?P<command>.+); commit (?P<commit>[^;]+); (?P<seconds>\d+) s$", lines[0]) if lines else None
+    if not named:
+        _fail(path, "the first line is no comment naming the run: '# COMMAND; commit COMMIT; N s'")
+    command = re.sub(r"--corner \S+", f"--corner with the {len(passives.MOS) * len(passives.PASSIVE)} crossings", named["command"])
+    table = list(csv.reader(lines[1:]))
+    if not table or table[0] != ["row", "corner", "value", "unit"]:
+        _fail(path, "the second line is not row,corner,value,unit")
+    found, units = {}, {}
+    for number, line in enumerate(table[1:], start=3):
+        if len(line) != 4:
+            _fail(path, f"line {number} is not row,corner,value,unit")
+        row, corner, value, unit = line
+        try:
+            found.setdefault(row, []).append((float(value), corner))
+        except ValueError:
+            _fail(path, f"line {number}: value {value!r} is no number")
+        units[row] = unit
+    wanted = len(passives.MOS) * len(passives.PASSIVE)
+    for row in passives.ROWS:
+        if len({corner for _, corner in found.get(row, [])}) != wanted:
+            _fail(path, f"row {row} has {len(found.get(row, []))} corners, not {wanted}")
+    return f"{command}, commit {named['commit']}", found, units
+
+
+# ------------------------------------------------------------------------------------------------
+# the isolated p-well's junction
+
+def well_junction(gds: str, kit_name: str = KIT) -> tuple[float, float]:
+    """Area (um2) and perimeter (um) of one island's p-well, as the kit's LVS derives it."""
+    k = get_kit(kit_name)
+    if not {"NWell", "nBuLay"} <= k.layers.keys():
+        raise KitError(f"kit {kit_name}: no nBuLay-isolated p-well")
+    if not os.path.isfile(gds):
+        raise FileNotFoundError(f"{gds}: no such file")
+    ly = db.Layout()
+    try:
+        ly.read(gds)
+    except RuntimeError as e:
+        _fail(gds, f"can't be read as a layout ({str(e).splitlines()[0]})")
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        _fail(gds, f"{len(tops)} top cells, not one")
+    top = tops[0]
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(ly.layer(*k.layers[name]))).merged()
+
+    # iso_pwell = nBuLay & holes of NWell, as the kit's LVS derives it
+    nwell = region("NWell")
+    holes = nwell.holes() - nwell
+    islands = [db.Region(p) for p in (region("nBuLay") & holes).merged().each()]
+    if not islands:
+        _fail(gds, "no isolated p-well (nBuLay inside a closed NWell ring)")
+    measured = [(r.area() * ly.dbu ** 2, r.perimeter() * ly.dbu) for r in islands]
+    area, perimeter = measured[0]
+    for a, p in measured[1:]:
+        if abs(a - area) > 1e-6 or abs(p - perimeter) > 1e-6:
+            _fail(gds, "its isolated p-wells differ: " + ", ".join(f"{a:.4g} um2 / {p:.4g} um" for a, p in measured))
+    return round(area, 6), round(perimeter, 6)
+
+
+def junction_card(path: str) -> dict:
+    """The p-well junction's capacitance parameters and perimeter offset from the kit's diodes.lib."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise OSError(f"{path}: {e.strerror or e}") from None
+    block = re.search(r"(?ims)^\.subckt\s+dpwdnw\b(.*?)^\.ends\b", text)
+    if not block:
+        _fail(path, "no subcircuit dpwdnw")
+    body = block.group(1)
+    card = re.search(rf"(?ims)^\.model\s+{CARD}\s+d\b(.*?)(?=^\s*(?:\.|\*|$)|\Z)", body)
+    if not card:
+        _fail(path, f"no model {CARD} in dpwdnw")
+    values = {}
+    for key, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", card.group(1)):
+        values[key.lower()] = float(value)
+    missing = [key for key in CARD_KEYS if key not in values]
+    if missing:
+        _fail(path, f"model {CARD} lacks {', '.join(missing)}")
+
+    # the kit's instance takes a fixed length off the perimeter
+    use = re.search(rf"(?im)^\s*\w+\s+\w+\s+\w+\s+{CARD}\s+area\s*=\s*mf\*aws\s+pj\s*=\s*mf\*pws\s*-\s*([0-9.]+)\s*$", body)
+    if not use:
+        _fail(path, f"the instance of {CARD} is not 'area=mf*aws pj=mf*pws-N'")
+    values["perimeter_offset"] = float(use.group(1))
+    return values
+
+
+def hand_cap_ff(card: dict, area_um2: float, perimeter_um: float, reverse_v: float) -> float:
+    """C = CJ A / (1 + VR/VJ)^MJ + CJSW P / (1 + VR/PHP)^MJSW, in fF."""
+    bottom = card["cj"] * area_um2 / (1 + reverse_v / card["vj"]) ** card["mj"]
+    side = card["cjsw"] * (perimeter_um - card["perimeter_offset"]) / (1 + reverse_v / card["php"]) ** card["mjsw"]
+    return (bottom + side) * 1e15
+
+
+def run_junction(deck: str, area_um2: float, perimeter_um: float, vdd: float, temp: float = 27) -> dict:
+    """The junction deck's printed values at one island's area and perimeter."""
+    if not os.environ.get("PDK_ROOT"):
+        raise OSError(f"{deck}: PDK_ROOT is not set, so the deck finds no models")
+    try:
+        with open(deck) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise OSError(f"{deck}: {e.strerror or e}") from None
+    if not lines:
+        _fail(deck, "empty")
+    with tempfile.TemporaryDirectory(prefix="prism-tile-junction-") as work:
+        with open(os.path.join(work, "well_junction.param"), "w") as f:
+            f.write(f".param well_area = {area_um2:.6g}\n.param well_perim = {perimeter_um:.6g}\n")
+        with open(os.path.join(work, "run.sp"), "w") as f:
+            f.write("\n".join([lines[0], f".temp {temp:g}", f".param vdd={vdd:g}", *lines[1:]]) + "\n")
+        try:
+            p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, timeout=TIMEOUT)
+        except FileNotFoundError:
+            raise OSError(f"{deck}: ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise OSError(f"{deck}: ngspice did not finish within {TIMEOUT} s") from None
+    out = p.stdout + p.stderr
+    errors = [ln for ln in out.splitlines() if re.match(r"\s*(error|fatal)\b", ln, re.I)]
+    if p.returncode != 0 or errors:
+        _fail(deck, f"ngspice failed (exit {p.returncode}): {'; '.join(errors[:3]) or out[-300:]}")
+    values = {m.group(1): float(m.group(2)) for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", p.stdout)}
+    for key in ("well_body_v", "well_vr", "well_cap_ff"):
+        if key not in values:
+            _fail(deck, f"printed no {key}")
+    return values
+
+
+# ------------------------------------------------------------------------------------------------
+# tables
+
+def _table(head: list[str], rows: list[list[str]]) -> list[str]:
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    return lines + ["| " + " | ".join(r) + " |" for r in rows]
+
+
+def _corner_of(where: str) -> str:
+    return where.split(",")[0].split()[0]
+
+
+def _typical(corners: dict, path: str) -> str:
+    for name, c in corners.items():
+        if c.get("process") == "tt" and c.get("temp") == 27 and all(c.get(k, "typ") == "typ" for k in ("res", "cap", "hbt")):
+            return name
+    _fail(path, "no typical corner (tt at 27 C with typical passives)")
+
+
+def _bench_cells(root: str, config: dict, cells: list[str], path: str) -> dict[str, str]:
+    """bench -> the config's cell that its deck instantiates."""
+    found = {}
+    for bench in config.get("bench", []):
+        if "deck" not in bench:
+            continue
+        deck = os.path.normpath(os.path.join(root, bench["deck"]))
+        try:
+            with open(deck) as f:
+                text = f.read()
+        except OSError as e:
+            raise OSError(f"{deck}: {e.strerror or e}") from None
+        named = [c for c in cells if re.search(rf"(?im)^x\S*\s.*\s{re.escape(c)}\s*$", text)]
+        if len(named) != 1:
+            _fail(deck, f"instantiates {len(named)} of the config's cells, not one")
+        found[bench["name"]] = named[0]
+    return found
+
+
+def _ports(module, params) -> list[str]:
+    if hasattr(module, "ports"):
+        return module.ports(params.flavour)
+    if hasattr(module, "PORTS"):
+        return list(module.PORTS)
+    return list(module.schematic(module.cell_name(params)).ports)
+
+
+def _range(values: list) -> str:
+    if all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
+        low, high = min(values), max(values)
+        return _num(low) if low == high else f"{_num(low)} to {_num(high)}"
+    return ", ".join(dict.fromkeys(_word(v) for v in values))
+
+
+def _word(value) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    return _num(value) if isinstance(value, float) else str(value)
+
+
+def _unit(value) -> str:
+    # floats are lengths, which every generator takes in um
+    return "um" if isinstance(value, float) else "-"
+
+
+def _values_text(values: list[tuple[float, str, str]], row: Row) -> str:
+    unit = f" {row.unit}" if row.unit else ""
+    if row.statistic == "3sigma":
+        low, high = sorted(v for v, _, _ in values)
+        return f"{_num(low)}{unit} and {_num(high)}{unit} (mean - 3 sigma, mean + 3 sigma)"
+    return " and ".join(_num(v) + unit for v, _, _ in values)
+
+
+def _where(chosen: tuple, values: list) -> str:
+    """The chosen value's corner, and how many more share its value."""
+    more = sum(1 for v in values if v[0] == chosen[0]) - 1
+    return chosen[1] + (f" and {more} more with the same value" if more else "")
+
+
+def _area(value: float) -> str:
+    return f"{value:,.2f}"
+
+
+# ------------------------------------------------------------------------------------------------
+# the datasheet
+
+def render(config: str, kit_name: str, root: str = ".") -> str:
+    """The Markdown datasheet of the config's primitives from its last sign-off run."""
+    from ..cli import UsageError, resolve
+
+    if get_kit(kit_name).name != KIT:
+        raise KitError(f"kit {kit_name}: the primitives' datasheet is written for {KIT} only")
+    config_path = os.path.normpath(config if os.path.isabs(config) else os.path.join(root, config))
+    conf = _toml(config_path)
+    name = conf.get("name") or os.path.splitext(os.path.basename(config))[0]
+    cells = conf.get("library", {}).get("cells", [])
+    if not cells:
+        _fail(config_path, "no [library] cells")
+    include = conf.get("include")
+    if not isinstance(include, str):
+        _fail(config_path, "no include of its limits file")
+    limits_path = os.path.normpath(os.path.join(root, include))
+    rows, corners, limits_kit = read_limits(limits_path)
+    corners |= {c.get("name"): c for c in conf.get("corner", [])}
+    if limits_kit != kit_name:
+        _fail(limits_path, f"kit {limits_kit!r}, not {kit_name}")
+    typical = _typical(corners, limits_path)
+
+    run_dir = os.path.normpath(os.path.join(root, "build", "signoff", name))
+    values_path = os.path.join(run_dir, "spec", "values.csv")
+    report_path = os.path.join(run_dir, "report.json")
+    values = read_values(values_path)
+    report = read_figures(report_path)
+    figures = report["figures"]
+    passives_path = os.path.normpath(os.path.join(root, PASSIVES_CSV))
+    passive_run, passive_values, passive_units = read_passives(passives_path)
+
+    # every row of the limits has values, and every value a row
+    known = {r.name: r for r in rows}
+    for row in rows:
+        if row.name not in values:
+            _fail(values_path, f"no value of row {row.name}")
+    for extra in values:
+        if extra not in known:
+            _fail(values_path, f"row {extra} is no row of {limits_path}")
+    for row in rows:
+        for _, where, _ in values[row.name]:
+            if _corner_of(where) not in corners:
+                _fail(values_path, f"row {row.name}: {where!r} names no corner of {limits_path}")
+
+    # cells by primitive, rows by cell
+    by_primitive = {p: [] for p in PRIMITIVES}
+    for cell in cells:
+        try:
+            module, params = resolve(cell, [])
+        except UsageError as e:
+            _fail(config_path, str(e))
+        by_primitive[module.__name__.rpartition(".")[2]].append((cell, module, params))
+        if f"{cell}.area_um2" not in figures:
+            _fail(report_path, f"no figure {cell}.area_um2")
+    bench_cell = _bench_cells(root, conf, cells, config_path)
+    rows_of = {}
+    for row in rows:
+        bench = row.figure.rpartition(".")[0]
+        if bench not in bench_cell:
+            _fail(limits_path, f"row {row.name}: the config has no [[bench]] {bench}")
+        rows_of.setdefault(bench_cell[bench], []).append(row)
+
+    if "mim_cap" not in known:
+        _fail(limits_path, "no row mim_cap, whose spread at the cap corners the datasheet states")
+
+    # junction of one isolated p-well
+    n_cells = [c for c, _, p in by_primitive["xbody_pair"] if p.flavour == "n"]
+    if not n_cells:
+        _fail(config_path, "no nfet xbody_pair cell, whose isolated p-well the datasheet measures")
+    layout = conf.get("library", {}).get("layout", "build/gds/{cell}.gds")
+    gds = os.path.normpath(os.path.join(root, layout.format(cell=n_cells[0])))
+    area, perimeter = well_junction(gds, kit_name)
+    deck = os.path.normpath(os.path.join(root, JUNCTION))
+    kit = get_kit(kit_name)
+    tt = corners[typical]
+    junction = run_junction(deck, area, perimeter, tt.get("vdd", kit.vdd), tt.get("temp", 27))
+    card = junction_card(os.path.join(os.environ["PDK_ROOT"], DIODES))
+    hand = hand_cap_ff(card, area, perimeter, junction["well_vr"])
+    cap_spread = _cap_spread(os.path.join(os.environ["PDK_ROOT"], CAP_CORNERS))
+
+    head = commit(root)
+    config_name = os.path.relpath(config_path, root)
+    runs = {"signoff": "run 1", "passives": "run 2", "junction": "run 3"}
+    not_run = report.get("not_run") or []
+    verdict = f"verdict {report.get('verdict', 'not given')}" + (f", with {', '.join(not_run)} not run" if not_run else "")
+    out = [
+        f"*Generated by `make datasheet` from the sign-off run {name} ({config_name} at commit {head}); do not edit this file.*",
+        "",
+        "# Layout primitives on IHP SG13G2",
+        "",
+        "This datasheet describes the five layout primitives of prism-tile on IHP SG13G2 at "
+        f"{_num(kit.vdd)} V, each drawn by one generator that gives its schematic and its layout. "
+        "Every figure names the run that made it.",
+        "",
+        "## 1. Runs",
+        "",
+        "The figures come from the three runs in this table, each named by its config or deck and its commit.",
+        "",
+    ]
+    out += _table(["run", "what it is", "config or deck, and commit"], [
+        ["run 1", f"the sign-off run in build/signoff/{name}, whose spec/values.csv gives the rows and whose report.json "
+                  f"gives the cells' areas ({verdict})",
+         f"{config_name} at commit {head}"],
+        ["run 2", f"the passive crossings, res or cap at bcs or wcs against {', '.join(passives.MOS)}, "
+                  f"read from {PASSIVES_CSV}", passive_run.replace("|", "/")],
+        ["run 3", f"the junction deck at {typical} on {os.path.relpath(gds, root)}",
+         f"{JUNCTION} at commit {head}"],
+    ])
+
+    for number, primitive in enumerate(PRIMITIVES, start=2):
+        members = by_primitive[primitive]
+        if not members:
+            _fail(config_path, f"no cell of the primitive {primitive}")
+        out += ["", f"## {number}. {primitive}", "", f"### {number}.1 Description", "", DESCRIPTIONS[primitive], ""]
+        out += _ports_section(number, primitive, members)
+        out += _parameters_section(number, primitive, members)
+        out += _characteristics_section(number, primitive, members, rows_of, values, typical, figures, runs,
+                                        passive_values, passive_units)
+        if primitive == "xbody_pair":
+            out += _junction_section(number, n_cells[0], area, perimeter, junction, card, hand, typical, tt.get("temp", 27), runs)
+        if primitive == "mim_array":
+            out += _mim_section(number, passive_values, cap_spread, known["mim_cap"], runs)
+    text = "\n".join(out)
+    return re.sub(r"\n{3,}", "\n\n", text).rstrip("\n") + "\n"
+
+
+def _ports_section(number: int, primitive: str, members: list) -> list[str]:
+    lists = {cell: _ports(module, params) for cell, module, params in members}
+    every = list(dict.fromkeys(p for ports in lists.values() for p in ports))
+    notes = PORTS[primitive]
+    rows = []
+    for port in every:
+        if port not in notes:
+            raise InputError(f"{primitive}: no description of its port {port}")
+        having = [params for cell, _, params in members if port in lists[cell]]
+        lacking = [params for cell, _, params in members if port not in lists[cell]]
+        rows.append([port, notes[port] + _only(having, lacking)])
+    out = [f"### {number}.2 Ports", "", f"The generator's port list gives the ports of {primitive} in this order.", ""]
+    return out + _table(["port", "what it is"], rows) + [""]
+
+
+def _only(having: list, lacking: list) -> str:
+    """Where only some cells have a port: the parameter value that tells them apart."""
+    if not lacking:
+        return ""
+    # words (flavour, kind) before sizes
+    fields = sorted(dataclasses.fields(having[0]), key=lambda f: not isinstance(getattr(having[0], f.name), str))
+    for field in fields:
+        with_port = {getattr(p, field.name) for p in having}
+        if len(with_port) == 1 and not with_port & {getattr(p, field.name) for p in lacking}:
+            return f" (only with {field.name} = {_word(with_port.pop())})"
+    return f" (in {len(having)} of the {len(having) + len(lacking)} cells)"
+
+
+def _parameters_section(number: int, primitive: str, members: list) -> list[str]:
+    default = type(members[0][2])()
+    rows = []
+    for field in dataclasses.fields(default):
+        seen = [getattr(params, field.name) for _, _, params in members]
+        value = getattr(default, field.name)
+        rows.append([field.name, _unit(value), _word(value), _range(seen)])
+    out = [f"### {number}.3 Parameters", "",
+           f"The parameters are those of {type(default).__name__} with its defaults, and the range runs over the config's "
+           f"{len(members)} cells of this primitive, which section {number}.4 lists with their areas.", ""]
+    out += _table(["name", "unit", "default", "range"], rows)
+    if primitive == "xbody_pair":
+        from ..primitives import xbody_pair
+
+        p_default = xbody_pair.default(xbody_pair.XbodyPairParams(flavour="p"))
+        out += ["", f"The pfet flavour's cells take w = {_num(p_default.w)} um as their default width."]
+    return out + [""]
+
+
+def _characteristics_section(number, primitive, members, rows_of, values, typical, figures, runs,
+                             passive_values, passive_units) -> list[str]:
+    out = [f"### {number}.4 Characteristics", ""]
+    measured = [(cell, row) for cell, _, _ in members for row in rows_of.get(cell, [])]
+    if measured:
+        cells_named = ", ".join(dict.fromkeys(cell for cell, _ in measured))
+        on_layout = all(n == "layout" for _, row in measured for _, _, n in values[row.name])
+        out += [f"The specification's rows for {cells_named}, measured {'on the extracted layout ' if on_layout else ''}at every corner of "
+                f"{runs['signoff']}, are given here with the value at {typical}, the worst corner and the margin to "
+                "the limit; a negative margin is a row unmet.", ""]
+        table = []
+        for cell, row in measured:
+            found = values[row.name]
+            at_tt = [v for v in found if _corner_of(v[1]) == typical]
+            if not at_tt:
+                raise InputError(f"row {row.name} has no value at {typical}")
+            worst, where = row.worst([(v, w) for v, w, _ in found])
+            margin = row.margin(worst)
+            netlists = sorted({n for _, _, n in found})
+            verdict = "unmet" if margin < 0 else "met"
+            unit = f" {row.unit}" if row.unit else ""
+            worst_text = f"{_num(worst)}{unit} at {_where((worst, where), found)}"
+            if row.statistic == "3sigma":
+                side = "mean - 3 sigma" if worst == min(v for v, _, _ in found) else "mean + 3 sigma"
+                worst_text = f"{_num(worst)}{unit} ({side}) at {where}"
+            run = runs["signoff"] + ("" if netlists == ["layout"] else f" ({', '.join(netlists)} netlist)")
+            table.append([row.name, row.limit(), _values_text(at_tt, row), worst_text,
+                          f"{_num(margin)}{unit} ({verdict})", run])
+        out += _table(["row", "limit", typical, "worst corner", "margin", "run"], table) + [""]
+
+        crossed = [row for _, row in measured if row.name in passive_values]
+        if crossed:
+            out += [f"At the passive crossings of {runs['passives']} (res or cap at bcs or wcs against "
+                    f"{', '.join(passives.MOS)}, {len(passives.MOS) * len(passives.PASSIVE)} corners in all) the same "
+                    "rows span these values.", ""]
+            table = []
+            for row in crossed:
+                found = passive_values[row.name]
+                unit = f" {passive_units[row.name]}" if passive_units[row.name] else ""
+                low, high = min(found, key=lambda v: v[0]), max(found, key=lambda v: v[0])
+                outside = sum(row.margin(v) < 0 for v, _ in found)
+                table.append([row.name, row.limit(), f"{_num(low[0])}{unit} at {_where(low, found)}",
+                              f"{_num(high[0])}{unit} at {_where(high, found)}", f"{outside} of {len(found)}"])
+            out += _table(["row", "limit", "least", "greatest", "corners past the limit"], table) + [""]
+    else:
+        out += ["No row of the specification measures this primitive; sign-off holds it to DRC.", ""]
+
+    has_wiring = [cell for cell, _, _ in members if f"{cell}.wiring_fF" in figures]
+    if has_wiring and len(has_wiring) != len(members):
+        raise InputError(f"report.json: wiring_fF for {', '.join(has_wiring)} only")
+    head = ["cell", "area (um2)"] + (["wiring (fF)"] if has_wiring else [])
+    table = [[cell, _area(figures[f"{cell}.area_um2"])] + ([f"{figures[f'{cell}.wiring_fF']:.2f}"] if has_wiring else [])
+             for cell, _, _ in members]
+    out += [f"The cells' bounding-box areas{' and wiring capacitance' if has_wiring else ''} are those of {runs['signoff']}.", ""]
+    return out + _table(head, table) + [""]
+
+
+def _junction_section(number, cell, area, perimeter, junction, card, hand, typical, temp, runs) -> list[str]:
+    out = [f"### {number}.5 Layout notes", "",
+           "Each nfet's isolated p-well loads its body net, an input node of the LNA, with the junction of the p-well "
+           "to the nBuLay under it and the NWell ring round it, and Magic's extraction leaves that junction out. "
+           f"One island of {cell}, measured on its layout as the kit's LVS derives the isolated p-well (nBuLay inside "
+           f"the hole of the NWell ring), and its junction capacitance at the LNA's bias (body at {_num(junction['well_body_v'])} V, ring at "
+           f"{_num(junction['well_body_v'] + junction['well_vr'])} V, reverse bias {_num(junction['well_vr'])} V, {typical}, {_num(temp)} C) are given "
+           f"here, from {runs['junction']} beside the hand calculation.", ""]
+    offset = card["perimeter_offset"]
+    formula = (f"C = CJ A / (1 + VR/VJ)^MJ + CJSW (P - {_num(offset)} um) / (1 + VR/PHP)^MJSW with "
+               f"CJ = {_num(card['cj'] * 1e15)} fF/um2, MJ = {_num(card['mj'])}, VJ = {_num(card['vj'])} V, "
+               f"CJSW = {_num(card['cjsw'] * 1e15)} fF/um, MJSW = {_num(card['mjsw'])} and PHP = {_num(card['php'])} V "
+               f"from the kit's {CARD} card")
+    out += _table(["figure", "value", "from"], [
+        ["p-well area A", f"{_num(area)} um2", f"{runs['junction']}, the layout of {cell}"],
+        ["p-well perimeter P", f"{_num(perimeter)} um", f"{runs['junction']}, the layout of {cell}"],
+        ["junction capacitance", f"{_num(junction['well_cap_ff'])} fF", f"{runs['junction']}, the kit's isolbox diode"],
+        ["junction capacitance, by hand", f"{_num(hand)} fF", formula],
+    ])
+    return out + ["", f"The kit's isolbox takes {_num(offset)} um off the perimeter of its sidewall term, and the hand "
+                  "calculation does the same.", ""]
+
+
+def _cap_spread(path: str) -> dict[str, float]:
+    """cap_carea of each cap corner over the typical one, from the kit's cornerCAP.lib."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise OSError(f"{path}: {e.strerror or e}") from None
+    found = {}
+    for corner in ("typ", "bcs", "wcs"):
+        m = re.search(rf"(?ims)^\.lib\s+cap_{corner}\s*$.*?^\.param\s+cap_carea\s*=\s*([0-9.eE*+-]+)", text)
+        if not m:
+            _fail(path, f"no cap_carea in cap_{corner}")
+        factors = [float(x) for x in m.group(1).split("*")]
+        found[corner] = math.prod(factors)
+    return {corner: found[corner] / found["typ"] for corner in ("bcs", "wcs")}
+
+
+def _mim_section(number, passive_values, spread, row, runs) -> list[str]:
+    found = {corner: value for value, corner in passive_values[row.name]}
+    moves = {}
+    for level in ("bcs", "wcs"):
+        ratios = []
+        for mos in passives.MOS:
+            # the res crossings hold cap typical at the same MOS corner
+            typical = found[f"{mos}_res_bcs"]
+            ratios.append((1 + found[f"{mos}_cap_{level}"] / 100) / (1 + typical / 100) - 1)
+        moves[level] = (min(ratios) * 100, max(ratios) * 100)
+    kit_text = " and ".join(f"{(spread[level] - 1) * 100:+.0f} % at {level}" for level in ("bcs", "wcs"))
+
+    def span(level):
+        low, high = moves[level]
+        return f"{low:+.2f} %" if abs(high - low) < 0.005 else f"{low:+.2f} to {high:+.2f} %"
+
+    cap_corners = [c for c in found if "_cap_" in c]
+    past = sum(row.margin(found[c]) < 0 for c in cap_corners)
+    return [f"### {number}.5 Layout notes", "",
+            "The array's capacitance follows the kit's cap_cmim spread at the cap corners. The kit's corner library "
+            f"moves cap_cmim's area capacitance by {kit_text} and leaves its perimeter term, and in {runs['passives']} "
+            f"the array's capacitance moves by {span('bcs')} at bcs and {span('wcs')} at wcs against the crossing with "
+            f"typical cap at the same MOS corner. The row {row.name} ({row.limit()}) is past its limit at {past} of the "
+            f"{len(cap_corners)} cap crossings, and that spread is the kit's, not the layout's.", ""]

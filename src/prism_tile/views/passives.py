@@ -1,0 +1,170 @@
+# ------------------------------------------------------------------------------------------------
+# views/passives.py
+# Primitives' rows at the passive corner crossings
+# ------------------------------------------------------------------------------------------------
+import argparse
+import csv
+import os
+import subprocess
+import sys
+import time
+import tomllib
+
+CONFIG  = "signoff/primitives_ihp.toml"
+COPY    = "build/primitives_ihp_passives.toml"
+OUT     = "build/signoff/primitives_ihp_passives"
+REPORT  = "doc/passives_sg13g2.csv"
+BENCHES = ("xbody", "reuse", "mirror", "mim")
+ROWS    = ("xbody_boost", "reuse_boost", "mirror_ratio", "mim_cap", "mim_bottom")
+MOS     = ("ss_lv_cold", "ff_lv_hot", "ff_hv_hot", "sf_lv_hot")
+PASSIVE = (("res", "bcs"), ("res", "wcs"), ("cap", "bcs"), ("cap", "wcs"))
+CORES   = 2
+
+
+class PassivesError(RuntimeError):
+    """The crossing run could not be made or read."""
+
+
+def crossings(limits: dict) -> list[dict]:
+    """The 16 corners: each MOS corner of the limits with res or cap at bcs or wcs."""
+    known = {c.get("name"): c for c in limits.get("corner", [])}
+    found = []
+    for mos in MOS:
+        if mos not in known:
+            raise PassivesError(f"the limits name no corner {mos}")
+        base = known[mos]
+        for part, level in PASSIVE:
+            found.append({"name": f"{mos}_{part}_{level}", "process": base["process"], "vdd": base["vdd"],
+                          "temp": base["temp"], part: level})
+    return found
+
+
+def _include(config_text: str, config: str) -> str:
+    try:
+        data = tomllib.loads(config_text)
+    except tomllib.TOMLDecodeError as e:
+        raise PassivesError(f"{config}: {e}") from None
+    include = data.get("include")
+    if not isinstance(include, str) or not include.endswith(".limits.toml"):
+        raise PassivesError(f"{config}: no include of its limits file")
+    return include
+
+
+def write_copy(root: str = ".", config: str = CONFIG, copy: str = COPY) -> list[dict]:
+    """Write the project's config with the crossings added; returns the added corners."""
+    with open(os.path.join(root, config)) as f:
+        text = f.read()
+
+    # the include stays a path from the project's root, where signoff runs
+    include = _include(text, config)
+    with open(os.path.join(root, include), "rb") as f:
+        try:
+            limits = tomllib.load(f)
+        except tomllib.TOMLDecodeError as e:
+            raise PassivesError(f"{include}: {e}") from None
+    added = crossings(limits)
+
+    lines = [f"# {copy}: written by prism_tile.views.passives from {config}; do not edit", text.rstrip(), "",
+             "# passive crossings: res or cap at bcs or wcs against four MOS corners"]
+    for corner in added:
+        lines += ["", "[[corner]]"]
+        for key, value in corner.items():
+            lines.append(f"{key} = {value!r}".replace("'", '"'))
+    path = os.path.join(root, copy)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return added
+
+
+def commit(root: str = ".") -> str:
+    """The short commit of `root`, with a note where tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no"],
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as e:
+        raise OSError(f"{root}: git can't name the commit ({e})") from None
+    return head.stdout.strip() + (" plus uncommitted changes" if status.stdout.strip() else "")
+
+
+def command(corners: list[dict], copy: str = COPY, out: str = OUT) -> list[str]:
+    names = ",".join(c["name"] for c in corners)
+    return ["signoff", "sim", copy, *BENCHES, "--corner", names, "--samples", "0", "-j", str(CORES), "--out", out]
+
+
+def read_values(path: str, corners: list[dict]) -> list[tuple[str, str, float, str]]:
+    """(row, corner, value, unit) of every wanted row at every crossing; anything missing fails."""
+    try:
+        with open(path, newline="") as f:
+            lines = list(csv.reader(f))
+    except OSError as e:
+        raise OSError(f"{path}: {e.strerror or e}") from None
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise PassivesError(f"{path}: no header row,where,value,unit,netlist")
+    found = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != 5:
+            raise PassivesError(f"{path}, line {number}: {len(line)} fields, not 5")
+        row, where, value, unit, netlist = line
+        try:
+            found[(row, where)] = (float(value), unit, netlist)
+        except ValueError:
+            raise PassivesError(f"{path}, line {number}: value {value!r} is no number") from None
+    table, missing = [], []
+    for row in ROWS:
+        for corner in corners:
+            if (row, corner["name"]) not in found:
+                missing.append(f"{row} at {corner['name']}")
+                continue
+            value, unit, netlist = found[(row, corner["name"])]
+            if netlist != "layout":
+                raise PassivesError(f"{path}: {row} at {corner['name']} was simulated on the {netlist}, not the layout")
+            table.append((row, corner["name"], value, unit))
+    if missing:
+        raise PassivesError(f"{path}: no value for {', '.join(missing[:4])}" + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return table
+
+
+def write_report(path: str, table, run: str) -> None:
+    temp = path + ".part"
+    with open(temp, "w", newline="") as f:
+        f.write(f"# {run}\n")
+        writer = csv.writer(f, lineterminator="\n")
+        writer.writerow(["row", "corner", "value", "unit"])
+        for row, corner, value, unit in table:
+            writer.writerow([row, corner, f"{value:.6g}", unit])
+    os.replace(temp, path)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m prism_tile.views.passives",
+                                 description="Run the primitives' rows at the passive crossings and write their report.")
+    ap.add_argument("--out", default=REPORT, help=f"the report (default {REPORT})")
+    a = ap.parse_args(argv)
+    try:
+        corners = write_copy()
+        cmd = command(corners)
+        start = time.monotonic()
+        try:
+            p = subprocess.run(cmd, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise PassivesError("signoff is not on PATH") from None
+        seconds = time.monotonic() - start
+        with open(os.path.join(OUT, "passives.log"), "w") as f:
+            f.write(p.stdout + p.stderr)
+        # signoff sim exits 1 where a row is missed, which the crossings may show
+        if p.returncode not in (0, 1):
+            raise PassivesError(f"{' '.join(cmd[:3])} ... exited {p.returncode}: {(p.stdout + p.stderr)[-400:]}")
+        table = read_values(os.path.join(OUT, "spec", "values.csv"), corners)
+        run = f"{' '.join(cmd)}; commit {commit()}; {seconds:.0f} s"
+        write_report(a.out, table, run)
+    except (PassivesError, OSError) as e:
+        print(f"passives: {e}", file=sys.stderr)
+        return 1
+    print(f"wrote {a.out}: {len(table)} values in {seconds:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
