@@ -27,8 +27,7 @@ of the test or run names what covers the fix. A step is a step of the order of w
 architecture", section 12), and "architecture, section N" cites the same document.
 
 The state gives what that test or run shows now, naming the run and the commit it ran at, or "not
-built" with the step that will build it. The rows R1 to R16 read "to be measured" until the repaired
-Release 1 is signed off.
+built" with the step that will build it.
 
 3. Findings
 -----------
@@ -353,7 +352,9 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        Rb, and the VBG wire joins the upper ends of both Rb over the core.
      - The size list's reuse_stack cells at rf_l 4.5, 5 and 10 um, judged by
        ``signoff run signoff/primitives_ihp.toml`` (drc, lvs, pex) and ``make check-layout``.
-     - To be measured.
+     - reuse_stack_rfl4p5 has no DRC violation, its LVS gives "12 devices and 14 ports match", and
+       it extracts (``signoff run signoff/primitives_ihp.toml`` at 35e9afa, CI on a clean clone, 2
+       cores).
 
    * - R2
      - A reuse_stack with a longer Rf shorts GP to OUT.
@@ -363,7 +364,9 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - The fix of row R1 covers both.
      - The size list's reuse_stack cells at rf_l 4.5, 5 and 10 um, judged by
        ``signoff run signoff/primitives_ihp.toml`` (drc, lvs, pex) and ``make check-layout``.
-     - To be measured.
+     - reuse_stack_rfl5 and reuse_stack_rfl10 have no DRC violation and match in LVS with 12
+       devices and 14 ports (``signoff run signoff/primitives_ihp.toml`` at 35e9afa, CI on a clean
+       clone, 2 cores).
 
    * - R3
      - A pfet pair of long fingers fails latch-up.
@@ -372,7 +375,9 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - high
      - Each pfet island's n-tap runs under the source bar as well as beside the device.
      - The size list's pfet cells at ng 16 and l 1 um.
-     - To be measured.
+     - xbody_pair_p_w10_l1_ng16 and xbody_pair_p_l1_ng16 have no DRC violation and match in LVS
+       with 2 devices and 7 ports (``signoff run signoff/primitives_ihp.toml`` at 35e9afa, CI on a
+       clean clone, 2 cores).
 
    * - R4
      - A pair of the narrowest fingers fails Metal1 area.
@@ -380,15 +385,20 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - medium
      - Each drain strip's Metal1 spans the whole Activ and is widened until it holds the M1.d area.
      - The size list's cells at w 0.6 um and ng 2, in both flavours.
-     - To be measured.
+     - xbody_pair_n_w0p6_ng2 and xbody_pair_p_w0p6_ng2 have no DRC violation and match in LVS; the
+       probe cases at 0.15 and 0.25 um fingers, which first failed M1.b at the gate strap, do too
+       (``signoff run signoff/primitives_ihp.toml`` at 35e9afa, CI on a clean clone, 2 cores).
 
    * - R5
      - A mirror with a long Rvbg fails latch-up.
      - cascode_mirror at rvbg_l 40 um fails DRC LU.b four times.
      - high
-     - The fix is to be entered.
+     - Each lower segment of the mirror's row 1 carries a p-tap under its VSS source bar, so that
+       no N+ Activ is more than 20 um from a tie whatever the ring's distance.
      - The size list's cascode_mirror cell at rvbg_l 40 um.
-     - To be measured.
+     - cascode_mirror_rvbgl40 has no DRC violation and matches in LVS with 8 devices and 5 ports;
+       the mirror's rows hold with the taps, mirror_ratio -0.451 to +1.745 % over 21 corners
+       (``signoff run signoff/primitives_ihp.toml`` at 35e9afa, CI on a clean clone, 2 cores).
 
    * - R6
      - A small MIM array fails the pin rule.
@@ -399,7 +409,9 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        Units under 4.1 um are refused naming ``unit`` and TM1.a, and units over 75 um naming MIM.g.
      - The size list's mim_array of 2 x 2 units of 5.5 um, and its refused sets at a unit of 4 um
        (TM1.a) and of 80 um (MIM.g) in tests/test_sizes.py.
-     - To be measured.
+     - mim_array_rows2_cols2_unit5p5 has no DRC violation and matches in LVS with 1 device and 3
+       ports; units of 4 and 80 um are refused by name in tests/test_sizes.py (``signoff run
+       signoff/primitives_ihp.toml`` at 35e9afa, CI on a clean clone, 2 cores).
 
    * - R7
      - A small guard ring fails without naming a parameter.
@@ -409,7 +421,10 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        is filled, and an inner size under Act.b is refused naming ``inner_w`` or ``inner_h``.
      - The size list's guard_ring cells at an inner size of 0.5 x 0.5 um (p and n), and its refused
        set at ``inner_w`` 0.2 um (Act.b) in tests/test_sizes.py.
-     - To be measured.
+     - The size list's rings from 0.39 x 0.39 um (Act.e) and 0.21 x 1 um (Act.b) to 100 x 100 um,
+       both kinds, have no DRC violation and pass the ring's stand-in for LVS in pytest; LVS itself
+       stays open on the pending 'tool:' rows of each ring (``signoff run
+       signoff/primitives_ihp.toml`` at 35e9afa, CI on a clean clone, 2 cores).
 
    * - R8
      - A refused mirror size names the wrong parameter.
@@ -418,7 +433,8 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - The size is refused naming ``units``, because each half of M1 is one device of ``units``
        fingers and the source straps need an even count.
      - The size list's refused set at k 10 and units 1 in tests/test_sizes.py, and its cell at k 10.
-     - To be measured.
+     - tests/test_sizes.py passes: the error reads "cascode_mirror units = 1: each half of M1 and
+       MC1 is one device of `units` fingers, and the source straps need an even count".
 
    * - R9
      - Two sizes of one primitive share cell and subcircuit names.
@@ -431,7 +447,9 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        named after the tile (``TILE__NAME``).
      - tests/test_naming.py, which reads two sizes of each composed primitive into one layout and
        into one deck and finds no clash.
-     - To be measured.
+     - tests/test_naming.py passes on six pairs of sizes at 35e9afa: no cell is shared between two
+       files, each cell keeps its extent in one layout, and a subcircuit of one name is one
+       subcircuit.
 
    * - R10
      - check-layout claims rings and passes what it never checked.
@@ -442,7 +460,9 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - Devices that are not located say so, and gates that no schematic transistor accounts for are
        a finding. One finding is given per missing ring, and each cause has one exit code.
      - tests/test_layout_rules.py.
-     - To be measured.
+     - tests/test_layout_rules.py passes (71 tests), and ``make check-layout`` gives PASS on all 49
+       cells with transistors (``signoff run signoff/primitives_ihp.toml`` at 35e9afa, CI on a
+       clean clone, 2 cores).
 
    * - R11
      - build leaves half a view behind and takes no sizes.
@@ -454,7 +474,8 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        usage, 3 refused size or unknown kit, 4 unreadable input, 5 crash). Every primitive has
        ``build(params, kit)`` with the kit required, and the command takes ``--param NAME=VALUE``.
      - tests/test_cli.py.
-     - To be measured.
+     - tests/test_cli.py passes at 35e9afa: both views or neither, one error line, and exit codes
+       2, 3, 4 and 5 for their causes.
 
    * - R12
      - make, the README and the packages.
@@ -462,10 +483,15 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        ``signoff sim``, and claims the library is proved on the LNA before it exists. psutil is
        pinned and imported nowhere.
      - low
-     - The Makefile takes the machine's kit folder where PDK_ROOT is unset, the README is rewritten,
-       and psutil is dropped.
-     - The test or run is to be entered.
-     - To be measured.
+     - The Makefile takes the machine's kit folder where PDK_ROOT is unset, and the README is
+       rewritten. psutil stays pinned, with its reason written beside it: the kit's PCell loader
+       imports it and warns on every load without it. sky130-hdl21, pinned and imported nowhere, is
+       dropped until SKY130 is drawn.
+     - The CI run with PDK_ROOT unset; tests/test_pcell_loading.py, which fails on a warning from
+       the loader; the README's example, run once.
+     - The CI run at 35e9afa passed with PDK_ROOT unset. The README's Python example and its
+       ``signoff sim`` run print "row xbody_boost, met: 11.82033 % (at least 5) at tt" for
+       xbody_pair_n_w10_ng4.
 
    * - R13
      - Two documentation folders, and the review table not in the specification's columns.
@@ -474,7 +500,7 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - low
      - doc/ is the only documentation folder, and this table holds every finding.
      - A search of the project's sources and documents for the old folder's name.
-     - To be measured.
+     - doc/ holds every document; docs/ is gone.
 
    * - R14
      - Passives against transistors.
@@ -486,7 +512,10 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - None to the rows, because the MIM array follows the kit's cap spread, which is stated beside
        the row. The primitives' datasheet states the passive-corner results.
      - ``signoff sim`` on a copy of the config with res and cap corners.
-     - To be measured.
+     - The passive crossings are run by ``make doc/passives_sg13g2.csv`` and stated in the
+       primitives' datasheet, with the run named there. mim_cap follows the kit's cap_cmim spread
+       at the cap corners, about +10 % and -10 %, and is listed there as the kit's, not the
+       array's; the other rows hold at all 16 crossings.
 
    * - R15
      - The pair's cross wires lie on different metals.
@@ -497,7 +526,8 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        length, below the wells over the substrate alone.
      - tests/test_xbody_pair.py, which reads the netlist of ``signoff extract`` and holds S1 and S2
        to VDD and to VSS within 5 % of each other.
-     - To be measured.
+     - tests/test_xbody_pair.py passes at 35e9afa. Extracted xbody_pair: S1 to VDD 1.109 fF, S2
+       1.106 fF; S1 to VSS 0.916 fF, S2 0.902 fF. xbody_pair_p: S1 to VSS 1.486 fF, S2 1.454 fF.
 
    * - R16
      - Each isolated p-well's junction loads its body net unseen.
@@ -509,4 +539,6 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        against a hand calculation from area and perimeter. The LNA's benches add it as a capacitor
        on each body net (architecture, section 6).
      - A check of the computed load against a hand calculation from area and perimeter.
-     - To be measured.
+     - The datasheet states 36.72 fF a well at the default size (41.79 um2, 26.34 um, 1.14 V
+       reverse bias), from the kit's isolbox model at tt; tests/test_well_junction.py holds it to
+       the hand calculation within 10 %.

@@ -43,7 +43,7 @@ The following table lists what the project runs and where it comes from.
 
 | tool | use | from |
 |---|---|---|
-| Python 3.11 with `venv` | the library; the Makefile makes `.venv` with the pinned packages of `pyproject.toml` (Hdl21 7.0 with its IHP package, the klayout 0.30.8 wheel, pytest) | the machine, PyPI |
+| Python 3.11 with `venv` | the library; the Makefile makes `.venv` with the pinned packages of `pyproject.toml` (Hdl21 7.0 with its IHP package, the klayout 0.30.8 wheel, psutil for the kit's PCell loader, pytest) | the machine, PyPI |
 | process kits | `ihp-sg13g2` now, `sky130A` later, under `$PDK_ROOT` | the machine |
 | ngspice 45, Magic, netgen, KLayout | run by `signoff` | the machine |
 | `signoff` | the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list | the machine |
@@ -96,7 +96,8 @@ write_part(part, "build")  # build/netlist/xbody_pair_n_w10_ng4.spice and build/
 ```
 
 `signoff sim` runs a bench of a config on its cells. A config of one's own lists the new cell and a
-copy of the bench that instantiates it:
+copy of the bench that instantiates it; from the project's root, after `make` (the bench takes its
+bias from `build/bench/lna_bias.param`):
 
 ```sh
 sed 's/ xbody_pair$/ xbody_pair_n_w10_ng4/' benches/xbody_pair/xbody.sp > my_xbody.sp

@@ -28,6 +28,7 @@ Table 1. Wall-clock time of `.ci/run`.
 | 2026-12-23 | 8329391 | adds cascode_mirror, mim_array and the two self twins, bench mirror at 21 corners and 30 samples, bench mim at 21 corners                         | 137 s   | 149 s, one fault failed (section 5) |
 | 2026-12-23 | e9f0280 | as 8329391, with the kit's PCell library loaded in a folder of each process's own                                                                 | 162 s   | 147 s                               |
 | 2026-12-23 | c5e7f34 | as e9f0280, with a guard ring contacted on all four sides, run with PDK_ROOT, PDK and FLOW_HOME unset                                             | 136 s   | not timed                           |
+| 2026-12-23 | 35e9afa | adds the size list, 61 cells beside the 8 defaults, `make check-layout` on 49 cells, run with PDK_ROOT unset                                       | 318 s   | not timed                           |
 
 ## 4. Where the time went
 
@@ -37,6 +38,11 @@ LVS took 4 to 14 s, and the 21 runs of the xbody bench took 1 s.
 
 In the run at c9076a3, each of the three faults built its own `.venv` in its copy of the project
 before it rebuilt the layouts. That accounts for most of the minute added since ba03291.
+
+In the run at 35e9afa on 2 cores, `make test` took 318 s. pytest took 14.6 s. Of signoff's time,
+DRC of the 69 cells ended 30 s into the run, LVS, extraction and the 21 corners and 30 samples of
+the four benches ended at 49 s, and the three faults took 182 s. Each fault's copy rebuilds the views of
+every cell whose generator its patch touches, and two of them run `make check-layout` on 49 cells.
 
 ## 5. The fault that failed on all cores
 
@@ -50,8 +56,9 @@ tests/test_pcell_loading.py loads it in eight processes at once.
 
 The time Magic needs to extract MIM arrays was taken with `signoff extract` (parasitics "c", on
 all cores) and recorded at e0fcad5. The 15-unit array is the mim_array cell of
-`signoff/primitives_ihp.toml`, and the 64-unit array is the LNA's whole MIM budget. No config of
-the project holds the 64-unit array. Table 2 gives both times.
+`signoff/primitives_ihp.toml`, and the 64-unit array is the LNA's whole MIM budget, which the
+config holds as the size-list cell mim_array_rows8_cols8 from 8168e79 on. Table 2 gives both
+times.
 
 Table 2. Extraction time of MIM arrays.
 
