@@ -78,10 +78,11 @@ def write_copy(root: str = ".", config: str = CONFIG, copy: str = COPY) -> list[
 
 
 def commit(root: str = ".") -> str:
-    """The short commit of `root`, with a note where tracked files differ from it."""
+    """The short commit of `root`, with a note where tracked files outside doc/ differ from it:
+    the documents that a run writes change no run."""
     try:
         head = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no"],
+        status = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
                                 capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as e:
         raise OSError(f"{root}: git can't name the commit ({e})") from None
