@@ -56,6 +56,8 @@ SIZES = [
     ("cascode_mirror", dict(k=1, wf_n=1.0, l_n=1.0, l_c=1.0, ng_dp=8, rbias_l=50.0, rvbg_l=0.5),
      "probe: a diode wider than the rows cut VBP"),
     ("cascode_mirror", dict(units=4, wf_n=1.0, ng_dp=8, wf_rep=20.0, rvbg_l=60.0), "probe: Metal1 to VSS wider than Slt.c"),
+    ("cascode_mirror", dict(k=1, units=4, wf_n=0.5, l_n=0.5, wf_c=20.0, l_c=1.0, ng_dp=8, rbias_l=50.0, rvbg_l=10.0),
+     "probe: two risers on one gap line closer than V3.b"),
     # mim_array
     ("mim_array", dict(rows=1, cols=1), "one unit"),
     ("mim_array", dict(rows=2, cols=2, unit=5.5), "review: Pin.g at small units"),

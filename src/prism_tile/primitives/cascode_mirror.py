@@ -226,8 +226,13 @@ def build(params: CascodeMirrorParams, kit) -> Part:
             xd, xu = lo["d_end"].center().x, hi["s_up"].center().x
             wire(top, kit, "Metal4", [(xd, lo["d_end"].center().y), (xd, yl)], W4)
             wire(top, kit, "Metal4", [(xu, yl), (xu, hi["s_up"].center().y)], W4)
-            for x in (xd, xu):
-                via_stack(top, kit, db.DBox(x - 0.25, yl - 0.15, x + 0.25, yl + 0.15), "Metal3", "Metal4")
+            # one via landing for two risers closer than a landing and its space (V3.b)
+            if abs(xd - xu) < 1.0:
+                feet = [(min(xd, xu), max(xd, xu))]
+            else:
+                feet = [(xd, xd), (xu, xu)]
+            for x0, x1 in feet:
+                via_stack(top, kit, db.DBox(x0 - 0.25, yl - 0.15, x1 + 0.25, yl + 0.15), "Metal3", "Metal4")
             xs += [xd, xu]
         wire(top, kit, "Metal3", [(min(xs), yl), (max(xs), yl)], W3)
 
