@@ -323,3 +323,34 @@ def test_sim_values_that_fail(tmp_path, monkeypatch, lines, says):
 def test_sim_values_missing_fail(tmp_path):
     with pytest.raises(OSError, match="values.csv"):
         passives.read_values(str(tmp_path / "values.csv"), CORNERS)
+
+
+def test_vbg_at_the_crossings_names_its_least_and_greatest(case):
+    text = render(case)
+    assert "it spans 0.203 V at ss_lv_cold_res_bcs to 0.252 V at ff_lv_hot_res_wcs" in text
+
+
+PRINTED = ["mirror a: ratio_err_pct=0.1, vbg_v=0.21, vbp_v=0.45", "mirror b: ratio_err_pct=0.2, vbg_v=0.24"]
+
+
+def test_sim_figures_read():
+    table = passives.read_figures("\n".join(PRINTED), [{"name": "a"}, {"name": "b"}])
+    assert table == [("mirror.vbg_v", "a", 0.21, "V"), ("mirror.vbg_v", "b", 0.24, "V")]
+
+
+def test_sim_figure_missing_at_a_crossing_fails():
+    with pytest.raises(passives.PassivesError, match="printed no mirror.vbg_v at b"):
+        passives.read_figures(PRINTED[0], [{"name": "a"}, {"name": "b"}])
+
+
+def test_sim_figure_garbled_fails():
+    with pytest.raises(passives.PassivesError, match="no number"):
+        passives.read_figures("mirror a: vbg_v=nan0", [{"name": "a"}])
+
+
+def test_vbg_least_and_greatest_in_the_other_order(case):
+    path = case / "doc" / "passives_sg13g2.csv"
+    lines = path.read_text().splitlines()
+    vbg = [ln for ln in lines if ln.startswith("mirror.vbg_v,")]
+    path.write_text("\n".join([ln for ln in lines if not ln.startswith("mirror.vbg_v,")] + vbg[::-1]) + "\n")
+    assert "it spans 0.203 V at ss_lv_cold_res_bcs to 0.252 V at ff_lv_hot_res_wcs" in render(case)

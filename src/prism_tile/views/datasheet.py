@@ -577,6 +577,8 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
                                         passive_values, passive_units)
         if primitive == "xbody_pair":
             out += _junction_section(number, n_cells[0], area, perimeter, junction, card, hand, typical, tt.get("temp", 27), runs)
+        if primitive == "cascode_mirror":
+            out += _vbg_section(number, passive_values, runs)
         if primitive == "mim_array":
             out += _mim_section(number, passive_values, cap_spread, known["mim_cap"], runs)
     text = "\n".join(out)
@@ -725,6 +727,18 @@ def _cap_spread(path: str) -> dict[str, float]:
         factors = [float(x) for x in m.group(1).split("*")]
         found[corner] = math.prod(factors)
     return {corner: found[corner] / found["typ"] for corner in ("bcs", "wcs")}
+
+
+def _vbg_section(number, passive_values, runs) -> list[str]:
+    """The replica's VBG over the passive crossings, which no row holds."""
+    found = passive_values.get("mirror.vbg_v")
+    if not found:
+        raise ValueError(f"{PASSIVES_CSV}: no mirror.vbg_v at the passive crossings")
+    low, high = min(found), max(found)
+    return [f"### {number}.5 Layout notes", "",
+            f"The replica's VBG, MP's gate bias, is IREF's share in MREP times RVBG, so it follows the rppd corners: "
+            f"over the {len(found)} crossings of {runs['passives']} it spans {low[0]:.3f} V at {low[1]} to "
+            f"{high[0]:.3f} V at {high[1]}. No row holds VBG; the mirror bench prints it beside mirror_ratio.", ""]
 
 
 def _mim_section(number, passive_values, spread, row, runs) -> list[str]:

@@ -18,6 +18,7 @@ BENCHES = ("xbody", "reuse", "mirror", "mim")
 ROWS    = ("xbody_boost", "reuse_boost", "mirror_ratio", "mim_cap", "mim_bottom")
 MOS     = ("ss_lv_cold", "ff_lv_hot", "ff_hv_hot", "sf_lv_hot")
 PASSIVE = (("res", "bcs"), ("res", "wcs"), ("cap", "bcs"), ("cap", "wcs"))
+FIGURES = (("mirror", "vbg_v", "V"),)  # bench figures beside the rows: the replica's VBG
 CORES   = 2
 
 
@@ -127,6 +128,35 @@ def read_values(path: str, corners: list[dict]) -> list[tuple[str, str, float, s
     return table
 
 
+def read_figures(text: str, corners: list[dict]) -> list[tuple[str, str, float, str]]:
+    """(BENCH.NAME, corner, value, unit) of each of FIGURES from `signoff sim`'s printed lines,
+    `BENCH CORNER: name=value, ...`; a figure missing at a crossing fails."""
+    printed = {}
+    for line in text.splitlines():
+        head, colon, rest = line.partition(": ")
+        words = head.split()
+        if not colon or len(words) != 2:
+            continue
+        for pair in rest.split(", "):
+            name, eq, value = pair.partition("=")
+            if eq:
+                try:
+                    printed[(words[0], words[1], name.strip())] = float(value)
+                except ValueError:
+                    raise PassivesError(f"signoff sim printed {pair!r} for {head}: no number") from None
+    table, missing = [], []
+    for bench, name, unit in FIGURES:
+        for corner in corners:
+            key = (bench, corner["name"], name)
+            if key in printed:
+                table.append((f"{bench}.{name}", corner["name"], printed[key], unit))
+            else:
+                missing.append(f"{bench}.{name} at {corner['name']}")
+    if missing:
+        raise PassivesError(f"signoff sim printed no {', '.join(missing[:4])}" + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return table
+
+
 def write_report(path: str, table, run: str) -> None:
     temp = path + ".part"
     with open(temp, "w", newline="") as f:
@@ -157,7 +187,7 @@ def main(argv=None) -> int:
         # signoff sim exits 1 where a row is missed, which the crossings may show
         if p.returncode not in (0, 1):
             raise PassivesError(f"{' '.join(cmd[:3])} ... exited {p.returncode}: {(p.stdout + p.stderr)[-400:]}")
-        table = read_values(os.path.join(OUT, "spec", "values.csv"), corners)
+        table = read_values(os.path.join(OUT, "spec", "values.csv"), corners) + read_figures(p.stdout, corners)
         run = f"{' '.join(cmd)}; commit {commit()}; {seconds:.0f} s"
         write_report(a.out, table, run)
     except (PassivesError, OSError) as e:
