@@ -460,9 +460,8 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - Devices that are not located say so, and gates that no schematic transistor accounts for are
        a finding. One finding is given per missing ring, and each cause has one exit code.
      - tests/test_layout_rules.py.
-     - tests/test_layout_rules.py passes (71 tests), and ``make check-layout`` gives PASS on all 49
-       cells with transistors (``signoff run signoff/primitives_ihp.toml`` at 35e9afa, CI on a
-       clean clone, 2 cores).
+     - tests/test_layout_rules.py passes (71 tests), and ``make check-layout`` gives PASS on all 50
+       cells with transistors of the config at f0f9ec1.
 
    * - R11
      - build leaves half a view behind and takes no sizes.
@@ -526,8 +525,9 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        length, below the wells over the substrate alone.
      - tests/test_xbody_pair.py, which reads the netlist of ``signoff extract`` and holds S1 and S2
        to VDD and to VSS within 5 % of each other.
-     - tests/test_xbody_pair.py passes at 35e9afa. Extracted xbody_pair: S1 to VDD 1.109 fF, S2
-       1.106 fF; S1 to VSS 0.916 fF, S2 0.902 fF. xbody_pair_p: S1 to VSS 1.486 fF, S2 1.454 fF.
+     - tests/test_xbody_pair.py passes at f0f9ec1, with the tracks 1.2 um apart. Extracted
+       xbody_pair: S1 to VDD 1.094 fF, S2 1.079 fF; S1 to VSS 1.191 fF, S2 1.179 fF; S1 to S2 1.63
+       fF, as before the repair. xbody_pair_p: S1 to VSS 1.727 fF, S2 1.687 fF.
 
    * - R16
      - Each isolated p-well's junction loads its body net unseen.
