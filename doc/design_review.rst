@@ -171,8 +171,8 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        missing") with it. The check's tests gave a closed ring, a gap of one grid step, an nBuLay
        edge in and out, two devices in both orders, ``ring=False`` and unreadable inputs their
        verdicts. From e0fcad5 a ring must also carry contacts on all four sides. Row R10 found that
-       the check claims a ring for devices it never located, so its verdict on cascode_mirror shows
-       nothing until R10 is measured.
+       the check claimed a ring for devices it never located; since its repair the check passes
+       on all 50 cells with transistors at f0f9ec1 and the three faults are caught there.
 
    * - 10
      - A constant-gm bias raises idd 1.3 to 1.5 times at 125 C.
