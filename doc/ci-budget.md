@@ -29,6 +29,7 @@ Table 1. Wall-clock time of `.ci/run`.
 | 2026-12-23 | e9f0280 | as 8329391, with the kit's PCell library loaded in a folder of each process's own                                                                 | 162 s   | 147 s                               |
 | 2026-12-23 | c5e7f34 | as e9f0280, with a guard ring contacted on all four sides, run with PDK_ROOT, PDK and FLOW_HOME unset                                             | 136 s   | not timed                           |
 | 2026-12-23 | 35e9afa | adds the size list, 61 cells beside the 8 defaults, `make check-layout` on 49 cells, run with PDK_ROOT unset                                       | 318 s   | not timed                           |
+| 2026-12-23 | 6297474 | as 35e9afa with 62 size-list cells, `make check-layout` on 50 cells, run with PDK_ROOT unset                                                      | 316 s   | not timed                           |
 
 ## 4. Where the time went
 
