@@ -126,10 +126,6 @@ def _moved(t: dict, tr: db.DTrans) -> dict:
     return {k: v.transformed(tr) for k, v in t.items()}
 
 
-def _mirror_x(b: db.DBox) -> db.DBox:
-    return db.DBox(-b.right, b.bottom, -b.left, b.top)
-
-
 def build(params: ReuseStackParams, kit) -> Part:
     p = params
     require(kit)
