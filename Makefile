@@ -29,26 +29,39 @@ all:
 # cells of every signoff config
 build/cells.mk: $(CONFIGS) src/prism_tile/cli.py .venv/done
 	@mkdir -p build
-	$(TILE) cells $(CONFIGS) > $@
+	$(TILE) cells signoff/primitives_ihp.toml > $@
+	$(TILE) cells --var SKY130_CELLS signoff/primitives_sky130.toml >> $@
 
 include build/cells.mk
 
-VIEWS  := $(foreach c,$(CELLS),build/gds/$(c).gds build/netlist/$(c).spice)
+VIEWS        := $(foreach c,$(CELLS),build/gds/$(c).gds build/netlist/$(c).spice)
+SKY130_VIEWS := $(foreach c,$(SKY130_CELLS),build/sky130/gds/$(c).gds build/sky130/netlist/$(c).spice)
 
-all: $(VIEWS) build/bench/lna_bias.param
+all: $(VIEWS) $(SKY130_VIEWS) build/bench/lna_bias.param build/sky130/bench/lna_bias.param
 
 build/gds/%.gds build/netlist/%.spice: $(SRC) .venv/done
 	$(TILE) build $* --kit $(KIT) --out build
+
+build/sky130/gds/%.gds build/sky130/netlist/%.spice: $(SRC) .venv/done
+	$(TILE) build $* --kit sky130 --out build/sky130
 
 build/bench/lna_bias.param: $(SRC) .venv/done
 	@mkdir -p build/bench
 	$(TILE) bench-params --kit $(KIT) > $@
 
+build/sky130/bench/lna_bias.param: $(SRC) .venv/done
+	@mkdir -p build/sky130/bench
+	$(TILE) bench-params --kit sky130 > $@
+
 # the project's layout check on every cell with transistors
-LAYOUT_CELLS := $(filter-out guard_ring% mim_array%,$(CELLS))
+LAYOUT_CELLS        := $(filter-out guard_ring% mim_array%,$(CELLS))
+SKY130_LAYOUT_CELLS := $(filter-out guard_ring% mim_array%,$(SKY130_CELLS))
 
 check-layout: all
-	$(TILE) check-layout $(LAYOUT_CELLS) --kit $(KIT) --build build
+	@rc=0; \
+	$(TILE) check-layout $(LAYOUT_CELLS) --kit $(KIT) --build build || rc=1; \
+	$(TILE) check-layout $(SKY130_LAYOUT_CELLS) --kit sky130 --build build/sky130 || rc=1; \
+	exit $$rc
 
 pytest: all
 	$(PY) -m pytest -q

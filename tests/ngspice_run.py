@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -15,28 +14,53 @@ class RunError(RuntimeError):
     pass
 
 
-def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=1.2, temp=27, timeout=120) -> dict:
+# each kit: its models, its compiled device models, and the benches' bias file of the build
+KITS = {
+    "ihp-sg13g2": ("ihp-sg13g2/libs.tech/ngspice/models", OSDI, "build/bench/lna_bias.param"),
+    "sky130":     ("sky130A/libs.tech/ngspice", None, "build/sky130/bench/lna_bias.param"),
+}
+
+
+def _models(root: str, kit: str, process: str) -> list[str]:
+    models = os.path.join(root, KITS[kit][0])
+    if kit == "sky130":
+        return [f".lib {os.path.join(models, 'sky130.lib.spice')} {process}"]
+    return [
+        f".lib {os.path.join(models, 'cornerMOSlv.lib')} mos_{process}",
+        f".lib {os.path.join(models, 'cornerRES.lib')} res_typ",
+        f".lib {os.path.join(models, 'cornerCAP.lib')} cap_typ",
+    ]
+
+
+def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=None, temp=27, timeout=120,
+        kit="ihp-sg13g2") -> dict:
+    """One ngspice run of `deck` on `kit` at a corner, with the netlists and the kit's bias file
+    included; vdd defaults to the kit's nominal supply."""
+    if kit not in KITS:
+        raise RunError(f"no models known for kit {kit!r}")
     root = os.environ.get("PDK_ROOT")
-    if not root or not os.path.isdir(os.path.join(root, MODELS)):
-        raise RunError("PDK_ROOT is unset or holds no ihp-sg13g2 models")
-    for path in [deck, *netlists]:
+    if not root or not os.path.isdir(os.path.join(root, KITS[kit][0])):
+        raise RunError(f"PDK_ROOT is unset or holds no {kit} models")
+    if vdd is None:
+        vdd = {"ihp-sg13g2": 1.2, "sky130": 1.8}[kit]
+    root_dir = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    bias = os.path.join(root_dir, KITS[kit][2])
+    for path in [deck, bias, *netlists]:
         if not os.path.isfile(path):
             raise RunError(f"no file {path}")
-    root_dir = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     lines = open(deck).read().replace("$ROOT", root_dir).splitlines()
     if not lines:
         raise RunError(f"{deck} is empty")
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-        for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"):
-            f.write(f"osdi '{os.path.join(root, OSDI, m)}'\n")
+        for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi") if KITS[kit][1] else ():
+            f.write(f"osdi '{os.path.join(root, KITS[kit][1], m)}'\n")
     head = [
         lines[0],
-        f".lib {os.path.join(root, MODELS, 'cornerMOSlv.lib')} mos_{process}",
-        f".lib {os.path.join(root, MODELS, 'cornerRES.lib')} res_typ",
-        f".lib {os.path.join(root, MODELS, 'cornerCAP.lib')} cap_typ",
+        *_models(root, kit, process),
         f".temp {temp}",
         f".param vdd={vdd}",
+        f".include {bias}",
         *[f".include {os.path.abspath(n)}" for n in netlists],
     ]
     run_sp = os.path.join(workdir, "run.sp")
@@ -65,12 +89,13 @@ def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=1.2, tem
     return values
 
 
-def op_and_bench(tmp, op_deck: str, bench: str, cell: str, root: str) -> tuple[dict, dict]:
+def op_and_bench(tmp, op_deck: str, bench: str, cell: str, root: str, kit="ihp-sg13g2") -> tuple[dict, dict]:
     """A hand check's two runs on the schematic of `cell` at tt: the operating-point deck given as
     text, and the bench deck; returns the printed values of each."""
-    netlist = os.path.join(root, "build", "netlist", cell + ".spice")
+    build = os.path.join(root, "build", *(["sky130"] if kit == "sky130" else []))
+    netlist = os.path.join(build, "netlist", cell + ".spice")
     op_sp = os.path.join(str(tmp), "op.sp")
     with open(op_sp, "w") as f:
         f.write(op_deck)
-    op = run(op_sp, os.path.join(str(tmp), "op"), [netlist])
-    return op, run(bench, os.path.join(str(tmp), "bench"), [netlist])
+    op = run(op_sp, os.path.join(str(tmp), "op"), [netlist], kit=kit)
+    return op, run(bench, os.path.join(str(tmp), "bench"), [netlist], kit=kit)

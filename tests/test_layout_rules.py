@@ -230,7 +230,7 @@ def test_nfet_just_outside_nbulay_fails(tmp_path):
 
 
 def test_nfet_over_nbulay_without_nwell_ring_fails(tmp_path):
-    v = run(lc.isolated_nfet(str(tmp_path), 0.0, drop=("NWell",)), "isolated")
+    v = run(lc.isolated_nfet(str(tmp_path), 0.0, drop=("nwell",)), "isolated")
     assert not v.ok and "not inside a closed NWell ring" in str(v)
 
 
@@ -238,7 +238,7 @@ def test_nfet_over_nbulay_without_nwell_ring_fails(tmp_path):
 
 
 def test_no_activ_fails(tmp_path):
-    v = run(lc.ringed_nfet(str(tmp_path), drop=("Activ",)), "ringed")
+    v = run(lc.ringed_nfet(str(tmp_path), drop=("diff",)), "ringed")
     assert not v.ok and "no Activ (1/0) in ringed" in str(v)
 
 
@@ -246,19 +246,19 @@ def test_no_gate_fails(tmp_path):
     gds, spice = lc.ringed_nfet(str(tmp_path))
     ly = db.Layout()
     ly.read(gds)
-    ly.top_cell().shapes(lc.K.layer(ly, "GatPoly")).transform(db.DTrans(0.0, 5.0))  # poly off the Activ
+    ly.top_cell().shapes(lc.K.layer(ly, "poly")).transform(db.DTrans(0.0, 5.0))  # poly off the Activ
     ly.write(gds)
     v = layout_rules.check(gds, spice, "ringed", KIT)
     assert not v.ok and "no gate (GatPoly & Activ) in ringed" in str(v)
 
 
 def test_no_gatpoly_fails(tmp_path):
-    v = run(lc.ringed_nfet(str(tmp_path), drop=("GatPoly",)), "ringed")
+    v = run(lc.ringed_nfet(str(tmp_path), drop=("poly",)), "ringed")
     assert not v.ok and "no GatPoly (5/0) in ringed" in str(v)
 
 
 def test_nothing_to_check_fails(tmp_path):
-    gds, spice = lc.ringed_nfet(str(tmp_path), drop=("GatPoly",))
+    gds, spice = lc.ringed_nfet(str(tmp_path), drop=("poly",))
     with open(spice, "w") as f:
         f.write(".SUBCKT ringed VSS\n.ENDS\n")
     v = layout_rules.check(gds, spice, "ringed", KIT)
@@ -315,7 +315,7 @@ def test_xbody_pair_missing_gds_exits_input(tmp_path, capsys):
 
 
 def test_xbody_pair_without_nbulay_fails(tmp_path):
-    v = run(built(tmp_path, drop=("nBuLay",))[:2], "xbody_pair")
+    v = run(built(tmp_path, drop=("dnwell",))[:2], "xbody_pair")
     assert not v.ok
     assert "isolated p-well missing: M1" in str(v) and "isolated p-well missing: M2" in str(v)
 

@@ -43,7 +43,7 @@ def test_extracted_bottom_plate_share_against_metal5_area(tmp_path):
     gds = os.path.join(ROOT, "build/gds/mim_array.gds")
     ly = db.Layout()
     ly.read(gds)
-    m5 = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*K.layers["Metal5"]))).merged()
+    m5 = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*K.layers["m5"]))).merged()
     area_um2 = m5.area() * ly.dbu**2
     perim_um = m5.perimeter() * ly.dbu
     c_bot_hand = (area_um2 * M5_AREA_AF + perim_um * M5_PERIM_AF) * 1e-18

@@ -66,8 +66,8 @@ def test_narrow_fingers_hold_the_drain_strip_area(w, ng):
     ly.dbu = 0.001
     cell = ly.create_cell("t")
     dev = mos(cell, K, "n", w, 0.13, ng, db.DPoint(0, 0))
-    metal = db.Region(cell.begin_shapes_rec(K.layer(ly, "Metal1"))).merged()
-    drains = metal.interacting(db.Region(cell.begin_shapes_rec(K.layer(ly, "Via1")))) - metal.interacting(db.Region(dev.s.to_itype(ly.dbu)))
+    metal = db.Region(cell.begin_shapes_rec(K.layer(ly, "m1"))).merged()
+    drains = metal.interacting(db.Region(cell.begin_shapes_rec(K.layer(ly, "via1")))) - metal.interacting(db.Region(dev.s.to_itype(ly.dbu)))
     assert drains.count() == ng // 2
     for strip in drains.each():
         assert strip.area() * ly.dbu ** 2 >= K.rules.m1_area - 1e-9

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from cases.sizes import REFUSED, SIZES
+from cases.sizes import REFUSED, SIZES, SKY130_REFUSED, SKY130_SIZES
 from prism_tile.checks import ring_net
 from prism_tile.cli import PRIMITIVES, resolve
 from prism_tile.kits import SizeError, kit
@@ -79,4 +79,58 @@ def test_refused_size_names_parameter_and_rule(primitive, changes, says):
 def test_guard_rings_are_one_closed_labelled_net(name):
     # the stand-in for LVS, which refuses a cell with no device
     v = ring_net.check(os.path.join(ROOT, "build/gds", name + ".gds"), name, "ihp-sg13g2")
+    assert v.ok, str(v)
+
+
+# --- SKY130 ------------------------------------------------------------------------------------
+
+K130 = kit("sky130")
+DEFAULTS_130 = ["xbody_pair", "xbody_pair_self", "xbody_pair_p", "xbody_pair_p_self", "guard_ring"]
+
+
+def params_130(primitive: str, changes: dict):
+    module, cls = PRIMITIVES[primitive]
+    if primitive == "xbody_pair":
+        return module, dataclasses.replace(module.default(cls(**changes), K130), **changes)
+    return module, dataclasses.replace(module.default(changes.get("kind", "p"), K130), **changes)
+
+
+def names_130() -> list[str]:
+    return [params_130(p, kw)[0].cell_name(params_130(p, kw)[1], K130) for p, kw, _ in SKY130_SIZES]
+
+
+def test_sky130_config_holds_the_defaults_and_the_size_list():
+    with open(os.path.join(ROOT, "signoff/primitives_sky130.toml"), "rb") as f:
+        assert tomllib.load(f)["library"]["cells"] == DEFAULTS_130 + names_130()
+
+
+def test_sky130_sizes_are_the_ihp_sets_with_l_raised():
+    # every SG13G2 set of the two primitives is drawn or refused on SKY130
+    theirs = [(p, {k: v for k, v in kw.items() if not (k == "l" and v < K130.rules.mos_l_min)}) for p, kw, _ in SIZES
+              if p in ("xbody_pair", "guard_ring")]
+    ours = [(p, kw) for p, kw, _ in SKY130_SIZES + SKY130_REFUSED]
+    missing = [s for s in theirs if s not in ours and s != ("xbody_pair", {}) and not (s[0] == "guard_ring" and s[1] in (
+        dict(inner_w=0.39, inner_h=0.39),))]
+    assert missing == [] and len(set(names_130())) == len(SKY130_SIZES)
+
+
+@pytest.mark.parametrize("name", DEFAULTS_130 + names_130())
+def test_sky130_every_name_reads_back(name):
+    module, p = resolve(name, [], K130)
+    assert module.cell_name(p, K130) == name
+    if name.startswith("xbody_pair"):
+        assert p.l >= K130.rules.mos_l_min
+
+
+@pytest.mark.parametrize("primitive, changes, says", SKY130_REFUSED, ids=[f"{p}-{i}" for i, (p, _, _) in enumerate(SKY130_REFUSED)])
+def test_sky130_refused_size_names_parameter_and_rule(primitive, changes, says):
+    module, p = params_130(primitive, changes)
+    with pytest.raises(SizeError) as e:
+        module.build(p, K130)
+    assert says in str(e.value)
+
+
+@pytest.mark.parametrize("name", [n for n in DEFAULTS_130 + names_130() if n.startswith("guard_ring")])
+def test_sky130_guard_rings_are_one_closed_labelled_net(name):
+    v = ring_net.check(os.path.join(ROOT, "build/sky130/gds", name + ".gds"), name, "sky130")
     assert v.ok, str(v)

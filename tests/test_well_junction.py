@@ -29,7 +29,7 @@ def draw_islands(path: str, islands: list[tuple[float, float, float]], gap_um: f
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("top")
-    nwell, nbulay = ly.layer(*KIT.layers["NWell"]), ly.layer(*KIT.layers["nBuLay"])
+    nwell, nbulay = ly.layer(*KIT.layers["nwell"]), ly.layer(*KIT.layers["dnwell"])
     for number, (x, w, h) in enumerate(islands):
         inner = db.DBox(x, 0, x + w, h)
         outer = inner.enlarged(RING, RING)

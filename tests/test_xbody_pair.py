@@ -47,7 +47,6 @@ def test_unknown_body_mode_is_an_error():
 
 
 OP_DECK = """xbody hand check: operating point of M1 at the bench's bias
-.include $ROOT/build/bench/lna_bias.param
 Vdd vdd 0 {vdd}
 Ib1 vdd d1 {ibranch}
 Rfb d1 g1 1g
@@ -77,6 +76,32 @@ def test_gm_boost_matches_gmb_over_gm_at_tt(tmp_path):
     assert 5 < op["ratio_pct"] < 25
     # and the bench's gm against the device's gm
     assert bench["gm_ms"] == pytest.approx(op["gm_op"] * 1e3, rel=0.05)
+
+
+SKY130_OP_DECK = (
+    OP_DECK.replace("@n.xdut.xm1.nsg13_lv_nmos[gm]", "@m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]")
+    .replace("@n.xdut.xm1.nsg13_lv_nmos[gmb]", "@m.xdut.xm1.msky130_fd_pr__nfet_01v8[gmbs]")
+)
+
+
+def test_gm_boost_matches_gmb_over_gm_at_tt_on_sky130(tmp_path):
+    op, bench = op_and_bench(tmp_path, SKY130_OP_DECK, os.path.join(ROOT, "benches/xbody_pair/xbody.sp"), "xbody_pair", ROOT, kit="sky130")
+    # the same hand check on the other kit, whose model names the body transconductance gmbs
+    assert bench["gm_boost_pct"] == pytest.approx(op["ratio_pct"], rel=0.10)
+    assert 5 < op["ratio_pct"] < 40
+    assert bench["gm_ms"] == pytest.approx(op["gm_op"] * 1e3, rel=0.05)
+
+
+def test_sky130_schematic_has_one_device_a_finger():
+    part = xbody_pair.build(xbody_pair.XbodyPairParams(l=0.15), kit("sky130"))
+    import io
+
+    import hdl21 as h
+
+    buf = io.StringIO()
+    h.netlist(part.module, buf, fmt="spice")
+    text = " ".join(buf.getvalue().replace("\n+", " ").split())
+    assert "xM1 D1 G1 S1 S2 sky130_fd_pr__nfet_01v8 w='2.5' l='0.15' nf='1' m='8'" in text
 
 
 def test_run_fails_on_a_garbled_deck(tmp_path):

@@ -1,9 +1,9 @@
-xbody: gm boost of the body-coupled nfet pair xbody_pair
+xbody: gm boost of the body-coupled nfet pair xbody_pair, one deck for both kits
 * ------------------------------------------------------------------------------------------------
 * benches/xbody_pair/xbody.sp
 * gm of M1 with and without its body driven
 * ------------------------------------------------------------------------------------------------
-.include $ROOT/build/bench/lna_bias.param
+* the bias {ibranch} comes from the config's [spice] include, one file a kit
 
 Vdd vdd 0 {vdd}
 

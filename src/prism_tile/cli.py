@@ -37,12 +37,12 @@ class UsageError(ValueError):
     """A command line that names no cell or parameter of the library."""
 
 
-def resolve(cell: str, changes: list[str]):
-    """The primitive module and parameters of a cell name, with `name=value` changes applied."""
+def resolve(cell: str, changes: list[str], kit=None):
+    """The primitive module and parameters of a cell name on `kit`, with `name=value` changes applied."""
     for base, (module, _) in PRIMITIVES.items():
         if cell == base or cell.startswith(base + "_"):
             try:
-                params = module.from_name(cell)
+                params = module.from_name(cell, kit)
                 for change in changes:
                     params = naming.set_param(params, change)
             except ValueError as e:
@@ -85,13 +85,13 @@ def _parser() -> argparse.ArgumentParser:
         def error(self, message):
             raise UsageError(message)
 
-    ap = OneLine(prog="prism-tile", description="analog layout primitives on IHP SG13G2")
+    ap = OneLine(prog="prism-tile", description="analog layout primitives on IHP SG13G2 and SKY130")
     sub = ap.add_subparsers(dest="command", required=True, parser_class=OneLine)
     b = sub.add_parser("build", help="write a cell's netlist and layout",
                        description="Write OUT/netlist/NAME.spice and OUT/gds/NAME.gds, both or neither. "
                        "NAME carries every parameter that differs from the cell's default.")
     b.add_argument("cell", help=f"a primitive ({', '.join(PRIMITIVES)}) or a cell name such as xbody_pair_n_w10_ng4")
-    b.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2")
+    b.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2 or sky130")
     b.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                    help="a parameter of the primitive's params dataclass, e.g. w=10 or ring=false; repeatable")
     b.add_argument("--out", default="build", help="the folder of netlist/ and gds/ (default build)")
@@ -100,24 +100,26 @@ def _parser() -> argparse.ArgumentParser:
                        "every gate lies in a closed guard ring and every nfet off the substrate net in an isolated "
                        "p-well. Exit 1 when a cell fails, 4 when a cell's views can't be read.")
     c.add_argument("cell", nargs="+", help="built cells")
-    c.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2")
+    c.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2 or sky130")
     c.add_argument("--build", default="build", help="the folder holding gds/ and netlist/ (default build)")
     s = sub.add_parser("cells", help="the cells that signoff configs list, as a make variable",
                        description="Print `CELLS := ...` with every cell of the configs' [library] and [[cell]] tables.")
     s.add_argument("configs", nargs="+", help="signoff/NAME.toml files")
+    s.add_argument("--var", default="CELLS", help="the make variable to set (default CELLS)")
     p = sub.add_parser("bench-params", help="the LNA bias that the benches take from the generators",
                        description="Print .param lines of the default sizes and currents that the benches use.")
-    p.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2")
+    p.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2 or sky130")
     d = sub.add_parser("datasheet", help="the primitives' datasheet from a sign-off run",
                        description="Print the Markdown datasheet of a config's primitives from its last sign-off run.")
     d.add_argument("config", help="signoff/NAME.toml")
-    d.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2")
+    d.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2 or sky130")
     return ap
 
 
 def _build(a) -> int:
-    module, params = resolve(a.cell, a.param)
-    part = module.build(params, get_kit(a.kit))
+    k = get_kit(a.kit)
+    module, params = resolve(a.cell, a.param, k)
+    part = module.build(params, k)
     for path in write_part(part, a.out):
         print(f"wrote {path}")
     return 0
@@ -155,15 +157,21 @@ def _cells(a) -> int:
             if cell not in names:
                 names.append(cell)
     print("# written by prism-tile cells from the signoff configs; do not edit")
-    print("CELLS := " + " ".join(names))
+    if not a.var.isidentifier():
+        raise UsageError(f"--var {a.var!r} is no make variable name")
+    print(f"{a.var} := " + " ".join(names))
     return 0
 
 
 def _bench_params(a) -> int:
     k = get_kit(a.kit)
-    stack, mirror = reuse_stack.ReuseStackParams(), cascode_mirror.CascodeMirrorParams()
-    values = cascode_mirror.bench_params(mirror, stack)
-    values["mim_cnom"] = mim_array.nominal(mim_array.MimArrayParams(), k)
+    if "bench" in k.defaults:
+        # the kit's stated LNA bias, where its mirror and stack are not drawn yet
+        values = dict(k.defaults["bench"])
+    else:
+        stack, mirror = reuse_stack.ReuseStackParams(), cascode_mirror.CascodeMirrorParams()
+        values = cascode_mirror.bench_params(mirror, stack)
+        values["mim_cnom"] = mim_array.nominal(mim_array.MimArrayParams(), k)
     print("* written by prism-tile bench-params from the generators' defaults; do not edit")
     for key, value in values.items():
         print(f".param {key} = {value:g}")

@@ -34,10 +34,10 @@ def _label(cell, metal: str, box: db.DBox, text: str):
 def _contact(cell, at: db.DPoint) -> db.DBox:
     """A Cont (Cnt.a) at `at` with Metal1 over it (M1.c1); returns the Metal1 box."""
     c = R.cont_w / 2
-    _box(cell, "Cont", db.DBox(at.x - c, at.y - c, at.x + c, at.y + c))
+    _box(cell, "cont", db.DBox(at.x - c, at.y - c, at.x + c, at.y + c))
     m = c + R.m1_enc_cont
     m1 = db.DBox(at.x - m, at.y - m, at.x + m, at.y + m)
-    _box(cell, "Metal1", m1)
+    _box(cell, "m1", m1)
     return m1
 
 
@@ -49,12 +49,12 @@ def finger(cell, x: float, y: float, g: str | None, s: str | None, d: str | None
     sd = R.activ_enc_cont + R.cont_w + CNT_F  # Cnt.c + Cnt.a + Cnt.f
     gx = x + sd
     activ = db.DBox(x, y, gx + R.mos_l_min + sd, y + W)
-    _box(cell, "Activ", activ)
+    _box(cell, "diff", activ)
     cy = y + W + R.cont_poly_to_activ + R.cont_w / 2  # Cnt.e: gate contact clear of Activ
     pad = R.cont_w / 2 + R.poly_enc_cont  # Cnt.d
     gc = gx + R.mos_l_min / 2
-    _box(cell, "GatPoly", db.DBox(gx, y - GAT_C, gx + R.mos_l_min, cy))
-    _box(cell, "GatPoly", db.DBox(gc - pad, cy - pad, gc + pad, cy + pad))
+    _box(cell, "poly", db.DBox(gx, y - GAT_C, gx + R.mos_l_min, cy))
+    _box(cell, "poly", db.DBox(gc - pad, cy - pad, gc + pad, cy + pad))
     c = R.activ_enc_cont + R.cont_w / 2  # Cnt.c
     for name, m1 in (
         (g, _contact(cell, db.DPoint(gc, cy))),
@@ -62,7 +62,7 @@ def finger(cell, x: float, y: float, g: str | None, s: str | None, d: str | None
         (d, _contact(cell, db.DPoint(activ.right - c, y + W / 2))),
     ):
         if name:
-            _label(cell, "Metal1", m1, name)
+            _label(cell, "m1", m1, name)
     return db.DBox(activ.left, y - GAT_C, activ.right, cy + pad)
 
 
@@ -82,8 +82,8 @@ def tap_ring(cell, inner: db.DBox, slit: float = 0.0, label: str | None = None, 
         cut = db.Region(db.DBox(outer.left - 1, y, inner.left + 1, y + slit).to_itype(ly.dbu))
         activ -= cut
         metal -= cut
-    cell.shapes(K.layer(ly, "Activ")).insert(activ)
-    cell.shapes(K.layer(ly, "Metal1")).insert(metal)
+    cell.shapes(K.layer(ly, "diff")).insert(activ)
+    cell.shapes(K.layer(ly, "m1")).insert(metal)
     h = RING_W / 2
     c = outer.center()
     for side, at in (
@@ -95,7 +95,7 @@ def tap_ring(cell, inner: db.DBox, slit: float = 0.0, label: str | None = None, 
         if side in sides:
             _contact(cell, at)
     if label:
-        _label(cell, "Metal1", db.DBox(c.x - h, outer.bottom, c.x + h, outer.bottom + RING_W), label)
+        _label(cell, "m1", db.DBox(c.x - h, outer.bottom, c.x + h, outer.bottom + RING_W), label)
     return outer
 
 
@@ -106,11 +106,11 @@ def isolation(cell, inner: db.DBox, nbl: db.DBox | None) -> db.DBox:
     outer = inner.enlarged(w, w)
     ly = cell.layout()
     ring = db.Region(outer.to_itype(ly.dbu)) - db.Region(inner.to_itype(ly.dbu))
-    cell.shapes(K.layer(ly, "NWell")).insert(ring)
+    cell.shapes(K.layer(ly, "nwell")).insert(ring)
     m = (w - RING_W) / 2  # the tap ring in the middle of the NWell ring
     tap_ring(cell, inner.enlarged(m, m), label="VDD")
     if nbl is not None:
-        _box(cell, "nBuLay", nbl)
+        _box(cell, "dnwell", nbl)
     return outer
 
 
@@ -195,7 +195,7 @@ def pfet_in_nwell(out: str, guard_ring: bool) -> tuple[str, str]:
     dev = finger(cell, 0.0, 0.0, "G", "S", "D")
     tap = tap_ring(cell, dev.enlarged(RING_GAP, RING_GAP), label="VDD")
     well = tap.enlarged(NW_E, NW_E)
-    _box(cell, "NWell", well)
+    _box(cell, "nwell", well)
     if guard_ring:
         tap_ring(cell, well.enlarged(RING_GAP, RING_GAP), label="VSS")
     net = spice("pwell_ring", ["D", "G", "S", "VDD", "VSS"], [("M1", "D", "G", "S", "VDD")], K.pfet)
@@ -217,7 +217,7 @@ def two_pfets(out: str, order: tuple[str, str], well_gap: float) -> tuple[str, s
         dev = finger(cell, x, 0.0, "G" + n, "S" + n, "D" + n)
         tap = tap_ring(cell, dev.enlarged(RING_GAP, RING_GAP), label="VDD")
         well = tap.enlarged(NW_E, NW_E)
-        _box(cell, "NWell", well)
+        _box(cell, "nwell", well)
         x += well.width() + well_gap
     devices = [(m, "D" + m[-1], "G" + m[-1], "S" + m[-1], "VDD") for m in ("M1", "M2")]
     net = spice("pfets", ["D1", "D2", "G1", "G2", "S1", "S2", "VDD"], devices, K.pfet)
@@ -261,8 +261,8 @@ def ringed_with_stray_gate(out: str) -> tuple[str, str]:
     ly, cell = _new("ringed")
     dev = finger(cell, 0.0, 0.0, "G", "S", "D")
     stub = db.DBox(PITCH, 0.0, PITCH + W, W)
-    _box(cell, "Activ", stub)
-    _box(cell, "GatPoly", db.DBox(stub.right - R.mos_l_min * 3, -GAT_C, stub.right + GAT_C, W + GAT_C))
+    _box(cell, "diff", stub)
+    _box(cell, "poly", db.DBox(stub.right - R.mos_l_min * 3, -GAT_C, stub.right + GAT_C, W + GAT_C))
     tap_ring(cell, (dev + stub).enlarged(RING_GAP, RING_GAP), label="VSS")
     net = spice("ringed", ["D", "G", "S", "VSS"], [("M1", "D", "G", "S", "VSS")])
     return write(ly, "ringed", net, out)

@@ -23,7 +23,7 @@ def with_slit(out: str, width_um: float) -> str:
     bb = cell.dbbox()
     y = round(bb.center().y, 3)
     slit = db.Region(db.DBox(bb.left - 1, y, bb.left + 2, y + width_um).to_itype(ly.dbu))
-    for name in ("Activ", "pSD", "Metal1", "Cont"):
+    for name in ("diff", "pimp", "m1", "cont"):
         li = K.layer(ly, name)
         reg = db.Region(cell.shapes(li)) - slit
         cell.shapes(li).clear()
@@ -33,7 +33,7 @@ def with_slit(out: str, width_um: float) -> str:
 
 def with_second_label(out: str) -> str:
     part = guard_ring.build(guard_ring.GuardRingParams(), K)
-    li = K.layer(part.layout, "Metal1.text")
+    li = K.layer(part.layout, "m1.text")
     bb = part.cell.dbbox()
     part.cell.shapes(li).insert(db.DText("VSS", db.DTrans(bb.left + 0.18, bb.center().y)))
     return write_part(part, out)[1]

@@ -97,3 +97,55 @@ REFUSED = [
     ("guard_ring", dict(inner_w=0.38, inner_h=0.38), "inner_w x inner_h = 0.1444 um2: the ring's hole needs 0.15 um2 (Act.e)"),
     ("guard_ring", dict(width=0.25), "width = 0.25 um: a contact needs 0.3 um of tap (Cnt.a, Cnt.c)"),
 ]
+
+# SKY130: the sets above of the primitives drawn on it, with each L under the kit's least L
+# (0.15 um, its default) raised to it; the sets it refuses are in SKY130_REFUSED
+SKY130_SIZES = [
+    # xbody_pair, nfets
+    ("xbody_pair", dict(w=1.0, ng=2), "least w"),
+    ("xbody_pair", dict(w=10.0, ng=4), "review: the name of a size"),
+    ("xbody_pair", dict(w=10.0, ng=16, l=1.0), "review: LU.a on the pfets, here on the nfets"),
+    ("xbody_pair", dict(w=40.0, ng=16, l=1.0), "review: LU.a on the pfets, here on the nfets"),
+    ("xbody_pair", dict(w=60.0, ng=8), "the LNA's MN of the schematic probe"),
+    ("xbody_pair", dict(w=80.0, ng=32), "greatest w and ng"),
+    ("xbody_pair", dict(w=20.0, ng=8, l=2.0), "greatest l"),
+    ("xbody_pair", dict(w=10.0, ng=4, body="self"), "the uncoupled twin at a size"),
+    # xbody_pair, pfets
+    ("xbody_pair", dict(flavour="p", w=1.0, ng=2), "least w"),
+    ("xbody_pair", dict(flavour="p", w=10.0, ng=16, l=1.0), "review: LU.a"),
+    ("xbody_pair", dict(flavour="p", w=40.0, ng=16, l=1.0), "review: LU.a"),
+    ("xbody_pair", dict(flavour="p", w=70.0, ng=16), "the LNA's MP of the noise study"),
+    ("xbody_pair", dict(flavour="p", w=80.0, ng=32), "greatest w and ng"),
+    ("xbody_pair", dict(flavour="p", w=40.0, ng=8, l=2.0), "greatest l"),
+    ("xbody_pair", dict(flavour="p", w=20.0, ng=4, l=0.5), "long fingers of a short device"),
+    ("xbody_pair", dict(flavour="p", w=80.0, ng=16, body="self"), "the uncoupled twin at a size"),
+    # xbody_pair, the least finger of the kit
+    ("xbody_pair", dict(w=0.84, ng=2), "0.42 um fingers, the least (difftap.2)"),
+    ("xbody_pair", dict(flavour="p", w=1.68, ng=4, l=1.0), "0.42 um fingers, the least (difftap.2)"),
+    # guard_ring
+    ("guard_ring", dict(inner_w=0.39, inner_h=0.39), "a small square ring"),
+    ("guard_ring", dict(inner_w=0.36, inner_h=0.36), "the smallest legal square ring (met1.7)"),
+    ("guard_ring", dict(inner_w=0.27, inner_h=1.0), "the narrowest legal ring (difftap.3)"),
+    ("guard_ring", dict(inner_w=0.5, inner_h=0.5), "review: no contact fitted"),
+    ("guard_ring", dict(inner_w=100.0, inner_h=100.0), "greatest ring"),
+    ("guard_ring", dict(inner_w=1.0, inner_h=50.0), "long and thin"),
+    ("guard_ring", dict(kind="n"), "an n+ ring"),
+    ("guard_ring", dict(kind="n", inner_w=0.5, inner_h=0.5), "a small n+ ring"),
+    ("guard_ring", dict(width=1.0), "a wide ring"),
+    ("guard_ring", dict(width=0.25), "the narrowest tap a licon takes (licon.1, licon.5a)"),
+    ("guard_ring", dict(inner_w=0.27, inner_h=1.0, width=2.0), "contact arrays past 4 x 4 in the narrowest ring"),
+    ("guard_ring", dict(kind="n", inner_w=3.0, inner_h=0.72, width=2.0), "probe: contact arrays past 4 x 4 (Cnt.b1)"),
+]
+
+SKY130_REFUSED = [
+    ("xbody_pair", dict(w=0.6, ng=2), "xbody_pair (sky130_fd_pr__nfet_01v8): finger width w/ng = 0.3 um is below the minimum 0.42 um (difftap.2)"),
+    ("xbody_pair", dict(w=0.6, l=1.0, ng=4, body="self"), "finger width w/ng = 0.15 um is below the minimum 0.42 um (difftap.2)"),
+    ("xbody_pair", dict(w=1.0, l=0.5, ng=4, body="self"), "finger width w/ng = 0.25 um is below the minimum 0.42 um (difftap.2)"),
+    ("xbody_pair", dict(flavour="p", w=0.6, ng=2), "xbody_pair (sky130_fd_pr__pfet_01v8): finger width w/ng = 0.3 um is below the minimum 0.42 um (difftap.2)"),
+    ("xbody_pair", dict(w=0.83, ng=2), "finger width w/ng = 0.415 um is below the minimum 0.42 um (difftap.2)"),
+    ("xbody_pair", dict(l=0.13), "l = 0.13 um is below the minimum 0.15 um (poly.1a)"),
+    ("guard_ring", dict(inner_w=0.21, inner_h=1.0), "inner_w = 0.21 um: the ring's inner tap edges need 0.27 um (difftap.3)"),
+    ("guard_ring", dict(inner_w=0.21, inner_h=1.0, width=2.0), "inner_w = 0.21 um: the ring's inner tap edges need 0.27 um (difftap.3)"),
+    ("guard_ring", dict(inner_w=0.35, inner_h=0.35), "the hole of its met1 is 0.1369 um2, under 0.14 um2 (met1.7)"),
+    ("guard_ring", dict(width=0.24), "width = 0.24 um: a contact needs 0.25 um of tap (licon.1, licon.5a)"),
+]

@@ -11,10 +11,9 @@ import klayout.db as db
 
 from ..kits import KitError, kit as get_kit
 
-# wiring from diffusion and poly up to Metal4, with the text layer of each metal
-CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
-LABELS     = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text", "Metal4": "Metal4.text"}
-LAYERS     = ("Activ", "GatPoly", "NWell", "nBuLay") + CONDUCTORS + tuple(LABELS.values())
+# wiring from diffusion and poly up to the fourth metal (the kit's stack), with the text layer of each metal
+LABELS = {"m1": "m1.text", "m2": "m2.text", "m3": "m3.text", "m4": "m4.text"}
+LAYERS = ("diff", "tap", "poly", "nwell", "dnwell") + tuple(LABELS.values())
 
 # one statement's tokens: name=value with its quotes kept whole, or a bare word
 TOKEN = re.compile(r"""[^\s=]+=(?:'[^']*'|"[^"]*"|[^\s'"]*)|\S+""")
@@ -32,7 +31,7 @@ class Mos:
     g:       str
     s:       str
     b:       str
-    fingers: int = 1  # ng x m, times the m of the instances above it
+    fingers: int = 1  # ng (nf) x m, times the m of the instances above it
 
 
 @dataclass
@@ -156,7 +155,7 @@ def read_netlist(path: str, cell_name: str, kit) -> tuple[list[Mos], list[str]]:
             elif model.upper() in flavours:
                 if len(mapped) != 4:
                     raise InputError(f"{path} line {n}: {inst} ({model}) has {len(mapped)} nets, not d g s b")
-                fingers = times * m * _count(path, n, inst, params, "ng")
+                fingers = times * m * _count(path, n, inst, params, kit.finger_param)
                 mos.append(Mos(name, flavours[model.upper()], model, *mapped, fingers=fingers))
             else:
                 others.append(f"{name} ({model})")
@@ -218,10 +217,10 @@ def _layer(ly, kit, name: str) -> int:
 def extract(ly, cell, kit) -> list[LayoutMos]:
     """The layout's transistor fingers with their nets, by LayoutToNetlist and the MOS4 extractor."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
-    active = l2n.make_layer(_layer(ly, kit, "Activ"), "active")
-    poly = l2n.make_layer(_layer(ly, kit, "GatPoly"), "poly")
-    nwell = l2n.make_layer(_layer(ly, kit, "NWell"), "nwell")
-    wiring = [l2n.make_layer(_layer(ly, kit, name), name) for name in CONDUCTORS]
+    active = l2n.make_layer(_layer(ly, kit, "diff"), "active")
+    poly = l2n.make_layer(_layer(ly, kit, "poly"), "poly")
+    nwell = l2n.make_layer(_layer(ly, kit, "nwell"), "nwell")
+    wiring = [l2n.make_layer(_layer(ly, kit, name), name) for name in kit.stack]
     texts = {m: l2n.make_text_layer(_layer(ly, kit, t), t) for m, t in LABELS.items()}
 
     # bulk: the cell's extent outside NWell for nfets, NWell for pfets
@@ -246,7 +245,7 @@ def extract(ly, cell, kit) -> list[LayoutMos]:
     for lower, upper in zip(wiring, wiring[1:]):
         l2n.connect(lower, upper)
     for metal, text in texts.items():
-        l2n.connect(wiring[CONDUCTORS.index(metal)], text)
+        l2n.connect(wiring[kit.stack.index(metal)], text)
     l2n.extract_netlist()
 
     circuit = l2n.netlist().circuit_by_name(cell.name)
@@ -260,7 +259,7 @@ def extract(ly, cell, kit) -> list[LayoutMos]:
             if ref.device().id() == dev.id() and ref.terminal_id() == ids["G"]:
                 for region in l2n.shapes_of_terminal(ref).values():
                     gate += region
-        gate = gate & db.Region(cell.begin_shapes_rec(_layer(ly, kit, "Activ")))
+        gate = gate & db.Region(cell.begin_shapes_rec(_layer(ly, kit, "diff")))
         flavour = dev.device_class().name[0].lower()
         fingers.append(LayoutMos(flavour, name["G"], frozenset((name["S"], name["D"])), gate.merged()))
     return fingers
@@ -271,7 +270,7 @@ def _gds(kit, name: str) -> str:
 
 
 def _absent(region: db.Region, kit, name: str) -> str:
-    return f" (no {name} ({_gds(kit, name)}) in the layout)" if region.is_empty() else ""
+    return f" (no {kit.name_of(name)} ({_gds(kit, name)}) in the layout)" if region.is_empty() else ""
 
 
 def _where(region: db.Region, dbu: float) -> str:
@@ -306,7 +305,7 @@ def _gates(n: int) -> str:
 def check(gds_path: str, netlist_path: str, cell_name: str, kit_name: str, substrate: str = "VSS") -> Verdict:
     """Check guard rings and isolated p-wells of `cell_name`; unusable inputs raise."""
     kit = get_kit(kit_name)
-    unknown = [n for n in LAYERS if n not in kit.layers]
+    unknown = [n for n in LAYERS + kit.stack if n not in kit.layers]
     if unknown:
         raise KitError(f"kit {kit.name} names no layer {', '.join(unknown)}")
     try:
@@ -320,19 +319,20 @@ def check(gds_path: str, netlist_path: str, cell_name: str, kit_name: str, subst
         li = ly.find_layer(*kit.layers[name])
         return db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
 
-    active, poly, cont, metal1 = region("Activ"), region("GatPoly"), region("Cont"), region("Metal1")
-    nwell, nbl = region("NWell"), region("nBuLay")
+    active, tap, poly = region("diff"), region("tap"), region("poly")
+    landed = region(kit.stack[0]) & region(kit.stack[1])  # contacts under the first wiring layer
+    nwell, nbl = region("nwell"), region("dnwell")
     gates = poly & active
 
     # layers a schematic with transistors needs
     problems = []
     if mos:
         held = f"but the schematic holds {len(mos)} transistor(s)"
-        for name, reg in (("Activ", active), ("GatPoly", poly)):
+        for name, reg in (("diff", active), ("poly", poly)):
             if reg.is_empty():
-                problems.append(f"no {name} ({_gds(kit, name)}) in {cell_name}, {held}")
+                problems.append(f"no {kit.name_of(name)} ({_gds(kit, name)}) in {cell_name}, {held}")
         if not problems and gates.is_empty():
-            problems.append(f"no gate (GatPoly & Activ) in {cell_name}, {held}")
+            problems.append(f"no gate ({kit.name_of('poly')} & {kit.name_of('diff')}) in {cell_name}, {held}")
         if problems:
             return Verdict(cell_name, False, problems)
     if not mos and gates.is_empty():
@@ -357,8 +357,8 @@ def check(gds_path: str, netlist_path: str, cell_name: str, kit_name: str, subst
     owned = {m.name: _union(f.gate for f in mapped[m.name]) for m in located}
 
     # guard rings: contacted taps with a hole; a gate is ringed when one hole holds it and its wells
-    taps = active.not_interacting(poly)
-    ring_holes = _contacted_rings(taps, cont & metal1).holes()
+    taps = tap.not_interacting(poly)
+    ring_holes = _contacted_rings(taps, landed).holes()
     well_outlines = nwell.hulls()
     unringed, reaches = [], []
     for g in gates.each():
@@ -391,9 +391,9 @@ def check(gds_path: str, netlist_path: str, cell_name: str, kit_name: str, subst
         off_nbl = gates_m - nbl
         why = []
         if not outside_ring.is_empty():
-            why.append("not inside a closed NWell ring" + _absent(nwell, kit, "NWell"))
+            why.append(f"not inside a closed {kit.name_of('nwell')} ring" + _absent(nwell, kit, "nwell"))
         if not off_nbl.is_empty():
-            why.append("not wholly over nBuLay" + _absent(nbl, kit, "nBuLay"))
+            why.append(f"not wholly over {kit.name_of('dnwell')}" + _absent(nbl, kit, "dnwell"))
         if why:
             bad = _where(outside_ring + gates_m.interacting(off_nbl), dbu)
             problems.append(f"isolated p-well missing: {m.name} (body {m.b}), gates in {bad}: {'; '.join(why)}")

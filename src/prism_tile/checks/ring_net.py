@@ -36,35 +36,33 @@ def check(gds: str, cell_name: str, kit_name: str, port: str = "RING") -> Verdic
         return Verdict(False, [f"{gds} has no cell {cell_name}"])
     problems = []
     regions = {}
-    for name in ("Activ", "Cont", "Metal1"):
+    chain = ("tap",) + kit.stack[: kit.stack.index("m1") + 1]  # tap up to the first metal
+    for name in chain:
         li = ly.find_layer(*kit.layers[name])
         reg = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
         if reg.is_empty():
-            problems.append(f"no {name} in {cell_name}")
+            problems.append(f"no {kit.name_of(name)} in {cell_name}")
         regions[name] = reg
     if problems:
         return Verdict(False, problems)
-    for name in ("Activ", "Metal1"):
+    for name in ("tap", "m1"):
         polys = list(regions[name].each())
         holes = sum(p.holes() for p in polys)
         if len(polys) != 1 or holes != 1:
-            problems.append(f"{name} is {len(polys)} polygon(s) with {holes} hole(s), not one closed ring")
+            problems.append(f"{kit.name_of(name)} is {len(polys)} polygon(s) with {holes} hole(s), not one closed ring")
 
-    # one net: Activ - Cont - Metal1, labelled on Metal1's text layer
+    # one net: tap up the stack to the first metal, labelled on its text layer
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
-    act = l2n.make_layer(ly.find_layer(*kit.layers["Activ"]), "activ")
-    cnt = l2n.make_layer(ly.find_layer(*kit.layers["Cont"]), "cont")
-    m1 = l2n.make_layer(ly.find_layer(*kit.layers["Metal1"]), "m1")
-    li_txt = ly.find_layer(*kit.layers["Metal1.text"])
+    layers = [l2n.make_layer(ly.find_layer(*kit.layers[name]), name) for name in chain]
+    li_txt = ly.find_layer(*kit.layers["m1.text"])
     if li_txt is None:
-        return Verdict(False, problems + [f"no Metal1 text layer: port {port} is not labelled"])
+        return Verdict(False, problems + [f"no {kit.name_of('m1')} text layer: port {port} is not labelled"])
     txt = l2n.make_text_layer(li_txt, "m1_txt")
-    l2n.connect(act)
-    l2n.connect(cnt)
-    l2n.connect(m1)
-    l2n.connect(act, cnt)
-    l2n.connect(cnt, m1)
-    l2n.connect(m1, txt)
+    for layer in layers:
+        l2n.connect(layer)
+    for lower, upper in zip(layers, layers[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(layers[-1], txt)
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(cell_name)
     nets = [n for n in circuit.each_net()] if circuit else []
@@ -78,8 +76,8 @@ def check(gds: str, cell_name: str, kit_name: str, port: str = "RING") -> Verdic
         problems.append(f"labels {sorted(labels)}, not only {port}")
 
     # contacts on every side of the ring
-    bb = regions["Activ"].bbox()
-    cont = regions["Cont"]
+    bb = regions["tap"].bbox()
+    cont = regions["cont"]
     w = min(bb.width(), bb.height()) // 4
     sides = {
         "bottom": db.Box(bb.left, bb.bottom, bb.right, bb.bottom + w),

@@ -30,13 +30,13 @@ def rppd(cell, kit, w: float, l: float, at: db.DPoint, names=("w", "l")) -> Res:
     lib = kit.pcell_lib()
     dev = cell.layout().create_cell("rppd", lib.name(), {"w": f"{w:g}u", "l": f"{l:g}u"})
     cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans(at.x, at.y)))
-    m1 = db.Region(dev.begin_shapes_rec(kit.layer(cell.layout(), "Metal1"))).merged()
+    m1 = db.Region(dev.begin_shapes_rec(kit.layer(cell.layout(), "m1"))).merged()
     ends = sorted((p.bbox().to_dtype(cell.layout().dbu).moved(at.x, at.y) for p in m1.each()), key=lambda b: b.bottom)
     if len(ends) != 2:
         raise KitError(f"kit {kit.name}: rppd PCell gave {len(ends)} Metal1 terminals")
     lo, hi = ends
     a = db.DBox(lo.left, lo.top - PAD, lo.right, lo.top)
     b = db.DBox(hi.left, hi.bottom, hi.right, hi.bottom + PAD)
-    rect(cell, kit, "Metal1", a)
-    rect(cell, kit, "Metal1", b)
+    rect(cell, kit, "m1", a)
+    rect(cell, kit, "m1", b)
     return Res(a=a, b=b, bbox=dev.dbbox().moved(at.x, at.y) + a + b)

@@ -6,8 +6,8 @@ import math
 
 import klayout.db as db
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
-VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
+METALS = ("m1", "m2", "m3", "m4")
+VIAS = {("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3"}
 
 
 def rect(cell, kit, layer: str, box: db.DBox):
@@ -16,35 +16,44 @@ def rect(cell, kit, layer: str, box: db.DBox):
     return box
 
 
-def cut_array(cell, kit, layer: str, box: db.DBox, size: float, space: float, enc: float):
-    """As many square cuts (contacts or vias) as fit in `box` less `enc` on each side, centred;
-    a large array takes the wider array space across its columns (Cnt.b1, V1.b1, Vn.b1).
+def cut_array(cell, kit, layer: str, box: db.DBox, size: float, space: float, enc: float, enc_y: float = None,
+              spread: bool = False):
+    """As many square cuts (contacts or vias) as fit in `box` less `enc` on each side (`enc_y` at
+    the top and bottom where given), centred; a large array takes the wider array space across its
+    columns (Cnt.b1, V1.b1, Vn.b1). With `spread` the cuts spread out to the enclosure on every
+    side, so that a short bar's corners are contacted too.
 
     Raises ValueError when not even one cut fits: a wire too small for its via is a drawing error."""
     r = kit.rules
     g = r.grid
-    w, h = box.width() - 2 * enc, box.height() - 2 * enc
+    w, h = box.width() - 2 * enc, box.height() - 2 * (enc if enc_y is None else enc_y)
 
     def count(length, pitch_space):
         return math.floor((length + pitch_space) / (size + pitch_space) + 1e-9)
 
     nx, ny = count(w, space), count(h, space)
-    most, wide = (4, r.cont_space_array) if layer == "Cont" else (3, r.via_space_array)
+    most, wide = (4, r.cont_space_array) if layer == "cont" else (3, r.via_space_array)
     space_x = space
     if nx > most and ny > most:
         space_x = max(space, wide)
         nx = count(w, space_x)
     if nx < 1 or ny < 1:
         raise ValueError(f"kit {kit.name}: no {layer} cut fits in {box}")
+    space_y = space
+    if spread:
+        if nx > 1:
+            space_x = math.floor((w - nx * size) / (nx - 1) / g + 1e-9) * g
+        if ny > 1:
+            space_y = math.floor((h - ny * size) / (ny - 1) / g + 1e-9) * g
     span_x = nx * size + (nx - 1) * space_x
-    span_y = ny * size + (ny - 1) * space
+    span_y = ny * size + (ny - 1) * space_y
     x0 = round((box.left + (box.width() - span_x) / 2) / g) * g
     y0 = round((box.bottom + (box.height() - span_y) / 2) / g) * g
     li = kit.layer(cell.layout(), layer)
     for i in range(nx):
         for j in range(ny):
             x = x0 + i * (size + space_x)
-            y = y0 + j * (size + space)
+            y = y0 + j * (size + space_y)
             cell.shapes(li).insert(db.DBox(x, y, x + size, y + size))
     return nx * ny
 
@@ -56,9 +65,24 @@ def via_stack(cell, kit, box: db.DBox, lower: str, upper: str):
     for m in METALS[i0 : i1 + 1]:
         rect(cell, kit, m, box)
     for a, b in zip(METALS[i0:i1], METALS[i0 + 1 : i1 + 1]):
-        enc = r.m1_enc_via_end if a == "Metal1" else r.mn_enc_via_end
-        cut_array(cell, kit, VIAS[(a, b)], box, r.via_w, r.via_space, enc)
+        via = VIAS[(a, b)]
+        if via in kit.vias:
+            # the larger of the two metals' enclosures on two opposite sides, all round
+            size, space, _, low_end, _, up_end = kit.vias[via]
+            cut_array(cell, kit, via, box, size, space, max(low_end, up_end))
+            continue
+        enc = r.m1_enc_via_end if a == "m1" else r.mn_enc_via_end
+        cut_array(cell, kit, via, box, r.via_w, r.via_space, enc)
     return box
+
+
+def via_side(kit, via: str) -> float:
+    """The least square (um) that takes one cut of `via` with its metals' enclosures."""
+    r = kit.rules
+    if via in kit.vias:
+        size, _, _, low_end, _, up_end = kit.vias[via]
+        return size + 2 * max(low_end, up_end)
+    return r.via_w + 2 * (r.m1_enc_via_end if via == "via1" else r.mn_enc_via_end)
 
 
 def wire(cell, kit, layer: str, pts: list[tuple[float, float]], width: float):

@@ -60,6 +60,35 @@ class Rules:
     psd_space: float  # pSD.b
     psd_hole_area: float  # pSD.l, um2
     tie_distance: float  # LU.a, LU.b: diffusion to its well tie
+    iso_well_space: float  # between two isolated p-wells' n-well rings
+    m1_hole_area: float = 0.0  # um2, a hole in the first metal (0 where the kit has no rule)
+    # kits with local interconnect between contact and first metal (0 where the kit has none)
+    li_w: float = 0.0
+    li_space: float = 0.0
+    li_enc_cont_end: float = 0.0
+    li_area: float = 0.0  # um2
+    mcon_w: float = 0.0
+    mcon_space: float = 0.0
+    m1_enc_mcon: float = 0.0
+    m1_enc_mcon_end: float = 0.0
+    # devices the library draws itself (0 where the kit's PCells draw them)
+    cont_to_gate: float = 0.0
+    diff_enc_cont_end: float = 0.0
+    tap_enc_cont_end: float = 0.0
+    poly_enc_cont_end: float = 0.0
+    poly_endcap: float = 0.0
+    diff_past_gate: float = 0.0
+    npc_enc_cont: float = 0.0
+    implant_enc_diff: float = 0.0
+    nwell_w: float = 0.0
+    dnwell_w: float = 0.0
+    nwell_out_dnwell: float = 0.0
+    nwell_in_dnwell: float = 0.0
+    names: dict = field(default_factory=dict, compare=False)  # field -> the kit's rule name
+
+    def rule(self, field_name: str) -> str:
+        """The kit's name of the rule behind `field_name`, as its DRC manual spells it."""
+        return self.names.get(field_name, field_name)
 
 
 @dataclass(frozen=True)
@@ -68,16 +97,30 @@ class Kit:
     vdd: float  # nominal supply, V
     nfet: str
     pfet: str
-    layers: dict[str, tuple[int, int]]
+    table: dict[str, tuple[str, int, int]]  # role -> (the kit's layer name, GDS layer, datatype)
     rules: Rules
+    stack: tuple = ("cont", "m1", "via1", "m2", "via2", "m3", "via3", "m4")  # contact up to the fourth metal
+    defaults: dict = field(default_factory=dict, repr=False)  # primitive -> its LNA's default sizes on this kit
+    finger_param: str = "ng"  # the SPICE parameter of a MOS that counts its fingers
+    n_implant: bool = False  # n+ taps need an implant of their own (on SG13G2 n+ is Activ without pSD)
+    vias: dict = field(default_factory=dict, repr=False)  # via -> (w, space, lower enc, its end, upper enc, its end), where levels differ
     hdl21_mos: Callable = field(repr=False, default=None)  # (flavour, w, l, ng) -> Hdl21 device
     hdl21_res: Callable = field(repr=False, default=None)  # (kind, w, l) -> Hdl21 resistor (p, n, b)
     hdl21_mim: Callable = field(repr=False, default=None)  # (w, l, m) -> Hdl21 MIM capacitor (p = top, n = bottom)
     mim_nominal: Callable = field(repr=False, default=None)  # (w, l) -> F, one unit at the typical corner
     pcell_lib: Callable = field(repr=False, default=None)  # returns the kit's PCell library
 
+    layers: dict = field(init=False, repr=False, compare=False)  # role -> (GDS layer, datatype)
+
+    def __post_init__(self):
+        object.__setattr__(self, "layers", {role: (layer, datatype) for role, (_, layer, datatype) in self.table.items()})
+
+    def name_of(self, role: str) -> str:
+        """The kit's own name of the layer of `role` ('nwell' is NWell on SG13G2)."""
+        return self.table[role][0] if role in self.table else role
+
     def layer(self, layout, name):
-        """Layer index of `name` (e.g. 'Metal1', 'Metal1.pin') in `layout`."""
+        """Layer index of role `name` (e.g. 'm1', 'm1.pin') in `layout`."""
         if name not in self.layers:
             raise KitError(f"kit {self.name}: no layer {name!r}")
         return layout.layer(*self.layers[name])

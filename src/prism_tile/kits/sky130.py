@@ -1,9 +1,197 @@
 # ------------------------------------------------------------------------------------------------
 # kits/sky130.py
-# SKY130 at 1.8 V, not drawn yet
+# SKY130 at 1.8 V, devices drawn by the library
 # ------------------------------------------------------------------------------------------------
-from . import KitError
+import functools
+
+from . import Kit, KitError, Rules
+
+# role: (the kit's name, GDS layer, datatype)
+LAYERS = {
+    "diff":     ("diff",        65, 20),
+    "tap":      ("tap",         65, 44),
+    "poly":     ("poly",        66, 20),
+    "cont":     ("licon1",      66, 44),
+    "npc":      ("npc",         95, 20),
+    "li":       ("li1",         67, 20),
+    "li.pin":   ("li1.pin",     67, 16),
+    "li.text":  ("li1.label",   67,  5),
+    "mcon":     ("mcon",        67, 44),
+    "m1":       ("met1",        68, 20),
+    "m1.pin":   ("met1.pin",    68, 16),
+    "m1.text":  ("met1.label",  68,  5),
+    "via1":     ("via",         68, 44),
+    "m2":       ("met2",        69, 20),
+    "m2.pin":   ("met2.pin",    69, 16),
+    "m2.text":  ("met2.label",  69,  5),
+    "via2":     ("via2",        69, 44),
+    "m3":       ("met3",        70, 20),
+    "m3.pin":   ("met3.pin",    70, 16),
+    "m3.text":  ("met3.label",  70,  5),
+    "via3":     ("via3",        70, 44),
+    "m4":       ("met4",        71, 20),
+    "m4.pin":   ("met4.pin",    71, 16),
+    "m4.text":  ("met4.label",  71,  5),
+    "via4":     ("via4",        71, 44),
+    "m5":       ("met5",        72, 20),
+    "m5.pin":   ("met5.pin",    72, 16),
+    "m5.text":  ("met5.label",  72,  5),
+    "nimp":     ("nsdm",        93, 44),
+    "pimp":     ("psdm",        94, 20),
+    "nwell":    ("nwell",       64, 20),
+    "dnwell":   ("dnwell",      64, 18),
+    "cap":      ("capm",        89, 44),
+    "cap2":     ("cap2m",       97, 44),
+    "polyres":  ("poly.res",    66, 13),
+    "diffres":  ("diff.res",    65, 13),
+    "rpm":      ("rpm",         86, 20),
+    "urpm":     ("urpm",        79, 20),
+}
+
+# rule values in um from the SKY130 periphery rules, each field named after its rule below
+RULES = Rules(
+    grid               = 0.005,
+    mos_l_min          = 0.15,   # poly.1a
+    finger_w_min       = 0.42,   # difftap.2
+    finger_w_fine      = 0.0,    # every width on the grid takes contacts
+    finger_w_step      = 0.005,
+    cont_w             = 0.17,   # licon.1
+    cont_space         = 0.17,   # licon.2
+    cont_space_array   = 0.17,   # licon.2: no array rule
+    activ_enc_cont     = 0.04,   # licon.5a
+    poly_enc_cont      = 0.05,   # licon.8
+    cont_poly_to_activ = 0.19,   # licon.14
+    poly_to_activ      = 0.075,  # poly.4
+    poly_space         = 0.21,   # poly.2
+    activ_space        = 0.27,   # difftap.3
+    activ_hole_area    = 0.0,    # no hole rule on tap
+    psd_enc_activ      = 0.13,   # psd.5b, nsd.5b on taps (psd.5a on diffusion is 0.125)
+    m1_w               = 0.14,   # met1.1
+    m1_space           = 0.14,   # met1.2
+    m1_enc_cont        = 0.03,   # met1.4, over mcon
+    m1_area            = 0.083,  # met1.6
+    mn_area            = 0.24,   # met3.6, m4.4a (met2.6 is 0.0676)
+    mn_w               = 0.30,   # met3.1, met4.1 (met2.1 is 0.14)
+    mn_space           = 0.30,   # met3.2, met4.2
+    mn_space_wide      = 0.40,   # met3.3d, met4.5b
+    via_w              = 0.15,   # via.1a (via2 and via3 in VIAS)
+    via_space          = 0.17,   # via.2
+    via_space_array    = 0.17,   # via.2: no array rule
+    m1_enc_via         = 0.055,  # via.4a
+    m1_enc_via_end     = 0.085,  # via.5a
+    mn_enc_via_end     = 0.085,  # met2.5, via2.5
+    nwell_enc_pactiv   = 0.18,   # difftap.8
+    nwell_enc_ntap     = 0.18,   # difftap.10
+    nwell_to_nactiv    = 0.34,   # difftap.9
+    nwell_space        = 1.27,   # nwell.2a
+    nwell_space_diff   = 1.27,   # nwell.2a
+    nbl_to_pactiv      = 0.13,   # difftap.11: p-tap to the n-well ring
+    nbl_to_nactiv      = 0.34,   # difftap.9: n-diffusion to the n-well ring
+    nbl_space          = 6.3,    # dnwell.3
+    well_ring_w        = 1.43,   # nwell.5a 1.03 inside the dnwell edge and nwell.7 0.4 outside
+    psd_space          = 0.38,   # psd.1
+    psd_hole_area      = 0.265,  # psd.11
+    tie_distance       = 15.0,   # LU.2, LU.3
+    iso_well_space     = 5.5,    # dnwell.3 6.3 less nwell.7 0.4 on each ring
+    m1_hole_area       = 0.14,   # met1.7
+    li_w               = 0.17,   # li.1
+    li_space           = 0.17,   # li.3
+    li_enc_cont_end    = 0.08,   # li.5
+    li_area            = 0.0561, # li.6
+    mcon_w             = 0.17,   # ct.1
+    mcon_space         = 0.19,   # ct.2
+    m1_enc_mcon        = 0.03,   # met1.4
+    m1_enc_mcon_end    = 0.06,   # met1.5
+    cont_to_gate       = 0.055,  # licon.11
+    diff_enc_cont_end  = 0.06,   # licon.5c
+    tap_enc_cont_end   = 0.12,   # licon.7
+    poly_enc_cont_end  = 0.08,   # licon.8a
+    poly_endcap        = 0.13,   # poly.8
+    diff_past_gate     = 0.25,   # poly.7
+    npc_enc_cont       = 0.10,   # licon.15
+    implant_enc_diff   = 0.125,  # psd.5a, nsd.5a
+    nwell_w            = 0.84,   # nwell.1
+    dnwell_w           = 3.0,    # dnwell.2
+    nwell_out_dnwell   = 0.4,    # nwell.7
+    nwell_in_dnwell    = 1.03,   # nwell.5a
+    names={
+        "mos_l_min": "poly.1a", "finger_w_min": "difftap.2", "cont_w": "licon.1", "cont_space": "licon.2",
+        "activ_enc_cont": "licon.5a", "poly_enc_cont": "licon.8", "cont_poly_to_activ": "licon.14",
+        "poly_to_activ": "poly.4", "poly_space": "poly.2", "activ_space": "difftap.3", "activ_hole_area": "none",
+        "psd_enc_activ": "psd.5b", "m1_w": "met1.1", "m1_space": "met1.2", "m1_enc_cont": "met1.4",
+        "m1_area": "met1.6", "mn_area": "met3.6", "mn_w": "met3.1", "mn_space": "met3.2", "via_w": "via.1a",
+        "via_space": "via.2", "m1_enc_via": "via.4a", "m1_enc_via_end": "via.5a", "mn_enc_via_end": "met2.5",
+        "nwell_enc_pactiv": "difftap.8", "nwell_enc_ntap": "difftap.10", "nwell_to_nactiv": "difftap.9",
+        "nwell_space": "nwell.2a", "nbl_space": "dnwell.3", "well_ring_w": "nwell.5a, nwell.7",
+        "psd_space": "psd.1", "m1_hole_area": "met1.7", "psd_hole_area": "psd.11", "tie_distance": "LU.2", "li_w": "li.1",
+        "li_space": "li.3", "li_enc_cont_end": "li.5", "li_area": "li.6", "mcon_w": "ct.1", "mcon_space": "ct.2",
+        "m1_enc_mcon": "met1.4", "m1_enc_mcon_end": "met1.5", "cont_to_gate": "licon.11",
+        "diff_enc_cont_end": "licon.5c", "tap_enc_cont_end": "licon.7", "poly_enc_cont_end": "licon.8a",
+        "poly_endcap": "poly.8", "diff_past_gate": "poly.7", "npc_enc_cont": "licon.15",
+        "implant_enc_diff": "psd.5a", "nwell_w": "nwell.1", "dnwell_w": "dnwell.2",
+        "nwell_out_dnwell": "nwell.7", "nwell_in_dnwell": "nwell.5a",
+    },
+)
+
+# each via: (width, space, lower metal's enclosure, its enclosure on two opposite sides, upper
+# metal's enclosure, its enclosure on two opposite sides); every via is a fixed square
+VIAS = {
+    "via1": (0.15, 0.17, 0.055, 0.085, 0.055, 0.085),  # via.1a, via.2, via.4a, via.5a, met2.4, met2.5
+    "via2": (0.20, 0.20, 0.040, 0.085, 0.065, 0.065),  # via2.1a, via2.2, via2.4, via2.5, met3.4
+    "via3": (0.20, 0.20, 0.060, 0.090, 0.065, 0.065),  # via3.1, via3.2, via3.4, via3.5, met4.3
+}
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+@functools.cache
+def _mos_module(model: str):
+    import hdl21 as h
+
+    @h.paramclass
+    class MosParams:
+        w  = h.Param(dtype=float, desc="width of one finger, um")
+        l  = h.Param(dtype=float, desc="length, um")
+        nf = h.Param(dtype=int, desc="fingers of one device", default=1)
+        m  = h.Param(dtype=int, desc="devices in parallel", default=1)
+
+    return h.ExternalModule(
+        name=model,
+        port_list=[h.Port(name=n) for n in ("d", "g", "s", "b")],
+        paramtype=MosParams,
+        desc=f"the kit's {model}",
+    )
+
+
+def hdl21_mos(flavour: str, w: float, l: float, ng: int):
+    """The kit's device for a MOS of flavour 'n' or 'p', total width w and length l in um.
+
+    Each finger is one device (m = ng): the kit's models pick their bin by w alone, so a wide
+    device of narrow fingers (w = 20, nf = 8) takes a wide finger's bin and fails to simulate."""
+    model = {"n": NFET, "p": PFET}.get(flavour)
+    if model is None:
+        raise KitError(f"kit sky130: MOS flavour {flavour!r} is not 'n' or 'p'")
+    module = _mos_module(model)
+    return module(module.paramtype(w=round(w / ng, 4), l=round(l, 4), nf=1, m=ng))
+
+
+KIT = Kit(
+    name="sky130",
+    vdd=1.8,
+    nfet=NFET,
+    pfet=PFET,
+    table=LAYERS,
+    rules=RULES,
+    stack=("cont", "li", "mcon", "m1", "via1", "m2", "via2", "m3", "via3", "m4"),
+    vias=VIAS,
+    n_implant=True,
+    finger_param="nf",
+    # the SKY130 LNA at 1.8 V: the least L, and about 0.2 mA a branch
+    defaults={"xbody_pair": {"l": 0.15}, "bench": {"ibranch": 200e-6}},
+    hdl21_mos=hdl21_mos,
+)
 
 
 def kit():
-    raise KitError("kit sky130: devices are not drawn yet (architecture, order of work, step 4)")
+    return KIT

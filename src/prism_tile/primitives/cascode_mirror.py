@@ -3,6 +3,7 @@
 # LNA bias: cascoded nfet mirror, pfet diode, VBG replica
 # ------------------------------------------------------------------------------------------------
 import math
+import dataclasses
 from dataclasses import dataclass
 
 import hdl21 as h
@@ -50,12 +51,17 @@ class CascodeMirrorParams:
     ring: bool = True  # guard ring round the mirror
 
 
-def cell_name(p: CascodeMirrorParams) -> str:
-    return naming.name("cascode_mirror", p, CascodeMirrorParams())
+def default(kit=None) -> CascodeMirrorParams:
+    """The default size on `kit` (without one, the dataclass's)."""
+    return dataclasses.replace(CascodeMirrorParams(), **(kit.defaults.get("cascode_mirror", {}) if kit else {}))
 
 
-def from_name(name: str) -> CascodeMirrorParams:
-    return naming.parse(name, "cascode_mirror", CascodeMirrorParams(), cell_name)
+def cell_name(p: CascodeMirrorParams, kit=None) -> str:
+    return naming.name("cascode_mirror", p, default(kit))
+
+
+def from_name(name: str, kit=None) -> CascodeMirrorParams:
+    return naming.parse(name, "cascode_mirror", default(kit), lambda q: cell_name(q, kit))
 
 
 def check(p: CascodeMirrorParams, kit) -> None:
@@ -130,7 +136,7 @@ def _segment(ly, kit, flavour, wf, l, ng, name, tap=False):
     if tap:
         s = dev.s
         t = tap_bar(cell, kit, db.DBox(s.left, s.bottom - 0.5, s.right, s.bottom - 0.14), "p")
-        rect(cell, kit, "Metal1", db.DBox(s.left, t.top - 0.01, s.right, s.bottom + 0.01))
+        rect(cell, kit, "m1", db.DBox(s.left, t.top - 0.01, s.right, s.bottom + 0.01))
         bbox = bbox + t
     d_end = db.DBox(dev.d.right - 0.5, dev.d.bottom, dev.d.right, dev.d.top)
     return cell, dict(lands, s=dev.s, d_end=d_end, bbox=bbox, activ=dev.activ)
@@ -159,7 +165,7 @@ def build(params: CascodeMirrorParams, kit) -> Part:
     p = params
     require(kit)
     check(p, kit)
-    name = cell_name(p)
+    name = cell_name(p, kit)
     ly, top = tile(name)
     u = p.units
     # row 1: M2 | M1 | M1 | M2 (lower devices), row 2: MC2 | MC1 | MC1 | MC2 (cascodes)
@@ -183,16 +189,16 @@ def build(params: CascodeMirrorParams, kit) -> Part:
     tap_m1 = tap_bar(top, kit, tap, "n")
     for t in (dp, rp):
         s = t["s"] + t["s_up"]  # the source bar with its landing
-        rect(top, kit, "Metal1", db.DBox(s.left, s.bottom, s.right, tap_m1.bottom + 0.01))
+        rect(top, kit, "m1", db.DBox(s.left, s.bottom, s.right, tap_m1.bottom + 0.01))
     # n-taps down both sides of the pfet row, so that no p+ lies 20 um or more from a tie (LU.a)
     side_l = db.DBox(dp["bbox"].left - 0.6 - 0.36, dp["activ"].bottom, dp["bbox"].left - 0.6, tap.bottom - 0.3)
     side_r = db.DBox(rp["bbox"].right + 0.6, rp["activ"].bottom, rp["bbox"].right + 0.96, tap.bottom - 0.3)
     for side in (side_l, side_r):
         m1 = tap_bar(top, kit, side, "n")
-        rect(top, kit, "Metal1", db.DBox(m1.left, m1.top - 0.01, m1.right, tap_m1.top))
+        rect(top, kit, "m1", db.DBox(m1.left, m1.top - 0.01, m1.right, tap_m1.top))
     tap = tap + side_l + side_r
     nwell = (dp["bbox"] + rp["bbox"] + tap).enlarged(0.4, 0.4)
-    rect(top, kit, "NWell", nwell)
+    rect(top, kit, "nwell", nwell)
 
     rows = r1 + r2
     core = nwell
@@ -202,16 +208,16 @@ def build(params: CascodeMirrorParams, kit) -> Part:
     # y: row-1 gates (Metal3 bus) + MC1 drains (Metal3 across the middle, Metal4 down the axis)
     y_g1 = r1[0]["g_up"].center().y
     for s in r1:
-        via_stack(top, kit, s["g_up"], "Metal1", "Metal3")
+        via_stack(top, kit, s["g_up"], "m1", "m3")
     x_res = core.left - RES_GAP - 0.5
-    wire(top, kit, "Metal3", [(x_res + 0.25, y_g1), (r1[3]["g_up"].center().x, y_g1)], W3)
+    wire(top, kit, "m3", [(x_res + 0.25, y_g1), (r1[3]["g_up"].center().x, y_g1)], W3)
     y_d2 = r2[1]["d_up"].center().y
     for s in (r2[1], r2[2]):
-        via_stack(top, kit, s["d_up"], "Metal2", "Metal3")
-    wire(top, kit, "Metal3", [(r2[1]["d_up"].center().x, y_d2), (r2[2]["d_up"].center().x, y_d2)], W3)
-    via_stack(top, kit, db.DBox(-0.25, y_d2 - 0.15, 0.25, y_d2 + 0.15), "Metal3", "Metal4")
-    via_stack(top, kit, db.DBox(-0.25, y_g1 - 0.15, 0.25, y_g1 + 0.15), "Metal3", "Metal4")
-    wire(top, kit, "Metal4", [(0.0, y_g1), (0.0, y_d2)], W4)
+        via_stack(top, kit, s["d_up"], "m2", "m3")
+    wire(top, kit, "m3", [(r2[1]["d_up"].center().x, y_d2), (r2[2]["d_up"].center().x, y_d2)], W3)
+    via_stack(top, kit, db.DBox(-0.25, y_d2 - 0.15, 0.25, y_d2 + 0.15), "m3", "m4")
+    via_stack(top, kit, db.DBox(-0.25, y_g1 - 0.15, 0.25, y_g1 + 0.15), "m3", "m4")
+    wire(top, kit, "m4", [(0.0, y_g1), (0.0, y_d2)], W4)
 
     # a and b: each lower segment's drain up to a Metal3 line in the row gap, which joins the halves
     # and takes the cascode segments' sources up again; the inner net a runs below the outer b, so
@@ -221,56 +227,56 @@ def build(params: CascodeMirrorParams, kit) -> Part:
                              (((r1[0], r1[3]), (r2[0], r2[3])), row1_top + 2.0)):
         xs = []
         for lo, hi in zip(lows, highs):
-            via_stack(top, kit, lo["d_end"], "Metal2", "Metal4")
-            via_stack(top, kit, hi["s_up"], "Metal1", "Metal4")
+            via_stack(top, kit, lo["d_end"], "m2", "m4")
+            via_stack(top, kit, hi["s_up"], "m1", "m4")
             xd, xu = lo["d_end"].center().x, hi["s_up"].center().x
-            wire(top, kit, "Metal4", [(xd, lo["d_end"].center().y), (xd, yl)], W4)
-            wire(top, kit, "Metal4", [(xu, yl), (xu, hi["s_up"].center().y)], W4)
+            wire(top, kit, "m4", [(xd, lo["d_end"].center().y), (xd, yl)], W4)
+            wire(top, kit, "m4", [(xu, yl), (xu, hi["s_up"].center().y)], W4)
             # one via landing for two risers closer than a landing and its space (V3.b)
             if abs(xd - xu) < 1.0:
                 feet = [(min(xd, xu), max(xd, xu))]
             else:
                 feet = [(xd, xd), (xu, xu)]
             for x0, x1 in feet:
-                via_stack(top, kit, db.DBox(x0 - 0.25, yl - 0.15, x1 + 0.25, yl + 0.15), "Metal3", "Metal4")
+                via_stack(top, kit, db.DBox(x0 - 0.25, yl - 0.15, x1 + 0.25, yl + 0.15), "m3", "m4")
             xs += [xd, xu]
-        wire(top, kit, "Metal3", [(min(xs), yl), (max(xs), yl)], W3)
+        wire(top, kit, "m3", [(min(xs), yl), (max(xs), yl)], W3)
 
     # x (IREF): row-2 gates on a Metal3 bus out to Rbias's upper end
     y_g2 = r2[0]["g_up"].center().y
     for s in r2:
-        via_stack(top, kit, s["g_up"], "Metal1", "Metal3")
-    wire(top, kit, "Metal3", [(x_res + 0.25, y_g2), (r2[3]["g_up"].center().x, y_g2)], W3)
+        via_stack(top, kit, s["g_up"], "m1", "m3")
+    wire(top, kit, "m3", [(x_res + 0.25, y_g2), (r2[3]["g_up"].center().x, y_g2)], W3)
     rb = rppd(top, kit, 0.5, p.rbias_l, db.DPoint(x_res, y_g1 + 0.43))
-    via_stack(top, kit, rb.a, "Metal1", "Metal3")
-    via_stack(top, kit, rb.b, "Metal1", "Metal4")
-    via_stack(top, kit, db.DBox(x_res, y_g2 - 0.15, x_res + 0.5, y_g2 + 0.15), "Metal3", "Metal4")
-    wire(top, kit, "Metal4", [(x_res + 0.25, rb.b.center().y), (x_res + 0.25, y_g2)], W4)
-    pin(top, kit, "Metal3", db.DBox(x_res, y_g2 - 0.15, x_res + 0.5, y_g2 + 0.15), "IREF")
+    via_stack(top, kit, rb.a, "m1", "m3")
+    via_stack(top, kit, rb.b, "m1", "m4")
+    via_stack(top, kit, db.DBox(x_res, y_g2 - 0.15, x_res + 0.5, y_g2 + 0.15), "m3", "m4")
+    wire(top, kit, "m4", [(x_res + 0.25, rb.b.center().y), (x_res + 0.25, y_g2)], W4)
+    pin(top, kit, "m3", db.DBox(x_res, y_g2 - 0.15, x_res + 0.5, y_g2 + 0.15), "IREF")
 
     # VBP: MC2 drains up on Metal4 to a Metal4 line under the pfet row; MDP drain and gate, MREP gate
     y_vbp = (max(s["bbox"].top for s in r2) + nwell.bottom) / 2
     for s in (r2[0], r2[3]):
-        via_stack(top, kit, s["d_up"], "Metal2", "Metal4")
-        wire(top, kit, "Metal4", [(s["d_up"].center().x, s["d_up"].center().y), (s["d_up"].center().x, y_vbp)], W4)
-    via_stack(top, kit, dp["d_up"], "Metal2", "Metal4")
-    via_stack(top, kit, dp["g_up"], "Metal1", "Metal4")
-    via_stack(top, kit, rp["g_up"], "Metal1", "Metal4")
+        via_stack(top, kit, s["d_up"], "m2", "m4")
+        wire(top, kit, "m4", [(s["d_up"].center().x, s["d_up"].center().y), (s["d_up"].center().x, y_vbp)], W4)
+    via_stack(top, kit, dp["d_up"], "m2", "m4")
+    via_stack(top, kit, dp["g_up"], "m1", "m4")
+    via_stack(top, kit, rp["g_up"], "m1", "m4")
     for box in (dp["d_up"], dp["g_up"], rp["g_up"]):
-        wire(top, kit, "Metal4", [(box.center().x, box.center().y), (box.center().x, y_vbp)], W4)
+        wire(top, kit, "m4", [(box.center().x, box.center().y), (box.center().x, y_vbp)], W4)
     xs = [b.center().x for b in (r2[0]["d_up"], r2[3]["d_up"], dp["d_up"], dp["g_up"], rp["g_up"])]
-    wire(top, kit, "Metal4", [(min(xs), y_vbp), (max(xs), y_vbp)], W4)
-    pin(top, kit, "Metal4", dp["d_up"], "VBP")
+    wire(top, kit, "m4", [(min(xs), y_vbp), (max(xs), y_vbp)], W4)
+    pin(top, kit, "m4", dp["d_up"], "VBP")
 
     # VBG: MREP drain on Metal3 out to Rvbg on the right; Rvbg's lower end to the guard ring
     x_rv = core.right + RES_GAP
     y_dr = rp["d_up"].center().y
     rv = rppd(top, kit, 0.5, p.rvbg_l, db.DPoint(x_rv, y_dr - p.rvbg_l - 0.43 - 0.6 + 0.3))
-    via_stack(top, kit, rp["d_up"], "Metal2", "Metal3")
-    via_stack(top, kit, rv.b, "Metal1", "Metal3")
-    wire(top, kit, "Metal3", [(rp["d_up"].center().x, y_dr), (rv.b.center().x, y_dr), (rv.b.center().x, rv.b.center().y)], W3)
-    pin(top, kit, "Metal3", rv.b, "VBG")
-    pin(top, kit, "Metal1", tap_m1, "VDD")
+    via_stack(top, kit, rp["d_up"], "m2", "m3")
+    via_stack(top, kit, rv.b, "m1", "m3")
+    wire(top, kit, "m3", [(rp["d_up"].center().x, y_dr), (rv.b.center().x, y_dr), (rv.b.center().x, rv.b.center().y)], W3)
+    pin(top, kit, "m3", rv.b, "VBG")
+    pin(top, kit, "m1", tap_m1, "VDD")
 
     bound = core + rb.bbox + rv.bbox
     if p.ring:
@@ -281,8 +287,8 @@ def build(params: CascodeMirrorParams, kit) -> Part:
         # straps a slit's width apart at most (Slt.c)
         for s in r1:
             for x0, x1 in _straps(s["s"].left, s["s"].right, grid=kit.rules.grid):
-                rect(top, kit, "Metal1", db.DBox(x0, ring_top - 0.05, x1, s["s"].top))
-        rect(top, kit, "Metal1", db.DBox(rv.a.left, ring_top - 0.05, rv.a.right, rv.a.top))
-        pin(top, kit, "Metal1", db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, ring_top), "VSS")
+                rect(top, kit, "m1", db.DBox(x0, ring_top - 0.05, x1, s["s"].top))
+        rect(top, kit, "m1", db.DBox(rv.a.left, ring_top - 0.05, rv.a.right, rv.a.top))
+        pin(top, kit, "m1", db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, ring_top), "VSS")
     own_names(ly, top)
     return Part(name=name, module=schematic(p, kit, name), layout=ly, cell=top, ports=list(PORTS))

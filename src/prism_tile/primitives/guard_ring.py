@@ -2,6 +2,8 @@
 # guard_ring.py
 # Closed contacted tap ring, p+ to VSS or n+ to VDD
 # ------------------------------------------------------------------------------------------------
+import dataclasses
+import math
 from dataclasses import dataclass
 
 import hdl21 as h
@@ -22,30 +24,40 @@ class GuardRingParams:
     kind: str = "p"  # "p": p+ in the substrate; "n": n+ in an n-well
 
 
-def cell_name(p: GuardRingParams) -> str:
-    return naming.name("guard_ring", p, GuardRingParams(kind=p.kind), ["n"] if p.kind == "n" else [])
+def default(kind: str, kit=None) -> GuardRingParams:
+    """The default ring of `kind` on `kit` (without one, the dataclass's)."""
+    return dataclasses.replace(GuardRingParams(kind=kind), **(kit.defaults.get("guard_ring", {}) if kit else {}))
 
 
-def from_name(name: str) -> GuardRingParams:
+def cell_name(p: GuardRingParams, kit=None) -> str:
+    return naming.name("guard_ring", p, default(p.kind, kit), ["n"] if p.kind == "n" else [])
+
+
+def from_name(name: str, kit=None) -> GuardRingParams:
     kind = "n" if "n" in name.split("_")[2:] else "p"
-    return naming.parse(name, "guard_ring", GuardRingParams(kind=kind), cell_name, ("n",))
+    return naming.parse(name, "guard_ring", default(kind, kit), lambda q: cell_name(q, kit), ("n",))
 
 
 def check(p: GuardRingParams, kit) -> None:
     """Refuse a ring the kit's rules forbid, naming the parameter and the rule."""
     r = kit.rules
+    tap = kit.name_of("tap")
     if p.kind not in ("p", "n"):
         raise SizeError(f"guard_ring kind = {p.kind!r}: 'p' or 'n'")
     for field in ("inner_w", "inner_h", "width"):
         kit.snap_check(f"guard_ring {field}", getattr(p, field))
     for field in ("inner_w", "inner_h"):
         if getattr(p, field) < r.activ_space - 1e-9:
-            raise SizeError(f"guard_ring {field} = {getattr(p, field):g} um: the ring's inner Activ edges need {r.activ_space} um (Act.b)")
+            raise SizeError(f"guard_ring {field} = {getattr(p, field):g} um: the ring's inner {tap} edges need {r.activ_space} um ({r.rule('activ_space')})")
     if p.inner_w * p.inner_h < r.activ_hole_area - 1e-9:
-        raise SizeError(f"guard_ring inner_w x inner_h = {p.inner_w * p.inner_h:g} um2: the ring's hole needs {r.activ_hole_area} um2 (Act.e)")
+        raise SizeError(f"guard_ring inner_w x inner_h = {p.inner_w * p.inner_h:g} um2: the ring's hole needs {r.activ_hole_area} um2 ({r.rule('activ_hole_area')})")
+    d = r.activ_enc_cont - r.m1_enc_cont
+    hole = (p.inner_w + 2 * d) * (p.inner_h + 2 * d)
+    if hole < r.m1_hole_area - 1e-9:
+        raise SizeError(f"guard_ring inner_w x inner_h = {p.inner_w:g} x {p.inner_h:g} um: the hole of its {kit.name_of('m1')} is {hole:.4g} um2, under {r.m1_hole_area} um2 ({r.rule('m1_hole_area')})")
     need = r.cont_w + 2 * r.activ_enc_cont
     if p.width < need - 1e-9:
-        raise SizeError(f"guard_ring width = {p.width:g} um: a contact needs {need:g} um of tap (Cnt.a, Cnt.c)")
+        raise SizeError(f"guard_ring width = {p.width:g} um: a contact needs {need:g} um of tap ({r.rule('cont_w')}, {r.rule('activ_enc_cont')})")
 
 
 def around(cell, kit, contents: db.DBox, gap: float, width: float = 0.36, kind: str = "p") -> db.DBox:
@@ -57,15 +69,20 @@ def around(cell, kit, contents: db.DBox, gap: float, width: float = 0.36, kind: 
     outer = db.DBox(snap(inner.left - width), snap(inner.bottom - width), snap(inner.right + width), snap(inner.top + width))
     tap_ring(cell, kit, outer, width, kind)
     if kind == "n":
-        e = kit.rules.nwell_enc_ntap
+        # the n-well a narrow ring's width short of nwell.1 grows to it
+        e = max(kit.rules.nwell_enc_ntap, _up((kit.rules.nwell_w - width) / 2, kit.rules.grid))
         dbu = cell.layout().dbu
         well = db.Region(outer.enlarged(e, e).to_itype(dbu))
         hole = outer.enlarged(-width - e, -width - e)
         # a hole narrower than NW.b would be a notch: fill it
         if min(hole.width(), hole.height()) >= kit.rules.nwell_space - 1e-9:
             well -= db.Region(hole.to_itype(dbu))
-        cell.shapes(kit.layer(cell.layout(), "NWell")).insert(well)
+        cell.shapes(kit.layer(cell.layout(), "nwell")).insert(well)
     return outer
+
+
+def _up(value: float, grid: float) -> float:
+    return math.ceil(value / grid - 1e-9) * grid
 
 
 def schematic(name: str) -> h.Module:
@@ -78,11 +95,11 @@ def build(params: GuardRingParams, kit) -> Part:
     p = params
     require(kit)
     check(p, kit)
-    name = cell_name(p)
+    name = cell_name(p, kit)
     ly, cell = tile(name)
     clear = db.DBox(0, 0, p.inner_w, p.inner_h)
     outer = around(cell, kit, clear, 0.0, p.width, p.kind)
     d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont
     label = db.DBox(outer.left + d, outer.bottom + d, outer.right - d, outer.bottom + p.width - d)
-    pin(cell, kit, "Metal1", label, "RING")
+    pin(cell, kit, "m1", label, "RING")
     return Part(name=name, module=schematic(name), layout=ly, cell=cell, ports=["RING"])

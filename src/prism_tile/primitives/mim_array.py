@@ -2,6 +2,7 @@
 # mim_array.py
 # Unit MIM capacitors in parallel, shield ring to VSS
 # ------------------------------------------------------------------------------------------------
+import dataclasses
 from dataclasses import dataclass
 
 import hdl21 as h
@@ -33,12 +34,17 @@ class MimArrayParams:
     ring: bool = True  # shield ring to VSS
 
 
-def cell_name(p: MimArrayParams) -> str:
-    return naming.name("mim_array", p, MimArrayParams())
+def default(kit=None) -> MimArrayParams:
+    """The default size on `kit` (without one, the dataclass's)."""
+    return dataclasses.replace(MimArrayParams(), **(kit.defaults.get("mim_array", {}) if kit else {}))
 
 
-def from_name(name: str) -> MimArrayParams:
-    return naming.parse(name, "mim_array", MimArrayParams(), cell_name)
+def cell_name(p: MimArrayParams, kit=None) -> str:
+    return naming.name("mim_array", p, default(kit))
+
+
+def from_name(name: str, kit=None) -> MimArrayParams:
+    return naming.parse(name, "mim_array", default(kit), lambda q: cell_name(q, kit))
 
 
 def check(p: MimArrayParams, kit) -> None:
@@ -69,7 +75,7 @@ def build(params: MimArrayParams, kit) -> Part:
     p = params
     require(kit)
     check(p, kit)
-    name = cell_name(p)
+    name = cell_name(p, kit)
     ly, top = tile(name)
     lib = kit.pcell_lib()
     unit = ly.create_cell("cmim", lib.name(), {"w": f"{p.unit:g}u", "l": f"{p.unit:g}u"})
@@ -81,7 +87,7 @@ def build(params: MimArrayParams, kit) -> Part:
         for c in range(p.cols):
             x, y = x0 + c * pitch, y0 + r * pitch
             top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, y)))
-            rect(top, kit, "TopMetal1", db.DBox(x - TM1_COLLAR, y - TM1_COLLAR, x + u + TM1_COLLAR, y + u + TM1_COLLAR))
+            rect(top, kit, "tm1", db.DBox(x - TM1_COLLAR, y - TM1_COLLAR, x + u + TM1_COLLAR, y + u + TM1_COLLAR))
     # bridges: Metal5 low in each gap, TopMetal1 high
     g = kit.rules.grid
     snap = lambda v: round(v / g) * g  # noqa: E731
@@ -91,22 +97,22 @@ def build(params: MimArrayParams, kit) -> Part:
         for c in range(p.cols):
             x, y = x0 + c * pitch, y0 + r * pitch
             if c + 1 < p.cols:
-                rect(top, kit, "Metal5", db.DBox(x + u, y + lo, x + pitch, y + lo + bridge))
-                rect(top, kit, "TopMetal1", db.DBox(x + u, y + hi, x + pitch, y + hi + bridge))
+                rect(top, kit, "m5", db.DBox(x + u, y + lo, x + pitch, y + lo + bridge))
+                rect(top, kit, "tm1", db.DBox(x + u, y + hi, x + pitch, y + hi + bridge))
             if r + 1 < p.rows:
-                rect(top, kit, "Metal5", db.DBox(x + lo, y + u, x + lo + bridge, y + pitch))
-                rect(top, kit, "TopMetal1", db.DBox(x + hi, y + u, x + hi + bridge, y + pitch))
+                rect(top, kit, "m5", db.DBox(x + lo, y + u, x + lo + bridge, y + pitch))
+                rect(top, kit, "tm1", db.DBox(x + hi, y + u, x + hi + bridge, y + pitch))
     plates = db.DBox(x0 - M5_ENC - BOT_TAB, y0 - M5_ENC, x0 + (p.cols - 1) * pitch + u + M5_ENC, y0 + (p.rows - 1) * pitch + u + M5_ENC)
     # pins: TOP on the first unit's top plate, BOT on a tab out of its bottom plate
     a, b = snap(0.25 * u), snap(0.75 * u)
-    pin(top, kit, "TopMetal1", db.DBox(x0 + a, y0 + a, x0 + b, y0 + b), "TOP")
+    pin(top, kit, "tm1", db.DBox(x0 + a, y0 + a, x0 + b, y0 + b), "TOP")
     tab = db.DBox(x0 - M5_ENC - BOT_TAB, y0 + a, x0 - M5_ENC + 0.1, y0 + b)
-    rect(top, kit, "Metal5", tab)
-    pin(top, kit, "Metal5", tab, "BOT")
+    rect(top, kit, "m5", tab)
+    pin(top, kit, "m5", tab, "BOT")
     bound = plates
     if p.ring:
         bound = guard_ring.around(top, kit, plates, SHIELD_GAP)
         d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont
-        pin(top, kit, "Metal1", db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, bound.bottom + 0.36 - d), "VSS")
+        pin(top, kit, "m1", db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, bound.bottom + 0.36 - d), "VSS")
     own_names(ly, top)
     return Part(name=name, module=schematic(p, kit, name), layout=ly, cell=top, ports=list(PORTS))

@@ -2,6 +2,7 @@
 # reuse_stack.py
 # Differential current-reuse core of the SFBCG LNA
 # ------------------------------------------------------------------------------------------------
+import dataclasses
 from dataclasses import dataclass
 
 import hdl21 as h
@@ -37,12 +38,17 @@ class ReuseStackParams:
     ring: bool = True  # guard ring round the stack
 
 
-def cell_name(p: ReuseStackParams) -> str:
-    return naming.name("reuse_stack", p, ReuseStackParams())
+def default(kit=None) -> ReuseStackParams:
+    """The default size on `kit` (without one, the dataclass's)."""
+    return dataclasses.replace(ReuseStackParams(), **(kit.defaults.get("reuse_stack", {}) if kit else {}))
 
 
-def from_name(name: str) -> ReuseStackParams:
-    return naming.parse(name, "reuse_stack", ReuseStackParams(), cell_name)
+def cell_name(p: ReuseStackParams, kit=None) -> str:
+    return naming.name("reuse_stack", p, default(kit))
+
+
+def from_name(name: str, kit=None) -> ReuseStackParams:
+    return naming.parse(name, "reuse_stack", default(kit), lambda q: cell_name(q, kit))
 
 
 def _pairs(p: ReuseStackParams):
@@ -113,9 +119,9 @@ def _device(ly, kit, flavour, w, l, ng, name):
         # the side bar keeps a contact space clear of the bottom bar's contacts; Activ and Metal1
         # bridge the two
         tap_bar(cell, kit, db.DBox(side.left, tap.top + 0.25, side.right, side.top), kind)
-        rect(cell, kit, "Activ", db.DBox(side.left, tap.top - 0.01, side.right, tap.top + 0.26))
-        rect(cell, kit, "Metal1", db.DBox(side.left + 0.02, t_m1.top - 0.01, side.right - 0.02, tap.top + 0.28))
-    rect(cell, kit, "Metal1", db.DBox(s.left, t_m1.top - 0.01, s.right, s.bottom + 0.01))
+        rect(cell, kit, "tap", db.DBox(side.left, tap.top - 0.01, side.right, tap.top + 0.26))
+        rect(cell, kit, "m1", db.DBox(side.left + 0.02, t_m1.top - 0.01, side.right - 0.02, tap.top + 0.28))
+    rect(cell, kit, "m1", db.DBox(s.left, t_m1.top - 0.01, s.right, s.bottom + 0.01))
     bbox = dev.bbox + tap + g_up
     for side in sides:
         bbox = bbox + side
@@ -130,7 +136,7 @@ def build(params: ReuseStackParams, kit) -> Part:
     p = params
     require(kit)
     check(p, kit)
-    name = cell_name(p)
+    name = cell_name(p, kit)
     ly, top = tile(name)
 
     # the two pairs, without their own rings and labels
@@ -154,7 +160,7 @@ def build(params: ReuseStackParams, kit) -> Part:
     top.insert(db.DCellInstArray(cbp.cell_index(), tb))
     bpA, bpB = _moved(tbp, ta), _moved(tbp, tb)
     nw = (bpA["bbox"] + bpB["bbox"]).enlarged(xbody_pair.NWELL_MARGIN, xbody_pair.NWELL_MARGIN)
-    rect(top, kit, "NWell", nw)
+    rect(top, kit, "nwell", nw)
 
     # Mbn pair below, drains under the nfet sources
     cbn, tbn = _device(ly, kit, "n", p.wbn, p.lbn, p.ngbn, "mbn")
@@ -183,56 +189,56 @@ def build(params: ReuseStackParams, kit) -> Part:
     for side, S, R, Rb, bp, bn in (("A", "1", rfA, rbA, bpA, bnA), ("B", "2", rfB, rbB, bpB, bnB)):
         nd, pd, ng_, pg, ns, ps = n["D" + S], pl["D" + S], n["G" + S], pl["G" + S], n["S" + S], pl["S" + S]
         for box in (nd, pd, bp["d_up"], bn["d_up"]):
-            via_stack(top, kit, box, "Metal2", "Metal4")
+            via_stack(top, kit, box, "m2", "m4")
         for box in (ng_, pg, ns, ps, R.a, R.b, Rb.a, Rb.b):
-            via_stack(top, kit, box, "Metal1", "Metal4")
+            via_stack(top, kit, box, "m1", "m4")
         xr = R.b.center().x
         # OUT: nfet drain up to the gap, over to the pfet drain and out to Rf's upper end
-        wire(top, kit, "Metal4", [(nd.center().x, nd.center().y), (nd.center().x, y_out), (pd.center().x, y_out), (pd.center().x, pd.center().y)], W4)
-        wire(top, kit, "Metal4", [(nd.center().x, y_out), (xr, y_out), (xr, R.b.center().y)], W4)
+        wire(top, kit, "m4", [(nd.center().x, nd.center().y), (nd.center().x, y_out), (pd.center().x, y_out), (pd.center().x, pd.center().y)], W4)
+        wire(top, kit, "m4", [(nd.center().x, y_out), (xr, y_out), (xr, R.b.center().y)], W4)
         # GN to Rf's lower end; GP to Rb's lower end
-        wire(top, kit, "Metal4", [(ng_.center().x, y_gn), (R.a.center().x, y_gn), (R.a.center().x, R.a.center().y)], W4)
-        wire(top, kit, "Metal4", [(pg.center().x, y_gp), (Rb.a.center().x, y_gp), (Rb.a.center().x, Rb.a.center().y)], W4)
+        wire(top, kit, "m4", [(ng_.center().x, y_gn), (R.a.center().x, y_gn), (R.a.center().x, R.a.center().y)], W4)
+        wire(top, kit, "m4", [(pg.center().x, y_gp), (Rb.a.center().x, y_gp), (Rb.a.center().x, Rb.a.center().y)], W4)
         # SN down to the foot's drain (one vertical), SP up to Mbp's drain
-        wire(top, kit, "Metal4", [(ns.center().x, ns.center().y), (ns.center().x, bn["d_up"].center().y)], W4)
+        wire(top, kit, "m4", [(ns.center().x, ns.center().y), (ns.center().x, bn["d_up"].center().y)], W4)
         y_sp = (BP.top + bp["bbox"].bottom) / 2
-        wire(top, kit, "Metal4", [(ps.center().x, ps.center().y), (ps.center().x, y_sp), (bp["d_up"].center().x, y_sp), (bp["d_up"].center().x, bp["d_up"].center().y)], W4)
+        wire(top, kit, "m4", [(ps.center().x, ps.center().y), (ps.center().x, y_sp), (bp["d_up"].center().x, y_sp), (bp["d_up"].center().x, bp["d_up"].center().y)], W4)
         # the foot's p-tap to the guard ring's bottom side comes with the ring, below
-        pin(top, kit, "Metal4", nd, f"OUT_{side}")
-        pin(top, kit, "Metal4", ng_, f"GN_{side}")
-        pin(top, kit, "Metal4", pg, f"GP_{side}")
-        pin(top, kit, "Metal4", ns, f"SN_{side}")
-        pin(top, kit, "Metal4", ps, f"SP_{side}")
+        pin(top, kit, "m4", nd, f"OUT_{side}")
+        pin(top, kit, "m4", ng_, f"GN_{side}")
+        pin(top, kit, "m4", pg, f"GP_{side}")
+        pin(top, kit, "m4", ns, f"SN_{side}")
+        pin(top, kit, "m4", ps, f"SP_{side}")
 
     # VBG: the upper ends of both Rb, joined over the core
     y_vbg = max(core.top, rbA.b.top) + VBG_GAP
-    wire(top, kit, "Metal4", [(rbA.b.center().x, rbA.b.center().y), (rbA.b.center().x, y_vbg), (rbB.b.center().x, y_vbg), (rbB.b.center().x, rbB.b.center().y)], W4)
-    pin(top, kit, "Metal4", rbA.b, "VBG")
+    wire(top, kit, "m4", [(rbA.b.center().x, rbA.b.center().y), (rbA.b.center().x, y_vbg), (rbB.b.center().x, y_vbg), (rbB.b.center().x, rbB.b.center().y)], W4)
+    pin(top, kit, "m4", rbA.b, "VBG")
 
     # VBP: both Mbp gates, on Metal3
     for g in (bpA["g_up"], bpB["g_up"]):
-        via_stack(top, kit, g, "Metal1", "Metal3")
+        via_stack(top, kit, g, "m1", "m3")
     y_vbp = bpA["g_up"].center().y
-    wire(top, kit, "Metal3", [(bpA["g_up"].center().x, y_vbp), (bpB["g_up"].center().x, y_vbp)], W3)
-    pin(top, kit, "Metal3", bpA["g_up"], "VBP")
+    wire(top, kit, "m3", [(bpA["g_up"].center().x, y_vbp), (bpB["g_up"].center().x, y_vbp)], W3)
+    pin(top, kit, "m3", bpA["g_up"], "VBP")
 
     # VDD: Mbp taps (joined across the axis), the foot gates (Metal3 across), the nfet pair's
     # well rings; one Metal4 spine on the axis
     tj = db.DBox(bpA["tap"].right - 0.1, bpA["tap"].bottom, bpB["tap"].left + 0.1, bpA["tap"].top)
-    rect(top, kit, "Metal1", tj)
+    rect(top, kit, "m1", tj)
     for g in (bnA["g_up"], bnB["g_up"]):
-        via_stack(top, kit, g, "Metal1", "Metal3")
+        via_stack(top, kit, g, "m1", "m3")
     y_fg = bnA["g_up"].center().y
-    wire(top, kit, "Metal3", [(bnA["g_up"].center().x, y_fg), (bnB["g_up"].center().x, y_fg)], W3)
+    wire(top, kit, "m3", [(bnA["g_up"].center().x, y_fg), (bnB["g_up"].center().x, y_fg)], W3)
     spine_lo = db.DBox(-0.25, y_fg - 0.15, 0.25, y_fg + 0.15)
-    via_stack(top, kit, spine_lo, "Metal3", "Metal4")
+    via_stack(top, kit, spine_lo, "m3", "m4")
     spine_hi = db.DBox(-0.25, tj.bottom, 0.25, tj.top)
-    via_stack(top, kit, spine_hi, "Metal1", "Metal4")
+    via_stack(top, kit, spine_hi, "m1", "m4")
     vb = n["VDD"]
     spine_mid = db.DBox(-0.25, vb.center().y - 0.3, 0.25, vb.center().y + 0.3)
-    via_stack(top, kit, spine_mid, "Metal1", "Metal4")
-    wire(top, kit, "Metal4", [(0.0, y_fg), (0.0, tj.center().y)], W4)
-    pin(top, kit, "Metal4", spine_mid, "VDD")
+    via_stack(top, kit, spine_mid, "m1", "m4")
+    wire(top, kit, "m4", [(0.0, y_fg), (0.0, tj.center().y)], W4)
+    pin(top, kit, "m4", spine_mid, "VDD")
 
     bound = core + rbA.bbox + rbB.bbox + rfA.bbox + rfB.bbox
     bound = bound + db.DBox(bound.left, bound.bottom, bound.right, y_vbg + W4 / 2)
@@ -243,9 +249,9 @@ def build(params: ReuseStackParams, kit) -> Part:
         ring_top = bound.bottom + 0.36 - d
         for bn in (bnA, bnB):
             t = bn["tap"]
-            rect(top, kit, "Metal1", db.DBox(t.left, ring_top - 0.05, t.right, t.bottom + 0.05))
+            rect(top, kit, "m1", db.DBox(t.left, ring_top - 0.05, t.right, t.bottom + 0.05))
         vss = db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, ring_top)
-        pin(top, kit, "Metal1", vss, "VSS")
+        pin(top, kit, "m1", vss, "VSS")
 
     own_names(ly, top)
     return Part(

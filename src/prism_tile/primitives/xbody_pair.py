@@ -2,6 +2,7 @@
 # xbody_pair.py
 # Two MOS devices in own wells, bodies cross-coupled
 # ------------------------------------------------------------------------------------------------
+import dataclasses
 from dataclasses import dataclass
 
 import hdl21 as h
@@ -11,8 +12,8 @@ from .. import Part, naming
 from ..draw.cells import own_names, tile
 from ..draw.mos import check_size, landings, mos
 from ..draw.pins import pin
-from ..draw.route import rect, via_stack, wire
-from ..draw.taps import tap_bar
+from ..draw.route import rect, via_side, via_stack, wire
+from ..draw.taps import implant, tap_bar
 from ..draw.wells import isolated_pwell
 from ..kits import SizeError, require
 from . import guard_ring
@@ -32,7 +33,7 @@ TAP_W        = 0.36  # um, body tap diffusion: one contact column
 TAP_GAP      = 0.45  # um, body tap to device Activ (pSD.d, Act.b)
 WELL_MARGIN  = 0.6   # um, drawing to the isolated p-well's ring (nmosi.b: nBuLay 1.24 um round Activ)
 NWELL_MARGIN = 0.4   # um, drawing to the pfet's n-well edge (NW.c 0.31, NW.e 0.24)
-ISLAND_GAP   = {"n": 1.0, "p": 1.9}  # um, between the islands' wells (NW.b, NBL.b; NW.b1 1.8)
+ISLAND_GAP   = {"n": 1.0, "p": 1.9}  # um, between the islands' wells (NW.b, NBL.b; NW.b1 1.8), or the kit's more
 RING_GAP     = 0.6   # um, well to guard ring (NBL.f 0.5)
 TRUNK_W      = 0.3   # um, cross-coupling wires
 TRACK_PITCH  = 1.2   # um, between the cross-coupling tracks: S1 and S2 are opposite inputs
@@ -41,27 +42,29 @@ CROSS_X      = 0.3   # um, each wire's turn down, either side of the axis
 CROSS_CLEAR  = 0.6   # um, S2's Metal3 hop clear of its turn
 
 
-def default(p: XbodyPairParams) -> XbodyPairParams:
-    """The default size of p's flavour and body mode: the cells xbody_pair(_p)(_self)."""
-    return XbodyPairParams(w=20.0 if p.flavour == "n" else 40.0, flavour=p.flavour, body=p.body)
+def default(p: XbodyPairParams, kit=None) -> XbodyPairParams:
+    """The default size of p's flavour and body mode on `kit` (without one, the dataclass's): the
+    cells xbody_pair(_p)(_self)."""
+    base = XbodyPairParams(w=20.0 if p.flavour == "n" else 40.0, flavour=p.flavour, body=p.body)
+    return dataclasses.replace(base, **(kit.defaults.get("xbody_pair", {}) if kit else {}))
 
 
-def cell_name(p: XbodyPairParams) -> str:
+def cell_name(p: XbodyPairParams, kit=None) -> str:
     """xbody_pair, xbody_pair_self, xbody_pair_p, xbody_pair_p_self at the default sizes;
     otherwise the flavour, the body mode and each changed parameter, as xbody_pair_n_w10_ng4."""
     words = (["p"] if p.flavour == "p" else []) + (["self"] if p.body == "self" else [])
-    if p == default(p):
+    if p == default(p, kit):
         return naming.name("xbody_pair", p, p, words)
     if p.flavour == "n":
         words = ["n"] + words
-    return naming.name("xbody_pair", p, default(p), words)
+    return naming.name("xbody_pair", p, default(p, kit), words)
 
 
-def from_name(name: str) -> XbodyPairParams:
+def from_name(name: str, kit=None) -> XbodyPairParams:
     """The parameters of a cell name that `cell_name` gives; anything else is a ValueError."""
     words = name.split("_")[2:]
     start = XbodyPairParams(flavour="p" if "p" in words else "n", body="self" if "self" in words else "cross")
-    return naming.parse(name, "xbody_pair", default(start), cell_name, ("n", "p", "self"))
+    return naming.parse(name, "xbody_pair", default(start, kit), lambda q: cell_name(q, kit), ("n", "p", "self"))
 
 
 def ports(flavour: str) -> list[str]:
@@ -98,10 +101,11 @@ def _island(ly, kit, p: XbodyPairParams, name: str):
     lands = landings(cell, kit, dev, sources=2)
     s_land, s_up, g_up, d_up = lands["s_up"], lands["s_up2"], lands["g_up"], lands["d_up"]
 
-    # body tap beside the device; a pfet's also runs under its source bar (LU.a)
+    # body tap beside the device; a pfet's also runs under its source bar (LU.a), and so does
+    # an nfet's where its far end is out of the side tap's reach (LU.b, LU.2.1)
     kind = "p" if p.flavour == "n" else "n"
     tap = db.DBox(0.0, dev.s.bottom, TAP_W, dev.activ.top)
-    if p.flavour == "n":
+    if p.flavour == "n" and dev.activ.right < kit.rules.tie_distance - 1.0:
         b = tap_bar(cell, kit, tap, kind)
     else:
         # side tap's contacts a contact space above the lower bar's
@@ -109,9 +113,12 @@ def _island(ly, kit, p: XbodyPairParams, name: str):
         low_m1 = tap_bar(cell, kit, low, kind)
         side = db.DBox(0.0, low.top + kit.rules.cont_space, TAP_W, dev.activ.top)
         b = tap_bar(cell, kit, side, kind)
-        rect(cell, kit, "Activ", db.DBox(0.0, low.top - 0.01, TAP_W, side.bottom + 0.01))
+        joint = rect(cell, kit, "tap", db.DBox(0.0, low.top - 0.01, TAP_W, side.bottom + 0.01))
+        if implant(kit, kind):
+            e = kit.rules.psd_enc_activ
+            rect(cell, kit, implant(kit, kind), joint.enlarged(e, e))
         b = db.DBox(b.left, low_m1.bottom, b.right, b.top)
-        rect(cell, kit, "Metal1", b)
+        rect(cell, kit, "m1", b)
         tap = tap + low
     b_land = db.DBox(b.left, b.bottom, b.right, b.bottom + 0.6)
     drawn = dev.bbox + tap + s_up + g_up
@@ -122,7 +129,7 @@ def _island(ly, kit, p: XbodyPairParams, name: str):
         outer, vdd = well.outer, well.ring_m1
     else:
         outer = drawn.enlarged(NWELL_MARGIN, NWELL_MARGIN)
-        rect(cell, kit, "NWell", outer)
+        rect(cell, kit, "nwell", outer)
         vdd = None
     t = dict(g=dev.g, s=dev.s, d=dev.d, b=b, s_land=s_land, b_land=b_land, s_up=s_up, g_up=g_up, d_up=d_up, outer=outer)
     if vdd is not None:
@@ -130,8 +137,8 @@ def _island(ly, kit, p: XbodyPairParams, name: str):
     return cell, t
 
 
-def _landing(x: float, y: float) -> db.DBox:
-    h_ = TRUNK_W / 2
+def _landing(kit, x: float, y: float) -> db.DBox:
+    h_ = max(TRUNK_W, via_side(kit, "via2")) / 2
     return db.DBox(x - h_, y - h_, x + h_, y + h_)
 
 
@@ -145,14 +152,14 @@ def _cross(top, kit, A: dict, B: dict, y_top: float):
     xs_a, xb_a = A["s_land"].center().x, A["b_land"].center().x
     xs_b, xb_b = B["s_land"].center().x, B["b_land"].center().x
     for box in (A["s_land"], A["b_land"], B["s_land"], B["b_land"]):
-        via_stack(top, kit, box, "Metal1", "Metal2")
+        via_stack(top, kit, box, "m1", "m2")
 
     # S1: top track, down on Metal3 over S2's track, bottom track to the body of M2
-    wire(top, kit, "Metal2", [(xs_a, A["s_land"].center().y), (xs_a, y_a), (CROSS_X, y_a)], TRUNK_W)
-    wire(top, kit, "Metal3", [(CROSS_X, y_a), (CROSS_X, y_low)], TRUNK_W)
-    wire(top, kit, "Metal2", [(CROSS_X, y_low), (xb_b, y_low), (xb_b, B["b_land"].center().y)], TRUNK_W)
+    wire(top, kit, "m2", [(xs_a, A["s_land"].center().y), (xs_a, y_a), (CROSS_X, y_a)], TRUNK_W)
+    wire(top, kit, "m3", [(CROSS_X, y_a), (CROSS_X, y_low)], TRUNK_W)
+    wire(top, kit, "m2", [(CROSS_X, y_low), (xb_b, y_low), (xb_b, B["b_land"].center().y)], TRUNK_W)
     for y in (y_a, y_low):
-        via_stack(top, kit, _landing(CROSS_X, y), "Metal2", "Metal3")
+        via_stack(top, kit, _landing(kit, CROSS_X, y), "m2", "m3")
 
     # S2: middle track, down, bottom track with a Metal3 hop to the body of M1
     hop = y_a - y_low
@@ -160,21 +167,21 @@ def _cross(top, kit, A: dict, B: dict, y_top: float):
     x0 = x1 - hop
     if x0 - CROSS_CLEAR < xb_a:
         raise SizeError("xbody_pair: no room for the Metal3 hop on the bottom track")
-    wire(top, kit, "Metal2", [(xs_b, B["s_land"].center().y), (xs_b, y_b), (-CROSS_X, y_b), (-CROSS_X, y_low), (x1, y_low)], TRUNK_W)
-    wire(top, kit, "Metal3", [(x1, y_low), (x0, y_low)], TRUNK_W)
-    wire(top, kit, "Metal2", [(x0, y_low), (xb_a, y_low), (xb_a, A["b_land"].center().y)], TRUNK_W)
+    wire(top, kit, "m2", [(xs_b, B["s_land"].center().y), (xs_b, y_b), (-CROSS_X, y_b), (-CROSS_X, y_low), (x1, y_low)], TRUNK_W)
+    wire(top, kit, "m3", [(x1, y_low), (x0, y_low)], TRUNK_W)
+    wire(top, kit, "m2", [(x0, y_low), (xb_a, y_low), (xb_a, A["b_land"].center().y)], TRUNK_W)
     for x in (x0, x1):
-        via_stack(top, kit, _landing(x, y_low), "Metal2", "Metal3")
+        via_stack(top, kit, _landing(kit, x, y_low), "m2", "m3")
     return db.DBox(xb_a - TRUNK_W / 2, y_low - TRUNK_W / 2, xb_b + TRUNK_W / 2, y_a + TRUNK_W / 2)
 
 
 def _own(top, kit, A: dict, B: dict, y_hi: float):
     """Each body on its own source, one track a side."""
     for T in (A, B):
-        via_stack(top, kit, T["s_land"], "Metal1", "Metal2")
-        via_stack(top, kit, T["b_land"], "Metal1", "Metal2")
+        via_stack(top, kit, T["s_land"], "m1", "m2")
+        via_stack(top, kit, T["b_land"], "m1", "m2")
         xs, xb = T["s_land"].center().x, T["b_land"].center().x
-        wire(top, kit, "Metal2", [(xs, T["s_land"].center().y), (xs, y_hi), (xb, y_hi), (xb, T["b_land"].center().y)], TRUNK_W)
+        wire(top, kit, "m2", [(xs, T["s_land"].center().y), (xs, y_hi), (xb, y_hi), (xb, T["b_land"].center().y)], TRUNK_W)
     return db.DBox(A["b_land"].left, y_hi - TRUNK_W / 2, B["b_land"].right, y_hi + TRUNK_W / 2)
 
 
@@ -182,12 +189,13 @@ def build(params: XbodyPairParams, kit) -> Part:
     p = params
     require(kit)
     check(p, kit)
-    name = cell_name(p)
+    name = cell_name(p, kit)
     ly, top = tile(name)
     isl, t = _island(ly, kit, p, "island")
 
     # A left of the axis, B its mirror image
-    ax = -ISLAND_GAP[p.flavour] / 2 - t["outer"].right
+    gap = max(ISLAND_GAP[p.flavour], kit.rules.iso_well_space if p.flavour == "n" else kit.rules.nwell_space_diff)
+    ax = -gap / 2 - t["outer"].right
     ta = db.DTrans(ax, 0.0)
     tb = db.DTrans(db.DTrans.M90, -ax, 0.0)
     top.insert(db.DCellInstArray(isl.cell_index(), ta))
@@ -204,7 +212,7 @@ def build(params: XbodyPairParams, kit) -> Part:
     if p.flavour == "n":
         mid = A["ring"].center().y
         vdd = db.DBox(A["ring"].right - 0.3, mid - 0.5, B["ring"].left + 0.3, mid + 0.5)
-        rect(top, kit, "Metal1", vdd)
+        rect(top, kit, "m1", vdd)
 
     # guard ring
     bound = A["outer"] + B["outer"] + tracks
@@ -216,8 +224,8 @@ def build(params: XbodyPairParams, kit) -> Part:
 
     # pins
     for net, box, metal in [
-        ("G1", A["g"], "Metal1"), ("G2", B["g"], "Metal1"), ("S1", A["s"], "Metal1"), ("S2", B["s"], "Metal1"),
-        ("D1", A["d"], "Metal2"), ("D2", B["d"], "Metal2"), ("VDD", vdd, "Metal1"), ("VSS", vss, "Metal1"),
+        ("G1", A["g"], "m1"), ("G2", B["g"], "m1"), ("S1", A["s"], "m1"), ("S2", B["s"], "m1"),
+        ("D1", A["d"], "m2"), ("D2", B["d"], "m2"), ("VDD", vdd, "m1"), ("VSS", vss, "m1"),
     ]:
         if box is not None:
             pin(top, kit, metal, box, net)

@@ -272,7 +272,7 @@ def read_passives(path: str) -> tuple[str, dict[str, list[tuple[float, str]]], d
 def well_junction(gds: str, kit_name: str = KIT) -> tuple[float, float]:
     """Area (um2) and perimeter (um) of one island's p-well, as the kit's LVS derives it."""
     k = get_kit(kit_name)
-    if not {"NWell", "nBuLay"} <= k.layers.keys():
+    if not {"nwell", "dnwell"} <= k.layers.keys():
         raise KitError(f"kit {kit_name}: no nBuLay-isolated p-well")
     if not os.path.isfile(gds):
         raise FileNotFoundError(f"{gds}: no such file")
@@ -290,9 +290,9 @@ def well_junction(gds: str, kit_name: str = KIT) -> tuple[float, float]:
         return db.Region(top.begin_shapes_rec(ly.layer(*k.layers[name]))).merged()
 
     # iso_pwell = nBuLay & holes of NWell, as the kit's LVS derives it
-    nwell = region("NWell")
+    nwell = region("nwell")
     holes = nwell.holes() - nwell
-    islands = [db.Region(p) for p in (region("nBuLay") & holes).merged().each()]
+    islands = [db.Region(p) for p in (region("dnwell") & holes).merged().each()]
     if not islands:
         _fail(gds, "no isolated p-well (nBuLay inside a closed NWell ring)")
     measured = [(r.area() * ly.dbu ** 2, r.perimeter() * ly.dbu) for r in islands]
