@@ -3,7 +3,7 @@
 A Python library of analog layout primitives for designers of sub-GHz impulse-radio receivers for
 sensor nodes. One generator draws each primitive and returns its schematic (an Hdl21 module,
 written as SPICE) and its layout (klayout.db, written as GDS). The primitives are drawn on IHP
-SG13G2 (1.2 V) now and on SKY130 (1.8 V) later. They are the parts of one block that is not built
+SG13G2 (1.2 V), and two of them on SKY130 (1.8 V) so far. They are the parts of one block that is not built
 yet: the fully differential shunt-feedback / common-gate (SFBCG) LNA of "A Sub-mW 960-MHz
 Ultra-Wideband CMOS LNA", with NMOS/PMOS current reuse and cross-coupled back gates, and a
 constant-gm bias cell beside it.
@@ -12,20 +12,33 @@ constant-gm bias cell beside it.
 
 Each primitive draws a clean tile at every size it accepts, or refuses the size with an error
 that names the parameter and the rule. The table gives each primitive's default cell and its
-state on SG13G2.
+state on each kit.
 
-| primitive | default cell | what it is | state |
-|---|---|---|---|
-| `xbody_pair` | `xbody_pair`, `xbody_pair_p` | two nfets (or two pfets), each in its own well (nfets: nBuLay-isolated p-wells), body of M1 on S2 and of M2 on S1; `body="self"` draws the uncoupled twin (`xbody_pair_self`, `xbody_pair_p_self`) | DRC, LVS, extraction, row xbody_boost |
-| `reuse_stack` | `reuse_stack` | the LNA's differential current-reuse core: the pfet pair over the nfet pair, the pfet sources Mbp, the triode feet Mbn, the feedback resistors Rf and MP's gate-bias resistors Rb | DRC, LVS, extraction, row reuse_boost |
-| `cascode_mirror` | `cascode_mirror` | the LNA's bias: a self-biased wide-swing cascoded nfet mirror from IREF into a pfet diode of Mbp's fingers (VBP), and a replica giving VBG | DRC, LVS, extraction, rows mirror_ratio and mirror_mc |
-| `mim_array` | `mim_array` | cap_cmim units in parallel, shield ring to VSS | DRC, LVS, extraction, rows mim_cap and mim_bottom |
-| `guard_ring` | `guard_ring` | a closed p+ (or n+) tap ring with contacts and Metal1, port RING | DRC; LVS stays open (a pending 'tool:' row) |
+| primitive | default cell | what it is | SG13G2 | SKY130 |
+|---|---|---|---|---|
+| `xbody_pair` | `xbody_pair`, `xbody_pair_p` | two nfets (or two pfets), each in its own well (nfets: isolated p-wells over a deep n-well), body of M1 on S2 and of M2 on S1; `body="self"` draws the uncoupled twin (`xbody_pair_self`, `xbody_pair_p_self`) | DRC, LVS, extraction, row xbody_boost | DRC, LVS, extraction, row xbody_boost |
+| `reuse_stack` | `reuse_stack` | the LNA's differential current-reuse core: the pfet pair over the nfet pair, the pfet sources Mbp, the triode feet Mbn, the feedback resistors Rf and MP's gate-bias resistors Rb | DRC, LVS, extraction, row reuse_boost | not drawn yet |
+| `cascode_mirror` | `cascode_mirror` | the LNA's bias: a self-biased wide-swing cascoded nfet mirror from IREF into a pfet diode of Mbp's fingers (VBP), and a replica giving VBG | DRC, LVS, extraction, rows mirror_ratio and mirror_mc | not drawn yet |
+| `mim_array` | `mim_array` | MIM units in parallel, shield ring to VSS | DRC, LVS, extraction, rows mim_cap and mim_bottom | not drawn yet |
+| `guard_ring` | `guard_ring` | a closed p+ (or n+) tap ring with contacts and the first metal, port RING | DRC; LVS stays open (a pending 'tool:' row) | DRC; LVS stays open (a pending 'tool:' row) |
+
+On SG13G2 the devices, the isolated p-wells and the resistors come from the kit's KLayout PCells.
+SKY130's KLayout PCells (libs.tech/klayout/pymacros) are written on gdsfactory, a package the
+project does not use, so on SKY130 the library draws its devices itself in klayout.db from the
+kit's rules: vertical fingers with licon, li1 and mcon on every
+source and drain, a contacted poly bar under npc over the gates, and an isolated p-well of dnwell
+under the p-well with a closed nwell ring over its edge (1.03 um inside, 0.4 um outside) carrying
+an n-tap ring. Magic's device generators were not used, because then one kit's layouts would come
+from Tcl and the other's from Python, and the primitives could no longer share one drawing of
+their own. On SKY130 the default L is the kit's least, 0.15 um, and the benches' branch current is
+0.2 mA.
 
 A fixed list of further sizes (tests/cases/sizes.py) is signed off beside the defaults: every set
-is a cell of `signoff/primitives_ihp.toml`, built by `make` and judged by `signoff run` and by
-`make check-layout`. The datasheet "prism-tile primitives on IHP SG13G2" (doc/) gives each
-primitive's ports, parameters, the range the size list covers and the measured figures. Everything
+is a cell of `signoff/primitives_ihp.toml`, and its SKY130 sets (the same sets with L raised to
+0.15 um, less those the kit refuses by name) are cells of `signoff/primitives_sky130.toml`. Both
+are built by `make` and judged by `signoff run` and by `make check-layout`. The datasheets "Layout
+primitives on IHP SG13G2" and "Layout primitives on SKY130" (doc/) give each primitive's ports,
+parameters, the range the size list covers and the measured figures. Everything
 not built or not met yet is listed in `signoff/pending`.
 
 ## 2. Cell names
@@ -44,7 +57,7 @@ The following table lists what the project runs and where it comes from.
 | tool | use | from |
 |---|---|---|
 | Python 3.11 with `venv` | the library; the Makefile makes `.venv` with the pinned packages of `pyproject.toml` (Hdl21 7.0 with its IHP package, the klayout 0.30.8 wheel, psutil for the kit's PCell loader, pytest) | the machine, PyPI |
-| process kits | `ihp-sg13g2` now, `sky130A` later, under `$PDK_ROOT` | the machine |
+| process kits | `ihp-sg13g2` and `sky130A` under `$PDK_ROOT` | the machine |
 | ngspice 45, Magic, netgen, KLayout | run by `signoff` | the machine |
 | `signoff` | the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list | the machine |
 
@@ -71,12 +84,14 @@ and every nfet whose body is not VSS in the schematic lies in an isolated p-well
     make              # makes .venv, then every netlist and layout that a signoff config lists
     make test         # pytest, the build, `make check-layout`, `signoff run` on every config,
                       # then prints signoff/pending
-    make datasheet    # doc/primitives_sg13g2.md from the last `signoff run` of primitives_ihp
+    make datasheet    # doc/primitives_sg13g2.md and doc/primitives_sky130.md from the last
+                      # `signoff run` of primitives_ihp and of primitives_sky130
 
 `make test` fails when any of its parts fails. One cell at a size:
 
     .venv/bin/prism-tile build xbody_pair --kit ihp-sg13g2 --param w=10 --param ng=4
     .venv/bin/prism-tile check-layout xbody_pair_n_w10_ng4 --kit ihp-sg13g2
+    .venv/bin/prism-tile build xbody_pair --kit sky130 --out build/sky130
 
 `prism-tile build` writes both views or neither. Every subcommand exits 1 when a check finds a
 fault, 2 on a wrong command line, 3 when the kit is unknown or refuses the size, 4 when an input is
@@ -97,7 +112,7 @@ write_part(part, "build")  # build/netlist/xbody_pair_n_w10_ng4.spice and build/
 
 `signoff sim` runs a bench of a config on its cells. A config of one's own lists the new cell and a
 copy of the bench that instantiates it; from the project's root, after `make` (the bench takes its
-bias from `build/bench/lna_bias.param`):
+bias from the kit's `lna_bias.param`, which the config includes):
 
 ```sh
 sed 's/ xbody_pair$/ xbody_pair_n_w10_ng4/' benches/xbody_pair/xbody.sp > my_xbody.sp
@@ -107,6 +122,8 @@ include = "signoff/primitives_ihp.limits.toml"
 cells = ["xbody_pair_n_w10_ng4"]
 layout = "build/gds/{cell}.gds"
 schematic = "build/netlist/{cell}.spice"
+[spice]
+include = ["build/bench/lna_bias.param"]
 [[bench]]
 name = "xbody"
 deck = "my_xbody.sp"
@@ -121,14 +138,16 @@ is not a sign-off.
 
 - `src/prism_tile/kits/`: the only place that knows a kit (layers, rules named after the kit's
   rules, devices, supply). `kit("nokit")` is an error that lists the known kits.
-- `src/prism_tile/draw/`: MOS devices (the kit's PCells on SG13G2), taps, isolated p-wells, via
-  stacks, resistors, pin labels, and the naming of a tile's cells.
+- `src/prism_tile/draw/`: MOS devices (the kit's PCells on SG13G2, the library's own drawing on
+  SKY130), taps, isolated p-wells, via stacks, resistors, pin labels, and the naming of a tile's
+  cells. It names layers by role (diff, tap, poly, cont, li, m1 ...), which each kit maps to its own.
 - `src/prism_tile/primitives/`: one file a primitive, one params dataclass, one `build(params, kit)`.
 - `src/prism_tile/checks/`: the project's layout check and the guard ring's stand-in for LVS.
 - `src/prism_tile/views/`: the datasheet generator.
 - `benches/<cell>/*.sp`: plain ngspice decks that signoff runs at every corner after extraction;
-  they take their sizes and currents from `build/bench/lna_bias.param`, which `make` writes from
-  the generators.
+  they take their sizes and currents from `build/bench/lna_bias.param` (SKY130:
+  `build/sky130/bench/lna_bias.param`), which `make` writes from the generators and each config
+  includes.
 - `signoff/`: the configs (`NAME.toml`), the copies of the locked limits and the pending list.
 - `tests/`: pytest; `tests/cases/` holds the size list and the layouts drawn at test time;
   `tests/faults/` holds deliberate test bugs as patches.
