@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# test_layout_rules_sky130.py
+# tests/test_layout_rules_sky130.py
 # check-layout on SKY130: rings, p-wells, fingers
 # ------------------------------------------------------------------------------------------------
 import os
@@ -13,6 +13,7 @@ from cases import layout_cases as lc
 from conftest import ROOT
 from prism_tile.checks import layout_rules
 from prism_tile.checks.layout_rules import InputError
+from test_layout_rules import edit, found, ring_findings
 
 KIT   = "sky130"
 K     = lc.SKY130
@@ -24,22 +25,6 @@ BUILD = 300  # s, time-out of one cell's build
 def run(paths, cell):
     gds, spice = paths
     return layout_rules.check(gds, spice, cell, KIT)
-
-
-def ring_findings(v) -> list[str]:
-    return [f for f in v.findings if f.startswith("guard ring missing")]
-
-
-def found(v, device: str) -> str:
-    (line,) = [f for f in v.found if f.startswith(device + " ")]
-    return line
-
-
-def edit(path: str, old: str, new: str):
-    text = open(path).read()
-    assert old in text
-    with open(path, "w") as f:
-        f.write(text.replace(old, new))
 
 
 def edit_layout(gds: str, change):
