@@ -79,7 +79,7 @@ doc/primitives_sg13g2.md: build/signoff/primitives_ihp/report.json doc/passives_
 build/signoff/primitives_sky130/report.json: $(SKY130_VIEWS) build/sky130/bench/lna_bias.param signoff/primitives_sky130.toml benches/xbody_pair/xbody.sp
 	signoff run signoff/primitives_sky130.toml
 
-doc/primitives_sky130.md: build/signoff/primitives_sky130/report.json $(SRC) .venv/done
+doc/primitives_sky130.md: build/signoff/primitives_sky130/report.json benches/xbody_pair/well_junction_sky130.sp $(SRC) .venv/done
 	$(TILE) datasheet signoff/primitives_sky130.toml --kit sky130 > $@
 
 datasheet: doc/primitives_sg13g2.md doc/primitives_sky130.md

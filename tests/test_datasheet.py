@@ -2,15 +2,18 @@
 # tests/test_datasheet.py
 # Datasheet generator on small sign-off runs
 # ------------------------------------------------------------------------------------------------
+import json
 import os
+import re
 import shutil
 import subprocess
 
+import klayout.db as db
 import pytest
 
 from conftest import ROOT
 from prism_tile.checks.layout_rules import InputError
-from prism_tile.kits import KitError
+from prism_tile.kits import KitError, kit
 from prism_tile.views import datasheet, passives
 from test_well_junction import draw_islands
 
@@ -354,3 +357,340 @@ def test_vbg_least_and_greatest_in_the_other_order(case):
     vbg = [ln for ln in lines if ln.startswith("mirror.vbg_v,")]
     path.write_text("\n".join([ln for ln in lines if not ln.startswith("mirror.vbg_v,")] + vbg[::-1]) + "\n")
     assert "it spans 0.203 V at ss_lv_cold_res_bcs to 0.252 V at ff_lv_hot_res_wcs" in render(case)
+
+
+# ------------------------------------------------------------------------------------------------
+# SKY130
+
+CASES_130  = os.path.join(CASES, "sky130")
+CONFIG_130 = "signoff/mini130.toml"
+RUN_130    = "build/signoff/mini130"
+KIT_130    = "sky130"
+DECK_130   = os.path.join(ROOT, "benches", "xbody_pair", "well_junction_sky130.sp")
+PDK        = os.environ.get("PDK_ROOT", "/nonexistent")
+PW2DN      = os.path.join(PDK, datasheet.PW2DN_MODEL)
+PW2DN_TT   = os.path.join(PDK, datasheet.PW2DN_TT)
+ISLAND     = (0.0, 7.0, 4.5)  # um: x, w, h of each island's p-well
+
+
+def draw_islands_130(path: str, islands: list[tuple[float, float, float]]) -> str:
+    """Each (x, w, h): a w x h um p-well at x, in a closed nwell ring over the dnwell's edge."""
+    layers = kit(KIT_130).layers
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("top")
+    nwell, dnwell = ly.layer(*layers["nwell"]), ly.layer(*layers["dnwell"])
+    for x, w, h in islands:
+        inner = db.DBox(x, 0, x + w, h)
+        top.shapes(dnwell).insert(inner.enlarged(1.03, 1.03))
+        top.shapes(nwell).insert(db.Region(inner.enlarged(1.43, 1.43).to_itype(ly.dbu)) - db.Region(inner.to_itype(ly.dbu)))
+    ly.write(path)
+    return path
+
+
+def case_130(root):
+    for folder in ("signoff", "benches/xbody_pair", f"{RUN_130}/spec", "build/sky130/gds"):
+        (root / folder).mkdir(parents=True)
+    shutil.copy(os.path.join(CASES_130, "mini130.toml"), root / "signoff")
+    shutil.copy(os.path.join(CASES_130, "mini130.limits.toml"), root / "signoff")
+    shutil.copy(os.path.join(CASES, "decks", "xbody.sp"), root / "benches")
+    shutil.copy(DECK_130, root / "benches" / "xbody_pair")
+    shutil.copy(os.path.join(CASES_130, "values.csv"), root / RUN_130 / "spec")
+    shutil.copy(os.path.join(CASES_130, "report.json"), root / RUN_130)
+    x, w, h = ISLAND
+    draw_islands_130(str(root / "build" / "sky130" / "gds" / "xbody_pair.gds"), [ISLAND, (x + 12.0, w, h)])
+    return root
+
+
+@pytest.fixture
+def case130(tmp_path, monkeypatch):
+    """A SKY130 project root with the case's config, limits, deck, run and layout."""
+    monkeypatch.setattr(datasheet, "commit", lambda root: "abc1234")
+    return case_130(tmp_path / "root")
+
+
+@pytest.fixture(scope="module")
+def sheet130(tmp_path_factory):
+    """The SKY130 case's sheet, rendered once: each render runs the kit's junction deck."""
+    saved, datasheet.commit = datasheet.commit, lambda root: "abc1234"
+    try:
+        return datasheet.render(CONFIG_130, KIT_130, str(case_130(tmp_path_factory.mktemp("sky130") / "root")))
+    finally:
+        datasheet.commit = saved
+
+
+def render_130(root) -> str:
+    return datasheet.render(CONFIG_130, KIT_130, str(root))
+
+
+def pw2dn_by_hand() -> dict:
+    """The pw2dn card's capacitance terms at tt, read here apart from the product's reader."""
+    text, corner = open(PW2DN).read(), open(PW2DN_TT).read()
+
+    def number(key):
+        return float(re.search(rf"(?m)^\+\s*{key}\s*=\s*'?([-+0-9.eE]+)", text).group(1))
+
+    def mult(kind):
+        return float(re.search(rf"diode_pw2dn__{kind}_mult\s*=\s*([-+0-9.eE]+)", corner).group(1))
+
+    return {"cj": number("cj") * 1e-12 * mult("ajunction"), "cjsw": number("cjsw") * 1e-6 * mult("pjunction"),
+            "mj": number("mj"), "mjsw": number("mjsw"), "vj": number("pb"), "php": number("php")}
+
+
+def pw2dn_cap_ff(card: dict, area: float, perimeter: float, vr: float) -> float:
+    bottom = card["cj"] * area / (1 + vr / card["vj"]) ** card["mj"]
+    side = card["cjsw"] * perimeter / (1 + vr / card["php"]) ** card["mjsw"]
+    return (bottom + side) * 1e15
+
+
+def figure_row(text: str, figure: str) -> list[str]:
+    for line in text.splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if line.startswith("|") and cells[0] == figure:
+            return cells
+    raise AssertionError(f"no line for {figure}")
+
+
+def test_sky130_sheet_renders(sheet130):
+    text = sheet130
+    first = text.splitlines()[0]
+    assert "mini130" in first and "abc1234" in first and "do not edit" in first
+    assert "# Layout primitives on SKY130" in text
+    assert "## 2. xbody_pair" in text and "## 3. guard_ring" in text and "## 4." not in text
+    for primitive in ("reuse_stack", "cascode_mirror", "mim_array"):
+        assert f". {primitive}" not in text
+    assert ("The library's reuse_stack, cascode_mirror and mim_array are not drawn on SKY130 yet, so the rows of "
+            "their benches, reuse_boost and mim_cap, are open in the pending list of run 1, and the stretch row "
+            "mim_bottom is not measured.") in text
+    assert "two runs" in text and "| run 2 | the junction deck at tt on build/sky130/gds/xbody_pair.gds |" in text
+    assert "passive" not in text and "run 3" not in text
+
+
+def test_sky130_sheet_speaks_the_kit(sheet130):
+    text = sheet130
+    for word in ("nBuLay", "NWell", "isolbox", "Metal1", "TopMetal1"):
+        assert word not in text
+    assert "with dnwell under the p-well, a closed nwell ring over the dnwell's edge and an n-tap ring" in text
+    assert "| VDD | the n-tap rings, and through them the nwell rings and dnwell, of the two isolated p-wells (only with flavour = n) |" in text
+    assert "| RING | the ring's met1 |" in text
+    assert "contacted through li1 to met1 all round" in text
+    assert "| l | um | 0.15 | 0.15 |" in text
+    assert "On SKY130 the defaults take l = 0.15 um, where XbodyPairParams itself has 0.13 um." in text
+
+
+def test_sky130_characteristics(sheet130):
+    cells = table_row(sheet130, "xbody_boost")
+    assert cells[2] == "17.2 %"
+    assert cells[3] == "14.1 % at ff_hv_hot"
+    assert cells[4] == "9.1 % (met)"
+
+
+def test_sky130_junction_against_hand_calculation(sheet130):
+    _, w, h = ISLAND
+    assert figure_row(sheet130, "p-well area A")[1] == f"{w * h:g} um2"
+    assert figure_row(sheet130, "p-well perimeter P")[1] == f"{2 * (w + h):g} um"
+    assert "body at 0 V, ring at 1.8 V, reverse bias 1.8 V, tt, 27 C" in sheet130
+    mine = pw2dn_cap_ff(pw2dn_by_hand(), w * h, 2 * (w + h), 1.8)
+    deck = float(figure_row(sheet130, "junction capacitance")[1].split()[0])
+    hand = float(figure_row(sheet130, "junction capacitance, by hand")[1].split()[0])
+    assert deck == pytest.approx(mine, rel=1e-3) and hand == pytest.approx(mine, rel=1e-3)
+    # area and perimeter swapped fall outside the tolerance (on pw2dn, 0.38 fF/um2 and 0.36 fF/um are close)
+    assert abs(pw2dn_cap_ff(pw2dn_by_hand(), 2 * (w + h), w * h, 1.8) / mine - 1) > 5e-3
+    assert figure_row(sheet130, "junction capacitance in Magic's extraction")[1] == f"{0.12 * w * h:.4g} fF"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: on pw2dn CJ (0.38 fF/um2) and CJSW (0.36 fF/um) are so close "
+                   "that area and perimeter swapped move the island's capacitance by 1.1 %, not the 5 % first asked")
+def test_sky130_junction_swap_moves_five_percent(sheet130):
+    _, w, h = ISLAND
+    mine = pw2dn_cap_ff(pw2dn_by_hand(), w * h, 2 * (w + h), 1.8)
+    assert abs(pw2dn_cap_ff(pw2dn_by_hand(), 2 * (w + h), w * h, 1.8) / mine - 1) > 5e-2
+
+
+def test_sky130_deck_shifts_from_27_C_not_the_cards_tref(tmp_path):
+    card = datasheet.pw2dn_card(PW2DN, PW2DN_TT)
+    assert card["tref"] == 30
+    values = datasheet.run_junction(DECK_130, 31.5, 23.0, 1.8, 125)
+    assert values["well_cap_ff"] == pytest.approx(datasheet.hand_cap_ff(card, 31.5, 23.0, 1.8, 125), rel=1e-4)
+    from_tref = datasheet.hand_cap_ff(card | {"tnom": 30}, 31.5, 23.0, 1.8, 125)
+    assert abs(values["well_cap_ff"] / from_tref - 1) > 1e-3
+
+
+def test_product_pw2dn_card_agrees():
+    card, mine = datasheet.pw2dn_card(PW2DN, PW2DN_TT), pw2dn_by_hand()
+    for key in mine:
+        assert card[key] == pytest.approx(mine[key], rel=1e-9), key
+    assert datasheet.hand_cap_ff(card, 38.3227, 25.04, 1.8) == pytest.approx(pw2dn_cap_ff(mine, 38.3227, 25.04, 1.8), rel=1e-9)
+
+
+def test_hand_calculation_off_nominal_without_temperature_terms_fails():
+    card = datasheet.junction_card(os.path.join(PDK, datasheet.DIODES))
+    with pytest.raises(ValueError, match="no hand calculation at 125 C"):
+        datasheet.hand_cap_ff(card, 41.79, 26.34, 1.14, 125)
+
+
+# ------------------------------------------------------------------------------------------------
+# SKY130 inputs that must fail
+
+def test_sky130_missing_values_fail(case130):
+    os.remove(case130 / RUN_130 / "spec" / "values.csv")
+    with pytest.raises(OSError, match="values.csv"):
+        render_130(case130)
+
+
+def test_sky130_missing_report_fails(case130):
+    os.remove(case130 / RUN_130 / "report.json")
+    with pytest.raises(OSError, match="report.json"):
+        render_130(case130)
+
+
+def test_sky130_missing_run_fails(case130):
+    shutil.rmtree(case130 / RUN_130)
+    with pytest.raises(OSError, match="mini130"):
+        render_130(case130)
+
+
+def test_sky130_measured_row_without_values_fails(case130):
+    path = case130 / RUN_130 / "spec" / "values.csv"
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(InputError, match="values.csv: no value of row xbody_boost"):
+        render_130(case130)
+
+
+def test_sky130_open_row_whose_bench_the_config_holds_fails(case130):
+    path = case130 / RUN_130 / "spec" / "values.csv"
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    report = case130 / RUN_130 / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["spec"]["items"][0]["pending"] = "not measured yet"
+    report.write_text(json.dumps(data))
+    with pytest.raises(InputError, match="no value of row xbody_boost, whose bench xbody the config holds"):
+        render_130(case130)
+
+
+def test_sky130_row_not_open_in_the_run_fails(case130):
+    report = case130 / RUN_130 / "report.json"
+    data = json.loads(report.read_text())
+    del data["checks"]["spec"]["items"][1]["pending"]
+    report.write_text(json.dumps(data))
+    with pytest.raises(InputError, match="values.csv: no value of row reuse_boost"):
+        render_130(case130)
+
+
+def test_sky130_report_without_its_spec_section_fails(case130):
+    report = case130 / RUN_130 / "report.json"
+    data = json.loads(report.read_text())
+    del data["checks"]
+    report.write_text(json.dumps(data))
+    with pytest.raises(InputError, match="no value of row reuse_boost"):
+        render_130(case130)
+
+
+def test_sky130_stretch_row_not_noted_fails(case130):
+    report = case130 / RUN_130 / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["spec"]["notes"] = []
+    report.write_text(json.dumps(data))
+    with pytest.raises(InputError, match="no value of row mim_bottom"):
+        render_130(case130)
+
+
+@pytest.mark.parametrize("wrong", ["ihp-sg13g2", "nokit"])
+def test_sky130_limits_of_another_kit_fail(case130, wrong):
+    path = case130 / "signoff" / "mini130.limits.toml"
+    path.write_text(path.read_text().replace('kit = "sky130"', f'kit = "{wrong}"'))
+    with pytest.raises(InputError, match=f"mini130.limits.toml: kit '{wrong}', not sky130"):
+        render_130(case130)
+
+
+def test_sky130_config_rendered_as_another_kit_fails(case130):
+    with pytest.raises(InputError, match="kit 'sky130', not ihp-sg13g2"):
+        datasheet.render(CONFIG_130, "ihp-sg13g2", str(case130))
+
+
+def test_sky130_cell_of_an_undrawn_primitive_fails(case130):
+    path = case130 / "signoff" / "mini130.toml"
+    path.write_text(path.read_text().replace('"guard_ring"]', '"guard_ring", "reuse_stack"]'))
+    with pytest.raises(InputError, match="reuse_stack, which is not drawn on SKY130"):
+        render_130(case130)
+
+
+def test_sky130_missing_layout_fails(case130):
+    os.remove(case130 / "build" / "sky130" / "gds" / "xbody_pair.gds")
+    with pytest.raises(OSError, match="xbody_pair.gds"):
+        render_130(case130)
+
+
+def test_sky130_missing_junction_deck_fails(case130):
+    os.remove(case130 / "benches" / "xbody_pair" / "well_junction_sky130.sp")
+    with pytest.raises(OSError, match="well_junction_sky130.sp"):
+        render_130(case130)
+
+
+def test_sky130_unknown_kit_fails(case130):
+    with pytest.raises(KitError):
+        datasheet.render(CONFIG_130, "nokit", str(case130))
+
+
+@pytest.mark.parametrize("key", ["cjsw", "mj", "pb", "tref"])
+def test_pw2dn_card_without_a_parameter_fails(tmp_path, key):
+    model = tmp_path / "pw2dn.model.spice"
+    model.write_text(re.sub(rf"(?m)^\+ {key} = .*\n", "", open(PW2DN).read()))
+    with pytest.raises(InputError, match=f"lacks {key}"):
+        datasheet.pw2dn_card(str(model), PW2DN_TT)
+
+
+def test_pw2dn_card_without_its_multiplier_fails(tmp_path):
+    corner = tmp_path / "nonfet.spice"
+    corner.write_text(re.sub(r"(?m)^.*diode_pw2dn__ajunction_mult.*\n", "", open(PW2DN_TT).read()))
+    with pytest.raises(InputError, match="no parameter sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult"):
+        datasheet.pw2dn_card(PW2DN, str(corner))
+
+
+def test_pw2dn_card_missing_fails(tmp_path):
+    with pytest.raises(OSError, match="none.spice"):
+        datasheet.pw2dn_card(str(tmp_path / "none.spice"), PW2DN_TT)
+
+
+TECH = """tech
+ format 35
+end
+
+extract
+ style ngspice variants (),(hrhc)
+variants (hrhc)
+defaultoverlap     pwell well dnwell dwell 150
+variants {variants}
+defaultoverlap     pwell well dnwell dwell {value}
+end
+"""
+
+
+def test_magic_area_cap_of_the_default_extraction(tmp_path):
+    tech = tmp_path / "kit.tech"
+    tech.write_text(TECH.format(variants="(),(orig)", value="120"))
+    assert datasheet.magic_area_cap(str(tech)) == pytest.approx(0.12)
+    assert datasheet.magic_area_cap(os.path.join(PDK, datasheet.MAGIC_TECH)) == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("variants, value, says", [("(orig)", "120", "no p-well to dnwell overlap"),
+                                                   ("(),(orig)", "many", "no number")])
+def test_magic_area_cap_missing_or_garbled_fails(tmp_path, variants, value, says):
+    tech = tmp_path / "kit.tech"
+    tech.write_text(TECH.format(variants=variants, value=value))
+    with pytest.raises(InputError, match=says):
+        datasheet.magic_area_cap(str(tech))
+
+
+# ------------------------------------------------------------------------------------------------
+# deck against hand calculation, either kit
+
+@pytest.mark.parametrize("factor, agrees", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_deck_and_hand_calculation_must_agree(case, monkeypatch, factor, agrees):
+    hand = datasheet.hand_cap_ff
+    monkeypatch.setattr(datasheet, "hand_cap_ff", lambda *a, **k: hand(*a, **k) / factor)
+    if agrees:
+        render(case)
+    else:
+        with pytest.raises(InputError, match="differ by more than 1%"):
+            render(case)

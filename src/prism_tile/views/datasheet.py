@@ -11,6 +11,7 @@ import re
 import subprocess
 import tempfile
 import tomllib
+from typing import Callable
 
 import klayout.db as db
 
@@ -28,14 +29,26 @@ CARD         = "dincaparea_mod"  # the p-well junction's capacitance in the kit'
 CARD_KEYS    = ("cj", "cjsw", "mj", "mjsw", "vj", "php")
 TIMEOUT      = 60  # s, one ngspice run
 
+# SKY130 junction card, its tt multipliers, Magic's rules
+JUNCTION_130 = "benches/xbody_pair/well_junction_sky130.sp"
+PW2DN        = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+PW2DN_MODEL  = f"sky130A/libs.tech/ngspice/parasitics/{PW2DN}.model.spice"
+PW2DN_TT     = "sky130A/libs.tech/ngspice/corners/tt/nonfet.spice"
+PW2DN_KEYS   = ("cj", "cjsw", "mj", "mjsw", "pb", "php", "tlevc", "cta", "ctp", "tpb", "tphp", "tref")
+MAGIC_TECH   = "sky130A/libs.tech/magic/sky130A.tech"
+
+NOMINAL_C = 27    # C, ngspice's nominal temperature, where it takes a card's values unshifted
+AGREE     = 0.01  # deck against hand calculation, relative
+
+WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
+
 DESCRIPTIONS = {
     "xbody_pair": (
         "Two MOS devices of equal size, M1 and M2, each in a well of its own, with their bodies cross-coupled so "
         "that the body of M1 is tied to the source S2 of M2 and the body of M2 to S1. The nfet flavour puts each "
-        "device in an isolated p-well (the kit's isolbox, with nBuLay under the p-well and an NWell ring round it "
-        "tied to VDD), and the pfet flavour puts each in an n-well of its own. With `body` = self each body sits "
-        "on its own source, which gives the uncoupled twin, and a guard ring to VSS surrounds the pair unless "
-        "`ring` is off."
+        "device in an isolated p-well ({isolation}), and the pfet flavour puts each in an n-well of its own. With "
+        "`body` = self each body sits on its own source, which gives the uncoupled twin, and a guard ring to VSS "
+        "surrounds the pair unless `ring` is off."
     ),
     "reuse_stack": (
         "The differential current-reuse core of the SFBCG LNA, with one branch for A and one for B. In each "
@@ -53,13 +66,13 @@ DESCRIPTIONS = {
         "of MP, and the rppd resistor RBIAS above the mirror's input sets the cascodes' gate bias."
     ),
     "mim_array": (
-        "Unit MIM capacitors (the kit's cap_cmim of `unit` by `unit` um, between Metal5 and TopMetal1) in a grid "
-        "of `rows` by `cols`, all in parallel. Neighbouring units are joined by bridges on Metal5 for the bottom "
-        "plates and on TopMetal1 for the top plates, and a p+ guard ring tied to VSS shields the array unless "
+        "Unit MIM capacitors (the kit's cap_cmim of `unit` by `unit` um, between {m5} and {tm1}) in a grid "
+        "of `rows` by `cols`, all in parallel. Neighbouring units are joined by bridges on {m5} for the bottom "
+        "plates and on {tm1} for the top plates, and a p+ guard ring tied to VSS shields the array unless "
         "`ring` is off."
     ),
     "guard_ring": (
-        "A closed ring of tap diffusion `width` um wide, contacted to Metal1 all round, with a clear space of "
+        "A closed ring of tap diffusion `width` um wide, {contact} all round, with a clear space of "
         "`inner_w` by `inner_h` um inside it. With `kind` = p it is p+ in the substrate (to VSS), and with "
         "`kind` = n it is n+ in an n-well (to VDD). Every transistor primitive draws one round itself unless its "
         "`ring` parameter is off."
@@ -74,7 +87,7 @@ PORTS = {
         "G2": "gate of M2",
         "S1": "source of M1, and with body = cross the body of M2",
         "S2": "source of M2, and with body = cross the body of M1",
-        "VDD": "the NWell rings and nBuLay of the two isolated p-wells",
+        "VDD": "{well_tie} of the two isolated p-wells",
         "VSS": "the guard ring and the substrate",
     },
     "reuse_stack": {
@@ -90,7 +103,7 @@ PORTS = {
         "OUT_B": "output of branch B, the drains of MP and MN",
         "VBP": "gate of both Mbp devices",
         "VBG": "DC bias of both pfet gates",
-        "VDD": "supply of the Mbp sources, the feet's gates and the isolated p-wells' NWell rings",
+        "VDD": "supply of the Mbp sources, the feet's gates and the isolated p-wells' {nwell} rings",
         "VSS": "ground of the feet's sources, the resistors' substrate and the guard ring",
     },
     "cascode_mirror": {
@@ -101,13 +114,82 @@ PORTS = {
         "VSS": "ground and the guard ring",
     },
     "mim_array": {
-        "TOP": "top plates (TopMetal1)",
-        "BOT": "bottom plates (Metal5), which carry the bottom-plate capacitance to the substrate",
+        "TOP": "top plates ({tm1})",
+        "BOT": "bottom plates ({m5}), which carry the bottom-plate capacitance to the substrate",
         "VSS": "the shield ring",
     },
     "guard_ring": {
-        "RING": "the ring's Metal1",
+        "RING": "the ring's {m1}",
     },
+}
+
+# layer roles that the phrases name
+ROLES = ("nwell", "dnwell", "li", "m1", "m5", "tm1")
+
+
+@dataclasses.dataclass(frozen=True)
+class Sheet:
+    """What one kit's datasheet reads and says; phrases take the kit's layer names."""
+
+    title: str
+    primitives: tuple          # drawn on the kit
+    junction: str              # the junction deck
+    card: Callable             # PDK_ROOT -> the junction card
+    passives: str = None       # the passive crossings' report
+    cap_corners: str = None    # the kit's cap corner library, under PDK_ROOT
+    magic_tech: str = None     # Magic's rules under PDK_ROOT, where they hold a p-well area term
+    isolation: str = ""        # how an nfet's p-well is isolated
+    well_tie: str = ""         # what VDD ties
+    contact: str = ""          # how a tap ring reaches the first metal
+    body_net: str = ""         # what the body net is in the kit's LNA
+    extraction: str = ""       # what Magic's extraction keeps of the junction
+    well_measure: str = ""     # how the island is measured
+    bias: str = ""             # whose bias the junction deck takes
+    diode: str = ""            # the deck's device
+    card_note: str = ""        # closing sentences of the junction section
+
+
+SHEETS = {
+    "ihp-sg13g2": Sheet(
+        title="IHP SG13G2",
+        primitives=PRIMITIVES,
+        junction=JUNCTION,
+        card=lambda pdk: junction_card(os.path.join(pdk, DIODES)),
+        passives=PASSIVES_CSV,
+        cap_corners=CAP_CORNERS,
+        isolation="the kit's isolbox, with {dnwell} under the p-well and an {nwell} ring round it tied to VDD",
+        well_tie="the {nwell} rings and {dnwell}",
+        contact="contacted to {m1}",
+        body_net=", an input node of the LNA,",
+        extraction=", and Magic's extraction leaves that junction out.",
+        well_measure="as the kit's LVS derives the isolated p-well ({dnwell} inside the hole of the {nwell} ring)",
+        bias="the LNA's bias",
+        diode="the kit's isolbox diode",
+        card_note="The kit's isolbox takes {offset} um off the perimeter of its sidewall term, and the hand "
+                  "calculation does the same.",
+    ),
+    "sky130": Sheet(
+        title="SKY130",
+        primitives=("xbody_pair", "guard_ring"),
+        junction=JUNCTION_130,
+        card=lambda pdk: pw2dn_card(os.path.join(pdk, PW2DN_MODEL), os.path.join(pdk, PW2DN_TT)),
+        magic_tech=MAGIC_TECH,
+        isolation="the library's own drawing, with {dnwell} under the p-well, a closed {nwell} ring over the "
+                  "{dnwell}'s edge and an n-tap ring in that ring tied to VDD",
+        well_tie="the n-tap rings, and through them the {nwell} rings and {dnwell},",
+        contact="contacted through {li} to {m1}",
+        extraction=". Magic's extraction keeps only a fixed area term of that junction, without its sidewall and "
+                   "without its fall with reverse bias.",
+        well_measure="as the p-well inside the hole of the {nwell} ring over {dnwell}",
+        bias="the xbody bench's bias",
+        diode="the kit's pw2dn diode",
+        card_note="The deck's diode is the kit's p-well to deep n-well card, pw2dn, and not pw2nd, whose cards "
+                  "model n+ diffusion in a p-well. The card's cj and cjsw carry factors of 1e-12 and 1e-6, so that "
+                  "its area and pj are in um2 and um. Its pb is VJ above, and CJ and CJSW above are the card's values times the tt "
+                  "corner's multipliers {area_mult} and {perimeter_mult}. ngspice reads no tref from the card, which "
+                  "names {tref} C. It takes the card's values at its nominal {nominal} C and shifts them from there "
+                  "by the card's temperature terms, and the hand calculation does the same.",
+    ),
 }
 
 
@@ -270,10 +352,10 @@ def read_passives(path: str) -> tuple[str, dict[str, list[tuple[float, str]]], d
 # the isolated p-well's junction
 
 def well_junction(gds: str, kit_name: str = KIT) -> tuple[float, float]:
-    """Area (um2) and perimeter (um) of one island's p-well, as the kit's LVS derives it."""
+    """Area (um2) and perimeter (um) of one island's p-well, the deep n-well inside a closed n-well ring's hole."""
     k = get_kit(kit_name)
     if not {"nwell", "dnwell"} <= k.layers.keys():
-        raise KitError(f"kit {kit_name}: no nBuLay-isolated p-well")
+        raise KitError(f"kit {kit_name}: no {k.name_of('dnwell')}-isolated p-well")
     if not os.path.isfile(gds):
         raise FileNotFoundError(f"{gds}: no such file")
     ly = db.Layout()
@@ -289,12 +371,12 @@ def well_junction(gds: str, kit_name: str = KIT) -> tuple[float, float]:
     def region(name):
         return db.Region(top.begin_shapes_rec(ly.layer(*k.layers[name]))).merged()
 
-    # iso_pwell = nBuLay & holes of NWell, as the kit's LVS derives it
+    # iso_pwell = nBuLay & holes of NWell, as SG13G2's LVS derives it
     nwell = region("nwell")
     holes = nwell.holes() - nwell
     islands = [db.Region(p) for p in (region("dnwell") & holes).merged().each()]
     if not islands:
-        _fail(gds, "no isolated p-well (nBuLay inside a closed NWell ring)")
+        _fail(gds, f"no isolated p-well ({k.name_of('dnwell')} inside a closed {k.name_of('nwell')} ring)")
     measured = [(r.area() * ly.dbu ** 2, r.perimeter() * ly.dbu) for r in islands]
     area, perimeter = measured[0]
     for a, p in measured[1:]:
@@ -329,13 +411,94 @@ def junction_card(path: str) -> dict:
     if not use:
         _fail(path, f"the instance of {CARD} is not 'area=mf*aws pj=mf*pws-N'")
     values["perimeter_offset"] = float(use.group(1))
+    values["name"] = CARD
     return values
 
 
-def hand_cap_ff(card: dict, area_um2: float, perimeter_um: float, reverse_v: float) -> float:
-    """C = CJ A / (1 + VR/VJ)^MJ + CJSW P / (1 + VR/PHP)^MJSW, in fF."""
-    bottom = card["cj"] * area_um2 / (1 + reverse_v / card["vj"]) ** card["mj"]
-    side = card["cjsw"] * (perimeter_um - card["perimeter_offset"]) / (1 + reverse_v / card["php"]) ** card["mjsw"]
+def pw2dn_card(model: str, corner: str) -> dict:
+    """SKY130's p-well to deep n-well card, its cj and cjsw times the corner's multipliers, per um2 and um."""
+    try:
+        with open(model) as f:
+            text = f.read()
+        with open(corner) as f:
+            corner_text = f.read()
+    except OSError as e:
+        raise OSError(f"{e.filename}: {e.strerror or e}") from None
+    block = re.search(rf"(?im)^\.model\s+{PW2DN}\s+d\s*\n((?:\s*[+*].*\n?)*)", text)
+    if not block:
+        _fail(model, f"no model {PW2DN}")
+    params = {key.lower(): float(value) for key, value in
+              re.findall(r"(?m)(?:^|\s)(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|;|$)", corner_text)}
+    values = {}
+    for line in block.group(1).splitlines():
+        line = line.split(";")[0].strip()
+        if not line.startswith("+"):
+            continue
+        for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", line):
+            values[key.lower()] = value.strip("'")
+    missing = [key for key in PW2DN_KEYS if key not in values]
+    if missing:
+        _fail(model, f"model {PW2DN} lacks {', '.join(missing)}")
+
+    card = {"name": PW2DN, "perimeter_offset": 0.0}
+    for key in PW2DN_KEYS:
+        product = 1.0
+        for factor in values[key].split("*"):
+            factor = factor.strip()
+            try:
+                product *= float(factor)
+            except ValueError:
+                if factor.lower() not in params:
+                    _fail(corner, f"no parameter {factor}, which {key} of {PW2DN} takes")
+                product *= params[factor.lower()]
+                card["area_mult" if key == "cj" else "perimeter_mult"] = params[factor.lower()]
+        card[key] = product
+    for key, mult in (("cj", "area_mult"), ("cjsw", "perimeter_mult")):
+        if mult not in card:
+            _fail(model, f"{key} of {PW2DN} takes no corner multiplier")
+    card["vj"] = card.pop("pb")
+    return card
+
+
+def magic_area_cap(path: str) -> float:
+    """Magic's fixed p-well to deep n-well capacitance of the default extraction, fF/um2."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise OSError(f"{path}: {e.strerror or e}") from None
+    section, variants = None, ""
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if section is None and len(words) == 1:
+            section = words[0]
+        elif words == ["end"]:
+            section = None
+        elif section == "extract" and words[0] == "variants":
+            variants = " ".join(words[1:])
+        elif (section == "extract" and words[:5] == ["defaultoverlap", "pwell", "well", "dnwell", "dwell"]
+              and ("*" in variants or "()" in variants.split(","))):
+            try:
+                return float(words[5]) / 1000  # aF/um2
+            except (IndexError, ValueError):
+                _fail(path, f"no number in {line.strip()!r}")
+    _fail(path, "no p-well to dnwell overlap capacitance in the default extraction")
+
+
+def hand_cap_ff(card: dict, area_um2: float, perimeter_um: float, reverse_v: float, temp: float = NOMINAL_C) -> float:
+    """C = CJ A / (1 + VR/VJ)^MJ + CJSW P / (1 + VR/PHP)^MJSW, in fF, with the card's linear temperature terms."""
+    cj, cjsw, vj, php = card["cj"], card["cjsw"], card["vj"], card["php"]
+    shift = temp - card.get("tnom", NOMINAL_C)
+    if shift:
+        # tlevc = 1: linear in temperature; any other form is not done by hand here
+        if card.get("tlevc") != 1:
+            raise ValueError(f"card {card.get('name', '?')}: no hand calculation at {temp:g} C, off its nominal temperature")
+        cj, cjsw = cj * (1 + card["cta"] * shift), cjsw * (1 + card["ctp"] * shift)
+        vj, php = vj - card["tpb"] * shift, php - card["tphp"] * shift
+    bottom = cj * area_um2 / (1 + reverse_v / vj) ** card["mj"]
+    side = cjsw * (perimeter_um - card["perimeter_offset"]) / (1 + reverse_v / php) ** card["mjsw"]
     return (bottom + side) * 1e15
 
 
@@ -461,8 +624,11 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
     """The Markdown datasheet of the config's primitives from its last sign-off run."""
     from ..cli import UsageError, resolve
 
-    if get_kit(kit_name).name != KIT:
-        raise KitError(f"kit {kit_name}: the primitives' datasheet is written for {KIT} only")
+    kit = get_kit(kit_name)
+    if kit.name not in SHEETS:
+        raise KitError(f"kit {kit_name}: the primitives' datasheet is written for {', '.join(SHEETS)} only")
+    sheet = SHEETS[kit.name]
+    names = {role: kit.name_of(role) for role in ROLES}
     config_path = os.path.normpath(config if os.path.isabs(config) else os.path.join(root, config))
     conf = _toml(config_path)
     name = conf.get("name") or os.path.splitext(os.path.basename(config))[0]
@@ -485,41 +651,57 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
     values = read_values(values_path)
     report = read_figures(report_path)
     figures = report["figures"]
-    passives_path = os.path.normpath(os.path.join(root, PASSIVES_CSV))
-    passive_run, passive_values, passive_units = read_passives(passives_path)
+    passive_run, passive_values, passive_units = None, {}, {}
+    if sheet.passives:
+        passives_path = os.path.normpath(os.path.join(root, sheet.passives))
+        passive_run, passive_values, passive_units = read_passives(passives_path)
 
-    # every row of the limits has values, and every value a row
+    # cells by primitive, rows by cell
+    by_primitive = {p: [] for p in sheet.primitives}
+    for cell in cells:
+        try:
+            module, params = resolve(cell, [], kit)
+        except UsageError as e:
+            _fail(config_path, str(e))
+        primitive = module.__name__.rpartition(".")[2]
+        if primitive not in by_primitive:
+            _fail(config_path, f"cell {cell} is a {primitive}, which is not drawn on {sheet.title}")
+        by_primitive[primitive].append((cell, module, params))
+        if f"{cell}.area_um2" not in figures:
+            _fail(report_path, f"no figure {cell}.area_um2")
+    bench_cell = _bench_cells(root, conf, cells, config_path)
+
+    # every row of the limits has values or is open in the run, and every value a row
     known = {r.name: r for r in rows}
+    open_rows, unmeasured = read_open(report)
+    undrawn = [p for p in PRIMITIVES if p not in sheet.primitives]
+    missing = []
     for row in rows:
-        if row.name not in values:
+        if row.name in values:
+            continue
+        bench = row.figure.rpartition(".")[0]
+        if row.name not in open_rows and not (row.stretch and row.name in unmeasured):
             _fail(values_path, f"no value of row {row.name}")
+        if bench in bench_cell or not undrawn:
+            _fail(values_path, f"no value of row {row.name}, whose bench {bench} the config holds")
+        missing.append(row)
     for extra in values:
         if extra not in known:
             _fail(values_path, f"row {extra} is no row of {limits_path}")
     for row in rows:
-        for _, where, _ in values[row.name]:
+        for _, where, _ in values.get(row.name, []):
             if _corner_of(where) not in corners:
                 _fail(values_path, f"row {row.name}: {where!r} names no corner of {limits_path}")
-
-    # cells by primitive, rows by cell
-    by_primitive = {p: [] for p in PRIMITIVES}
-    for cell in cells:
-        try:
-            module, params = resolve(cell, [])
-        except UsageError as e:
-            _fail(config_path, str(e))
-        by_primitive[module.__name__.rpartition(".")[2]].append((cell, module, params))
-        if f"{cell}.area_um2" not in figures:
-            _fail(report_path, f"no figure {cell}.area_um2")
-    bench_cell = _bench_cells(root, conf, cells, config_path)
     rows_of = {}
     for row in rows:
+        if row in missing:
+            continue
         bench = row.figure.rpartition(".")[0]
         if bench not in bench_cell:
             _fail(limits_path, f"row {row.name}: the config has no [[bench]] {bench}")
         rows_of.setdefault(bench_cell[bench], []).append(row)
 
-    if "mim_cap" not in known:
+    if "mim_array" in sheet.primitives and "mim_cap" not in known:
         _fail(limits_path, "no row mim_cap, whose spread at the cap corners the datasheet states")
 
     # junction of one isolated p-well
@@ -529,54 +711,73 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
     layout = conf.get("library", {}).get("layout", "build/gds/{cell}.gds")
     gds = os.path.normpath(os.path.join(root, layout.format(cell=n_cells[0])))
     area, perimeter = well_junction(gds, kit_name)
-    deck = os.path.normpath(os.path.join(root, JUNCTION))
-    kit = get_kit(kit_name)
+    deck = os.path.normpath(os.path.join(root, sheet.junction))
+    pdk = _pdk_root(deck)
+    card = sheet.card(pdk)
+    magic = magic_area_cap(os.path.join(pdk, sheet.magic_tech)) if sheet.magic_tech else None
+    cap_spread = _cap_spread(os.path.join(pdk, sheet.cap_corners)) if "mim_array" in sheet.primitives else None
     tt = corners[typical]
-    junction = run_junction(deck, area, perimeter, tt.get("vdd", kit.vdd), tt.get("temp", 27))
-    card = junction_card(os.path.join(os.environ["PDK_ROOT"], DIODES))
-    hand = hand_cap_ff(card, area, perimeter, junction["well_vr"])
-    cap_spread = _cap_spread(os.path.join(os.environ["PDK_ROOT"], CAP_CORNERS))
+    temp = tt.get("temp", NOMINAL_C)
+    junction = run_junction(deck, area, perimeter, tt.get("vdd", kit.vdd), temp)
+    hand = hand_cap_ff(card, area, perimeter, junction["well_vr"], temp)
+    if abs(junction["well_cap_ff"] / hand - 1) > AGREE:
+        _fail(deck, f"its junction capacitance {_num(junction['well_cap_ff'])} fF and the hand calculation's "
+                    f"{_num(hand)} fF differ by more than {AGREE:.0%}")
 
     head = commit(root)
     config_name = os.path.relpath(config_path, root)
-    runs = {"signoff": "run 1", "passives": "run 2", "junction": "run 3"}
     not_run = report.get("not_run") or []
     verdict = f"verdict {report.get('verdict', 'not given')}" + (f", with {', '.join(not_run)} not run" if not_run else "")
+    table = [["signoff", f"the sign-off run in build/signoff/{name}, whose spec/values.csv gives the rows and whose "
+                         f"report.json gives the cells' areas ({verdict})", f"{config_name} at commit {head}"]]
+    if passive_run:
+        table.append(["passives", f"the passive crossings, res or cap at bcs or wcs against {', '.join(passives.MOS)}, "
+                                  f"read from {sheet.passives}", passive_run.replace("|", "/")])
+    table.append(["junction", f"the junction deck at {typical} on {os.path.relpath(gds, root)}",
+                  f"{sheet.junction} at commit {head}"])
+    runs = {key: f"run {number}" for number, (key, _, _) in enumerate(table, start=1)}
+    intro = (f"This datasheet describes the {WORDS[len(sheet.primitives)]} layout primitives of prism-tile on "
+             f"{sheet.title} at {_num(kit.vdd)} V, each drawn by one generator that gives its schematic and its layout. "
+             "Every figure names the run that made it.")
+    if undrawn:
+        intro += f" The library's {_join(undrawn)} are not drawn on {sheet.title} yet"
+        if missing:
+            open_names = [row.name for row in missing if not row.stretch]
+            stretch = [row.name for row in missing if row.stretch]
+            if open_names:
+                intro += (f", so the rows of their benches, {_join(open_names)}, are open in the pending list of "
+                          f"{runs['signoff']}")
+            if stretch:
+                intro += f", and the stretch {'row' if len(stretch) == 1 else 'rows'} {_join(stretch)} {'is' if len(stretch) == 1 else 'are'} not measured"
+        intro += "."
     out = [
         f"*Generated by `make datasheet` from the sign-off run {name} ({config_name} at commit {head}); do not edit this file.*",
         "",
-        "# Layout primitives on IHP SG13G2",
+        f"# Layout primitives on {sheet.title}",
         "",
-        "This datasheet describes the five layout primitives of prism-tile on IHP SG13G2 at "
-        f"{_num(kit.vdd)} V, each drawn by one generator that gives its schematic and its layout. "
-        "Every figure names the run that made it.",
+        intro,
         "",
         "## 1. Runs",
         "",
-        "The figures come from the three runs in this table, each named by its config or deck and its commit.",
+        f"The figures come from the {WORDS[len(table)]} runs in this table, each named by its config or deck and its commit.",
         "",
     ]
-    out += _table(["run", "what it is", "config or deck, and commit"], [
-        ["run 1", f"the sign-off run in build/signoff/{name}, whose spec/values.csv gives the rows and whose report.json "
-                  f"gives the cells' areas ({verdict})",
-         f"{config_name} at commit {head}"],
-        ["run 2", f"the passive crossings, res or cap at bcs or wcs against {', '.join(passives.MOS)}, "
-                  f"read from {PASSIVES_CSV}", passive_run.replace("|", "/")],
-        ["run 3", f"the junction deck at {typical} on {os.path.relpath(gds, root)}",
-         f"{JUNCTION} at commit {head}"],
-    ])
+    out += _table(["run", "what it is", "config or deck, and commit"], [[runs[key], what, where] for key, what, where in table])
 
-    for number, primitive in enumerate(PRIMITIVES, start=2):
+    for number, primitive in enumerate(sheet.primitives, start=2):
         members = by_primitive[primitive]
         if not members:
             _fail(config_path, f"no cell of the primitive {primitive}")
-        out += ["", f"## {number}. {primitive}", "", f"### {number}.1 Description", "", DESCRIPTIONS[primitive], ""]
-        out += _ports_section(number, primitive, members)
-        out += _parameters_section(number, primitive, members)
+        phrases = {key: getattr(sheet, key).format(**names) for key in ("isolation", "well_tie", "contact")}
+        description = DESCRIPTIONS[primitive].format(**names, **phrases)
+        out += ["", f"## {number}. {primitive}", "", f"### {number}.1 Description", "", description, ""]
+        out += _ports_section(number, primitive, members, names | phrases)
+        out += _parameters_section(number, primitive, members, kit, sheet)
         out += _characteristics_section(number, primitive, members, rows_of, values, typical, figures, runs,
                                         passive_values, passive_units)
         if primitive == "xbody_pair":
-            out += _junction_section(number, n_cells[0], area, perimeter, junction, card, hand, typical, tt.get("temp", 27), runs)
+            out += _junction_section(number, n_cells[0], area, perimeter, junction, card, hand, typical, temp, runs,
+                                     sheet, names, magic)
         if primitive == "cascode_mirror":
             out += _vbg_section(number, passive_values, runs)
         if primitive == "mim_array":
@@ -585,10 +786,35 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
     return re.sub(r"\n{3,}", "\n\n", text).rstrip("\n") + "\n"
 
 
-def _ports_section(number: int, primitive: str, members: list) -> list[str]:
+def _join(words: list[str]) -> str:
+    """a, b and c."""
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def _pdk_root(deck: str) -> str:
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise OSError(f"{deck}: PDK_ROOT is not set, so the deck finds no models")
+    return pdk
+
+
+def read_open(report: dict) -> tuple[dict[str, str], set[str]]:
+    """Rows open in the run's pending list with their reasons, and stretch rows it did not measure."""
+    spec = report.get("checks", {}).get("spec", {})
+    open_rows = {item["name"]: item["pending"] for item in spec.get("items", [])
+                 if isinstance(item, dict) and item.get("pending") and item.get("name")}
+    unmeasured = set()
+    for note in spec.get("notes", []):
+        m = re.match(r"stretch row (\S+), not measured\b", str(note))
+        if m:
+            unmeasured.add(m.group(1))
+    return open_rows, unmeasured
+
+
+def _ports_section(number: int, primitive: str, members: list, names: dict) -> list[str]:
     lists = {cell: _ports(module, params) for cell, module, params in members}
     every = list(dict.fromkeys(p for ports in lists.values() for p in ports))
-    notes = PORTS[primitive]
+    notes = {port: text.format(**names) for port, text in PORTS[primitive].items()}
     rows = []
     for port in every:
         if port not in notes:
@@ -613,8 +839,10 @@ def _only(having: list, lacking: list) -> str:
     return f" (in {len(having)} of the {len(having) + len(lacking)} cells)"
 
 
-def _parameters_section(number: int, primitive: str, members: list) -> list[str]:
-    default = type(members[0][2])()
+def _parameters_section(number: int, primitive: str, members: list, kit, sheet: Sheet) -> list[str]:
+    module = members[0][1]
+    default = module.from_name(primitive, kit)
+    plain = type(default)()
     rows = []
     for field in dataclasses.fields(default):
         seen = [getattr(params, field.name) for _, _, params in members]
@@ -624,10 +852,15 @@ def _parameters_section(number: int, primitive: str, members: list) -> list[str]
            f"The parameters are those of {type(default).__name__} with its defaults, and the range runs over the config's "
            f"{len(members)} cells of this primitive, which section {number}.4 lists with their areas.", ""]
     out += _table(["name", "unit", "default", "range"], rows)
+    changed = [f.name for f in dataclasses.fields(plain) if getattr(plain, f.name) != getattr(default, f.name)]
+    if changed:
+        taken = _join([f"{n} = {_word(getattr(default, n))}{' um' if _unit(getattr(default, n)) == 'um' else ''}" for n in changed])
+        given = _join([f"{_word(getattr(plain, n))}{' um' if _unit(getattr(plain, n)) == 'um' else ''}" for n in changed])
+        out += ["", f"On {sheet.title} the defaults take {taken}, where {type(default).__name__} itself has {given}."]
     if primitive == "xbody_pair":
         from ..primitives import xbody_pair
 
-        p_default = xbody_pair.default(xbody_pair.XbodyPairParams(flavour="p"))
+        p_default = xbody_pair.default(xbody_pair.XbodyPairParams(flavour="p"), kit)
         out += ["", f"The pfet flavour's cells take w = {_num(p_default.w)} um as their default width."]
     return out + [""]
 
@@ -689,27 +922,36 @@ def _characteristics_section(number, primitive, members, rows_of, values, typica
     return out + _table(head, table) + [""]
 
 
-def _junction_section(number, cell, area, perimeter, junction, card, hand, typical, temp, runs) -> list[str]:
+def _junction_section(number, cell, area, perimeter, junction, card, hand, typical, temp, runs, sheet, names,
+                      magic) -> list[str]:
+    body, vr = junction["well_body_v"], junction["well_vr"]
     out = [f"### {number}.5 Layout notes", "",
-           "Each nfet's isolated p-well loads its body net, an input node of the LNA, with the junction of the p-well "
-           "to the nBuLay under it and the NWell ring round it, and Magic's extraction leaves that junction out. "
-           f"One island of {cell}, measured on its layout as the kit's LVS derives the isolated p-well (nBuLay inside "
-           f"the hole of the NWell ring), and its junction capacitance at the LNA's bias (body at {_num(junction['well_body_v'])} V, ring at "
-           f"{_num(junction['well_body_v'] + junction['well_vr'])} V, reverse bias {_num(junction['well_vr'])} V, {typical}, {_num(temp)} C) are given "
-           f"here, from {runs['junction']} beside the hand calculation.", ""]
+           f"Each nfet's isolated p-well loads its body net{sheet.body_net} with the junction of the p-well "
+           f"to the {names['dnwell']} under it and the {names['nwell']} ring round it{sheet.extraction} "
+           f"One island of {cell}, measured on its layout {sheet.well_measure.format(**names)}, and its junction "
+           f"capacitance at {sheet.bias} (body at {_num(body)} V, ring at {_num(body + vr)} V, reverse bias {_num(vr)} V, "
+           f"{typical}, {_num(temp)} C) are given here, from {runs['junction']} beside the hand calculation.", ""]
     offset = card["perimeter_offset"]
-    formula = (f"C = CJ A / (1 + VR/VJ)^MJ + CJSW (P - {_num(offset)} um) / (1 + VR/PHP)^MJSW with "
+    side = f"(P - {_num(offset)} um)" if offset else "P"
+    formula = (f"C = CJ A / (1 + VR/VJ)^MJ + CJSW {side} / (1 + VR/PHP)^MJSW with "
                f"CJ = {_num(card['cj'] * 1e15)} fF/um2, MJ = {_num(card['mj'])}, VJ = {_num(card['vj'])} V, "
                f"CJSW = {_num(card['cjsw'] * 1e15)} fF/um, MJSW = {_num(card['mjsw'])} and PHP = {_num(card['php'])} V "
-               f"from the kit's {CARD} card")
-    out += _table(["figure", "value", "from"], [
+               f"from the kit's {card['name']} card")
+    table = [
         ["p-well area A", f"{_num(area)} um2", f"{runs['junction']}, the layout of {cell}"],
         ["p-well perimeter P", f"{_num(perimeter)} um", f"{runs['junction']}, the layout of {cell}"],
-        ["junction capacitance", f"{_num(junction['well_cap_ff'])} fF", f"{runs['junction']}, the kit's isolbox diode"],
+        ["junction capacitance", f"{_num(junction['well_cap_ff'])} fF", f"{runs['junction']}, {sheet.diode}"],
         ["junction capacitance, by hand", f"{_num(hand)} fF", formula],
-    ])
-    return out + ["", f"The kit's isolbox takes {_num(offset)} um off the perimeter of its sidewall term, and the hand "
-                  "calculation does the same.", ""]
+    ]
+    if magic is not None:
+        table.append(["junction capacitance in Magic's extraction", f"{_num(magic * area)} fF",
+                      f"A times the fixed {_num(magic)} fF/um2 that the kit's Magic rules put between p-well and "
+                      f"{names['dnwell']}"])
+    out += _table(["figure", "value", "from"], table)
+    note = sheet.card_note.format(offset=_num(offset), area_mult=_num(card.get("area_mult", 1)),
+                                  perimeter_mult=_num(card.get("perimeter_mult", 1)), tref=_num(card.get("tref", NOMINAL_C)),
+                                  nominal=_num(NOMINAL_C))
+    return out + ["", note, ""]
 
 
 def _cap_spread(path: str) -> dict[str, float]:
