@@ -10,6 +10,8 @@ from prism_tile import cli
 from prism_tile.kits import kit
 from prism_tile.primitives import cascode_mirror, guard_ring, mim_array, reuse_stack, xbody_pair
 
+from conftest import ROOT
+
 K = kit("ihp-sg13g2")
 
 
@@ -29,6 +31,15 @@ def test_build_writes_both_views_under_the_size_name(tmp_path, capsys):
     assert views(tmp_path) == ["gds/xbody_pair_n_w10_ng4.gds", "netlist/xbody_pair_n_w10_ng4.spice"]
 
 
+def test_build_on_sky130_names_sizes_against_its_defaults(tmp_path, capsys):
+    # the SKY130 default L is 0.15 um: the default cell keeps its name, 0.13 um is refused by rule
+    code, _, err = run(capsys, "build", "xbody_pair", "--kit", "sky130", "--param", "l=0.15", "--out", str(tmp_path))
+    assert (code, err) == (0, "")
+    assert views(tmp_path) == ["gds/xbody_pair.gds", "netlist/xbody_pair.spice"]
+    code, _, err = run(capsys, "build", "xbody_pair_n_l0p13", "--kit", "sky130", "--out", str(tmp_path / "refused"))
+    assert code == cli.REFUSED and "(poly.1a)" in err
+
+
 def test_build_takes_a_size_name(tmp_path, capsys):
     code, _, _ = run(capsys, "build", "reuse_stack_rfl5", "--kit", "ihp-sg13g2", "--out", str(tmp_path))
     assert code == 0 and "gds/reuse_stack_rfl5.gds" in views(tmp_path)
@@ -43,6 +54,7 @@ def test_build_takes_a_size_name(tmp_path, capsys):
     (["build", "xbody_pair", "--kit", "ihp-sg13g2", "--param", "w=wide"], cli.USAGE, "w takes a value of type float"),
     (["build", "xbody_pair_n", "--kit", "ihp-sg13g2"], cli.USAGE, "is not the name of a size"),
     (["build", "xbody_pair"], cli.USAGE, "--kit"),
+    (["cells", "--var", "SKY 130", os.path.join(ROOT, "signoff/primitives_sky130.toml")], cli.USAGE, "is no make variable name"),
     (["check-layout", "xbody_pair", "--kit", "ihp-sg13g2", "--build", "no/such/folder"], cli.INPUT, "no netlist file"),
 ])
 def test_each_cause_has_its_exit_code_and_one_line(tmp_path, capsys, args, code, says):
