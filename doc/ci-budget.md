@@ -16,8 +16,9 @@ the machine's 8 cores. The time given is the wall-clock `real` of that run. It i
 
 ## 3. Timings
 
-Every run below judged the one config of its commit, `signoff/primitives_ihp.toml`. Table 1 names
-each run by its date and commit, with the cells, benches and faults it judged and its time.
+Every run below up to 6297474 judged the one config of its commit, `signoff/primitives_ihp.toml`,
+and the run at c6915ba judged `signoff/primitives_sky130.toml` too. Table 1 names each run by its
+date and commit, with the cells, benches and faults it judged and its time.
 
 Table 1. Wall-clock time of `.ci/run`.
 
@@ -30,6 +31,7 @@ Table 1. Wall-clock time of `.ci/run`.
 | 2026-12-23 | c5e7f34 | as e9f0280, with a guard ring contacted on all four sides, run with PDK_ROOT, PDK and FLOW_HOME unset                                             | 136 s   | not timed                           |
 | 2026-12-23 | 35e9afa | adds the size list, 61 cells beside the 8 defaults, `make check-layout` on 49 cells, run with PDK_ROOT unset                                       | 318 s   | not timed                           |
 | 2026-12-23 | 6297474 | as 35e9afa with 62 size-list cells, `make check-layout` on 50 cells, run with PDK_ROOT unset                                                      | 316 s   | not timed                           |
+| 2026-12-23 | c6915ba | adds the SKY130 config, 35 cells, bench xbody at 21 corners, its three faults, `make check-layout` on 72 cells in all, run with PDK_ROOT unset     | 788 s   | not timed                           |
 
 ## 4. Where the time went
 
@@ -44,6 +46,11 @@ In the run at 35e9afa on 2 cores, `make test` took 318 s. pytest took 14.6 s. Of
 DRC of the 69 cells ended 30 s into the run, LVS, extraction and the 21 corners and 30 samples of
 the four benches ended at 49 s, and the three faults took 182 s. Each fault's copy rebuilds the views of
 every cell whose generator its patch touches, and two of them run `make check-layout` on 49 cells.
+
+In the run at c6915ba on 2 cores, `make test` took 788 s and pytest 73 s. The SG13G2 config's
+faults took 278 s and the SKY130 config's 270 s: each fault that runs `make check-layout` rebuilds
+the views of both kits in its copy. The machine's other six cores were running a sign-off of both
+configs at the same time, so the figure is likely high.
 
 ## 5. The fault that failed on all cores
 
