@@ -50,7 +50,8 @@ every cell whose generator its patch touches, and two of them run `make check-la
 In the run at c6915ba on 2 cores, `make test` took 788 s and pytest 73 s. The SG13G2 config's
 faults took 278 s and the SKY130 config's 270 s: each fault that runs `make check-layout` rebuilds
 the views of both kits in its copy. The machine's other six cores were running a sign-off of both
-configs at the same time, so the figure is likely high.
+configs at the same time. A second run at 7e3517a, which adds only documents, with the other cores
+idle, took 814 s, so the load on the other cores did not slow the run.
 
 ## 5. The fault that failed on all cores
 
