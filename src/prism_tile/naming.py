@@ -18,6 +18,11 @@ def field_token(field: str) -> str:
     return field.replace("_", "")
 
 
+def on_kit(base: str, params, kit=None):
+    """`params` with the kit's own defaults for the primitive `base` (without a kit, unchanged)."""
+    return dataclasses.replace(params, **(kit.defaults.get(base, {}) if kit else {}))
+
+
 def name(base: str, params, default, words: list[str] = ()) -> str:
     """`base`, then each word, then a token for each numeric field that differs from `default`,
     then 'noring' where the ring is off."""

@@ -3,7 +3,6 @@
 # LNA bias: cascoded nfet mirror, pfet diode, VBG replica
 # ------------------------------------------------------------------------------------------------
 import math
-import dataclasses
 from dataclasses import dataclass
 
 import hdl21 as h
@@ -53,7 +52,7 @@ class CascodeMirrorParams:
 
 def default(kit=None) -> CascodeMirrorParams:
     """The default size on `kit` (without one, the dataclass's)."""
-    return dataclasses.replace(CascodeMirrorParams(), **(kit.defaults.get("cascode_mirror", {}) if kit else {}))
+    return naming.on_kit("cascode_mirror", CascodeMirrorParams(), kit)
 
 
 def cell_name(p: CascodeMirrorParams, kit=None) -> str:

@@ -2,7 +2,6 @@
 # guard_ring.py
 # Closed contacted tap ring, p+ to VSS or n+ to VDD
 # ------------------------------------------------------------------------------------------------
-import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -26,7 +25,7 @@ class GuardRingParams:
 
 def default(kind: str, kit=None) -> GuardRingParams:
     """The default ring of `kind` on `kit` (without one, the dataclass's)."""
-    return dataclasses.replace(GuardRingParams(kind=kind), **(kit.defaults.get("guard_ring", {}) if kit else {}))
+    return naming.on_kit("guard_ring", GuardRingParams(kind=kind), kit)
 
 
 def cell_name(p: GuardRingParams, kit=None) -> str:

@@ -2,7 +2,6 @@
 # mim_array.py
 # Unit MIM capacitors in parallel, shield ring to VSS
 # ------------------------------------------------------------------------------------------------
-import dataclasses
 from dataclasses import dataclass
 
 import hdl21 as h
@@ -36,7 +35,7 @@ class MimArrayParams:
 
 def default(kit=None) -> MimArrayParams:
     """The default size on `kit` (without one, the dataclass's)."""
-    return dataclasses.replace(MimArrayParams(), **(kit.defaults.get("mim_array", {}) if kit else {}))
+    return naming.on_kit("mim_array", MimArrayParams(), kit)
 
 
 def cell_name(p: MimArrayParams, kit=None) -> str:

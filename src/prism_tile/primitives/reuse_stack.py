@@ -2,7 +2,6 @@
 # reuse_stack.py
 # Differential current-reuse core of the SFBCG LNA
 # ------------------------------------------------------------------------------------------------
-import dataclasses
 from dataclasses import dataclass
 
 import hdl21 as h
@@ -40,7 +39,7 @@ class ReuseStackParams:
 
 def default(kit=None) -> ReuseStackParams:
     """The default size on `kit` (without one, the dataclass's)."""
-    return dataclasses.replace(ReuseStackParams(), **(kit.defaults.get("reuse_stack", {}) if kit else {}))
+    return naming.on_kit("reuse_stack", ReuseStackParams(), kit)
 
 
 def cell_name(p: ReuseStackParams, kit=None) -> str:

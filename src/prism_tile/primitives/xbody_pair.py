@@ -2,7 +2,6 @@
 # xbody_pair.py
 # Two MOS devices in own wells, bodies cross-coupled
 # ------------------------------------------------------------------------------------------------
-import dataclasses
 from dataclasses import dataclass
 
 import hdl21 as h
@@ -46,7 +45,7 @@ def default(p: XbodyPairParams, kit=None) -> XbodyPairParams:
     """The default size of p's flavour and body mode on `kit` (without one, the dataclass's): the
     cells xbody_pair(_p)(_self)."""
     base = XbodyPairParams(w=20.0 if p.flavour == "n" else 40.0, flavour=p.flavour, body=p.body)
-    return dataclasses.replace(base, **(kit.defaults.get("xbody_pair", {}) if kit else {}))
+    return naming.on_kit("xbody_pair", base, kit)
 
 
 def cell_name(p: XbodyPairParams, kit=None) -> str:
