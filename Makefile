@@ -76,10 +76,10 @@ build/signoff/primitives_ihp/report.json: $(VIEWS) build/bench/lna_bias.param si
 doc/primitives_sg13g2.md: build/signoff/primitives_ihp/report.json doc/passives_sg13g2.csv benches/xbody_pair/well_junction.sp $(SRC) .venv/done
 	$(TILE) datasheet signoff/primitives_ihp.toml --kit $(KIT) > $@
 
-build/signoff/primitives_sky130/report.json: $(SKY130_VIEWS) build/sky130/bench/lna_bias.param signoff/primitives_sky130.toml benches/xbody_pair/xbody.sp
+build/signoff/primitives_sky130/report.json: $(SKY130_VIEWS) build/sky130/bench/lna_bias.param signoff/primitives_sky130.toml $(wildcard benches/*/*.sp)
 	signoff run signoff/primitives_sky130.toml
 
-doc/primitives_sky130.md: build/signoff/primitives_sky130/report.json benches/xbody_pair/well_junction_sky130.sp $(SRC) .venv/done
+doc/primitives_sky130.md: build/signoff/primitives_sky130/report.json doc/passives_sky130.csv benches/xbody_pair/well_junction_sky130.sp $(SRC) .venv/done
 	$(TILE) datasheet signoff/primitives_sky130.toml --kit sky130 > $@
 
 datasheet: doc/primitives_sg13g2.md doc/primitives_sky130.md
@@ -95,3 +95,6 @@ test: all
 # the primitives' rows at the passive crossings, a run outside CI
 doc/passives_sg13g2.csv: $(VIEWS) signoff/primitives_ihp.toml signoff/primitives_ihp.limits.toml $(wildcard benches/*/*.sp) src/prism_tile/views/passives.py
 	PYTHONPATH=src $(PY) -m prism_tile.views.passives --out $@
+
+doc/passives_sky130.csv: $(SKY130_VIEWS) build/sky130/bench/lna_bias.param signoff/primitives_sky130.toml signoff/primitives_sky130.limits.toml $(wildcard benches/*/*.sp) src/prism_tile/views/passives.py
+	PYTHONPATH=src $(PY) -m prism_tile.views.passives --kit sky130 --out $@

@@ -2,6 +2,7 @@
 # tests/test_datasheet.py
 # Datasheet generator on small sign-off runs
 # ------------------------------------------------------------------------------------------------
+import dataclasses
 import json
 import os
 import re
@@ -296,6 +297,58 @@ def test_copy_is_a_config_signoff_reads(tmp_path):
     assert p.returncode == 0, p.stdout + p.stderr
 
 
+def test_sky130_crossings_are_res_and_cap_low_and_high_together():
+    limits = datasheet._toml(os.path.join(ROOT, "signoff", "primitives_sky130.limits.toml"))
+    corners = passives.crossings(limits, "sky130")
+    assert len(corners) == 16 == len({c["name"] for c in corners}) == passives.count("sky130")
+    assert {(c["res"], c["cap"]) for c in corners} == {("low", "low"), ("low", "high"), ("high", "low"), ("high", "high")}
+    assert {c["name"].rsplit("_res_", 1)[0] for c in corners} == set(passives.MOS)
+    assert {"ss_lv_cold_res_low_cap_high", "ff_hv_hot_res_high_cap_low"} <= {c["name"] for c in corners}
+    ss = [c for c in corners if c["name"].startswith("ss_lv_cold_")]
+    assert all((c["process"], c["vdd"], c["temp"]) == ("ss", 1.62, -40) for c in ss)
+
+
+@pytest.mark.parametrize("level", ["bcs", "wcs", "typ"])
+def test_sky130_crossings_take_no_sg13g2_level(level):
+    assert all(level not in (c["res"], c["cap"]) for c in passives.crossings(
+        datasheet._toml(os.path.join(ROOT, "signoff", "primitives_sky130.limits.toml")), "sky130"))
+
+
+def test_crossings_of_nokit_fail():
+    limits = datasheet._toml(os.path.join(ROOT, "signoff", "primitives_sky130.limits.toml"))
+    with pytest.raises(passives.PassivesError, match="kit nokit: the passive crossings are set for ihp-sg13g2, sky130 only"):
+        passives.crossings(limits, "nokit")
+
+
+def test_crossings_of_the_other_kits_limits_fail():
+    limits = datasheet._toml(os.path.join(ROOT, "signoff", "primitives_ihp.limits.toml"))
+    with pytest.raises(passives.PassivesError, match="the limits are for kit ihp-sg13g2, not sky130"):
+        passives.crossings(limits, "sky130")
+
+
+def test_run_of_nokit_fails(capsys):
+    assert passives.main(["--kit", "nokit"]) == 1
+    assert "passives: kit nokit" in capsys.readouterr().err
+
+
+def test_sky130_copy_is_a_config_signoff_reads(tmp_path):
+    copy = tmp_path / "primitives_sky130_passives.toml"
+    added = passives.write_copy(ROOT, copy=str(copy), kit="sky130")
+    text = copy.read_text()
+    assert 'include = "signoff/primitives_sky130.limits.toml"' in text
+    assert all(f'name = "{c["name"]}"' in text for c in added)
+    p = subprocess.run(["signoff", "validate", str(copy)], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+def test_sky130_command_runs_its_copy_into_its_folder():
+    cmd = passives.command([{"name": "a"}, {"name": "b"}], "sky130")
+    assert cmd[:3] == ["signoff", "sim", "build/primitives_sky130_passives.toml"]
+    assert cmd[cmd.index("--out") + 1] == "build/signoff/primitives_sky130_passives"
+    assert cmd[cmd.index("--corner") + 1] == "a,b"
+    assert passives.of_kit("sky130").report == "doc/passives_sky130.csv"
+
+
 def sim_values(tmp_path, lines: list[str]) -> str:
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n" + "".join(ln + "\n" for ln in lines))
@@ -389,14 +442,17 @@ def draw_islands_130(path: str, islands: list[tuple[float, float, float]]) -> st
 
 
 def case_130(root):
-    for folder in ("signoff", "benches/xbody_pair", f"{RUN_130}/spec", "build/sky130/gds"):
+    for folder in ("signoff", "benches/xbody_pair", f"{RUN_130}/spec", "build/sky130/gds", "doc"):
         (root / folder).mkdir(parents=True)
     shutil.copy(os.path.join(CASES_130, "mini130.toml"), root / "signoff")
     shutil.copy(os.path.join(CASES_130, "mini130.limits.toml"), root / "signoff")
-    shutil.copy(os.path.join(CASES, "decks", "xbody.sp"), root / "benches")
+    for deck in ("xbody.sp", "reuse.sp", "mim.sp"):
+        shutil.copy(os.path.join(CASES, "decks", deck), root / "benches")
+    shutil.copy(os.path.join(CASES_130, "decks", "mirror.sp"), root / "benches")
     shutil.copy(DECK_130, root / "benches" / "xbody_pair")
     shutil.copy(os.path.join(CASES_130, "values.csv"), root / RUN_130 / "spec")
     shutil.copy(os.path.join(CASES_130, "report.json"), root / RUN_130)
+    shutil.copy(os.path.join(CASES_130, "passives.csv"), root / "doc" / "passives_sky130.csv")
     x, w, h = ISLAND
     draw_islands_130(str(root / "build" / "sky130" / "gds" / "xbody_pair.gds"), [ISLAND, (x + 12.0, w, h)])
     return root
@@ -456,14 +512,86 @@ def test_sky130_sheet_renders(sheet130):
     first = text.splitlines()[0]
     assert "mini130" in first and "abc1234" in first and "do not edit" in first
     assert "# Layout primitives on SKY130" in text
-    assert "## 2. xbody_pair" in text and "## 3. guard_ring" in text and "## 4." not in text
-    for primitive in ("reuse_stack", "cascode_mirror", "mim_array"):
-        assert f". {primitive}" not in text
-    assert ("The library's reuse_stack, cascode_mirror and mim_array are not drawn on SKY130 yet, so the rows of "
-            "their benches, reuse_boost and mim_cap, are open in the pending list of run 1, and the stretch row "
-            "mim_bottom is not measured.") in text
-    assert "two runs" in text and "| run 2 | the junction deck at tt on build/sky130/gds/xbody_pair.gds |" in text
-    assert "passive" not in text and "run 3" not in text
+    assert "describes the five layout primitives of prism-tile on SKY130 at 1.8 V" in text
+    for number, primitive in enumerate(datasheet.PRIMITIVES, start=2):
+        assert f"## {number}. {primitive}" in text
+        for sub, part in enumerate(("Description", "Ports", "Parameters", "Characteristics"), start=1):
+            assert f"### {number}.{sub} {part}" in text
+    assert "not drawn" not in text and "## 7." not in text
+    assert "three runs" in text
+    assert ("| run 2 | the passive crossings, res and cap each at low or high against ss_lv_cold, ff_lv_hot, ff_hv_hot, "
+            "sf_lv_hot, read from doc/passives_sky130.csv | signoff sim build/primitives_sky130_passives.toml xbody "
+            "reuse mirror mim --corner with the 16 crossings") in text
+    assert "| run 3 | the junction deck at tt on build/sky130/gds/xbody_pair.gds |" in text
+    # no item failed outside the pending list
+    assert "failed these" not in text
+
+
+def test_sky130_sheet_names_its_resistor_and_mim(sheet130):
+    text = sheet130
+    assert "rppd" not in text and "cap_cmim" not in text
+    assert "The res_high_po resistor Rf ties each output" in text
+    assert "into the res_high_po resistor RVBG" in text
+    assert ("Unit MIM capacitors (the kit's cap_mim_m3_1 of `unit` by `unit` um, drawn by the library as capm on met3 "
+            "with via3 cuts up to met4)") in text
+    assert "| TOP | top plates (met4) |" in text
+    assert "| BOT | bottom plates (met3), which carry" in text
+
+
+@pytest.mark.parametrize("line", [
+    "| wbp | um | 480 | 480 |", "| ngbp | - | 24 | 24 |", "| rf_l | um | 1.6 | 1.6 to 4.5 |", "| rb_w | um | 0.35 | 0.35 |",
+    "| k | - | 5 | 2 to 5 |", "| ng_dp | - | 12 | 12 |", "| wf_rep | um | 20 | 20 |", "| rvbg_l | um | 22.3 | 22.3 |",
+    "| rows | - | 3 | 2 to 3 |", "| cols | - | 4 | 2 to 4 |", "| unit | um | 29 | 1 to 29 |",
+])
+def test_sky130_parameters_are_the_kits_defaults_and_the_configs_range(sheet130, line):
+    assert line in sheet130
+
+
+def test_sky130_defaults_named_against_the_dataclass(sheet130):
+    assert "On SKY130 the defaults take cols = 4 and unit = 29 um, where MimArrayParams itself has 5 and 30 um." in sheet130
+    assert "ng_dp = 12, wf_rep = 20 um, rbias_l = 8 um and rvbg_l = 22.3 um, where CascodeMirrorParams itself has" in sheet130
+
+
+@pytest.mark.parametrize("row, tt, worst, margin", [
+    ("reuse_boost", "1.85", "1.62 at sf_lv_hot", "0.12 (met)"),
+    ("mirror_ratio", "0.35 %", "1.68 % at ff_hv_hot", "0.32 % (met)"),
+    ("mim_cap", "4.18 %", "4.18 % at tt and 4 more with the same value", "0.82 % (met)"),
+    ("mim_bottom", "0.765 %", "0.765 % at tt and 4 more with the same value", "1.235 % (met)"),
+])
+def test_sky130_rows_at_tt_and_worst_corner_name_their_run(sheet130, row, tt, worst, margin):
+    assert table_row(sheet130, row)[2:] == [tt, worst, margin, "run 1"]
+
+
+def test_sky130_samples_row(sheet130):
+    cells = table_row(sheet130, "mirror_mc")
+    assert cells[2] == "-2.9 % and 3.4 % (mean - 3 sigma, mean + 3 sigma)"
+    assert cells[4] == "1.6 % (met)"
+
+
+def test_sky130_rows_at_the_passive_crossings(sheet130):
+    text = sheet130
+    assert "(res and cap each at low or high against ss_lv_cold, ff_lv_hot, ff_hv_hot, sf_lv_hot, 16 corners in all)" in text
+    assert ("| mim_cap | from -5 to 5 % | -7.883 % at ss_lv_cold_res_low_cap_low and 7 more with the same value | "
+            "16.92 % at ss_lv_cold_res_low_cap_high and 7 more with the same value | 16 of 16 |") in text
+    assert "| mirror_ratio | from -2 to 2 % | -0.55 % at ss_lv_cold_res_low_cap_low and 1 more with the same value |" in text
+
+
+def test_sky130_vbg_follows_the_kits_resistor(sheet130):
+    assert ("so it follows the res_high_po corners: over the 16 crossings of run 2 it spans 0.371 V at "
+            "sf_lv_hot_res_low_cap_high to 0.455 V at ss_lv_cold_res_high_cap_low.") in sheet130
+
+
+def test_sky130_mim_spread_is_the_kits_model(sheet130):
+    # by hand: 1.78 (29 + 0.055)^2 / (2 (29 + 0.15)^2) - 1 and 2.23 (29 + 0.245)^2 / (2 (29 + 0.15)^2) - 1
+    low, high = 1.78 * 29.055 ** 2 / (2 * 29.15 ** 2) - 1, 2.23 * 29.245 ** 2 / (2 * 29.15 ** 2) - 1
+    text = sheet130
+    assert ("takes an area capacitance of 1.78, 2 and 2.23 fF/um2 at low, typical and high cap, widens each side of a "
+            "unit by 0.055, 0.15 and 0.245 um and has no perimeter term, so that one unit of 29 um moves by "
+            f"{low * 100:+.2f} % at low and {high * 100:+.2f} % at high.") in text
+    # the case's crossings: 4.18 % at every MOS corner, -7.883 % at cap low and 16.92 % at cap high
+    assert "In run 2 the array's capacitance moves by -11.58 % at low and +12.23 % at high against run 1's value" in text
+    assert "The row mim_cap (from -5 to 5 %) is past its limit at 16 of the 16 crossings" in text
+    assert "legacy camimc (1.778, 2 and 2.231 fF/um2" in text
 
 
 def test_sky130_sheet_speaks_the_kit(sheet130):
@@ -568,30 +696,40 @@ def test_sky130_open_row_whose_bench_the_config_holds_fails(case130):
         render_130(case130)
 
 
+def drop_values(root, row: str):
+    path = root / RUN_130 / "spec" / "values.csv"
+    path.write_text("".join(ln for ln in path.read_text().splitlines(True) if not ln.startswith(row + ",")))
+
+
 def test_sky130_row_not_open_in_the_run_fails(case130):
-    report = case130 / RUN_130 / "report.json"
-    data = json.loads(report.read_text())
-    del data["checks"]["spec"]["items"][1]["pending"]
-    report.write_text(json.dumps(data))
+    drop_values(case130, "reuse_boost")
     with pytest.raises(InputError, match="values.csv: no value of row reuse_boost"):
         render_130(case130)
 
 
 def test_sky130_report_without_its_spec_section_fails(case130):
+    drop_values(case130, "mirror_ratio")
     report = case130 / RUN_130 / "report.json"
     data = json.loads(report.read_text())
     del data["checks"]
     report.write_text(json.dumps(data))
-    with pytest.raises(InputError, match="no value of row reuse_boost"):
+    with pytest.raises(InputError, match="no value of row mirror_ratio"):
         render_130(case130)
 
 
 def test_sky130_stretch_row_not_noted_fails(case130):
+    drop_values(case130, "mim_bottom")
+    with pytest.raises(InputError, match="no value of row mim_bottom"):
+        render_130(case130)
+
+
+def test_sky130_stretch_row_noted_unmeasured_whose_bench_the_config_holds_fails(case130):
+    drop_values(case130, "mim_bottom")
     report = case130 / RUN_130 / "report.json"
     data = json.loads(report.read_text())
-    data["checks"]["spec"]["notes"] = []
+    data["checks"]["spec"]["notes"] = ["stretch row mim_bottom, not measured: its bench printed no bottom_pct"]
     report.write_text(json.dumps(data))
-    with pytest.raises(InputError, match="no value of row mim_bottom"):
+    with pytest.raises(InputError, match="no value of row mim_bottom, whose bench mim the config holds"):
         render_130(case130)
 
 
@@ -608,11 +746,65 @@ def test_sky130_config_rendered_as_another_kit_fails(case130):
         datasheet.render(CONFIG_130, "ihp-sg13g2", str(case130))
 
 
-def test_sky130_cell_of_an_undrawn_primitive_fails(case130):
-    path = case130 / "signoff" / "mini130.toml"
-    path.write_text(path.read_text().replace('"guard_ring"]', '"guard_ring", "reuse_stack"]'))
-    with pytest.raises(InputError, match="reuse_stack, which is not drawn on SKY130"):
+def test_sky130_cell_of_an_undrawn_primitive_fails(case130, monkeypatch):
+    drawn = tuple(p for p in datasheet.PRIMITIVES if p != "cascode_mirror")
+    monkeypatch.setitem(datasheet.SHEETS, KIT_130, dataclasses.replace(datasheet.SHEETS[KIT_130], primitives=drawn))
+    with pytest.raises(InputError, match="cascode_mirror, which is not drawn on SKY130"):
         render_130(case130)
+
+
+def test_sky130_missing_passive_report_fails(case130):
+    os.remove(case130 / "doc" / "passives_sky130.csv")
+    with pytest.raises(OSError, match="passives_sky130.csv"):
+        render_130(case130)
+
+
+def test_sky130_passive_report_short_of_a_corner_fails(case130):
+    path = case130 / "doc" / "passives_sky130.csv"
+    path.write_text("".join(ln for ln in path.read_text().splitlines(True) if not ln.startswith("mim_cap,sf_lv_hot_res_high_cap_high")))
+    with pytest.raises(InputError, match="row mim_cap has 15 corners, not 16"):
+        render_130(case130)
+
+
+def test_sky130_passive_report_of_the_other_kit_fails(case130):
+    shutil.copy(os.path.join(CASES, "passives.csv"), case130 / "doc" / "passives_sky130.csv")
+    with pytest.raises(InputError, match="mim_cap: no crossing at cap low"):
+        render_130(case130)
+
+
+def test_sky130_mim_crossing_without_its_mos_corner_in_the_run_fails(case130):
+    path = case130 / RUN_130 / "spec" / "values.csv"
+    path.write_text("".join(ln for ln in path.read_text().splitlines(True) if not ln.startswith("mim_cap,sf_lv_hot,")))
+    with pytest.raises(InputError, match="run 1 has no value at its MOS corner sf_lv_hot"):
+        render_130(case130)
+
+
+def test_sky130_mim_moves_give_their_span(case130):
+    path = case130 / "doc" / "passives_sky130.csv"
+    text = path.read_text()
+    text = text.replace("mim_cap,ss_lv_cold_res_high_cap_low,-7.883,%", "mim_cap,ss_lv_cold_res_high_cap_low,-8.0,%")
+    text = text.replace("mim_cap,ff_hv_hot_res_low_cap_high,16.92,%", "mim_cap,ff_hv_hot_res_low_cap_high,4.9,%")
+    path.write_text(text)
+    sheet = render_130(case130)
+    # (1 - 0.08) / 1.0418 - 1 = -11.69 %, (1 + 0.049) / 1.0418 - 1 = +0.69 %
+    assert "moves by -11.69 to -11.58 % at low and +0.69 to +12.23 % at high" in sheet
+    assert "is past its limit at 15 of the 16 crossings" in sheet
+
+
+def test_sky130_failed_item_outside_the_pending_list_is_named(case130):
+    report = case130 / RUN_130 / "report.json"
+    data = json.loads(report.read_text())
+    data["verdict"] = "FAIL"
+    data["checks"]["drc"] = {"status": "fail", "items": [
+        {"name": "cascode_mirror", "status": "fail", "text": "2 violations: capm.11"},
+        {"name": "mim_array", "status": "pass", "text": "no violation"}], "notes": []}
+    report.write_text(json.dumps(data))
+    sheet = render_130(case130)
+    assert "(verdict FAIL)" in sheet
+    assert "Run 1 failed 1 item that its pending list does not hold." in sheet
+    assert "| drc | cascode_mirror | 2 violations: capm.11 |" in sheet
+    # an item open in the pending list is no failure here
+    assert "| lvs | guard_ring |" not in sheet
 
 
 def test_sky130_missing_layout_fails(case130):
@@ -680,6 +872,46 @@ def test_magic_area_cap_missing_or_garbled_fails(tmp_path, variants, value, says
     tech.write_text(TECH.format(variants=variants, value=value))
     with pytest.raises(InputError, match=says):
         datasheet.magic_area_cap(str(tech))
+
+
+def test_mim_parameters_of_the_kit():
+    found = datasheet.mim_parameters(PDK)
+    assert found["low"]["ca"] == pytest.approx(1.78e-15) and found["high"]["ca"] == pytest.approx(2.23e-15)
+    assert found["typical"]["ca"] == pytest.approx(2.00e-15)
+    assert [found[level]["dw"] for level in ("low", "typical", "high")] == pytest.approx([0.055, 0.15, 0.245])
+    assert [found[level]["camimc"] for level in ("low", "typical", "high")] == pytest.approx([1.778e-15, 2.00e-15, 2.231e-15])
+
+
+def copy_mim_files(tmp_path) -> str:
+    for level in list(datasheet.MIM_LEVELS.values()) + list(datasheet.MIM_LEVELS):
+        for template in (datasheet.MIM_MODEL, datasheet.MIM_LEGACY):
+            source = os.path.join(PDK, template.format(level=level))
+            if os.path.isfile(source):
+                target = tmp_path / template.format(level=level)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                shutil.copy(source, target)
+    return str(tmp_path)
+
+
+def test_mim_parameters_missing_fail(tmp_path):
+    pdk = copy_mim_files(tmp_path)
+    os.remove(os.path.join(pdk, datasheet.MIM_MODEL.format(level="high")))
+    with pytest.raises(OSError, match="parameters_cap_high.spice"):
+        datasheet.mim_parameters(pdk)
+
+
+@pytest.mark.parametrize("template, level, key, says", [
+    (datasheet.MIM_MODEL, "low", "sw_cap_mim_ca", "no sw_cap_mim_ca"),
+    (datasheet.MIM_MODEL, "nom", "sw_cap_mim_dw", "no sw_cap_mim_dw"),
+    (datasheet.MIM_LEGACY, "high", "camimc", "no camimc"),
+])
+def test_mim_parameters_garbled_fail(tmp_path, template, level, key, says):
+    pdk = copy_mim_files(tmp_path)
+    path = os.path.join(pdk, template.format(level=level))
+    text = open(path).read()
+    open(path, "w").write(re.sub(rf"{key}\s*=\s*\{{?[-+0-9.e]+", f"{key} = many", text))
+    with pytest.raises(InputError, match=says):
+        datasheet.mim_parameters(pdk)
 
 
 # ------------------------------------------------------------------------------------------------

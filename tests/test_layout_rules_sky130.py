@@ -242,13 +242,13 @@ def test_garbled_count_raises(tmp_path, counts):
 # --- the built xbody_pair ----------------------------------------------------------------------
 
 
-def build(out) -> tuple[str, str]:
-    """GDS and netlist of xbody_pair built for SKY130 by the command line into `out`."""
+def build(out, cell: str = "xbody_pair") -> tuple[str, str]:
+    """GDS and netlist of `cell` built for SKY130 by the command line into `out`."""
     env = dict(os.environ, PYTHONPATH=os.path.join(ROOT, "src"))
-    command = [sys.executable, "-m", "prism_tile.cli", "build", "xbody_pair", "--kit", KIT, "--out", str(out)]
+    command = [sys.executable, "-m", "prism_tile.cli", "build", cell, "--kit", KIT, "--out", str(out)]
     p = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=BUILD)
     assert p.returncode == 0, p.stdout + p.stderr
-    return os.path.join(out, "gds", "xbody_pair.gds"), os.path.join(out, "netlist", "xbody_pair.spice")
+    return os.path.join(out, "gds", cell + ".gds"), os.path.join(out, "netlist", cell + ".spice")
 
 
 def test_built_xbody_pair_passes(tmp_path):
@@ -268,3 +268,20 @@ def test_built_xbody_pair_without_dnwell_fails(tmp_path):
     for device in ("M1", "M2"):
         (line,) = [f for f in v.findings if f.startswith(f"isolated p-well missing: {device} ")]
         assert line.endswith("not wholly over dnwell (no dnwell (64/18) in the layout)")
+
+
+# --- resistor bodies ---------------------------------------------------------------------------
+
+
+def test_built_reuse_stack_passes(tmp_path):
+    # Rf's poly runs from OUT to GN: under its poly.res marker it joins neither to the other
+    v = run(build(tmp_path, "reuse_stack"), "reuse_stack")
+    assert v.ok, str(v)
+
+
+def test_resistor_body_without_its_marker_joins_its_ends(tmp_path):
+    gds, spice = build(tmp_path, "reuse_stack")
+    edit_layout(gds, lambda ly, cell: ly.clear_layer(K.layer(ly, "polyres")))
+    v = layout_rules.check(gds, spice, "reuse_stack", KIT)
+    assert not v.ok
+    assert any(f.startswith("cannot map device XN/M1: ") for f in v.findings), str(v)

@@ -85,14 +85,16 @@ def test_guard_rings_are_one_closed_labelled_net(name):
 # --- SKY130 ------------------------------------------------------------------------------------
 
 K130 = kit("sky130")
-DEFAULTS_130 = ["xbody_pair", "xbody_pair_self", "xbody_pair_p", "xbody_pair_p_self", "guard_ring"]
+DEFAULTS_130 = ["xbody_pair", "xbody_pair_self", "xbody_pair_p", "xbody_pair_p_self", "reuse_stack", "cascode_mirror", "mim_array", "guard_ring"]
 
 
 def params_130(primitive: str, changes: dict):
     module, cls = PRIMITIVES[primitive]
     if primitive == "xbody_pair":
         return module, dataclasses.replace(module.default(cls(**changes), K130), **changes)
-    return module, dataclasses.replace(module.default(changes.get("kind", "p"), K130), **changes)
+    if primitive == "guard_ring":
+        return module, dataclasses.replace(module.default(changes.get("kind", "p"), K130), **changes)
+    return module, dataclasses.replace(module.default(K130), **changes)
 
 
 def names_130() -> list[str]:
@@ -112,6 +114,28 @@ def test_sky130_sizes_are_the_ihp_sets_with_l_raised():
     missing = [s for s in theirs if s not in ours and s != ("xbody_pair", {}) and not (s[0] == "guard_ring" and s[1] in (
         dict(inner_w=0.39, inner_h=0.39),))]
     assert missing == [] and len(set(names_130())) == len(SKY130_SIZES)
+
+
+def test_sky130_reuse_stack_sizes_are_the_ihp_sets_on_fixed_widths():
+    # each resistor width taken down to the next fixed width of the kit's resistor
+    def fixed(k, v):
+        return max(w for w in K130.res_widths if w <= v + 1e-9) if k in ("rf_w", "rb_w") else v
+
+    theirs = [{k: fixed(k, v) for k, v in kw.items()} for p, kw, _ in SIZES + REFUSED if p == "reuse_stack"]
+    ours = [kw for p, kw, _ in SKY130_SIZES + SKY130_REFUSED if p == "reuse_stack"]
+    assert [kw for kw in theirs if kw not in ours] == []
+    widths = {kw.get(k) for p, kw, _ in SKY130_SIZES if p == "reuse_stack" for k in ("rf_w", "rb_w")}
+    assert set(K130.res_widths) <= widths | {K130.defaults["reuse_stack"][k] for k in ("rf_w", "rb_w")}
+
+
+def test_sky130_cascode_mirror_sizes_are_the_ihp_sets_raised():
+    # each L, finger width and resistor length under the kit's least raised to it
+    r = K130.rules
+    least = {"l_n": r.mos_l_min, "l_c": r.mos_l_min, "l_p": r.mos_l_min, "wf_n": r.finger_w_min, "wf_c": r.finger_w_min,
+             "wf_p": r.finger_w_min, "wf_rep": r.finger_w_min, "rbias_l": K130.res_l_min, "rvbg_l": K130.res_l_min}
+    theirs = [{k: max(v, least.get(k, v)) for k, v in kw.items()} for p, kw, _ in SIZES + REFUSED if p == "cascode_mirror"]
+    ours = [kw for p, kw, _ in SKY130_SIZES + SKY130_REFUSED if p == "cascode_mirror"]
+    assert [kw for kw in theirs if kw not in ours] == []
 
 
 @pytest.mark.parametrize("name", DEFAULTS_130 + names_130())

@@ -1,9 +1,9 @@
-mim: capacitance and bottom-plate share of the MIM array mim_array at 400 MHz
+mim: capacitance and bottom-plate share of the MIM array mim_array at 400 MHz, one deck for both kits
 * ------------------------------------------------------------------------------------------------
 * benches/mim_array/mim.sp
 * Plate-to-plate and bottom-plate capacitance at 400 MHz
 * ------------------------------------------------------------------------------------------------
-.include $ROOT/build/bench/lna_bias.param
+* the nominal {mim_cnom} comes from the config's [spice] include, one file a kit
 
 * top plate at vdd/2, as on a gate or source node of the LNA; bottom plate on the ammeter Vb
 Vt top 0 dc {vdd/2} ac 1

@@ -165,13 +165,10 @@ def _cells(a) -> int:
 
 def _bench_params(a) -> int:
     k = get_kit(a.kit)
-    if "bench" in k.defaults:
-        # the kit's stated LNA bias, where its mirror and stack are not drawn yet
-        values = dict(k.defaults["bench"])
-    else:
-        stack, mirror = reuse_stack.ReuseStackParams(), cascode_mirror.CascodeMirrorParams()
-        values = cascode_mirror.bench_params(mirror, stack)
-        values["mim_cnom"] = mim_array.nominal(mim_array.MimArrayParams(), k)
+    stack, mirror = reuse_stack.default(k), cascode_mirror.default(k)
+    iref = k.defaults.get("bench", {}).get("iref", cascode_mirror.IREF)
+    values = cascode_mirror.bench_params(mirror, stack, iref)
+    values["mim_cnom"] = mim_array.nominal(mim_array.default(k), k)
     print("* written by prism-tile bench-params from the generators' defaults; do not edit")
     for key, value in values.items():
         print(f".param {key} = {value:g}")

@@ -219,6 +219,10 @@ def extract(ly, cell, kit) -> list[LayoutMos]:
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
     active = l2n.make_layer(_layer(ly, kit, "diff"), "active")
     poly = l2n.make_layer(_layer(ly, kit, "poly"), "poly")
+    if "polyres" in kit.layers:
+        # a poly resistor's body, under its marker, joins no nets
+        poly = poly - l2n.make_layer(_layer(ly, kit, "polyres"), "polyres")
+        l2n.register(poly, "poly_wired")
     nwell = l2n.make_layer(_layer(ly, kit, "nwell"), "nwell")
     wiring = [l2n.make_layer(_layer(ly, kit, name), name) for name in kit.stack]
     texts = {m: l2n.make_text_layer(_layer(ly, kit, t), t) for m, t in LABELS.items()}

@@ -84,6 +84,8 @@ class Rules:
     dnwell_w: float = 0.0
     nwell_out_dnwell: float = 0.0
     nwell_in_dnwell: float = 0.0
+    dnwell_to_nwell: float = 0.0  # an n-well to another net's deep n-well (0 where the isolbox keeps it)
+    tie_every_point: bool = False  # tie_distance holds at every point of a diffusion (else at some point of it)
     names: dict = field(default_factory=dict, compare=False)  # field -> the kit's rule name
 
     def rule(self, field_name: str) -> str:
@@ -108,6 +110,11 @@ class Kit:
     hdl21_res: Callable = field(repr=False, default=None)  # (kind, w, l) -> Hdl21 resistor (p, n, b)
     hdl21_mim: Callable = field(repr=False, default=None)  # (w, l, m) -> Hdl21 MIM capacitor (p = top, n = bottom)
     mim_nominal: Callable = field(repr=False, default=None)  # (w, l) -> F, one unit at the typical corner
+    resistor: str = "rppd"  # the kit's resistor that the primitives draw
+    res_widths: tuple = ()  # its fixed body widths, um (empty where any width on the grid is drawn)
+    res_l_min: float = 0.5  # its least body length, um
+    res_narrow: float = 0.5  # the narrowest body, um: the bias resistors' width
+    mim: dict = field(default_factory=dict, repr=False)  # the MIM's layers and rules, where the library draws it
     pcell_lib: Callable = field(repr=False, default=None)  # returns the kit's PCell library
 
     layers: dict = field(init=False, repr=False, compare=False)  # role -> (GDS layer, datatype)

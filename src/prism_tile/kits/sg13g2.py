@@ -94,7 +94,7 @@ RULES = Rules(
     tie_distance=20.0,  # LU.a, LU.b
     iso_well_space=1.0,  # NW.b 0.62, NBL.b 1.5 with the isolbox's nBuLay inside its ring
     names={"mos_l_min": "Gat.a", "finger_w_min": "the nmos PCell's Wmin", "m1_area": "M1.d", "activ_space": "Act.b",
-           "activ_hole_area": "Act.e", "cont_w": "Cnt.a", "activ_enc_cont": "Cnt.c", "m1_enc_cont": "M1.c1"},
+           "activ_hole_area": "Act.e", "cont_w": "Cnt.a", "tie_distance_n": "LU.b", "tie_distance_p": "LU.a", "activ_enc_cont": "Cnt.c", "m1_enc_cont": "M1.c1"},
 )
 
 

@@ -92,6 +92,7 @@ RULES = Rules(
     psd_space          = 0.38,   # psd.1
     psd_hole_area      = 0.265,  # psd.11
     tie_distance       = 15.0,   # LU.2, LU.3
+    tie_every_point    = True,   # LU.2, LU.3 as Magic checks them: no point of a diffusion out of reach
     iso_well_space     = 5.5,    # dnwell.3 6.3 less nwell.7 0.4 on each ring
     m1_hole_area       = 0.14,   # met1.7
     li_w               = 0.17,   # li.1
@@ -114,6 +115,7 @@ RULES = Rules(
     dnwell_w           = 3.0,    # dnwell.2
     nwell_out_dnwell   = 0.4,    # nwell.7
     nwell_in_dnwell    = 1.03,   # nwell.5a
+    dnwell_to_nwell    = 4.5,    # nwell.7
     names={
         "mos_l_min": "poly.1a", "finger_w_min": "difftap.2", "cont_w": "licon.1", "cont_space": "licon.2",
         "activ_enc_cont": "licon.5a", "poly_enc_cont": "licon.8", "cont_poly_to_activ": "licon.14",
@@ -123,13 +125,13 @@ RULES = Rules(
         "via_space": "via.2", "m1_enc_via": "via.4a", "m1_enc_via_end": "via.5a", "mn_enc_via_end": "met2.5",
         "nwell_enc_pactiv": "difftap.8", "nwell_enc_ntap": "difftap.10", "nwell_to_nactiv": "difftap.9",
         "nwell_space": "nwell.2a", "nbl_space": "dnwell.3", "well_ring_w": "nwell.5a, nwell.7",
-        "psd_space": "psd.1", "m1_hole_area": "met1.7", "psd_hole_area": "psd.11", "tie_distance": "LU.2", "li_w": "li.1",
+        "psd_space": "psd.1", "m1_hole_area": "met1.7", "psd_hole_area": "psd.11", "tie_distance": "LU.2", "tie_every_point": "LU.2, LU.3", "tie_distance_n": "LU.2", "tie_distance_p": "LU.3", "li_w": "li.1",
         "li_space": "li.3", "li_enc_cont_end": "li.5", "li_area": "li.6", "mcon_w": "ct.1", "mcon_space": "ct.2",
         "m1_enc_mcon": "met1.4", "m1_enc_mcon_end": "met1.5", "cont_to_gate": "licon.11",
         "diff_enc_cont_end": "licon.5c", "tap_enc_cont_end": "licon.7", "poly_enc_cont_end": "licon.8a",
         "poly_endcap": "poly.8", "diff_past_gate": "poly.7", "npc_enc_cont": "licon.15",
         "implant_enc_diff": "psd.5a", "nwell_w": "nwell.1", "dnwell_w": "dnwell.2",
-        "nwell_out_dnwell": "nwell.7", "nwell_in_dnwell": "nwell.5a",
+        "nwell_out_dnwell": "nwell.7", "nwell_in_dnwell": "nwell.5a", "dnwell_to_nwell": "nwell.7",
     },
 )
 
@@ -176,6 +178,52 @@ def hdl21_mos(flavour: str, w: float, l: float, ng: int):
     return module(module.paramtype(w=round(w / ng, 4), l=round(l, 4), nf=1, m=ng))
 
 
+RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # um, res_high_po's fixed widths
+
+
+@functools.cache
+def _external(model: str, ports: tuple, params: tuple):
+    import hdl21 as h
+
+    fields = {name: h.Param(dtype=dtype, desc=desc, default=default) for name, dtype, desc, default in params}
+    paramtype = h.paramclass(type(model + "_params", (), {"__annotations__": {}, **fields}))
+    return h.ExternalModule(name=model, port_list=[h.Port(name=n) for n in ports], paramtype=paramtype, desc=f"the kit's {model}")
+
+
+def hdl21_res(kind: str, w: float, l: float):
+    """The kit's res_high_po of body width w (one of the fixed widths) and length l in um, ports
+    p, n and b (the body)."""
+    if kind != "res_high_po":
+        raise KitError(f"kit sky130: resistor kind {kind!r} is not drawn (res_high_po only)")
+    fixed = [x for x in RES_WIDTHS if abs(x - w) < 1e-9]
+    if not fixed:
+        raise KitError(f"kit sky130: res_high_po w = {w:g} um is none of the fixed widths {RES_WIDTHS}")
+    model = f"sky130_fd_pr__res_high_po_{fixed[0]:.2f}".replace(".", "p")
+    module = _external(model, ("p", "n", "b"), (("l", float, "body length, um", 1.0), ("mult", int, "in parallel", 1)))
+    return module(module.paramtype(l=round(l, 4), mult=1))
+
+
+def hdl21_mim(w: float, l: float, m: int):
+    """The kit's cap_mim_m3_1 (ports p = top plate, capm under met4; n = bottom plate, met3), w
+    and l in um, m units in parallel."""
+    module = _external("sky130_fd_pr__cap_mim_m3_1", ("p", "n"),
+                       (("w", float, "width, um", 1.0), ("l", float, "length, um", 1.0), ("m", int, "units in parallel", 1)))
+    return module(module.paramtype(w=round(w, 4), l=round(l, 4), m=m))
+
+
+# cap_mim_m3_1 in the kit's ngspice model at the typical corner: area and perimeter terms of
+# the drawn size less m3_dw
+MIM_CAREA  = 2.00e-15  # F/um2, camimc
+MIM_CPERIM = 0.19e-15  # F/um, cpmimc
+MIM_DW     = -0.025    # um, m3_dw
+
+
+def mim_nominal(w: float, l: float) -> float:
+    """Nominal capacitance (F) of one cap_mim_m3_1 of w x l um at the typical corner."""
+    wc, lc = w + MIM_DW, l + MIM_DW
+    return MIM_CAREA * wc * lc + MIM_CPERIM * 2 * (wc + lc)
+
+
 KIT = Kit(
     name="sky130",
     vdd=1.8,
@@ -187,9 +235,48 @@ KIT = Kit(
     vias=VIAS,
     n_implant=True,
     finger_param="nf",
-    # the SKY130 LNA at 1.8 V: the least L, and about 0.2 mA a branch
-    defaults={"xbody_pair": {"l": 0.15}, "bench": {"ibranch": 200e-6}},
+    # the SKY130 LNA at 1.8 V: 0.2 mA a branch from 20 uA of reference; Mbp 1 um long, because at
+    # 2 um its VSG leaves the mirror's output cascode out of saturation at 1.62 V and -40 C
+    defaults={
+        "xbody_pair":     {"l": 0.15},
+        "reuse_stack":    {"wn": 80.0, "wp": 80.0, "l": 0.15, "wbp": 480.0, "lbp": 1.0, "ngbp": 24, "lbn": 0.15,
+                           "rf_w": 0.69, "rf_l": 1.6, "rb_w": 0.35, "rb_l": 8.5},
+        "cascode_mirror": {"wf_n": 6.0, "wf_c": 20.0, "l_p": 1.0, "ng_dp": 12, "wf_rep": 20.0, "rbias_l": 8.0,
+                           "rvbg_l": 22.3},
+        "mim_array":      {"rows": 3, "cols": 4, "unit": 29.0},
+        "bench":          {"iref": 20e-6},
+    },
     hdl21_mos=hdl21_mos,
+    hdl21_res=hdl21_res,
+    hdl21_mim=hdl21_mim,
+    mim_nominal=mim_nominal,
+    # cap_mim_m3_1 drawn by the library: plate and cut layers, then values in um after their rules
+    mim={
+        "bottom":  "m3",
+        "cap":     "cap",
+        "cut":     "via3",
+        "top":     "m4",
+        "capm.1":  1.0,    # capm width
+        "capm.2a": 0.84,   # capm space
+        "capm.2b": 1.2,    # bottom plates, capm grown by capm.3, apart
+        "capm.3":  0.14,   # met3 encloses capm
+        "capm.4":  0.14,   # capm encloses via3
+        "capm.5":  0.14,   # capm to via3 outside it
+        "capm.8":  0.1,    # via2 to capm
+        "capm.11": 1.34,   # capm to unrelated met3: Magic's rules (the KLayout deck's is 0.5)
+        "via3.1":  0.2,    # via3 side
+        "via3.2":  0.2,    # via3 space
+        "m4.3":    0.065,  # met4 encloses via3
+        "m4.1":    0.3,    # met4 width, met3.1 the same
+        "m4.5a":   0.4,    # met4 within 0.4 um of a wide met4 plate, apart (Magic's met4.5a)
+        # no rule caps a unit: Magic's device generator of the kit stops at 30 um a side (its
+        # defaults wmax and lmax), the largest unit the kit itself lays out
+        "wmax":    30.0,
+    },
+    resistor="res_high_po",
+    res_widths=RES_WIDTHS,
+    res_l_min=0.51,  # Magic: the body less 0.08 um at each contact end is 0.35 um at least (P+ poly.1a)
+    res_narrow=0.35,
 )
 
 

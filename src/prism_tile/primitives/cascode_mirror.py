@@ -12,9 +12,9 @@ from .. import Part, naming
 from ..draw.cells import own_names, tile
 from ..draw.mos import check_size, landings, mos
 from ..draw.pins import pin
-from ..draw.res import R_MIN, rppd
-from ..draw.route import rect, via_stack, wire
-from ..draw.taps import tap_bar
+from ..draw import res
+from ..draw.route import METALS, VIAS, rect, via_side, via_stack, wire
+from ..draw.taps import implant, tap_bar
 from ..kits import SizeError, require
 from . import guard_ring
 
@@ -25,11 +25,20 @@ AXIS_GAP = 2.4  # um, between the two middle segments: the axis wire
 ROW_GAP  = 3.0  # um, between rows
 NW_GAP   = 2.0  # um, cascode row to the pfet row's n-well (NW.d 0.31; the VBP wire)
 RES_GAP  = 2.0  # um, resistor columns from the rows
-R_W      = 0.5  # um, Rbias and Rvbg width
-W3       = 0.3  # um, Metal3 wires
-W4       = 0.3  # um, Metal4 wires
+W3       = 0.3  # um, Metal3 wires, or the kit's wider
+W4       = 0.3  # um, Metal4 wires, or the kit's wider
 STRAP_W     = 2.0   # um, Metal1 straps from row 1 to the ring
 STRAP_PITCH = 10.0  # um
+TAP_W     = 0.36  # um, tap bars: one contact row
+TAP_GAP   = 0.14  # um, a tap bar off the source or drain bar beside it
+SIDE_GAP  = 0.6   # um, pfet row to its side n-taps
+NW_MARGIN = 0.4   # um, n-well round the pfet row and its taps (NW.c 0.31, NW.e 0.24)
+RING_GAP  = 0.8   # um, contents to the guard ring
+RES_PAD   = 0.43  # um, a resistor's body end to the middle of rppd's pad; the library's taller pads hold it too
+# tap frames, where every point of a diffusion keeps within the kit's tie distance
+FRAME_GAP = 0.3   # um, a row's drain side to the tap bar over it
+END_GAP   = 0.6   # um, row ends to the Metal1 that joins the frame's bars
+REACH_CUT = 0.1   # um, off the tie distance: Magic grows a tie's reach to 14.915 um of the 15
 
 
 @dataclass
@@ -75,21 +84,18 @@ def check(p: CascodeMirrorParams, kit) -> None:
                                  (kit.pfet, (p.wf_p * p.ng_dp, p.l_p, p.ng_dp), ("wf_p x ng_dp", "l_p", "ng_dp", "wf_p")),
                                  (kit.pfet, (p.wf_rep * p.ng_rep, p.l_p, p.ng_rep), ("wf_rep x ng_rep", "l_p", "ng_rep", "wf_rep"))):
         check_size(kit, device, *sizes, names=names, owner="cascode_mirror")
-    for field in ("rbias_l", "rvbg_l"):
-        value = getattr(p, field)
-        kit.snap_check(c + field, value)
-        if value < R_MIN - 1e-9:
-            raise SizeError(f"kit {kit.name}: {c}{field} = {value:g} um is below the rppd PCell's {R_MIN} um")
+    res.check(kit, kit.res_narrow, p.rbias_l, ("width", c + "rbias_l"))
+    res.check(kit, kit.res_narrow, p.rvbg_l, ("width", c + "rvbg_l"))
 
 
-def bench_params(p: CascodeMirrorParams, stack) -> dict:
+def bench_params(p: CascodeMirrorParams, stack, iref: float = IREF) -> dict:
     """The bias that the benches set from the generators: IREF, the ratio N into Mbp of the reuse
     stack `stack`, Mbp's and MDP's sizes (m, as SPICE takes them), and the currents they carry."""
     if abs(p.wf_p - stack.wbp / stack.ngbp) > 1e-9 or p.l_p != stack.lbp:
         raise SizeError(f"cascode_mirror wf_p = {p.wf_p:g} um, l_p = {p.l_p:g} um: MDP's fingers are Mbp's ({stack.wbp / stack.ngbp:g}/{stack.lbp:g} um)")
     n = p.k * stack.ngbp / p.ng_dp
     return {
-        "iref": IREF, "mirror_n": n, "idiode": p.k * IREF, "ibranch": n * IREF,
+        "iref": iref, "mirror_n": n, "idiode": p.k * iref, "ibranch": n * iref,
         "mbp_w": stack.wbp * 1e-6, "mbp_l": stack.lbp * 1e-6, "mbp_ng": stack.ngbp,
         "mdp_w": p.wf_p * p.ng_dp * 1e-6, "mdp_l": p.l_p * 1e-6, "mdp_ng": p.ng_dp,
     }
@@ -108,8 +114,8 @@ def schematic(p: CascodeMirrorParams, kit, name: str) -> h.Module:
     m.MC2 = kit.hdl21_mos("n", p.wf_c * ng2, p.l_c, ng2)(d=m.VBP, g=m.IREF, s=m.b, b=m.VSS)
     m.MDP = kit.hdl21_mos("p", p.wf_p * p.ng_dp, p.l_p, p.ng_dp)(d=m.VBP, g=m.VBP, s=m.VDD, b=m.VDD)
     m.MREP = kit.hdl21_mos("p", p.wf_rep * p.ng_rep, p.l_p, p.ng_rep)(d=m.VBG, g=m.VBP, s=m.VDD, b=m.VDD)
-    m.RBIAS = kit.hdl21_res("rppd", R_W, p.rbias_l)(p=m.IREF, n=m.y, b=m.VSS)
-    m.RVBG = kit.hdl21_res("rppd", R_W, p.rvbg_l)(p=m.VBG, n=m.VSS, b=m.VSS)
+    m.RBIAS = kit.hdl21_res(kit.resistor, kit.res_narrow, p.rbias_l)(p=m.IREF, n=m.y, b=m.VSS)
+    m.RVBG = kit.hdl21_res(kit.resistor, kit.res_narrow, p.rvbg_l)(p=m.VBG, n=m.VSS, b=m.VSS)
     return m
 
 
@@ -123,6 +129,48 @@ def _straps(left: float, right: float, width: float = STRAP_W, pitch: float = ST
     return [(x, x + width) for x in starts]
 
 
+def _land(kit, box: db.DBox, lower: str, upper: str, grow: int = 0) -> db.DBox:
+    """`box`, grown where the via stack from `lower` to `upper` needs more: a cut of each via with
+    its enclosures, and the area of a Metal3 that the stack passes (Mn.d); its height grows up
+    (`grow` +1), down (-1) or about its middle (0), its width about its middle."""
+    r = kit.rules
+    g = r.grid
+    i0, i1 = METALS.index(lower), METALS.index(upper)
+    side = max(via_side(kit, VIAS[pair]) for pair in zip(METALS[i0:i1], METALS[i0 + 1 : i1 + 1]))
+    w, h = max(box.width(), side), max(box.height(), side)
+    if i0 < METALS.index("m3") < i1 and w * h < r.mn_area - 1e-9:
+        w = r.mn_area / h
+    dx = math.ceil((w - box.width()) / 2 / g - 1e-9) * g
+    dy = math.ceil((h - box.height()) / (1 if grow else 2) / g - 1e-9) * g
+    if dx <= 0 and dy <= 0:
+        return box
+    return db.DBox(box.left - dx, box.bottom - (dy if grow <= 0 else 0), box.right + dx, box.top + (dy if grow >= 0 else 0))
+
+
+def _stack(cell, kit, box: db.DBox, lower: str, upper: str, grow: int = 0) -> db.DBox:
+    """A via stack from `lower` to `upper` on `box`, grown to take its vias."""
+    return via_stack(cell, kit, _land(kit, box, lower, upper, grow), lower, upper)
+
+
+def _bus(kit, gate: db.DBox, lands: list, width: float) -> float:
+    """The height of a wire along a gate strap: its middle, or lower, a space clear of the via
+    landings on the drain bar beside the strap."""
+    return min(gate.center().y, min(b.bottom for b in lands) - kit.rules.mn_space - width / 2)
+
+
+def _reach(kit, flavour: str, activs: list, below: float, above: float, name: str, value: float, across: float = math.inf) -> None:
+    """Refuse fingers whose middle lies out of reach of the tap bars below and above them, and
+    `across` um or more from a side bar's contacts."""
+    r = kit.rules
+    mid = (below + above) / 2
+    far = max(min(y - below, above - y) for y in (min(max(mid, a.bottom), a.top) for a in activs))
+    far = min(far + (TAP_W - r.cont_w) / 2, across)
+    limit = r.tie_distance - REACH_CUT
+    if far > limit + 1e-9:
+        raise SizeError(f"kit {kit.name}: cascode_mirror {name} = {value:g} um: its fingers' middle lies {far:.3f} um from the "
+                        f"tap contacts above, below and beside it, over {limit:g} um ({r.rule('tie_distance_' + flavour)})")
+
+
 def _segment(ly, kit, flavour, wf, l, ng, name, tap=False):
     """One strapped device segment; landings at its +x end (s_up, g_up) and on its drain bar
     (d_up); `tap` puts a p-tap under a VSS source bar."""
@@ -134,7 +182,7 @@ def _segment(ly, kit, flavour, wf, l, ng, name, tap=False):
     # substrate tie under the row, whatever the ring's distance (LU.b)
     if tap:
         s = dev.s
-        t = tap_bar(cell, kit, db.DBox(s.left, s.bottom - 0.5, s.right, s.bottom - 0.14), "p")
+        t = tap_bar(cell, kit, db.DBox(s.left, s.bottom - TAP_GAP - TAP_W, s.right, s.bottom - TAP_GAP), "p")
         rect(cell, kit, "m1", db.DBox(s.left, t.top - 0.01, s.right, s.bottom + 0.01))
         bbox = bbox + t
     d_end = db.DBox(dev.d.right - 0.5, dev.d.bottom, dev.d.right, dev.d.top)
@@ -160,63 +208,147 @@ def _row(top, ly, kit, cells, y0):
     return out
 
 
+def _side_bar(cell, kit, x: float, low: db.DBox, high: db.DBox, kind: str) -> None:
+    """A tap bar of TAP_W at `x` from the bar `low` up to the bar `high`: its contacts a contact
+    space clear of theirs, tap and implant bridging the gaps, Metal1 the full length."""
+    r = kit.rules
+    d = r.activ_enc_cont - r.m1_enc_cont
+    e = r.psd_enc_activ
+    side = db.DBox(x, low.top + r.cont_space, x + TAP_W, high.bottom - r.cont_space)
+    tap_bar(cell, kit, side, kind)
+    for joint in (db.DBox(x, low.top - 0.01, x + TAP_W, side.bottom + 0.01), db.DBox(x, side.top - 0.01, x + TAP_W, high.bottom + 0.01)):
+        rect(cell, kit, "tap", joint)
+        if implant(kit, kind):
+            rect(cell, kit, implant(kit, kind), joint.enlarged(e, e))
+    rect(cell, kit, "m1", db.DBox(x + d, low.top - d - 0.01, x + TAP_W - d, high.bottom + d + 0.01))
+
+
+def _row_frame(top, kit, p: CascodeMirrorParams, r1: list, r2: list) -> dict:
+    """p-tap bars under row 1, between the rows and over row 2, full width, joined by Metal1 down
+    both ends; row 1's sources tie to the bar under them."""
+    r = kit.rules
+    g = r.grid
+    d = r.activ_enc_cont - r.m1_enc_cont
+    rows = r1 + r2
+    left = min(s["bbox"].left for s in rows) - END_GAP - TAP_W
+    right = max(s["bbox"].right for s in rows) + END_GAP + TAP_W
+    s1 = min(s["s"].bottom for s in r1)
+    top1, bottom2, top2 = max(s["bbox"].top for s in r1), min(s["bbox"].bottom for s in r2), max(s["bbox"].top for s in r2)
+    mid = round(((top1 + bottom2) / 2 - TAP_W / 2) / g) * g
+    bars = [db.DBox(left, s1 - TAP_GAP - TAP_W, right, s1 - TAP_GAP),
+            db.DBox(left, mid, right, mid + TAP_W),
+            db.DBox(left, top2 + FRAME_GAP, right, top2 + FRAME_GAP + TAP_W)]
+    m1 = [tap_bar(top, kit, b, "p") for b in bars]
+    for s in r1:
+        rect(top, kit, "m1", db.DBox(s["s"].left, m1[0].top - 0.01, s["s"].right, s["s"].bottom + 0.01))
+    ends = [db.DBox(x + d, m1[0].bottom, x + TAP_W - d, m1[2].top) for x in (left, right - TAP_W)]
+    for e in ends:
+        rect(top, kit, "m1", e)
+
+    # every finger in reach of the bars on either side (LU)
+    _reach(kit, "n", [s["activ"] for s in r1], bars[0].top, bars[1].bottom, "wf_n", p.wf_n)
+    _reach(kit, "n", [s["activ"] for s in r2], bars[1].top, bars[2].bottom, "wf_c", p.wf_c)
+    return dict(bbox=db.DBox(left, bars[0].bottom, right, bars[2].top), ends=ends)
+
+
+def _pfet_frame(top, kit, p: CascodeMirrorParams, dp: dict, rp: dict) -> dict:
+    """n-tap bars over each pfet's source bar and one under both drain bars, joined by side bars;
+    the sources tie to the bars over them."""
+    low_y = min(dp["bbox"].bottom, rp["bbox"].bottom) - TAP_GAP
+    left = dp["bbox"].left - SIDE_GAP - TAP_W
+    right = rp["bbox"].right + SIDE_GAP + TAP_W
+    low = db.DBox(left, low_y - TAP_W, right, low_y)
+    sd, sr = dp["s"] + dp["s_up"], rp["s"] + rp["s_up"]
+    high_dp = db.DBox(left, sd.top + TAP_GAP, sd.right, sd.top + TAP_GAP + TAP_W)
+    high_rp = db.DBox(sr.left, sr.top + TAP_GAP, right, sr.top + TAP_GAP + TAP_W)
+    tap_bar(top, kit, low, "n")
+    vdd = tap_bar(top, kit, high_dp, "n")
+    for s, m1 in ((sd, vdd), (sr, tap_bar(top, kit, high_rp, "n"))):
+        rect(top, kit, "m1", db.DBox(s.left, s.bottom, s.right, m1.bottom + 0.01))
+    _side_bar(top, kit, left, low, high_dp, "n")
+    _side_bar(top, kit, right - TAP_W, low, high_rp, "n")
+
+    # every finger in reach of the bars over and under it or of its side bar (LU)
+    inset = (TAP_W - kit.rules.cont_w) / 2
+    _reach(kit, "p", [dp["activ"]], low.top, high_dp.bottom, "wf_p", p.wf_p, dp["activ"].right - (left + TAP_W - inset))
+    _reach(kit, "p", [rp["activ"]], low.top, high_rp.bottom, "wf_rep", p.wf_rep, right - TAP_W + inset - rp["activ"].left)
+    return dict(vdd=vdd, bbox=low + high_dp + high_rp)
+
+
 def build(params: CascodeMirrorParams, kit) -> Part:
     p = params
     require(kit)
     check(p, kit)
+    r = kit.rules
     name = cell_name(p, kit)
     ly, top = tile(name)
     u = p.units
+    w3, w4 = max(W3, r.mn_w), max(W4, r.mn_w)
+    # a kit that holds its tie distance at every point of a diffusion takes tap frames round the rows
+    framed = r.tie_every_point
+
     # row 1: M2 | M1 | M1 | M2 (lower devices), row 2: MC2 | MC1 | MC1 | MC2 (cascodes)
-    r1 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half", tap=True), _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half", tap=True)], 0.0)
+    r1 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half", tap=not framed),
+                             _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half", tap=not framed)], 0.0)
     y2 = max(s["bbox"].top for s in r1) + ROW_GAP
     r2 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_c, p.l_c, p.k * u, "mc2_half"), _segment(ly, kit, "n", p.wf_c, p.l_c, u, "mc1_half")], y2)
+    frame = _row_frame(top, kit, p, r1, r2) if framed else None
 
     # pfet row above, mirrored so its drain bars face the cascodes: MDP left of the axis, MREP right
     cdp, tdp = _segment(ly, kit, "p", p.wf_p, p.l_p, p.ng_dp, "mdp")
     crp, trp = _segment(ly, kit, "p", p.wf_rep, p.l_p, p.ng_rep, "mrep")
-    y3 = max(s["bbox"].top for s in r2) + NW_GAP + 0.4
+    y3 = max(s["bbox"].top for s in r2) + NW_GAP + NW_MARGIN
+    if framed:
+        y3 += TAP_GAP + TAP_W
     tr_dp = db.DTrans(db.DTrans.M0, -AXIS_GAP / 2 - tdp["bbox"].right, y3 + tdp["bbox"].top)
     tr_rp = db.DTrans(db.DTrans.M0, AXIS_GAP / 2 - trp["bbox"].left, y3 + trp["bbox"].top)
     top.insert(db.DCellInstArray(cdp.cell_index(), tr_dp))
     top.insert(db.DCellInstArray(crp.cell_index(), tr_rp))
     dp = {k: v.transformed(tr_dp) for k, v in tdp.items()}
     rp = {k: v.transformed(tr_rp) for k, v in trp.items()}
-    # n-tap above the pfets' source bars (VDD), joined to them; one n-well over the row
-    s_top = max(dp["s"].top, rp["s"].top)
-    tap = db.DBox(dp["s"].left, s_top + 0.14, rp["s"].right, s_top + 0.5)
-    tap_m1 = tap_bar(top, kit, tap, "n")
-    for t in (dp, rp):
-        s = t["s"] + t["s_up"]  # the source bar with its landing
-        rect(top, kit, "m1", db.DBox(s.left, s.bottom, s.right, tap_m1.bottom + 0.01))
-    # n-taps down both sides of the pfet row, so that no p+ lies 20 um or more from a tie (LU.a)
-    side_l = db.DBox(dp["bbox"].left - 0.6 - 0.36, dp["activ"].bottom, dp["bbox"].left - 0.6, tap.bottom - 0.3)
-    side_r = db.DBox(rp["bbox"].right + 0.6, rp["activ"].bottom, rp["bbox"].right + 0.96, tap.bottom - 0.3)
-    for side in (side_l, side_r):
-        m1 = tap_bar(top, kit, side, "n")
-        rect(top, kit, "m1", db.DBox(m1.left, m1.top - 0.01, m1.right, tap_m1.top))
-    tap = tap + side_l + side_r
-    nwell = (dp["bbox"] + rp["bbox"] + tap).enlarged(0.4, 0.4)
+    if framed:
+        pf = _pfet_frame(top, kit, p, dp, rp)
+        tap_m1, tap = pf["vdd"], pf["bbox"]
+    else:
+        # n-tap above the pfets' source bars (VDD), joined to them; one n-well over the row
+        s_top = max(dp["s"].top, rp["s"].top)
+        tap = db.DBox(dp["s"].left, s_top + TAP_GAP, rp["s"].right, s_top + TAP_GAP + TAP_W)
+        tap_m1 = tap_bar(top, kit, tap, "n")
+        for t in (dp, rp):
+            s = t["s"] + t["s_up"]  # the source bar with its landing
+            rect(top, kit, "m1", db.DBox(s.left, s.bottom, s.right, tap_m1.bottom + 0.01))
+        # n-taps down both sides of the pfet row, so that no p+ lies 20 um or more from a tie (LU.a)
+        side_l = db.DBox(dp["bbox"].left - SIDE_GAP - TAP_W, dp["activ"].bottom, dp["bbox"].left - SIDE_GAP, tap.bottom - 0.3)
+        side_r = db.DBox(rp["bbox"].right + SIDE_GAP, rp["activ"].bottom, rp["bbox"].right + SIDE_GAP + TAP_W, tap.bottom - 0.3)
+        for side in (side_l, side_r):
+            m1 = tap_bar(top, kit, side, "n")
+            rect(top, kit, "m1", db.DBox(m1.left, m1.top - 0.01, m1.right, tap_m1.top))
+        tap = tap + side_l + side_r
+    nwell = (dp["bbox"] + rp["bbox"] + tap).enlarged(NW_MARGIN, NW_MARGIN)
     rect(top, kit, "nwell", nwell)
 
     rows = r1 + r2
     core = nwell
     for s in rows:
         core = core + s["bbox"]
+    if frame:
+        core = core + frame["bbox"]
 
     # y: row-1 gates (Metal3 bus) + MC1 drains (Metal3 across the middle, Metal4 down the axis)
-    y_g1 = r1[0]["g_up"].center().y
+    y_g1 = _bus(kit, r1[0]["g_up"], [_land(kit, s["d_end"], "m2", "m4", 1) for s in r1], w3)
     for s in r1:
-        via_stack(top, kit, s["g_up"], "m1", "m3")
-    x_res = core.left - RES_GAP - 0.5
-    wire(top, kit, "m3", [(x_res + 0.25, y_g1), (r1[3]["g_up"].center().x, y_g1)], W3)
+        _stack(top, kit, s["g_up"], "m1", "m3", -1)
+    w_res = kit.res_narrow
+    x_res = core.left - RES_GAP - w_res - res.margin(kit, w_res)
+    x_rb = x_res + w_res / 2
+    wire(top, kit, "m3", [(x_rb, y_g1), (r1[3]["g_up"].center().x, y_g1)], w3)
     y_d2 = r2[1]["d_up"].center().y
     for s in (r2[1], r2[2]):
-        via_stack(top, kit, s["d_up"], "m2", "m3")
-    wire(top, kit, "m3", [(r2[1]["d_up"].center().x, y_d2), (r2[2]["d_up"].center().x, y_d2)], W3)
-    via_stack(top, kit, db.DBox(-0.25, y_d2 - 0.15, 0.25, y_d2 + 0.15), "m3", "m4")
-    via_stack(top, kit, db.DBox(-0.25, y_g1 - 0.15, 0.25, y_g1 + 0.15), "m3", "m4")
-    wire(top, kit, "m4", [(0.0, y_g1), (0.0, y_d2)], W4)
+        _stack(top, kit, s["d_up"], "m2", "m3", 1)
+    wire(top, kit, "m3", [(r2[1]["d_up"].center().x, y_d2), (r2[2]["d_up"].center().x, y_d2)], w3)
+    _stack(top, kit, db.DBox(-0.25, y_d2 - 0.15, 0.25, y_d2 + 0.15), "m3", "m4", 1)
+    _stack(top, kit, db.DBox(-0.25, y_g1 - 0.15, 0.25, y_g1 + 0.15), "m3", "m4", -1)
+    wire(top, kit, "m4", [(0.0, y_g1), (0.0, y_d2)], w4)
 
     # a and b: each lower segment's drain up to a Metal3 line in the row gap, which joins the halves
     # and takes the cascode segments' sources up again; the inner net a runs below the outer b, so
@@ -226,67 +358,84 @@ def build(params: CascodeMirrorParams, kit) -> Part:
                              (((r1[0], r1[3]), (r2[0], r2[3])), row1_top + 2.0)):
         xs = []
         for lo, hi in zip(lows, highs):
-            via_stack(top, kit, lo["d_end"], "m2", "m4")
-            via_stack(top, kit, hi["s_up"], "m1", "m4")
+            _stack(top, kit, lo["d_end"], "m2", "m4", 1)
+            _stack(top, kit, hi["s_up"], "m1", "m4", -1)
             xd, xu = lo["d_end"].center().x, hi["s_up"].center().x
-            wire(top, kit, "m4", [(xd, lo["d_end"].center().y), (xd, yl)], W4)
-            wire(top, kit, "m4", [(xu, yl), (xu, hi["s_up"].center().y)], W4)
+            wire(top, kit, "m4", [(xd, lo["d_end"].center().y), (xd, yl)], w4)
+            wire(top, kit, "m4", [(xu, yl), (xu, hi["s_up"].center().y)], w4)
             # one via landing for two risers closer than a landing and its space (V3.b)
             if abs(xd - xu) < 1.0:
                 feet = [(min(xd, xu), max(xd, xu))]
             else:
                 feet = [(xd, xd), (xu, xu)]
             for x0, x1 in feet:
-                via_stack(top, kit, db.DBox(x0 - 0.25, yl - 0.15, x1 + 0.25, yl + 0.15), "m3", "m4")
+                _stack(top, kit, db.DBox(x0 - 0.25, yl - 0.15, x1 + 0.25, yl + 0.15), "m3", "m4")
             xs += [xd, xu]
-        wire(top, kit, "m3", [(min(xs), yl), (max(xs), yl)], W3)
+        wire(top, kit, "m3", [(min(xs), yl), (max(xs), yl)], w3)
 
     # x (IREF): row-2 gates on a Metal3 bus out to Rbias's upper end
-    y_g2 = r2[0]["g_up"].center().y
+    y_g2 = _bus(kit, r2[0]["g_up"], [_land(kit, s["d_up"], "m2", "m4", 1) for s in r2], w3)
     for s in r2:
-        via_stack(top, kit, s["g_up"], "m1", "m3")
-    wire(top, kit, "m3", [(x_res + 0.25, y_g2), (r2[3]["g_up"].center().x, y_g2)], W3)
-    rb = rppd(top, kit, 0.5, p.rbias_l, db.DPoint(x_res, y_g1 + 0.43))
-    via_stack(top, kit, rb.a, "m1", "m3")
-    via_stack(top, kit, rb.b, "m1", "m4")
-    via_stack(top, kit, db.DBox(x_res, y_g2 - 0.15, x_res + 0.5, y_g2 + 0.15), "m3", "m4")
-    wire(top, kit, "m4", [(x_res + 0.25, rb.b.center().y), (x_res + 0.25, y_g2)], W4)
-    pin(top, kit, "m3", db.DBox(x_res, y_g2 - 0.15, x_res + 0.5, y_g2 + 0.15), "IREF")
+        _stack(top, kit, s["g_up"], "m1", "m3", -1)
+    wire(top, kit, "m3", [(x_rb, y_g2), (r2[3]["g_up"].center().x, y_g2)], w3)
+    rb = res.resistor(top, kit, w_res, p.rbias_l, db.DPoint(x_res, y_g1 + RES_PAD))
+    _stack(top, kit, rb.a, "m1", "m3")
+    # Rbias's upper end up or down to the bus on Metal4, or on Metal3 where its pad comes within a
+    # space of the bus's landing: two via arrays there would overlap
+    iref = db.DBox(x_rb - 0.25, y_g2 - 0.15, x_rb + 0.25, y_g2 + 0.15)
+    top_b, land = _land(kit, rb.b, "m1", "m4"), _land(kit, iref, "m3", "m4")
+    if max(top_b.bottom - land.top, land.bottom - top_b.top) < r.mn_space - 1e-9:
+        _stack(top, kit, rb.b, "m1", "m3")
+        rect(top, kit, "m3", top_b + land)
+        iref = db.DBox(x_rb - w3 / 2, y_g2 - w3 / 2, x_rb + w3 / 2, y_g2 + w3 / 2)
+    else:
+        _stack(top, kit, rb.b, "m1", "m4")
+        iref = _stack(top, kit, iref, "m3", "m4")
+        wire(top, kit, "m4", [(x_rb, rb.b.center().y), (x_rb, y_g2)], w4)
+    pin(top, kit, "m3", iref, "IREF")
 
     # VBP: MC2 drains up on Metal4 to a Metal4 line under the pfet row; MDP drain and gate, MREP gate
     y_vbp = (max(s["bbox"].top for s in r2) + nwell.bottom) / 2
     for s in (r2[0], r2[3]):
-        via_stack(top, kit, s["d_up"], "m2", "m4")
-        wire(top, kit, "m4", [(s["d_up"].center().x, s["d_up"].center().y), (s["d_up"].center().x, y_vbp)], W4)
-    via_stack(top, kit, dp["d_up"], "m2", "m4")
-    via_stack(top, kit, dp["g_up"], "m1", "m4")
-    via_stack(top, kit, rp["g_up"], "m1", "m4")
+        _stack(top, kit, s["d_up"], "m2", "m4", 1)
+        wire(top, kit, "m4", [(s["d_up"].center().x, s["d_up"].center().y), (s["d_up"].center().x, y_vbp)], w4)
+    _stack(top, kit, dp["d_up"], "m2", "m4", -1)
+    _stack(top, kit, dp["g_up"], "m1", "m4", 1)
+    rp_g = _stack(top, kit, rp["g_up"], "m1", "m4", 1)
     for box in (dp["d_up"], dp["g_up"], rp["g_up"]):
-        wire(top, kit, "m4", [(box.center().x, box.center().y), (box.center().x, y_vbp)], W4)
+        wire(top, kit, "m4", [(box.center().x, box.center().y), (box.center().x, y_vbp)], w4)
     xs = [b.center().x for b in (r2[0]["d_up"], r2[3]["d_up"], dp["d_up"], dp["g_up"], rp["g_up"])]
-    wire(top, kit, "m4", [(min(xs), y_vbp), (max(xs), y_vbp)], W4)
+    wire(top, kit, "m4", [(min(xs), y_vbp), (max(xs), y_vbp)], w4)
     pin(top, kit, "m4", dp["d_up"], "VBP")
 
-    # VBG: MREP drain on Metal3 out to Rvbg on the right; Rvbg's lower end to the guard ring
-    x_rv = core.right + RES_GAP
+    # VBG: MREP drain on Metal3 out to Rvbg on the right, a space clear of MREP's gate landing;
+    # Rvbg's lower end to the guard ring
+    x_rv = core.right + RES_GAP + res.margin(kit, w_res)
     y_dr = rp["d_up"].center().y
-    rv = rppd(top, kit, 0.5, p.rvbg_l, db.DPoint(x_rv, y_dr - p.rvbg_l - 0.43 - 0.6 + 0.3))
-    via_stack(top, kit, rp["d_up"], "m2", "m3")
-    via_stack(top, kit, rv.b, "m1", "m3")
-    wire(top, kit, "m3", [(rp["d_up"].center().x, y_dr), (rv.b.center().x, y_dr), (rv.b.center().x, rv.b.center().y)], W3)
+    y_vbg = min(y_dr, rp_g.bottom - r.mn_space - w3 / 2)
+    rv = res.resistor(top, kit, w_res, p.rvbg_l, db.DPoint(x_rv, y_dr - p.rvbg_l - RES_PAD - res.PAD + res.PAD / 2))
+    _stack(top, kit, rp["d_up"], "m2", "m3", -1)
+    _stack(top, kit, rv.b, "m1", "m3")
+    xd = rp["d_up"].center().x
+    drop = [(xd, y_vbg)] if y_vbg < y_dr - 1e-9 else []
+    wire(top, kit, "m3", [(xd, y_dr)] + drop + [(rv.b.center().x, y_vbg), (rv.b.center().x, rv.b.center().y)], w3)
     pin(top, kit, "m3", rv.b, "VBG")
     pin(top, kit, "m1", tap_m1, "VDD")
 
     bound = core + rb.bbox + rv.bbox
     if p.ring:
-        bound = guard_ring.around(top, kit, bound, 0.8)
-        d = kit.rules.activ_enc_cont - kit.rules.m1_enc_cont
-        ring_top = bound.bottom + 0.36 - d
-        # VSS: row-1 sources and Rvbg's lower end down to the ring's bottom side on Metal1
-        # straps a slit's width apart at most (Slt.c)
-        for s in r1:
-            for x0, x1 in _straps(s["s"].left, s["s"].right, grid=kit.rules.grid):
-                rect(top, kit, "m1", db.DBox(x0, ring_top - 0.05, x1, s["s"].top))
+        bound = guard_ring.around(top, kit, bound, RING_GAP, TAP_W)
+        d = r.activ_enc_cont - r.m1_enc_cont
+        ring_top = bound.bottom + TAP_W - d
+        # VSS: row 1 and Rvbg's lower end down to the ring's bottom side on Metal1: a frame's
+        # ends, or straps from row 1's sources a slit's width apart at most (Slt.c)
+        if frame:
+            for e in frame["ends"]:
+                rect(top, kit, "m1", db.DBox(e.left, ring_top - 0.05, e.right, e.bottom + 0.01))
+        else:
+            for s in r1:
+                for x0, x1 in _straps(s["s"].left, s["s"].right, grid=r.grid):
+                    rect(top, kit, "m1", db.DBox(x0, ring_top - 0.05, x1, s["s"].top))
         rect(top, kit, "m1", db.DBox(rv.a.left, ring_top - 0.05, rv.a.right, rv.a.top))
         pin(top, kit, "m1", db.DBox(bound.left + 1.0, bound.bottom + d, bound.right - 1.0, ring_top), "VSS")
     own_names(ly, top)

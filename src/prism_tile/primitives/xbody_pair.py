@@ -209,7 +209,8 @@ def build(params: XbodyPairParams, kit) -> Part:
     # VDD: the two n-well rings joined across the gap
     vdd = None
     if p.flavour == "n":
-        mid = A["ring"].center().y
+        g = kit.rules.grid
+        mid = round(A["ring"].center().y / g) * g  # a ring of an odd number of grid steps centres off grid
         vdd = db.DBox(A["ring"].right - 0.3, mid - 0.5, B["ring"].left + 0.3, mid + 0.5)
         rect(top, kit, "m1", vdd)
 

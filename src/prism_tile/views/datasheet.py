@@ -21,7 +21,7 @@ from . import passives
 
 PRIMITIVES   = ("xbody_pair", "reuse_stack", "cascode_mirror", "mim_array", "guard_ring")
 KIT          = "ihp-sg13g2"
-PASSIVES_CSV = "doc/passives_sg13g2.csv"
+PASSIVES_CSV = passives.KITS["ihp-sg13g2"].report
 JUNCTION     = "benches/xbody_pair/well_junction.sp"
 DIODES       = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
 CAP_CORNERS  = "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib"
@@ -37,7 +37,13 @@ PW2DN_TT     = "sky130A/libs.tech/ngspice/corners/tt/nonfet.spice"
 PW2DN_KEYS   = ("cj", "cjsw", "mj", "mjsw", "pb", "php", "tlevc", "cta", "ctp", "tpb", "tphp", "tref")
 MAGIC_TECH   = "sky130A/libs.tech/magic/sky130A.tech"
 
+# SKY130 MIM: the model's parameters at each cap corner, and the legacy ones it does not read
+MIM_MODEL    = "sky130A/libs.tech/combined/continuous/parameters_cap_{level}.spice"
+MIM_LEGACY   = "sky130A/libs.tech/combined/rescap/res_{level}__cap_{level}__lin.spice"
+MIM_LEVELS   = {"low": "low", "typical": "nom", "high": "high"}  # corner -> the model file's name
+
 NOMINAL_C = 27    # C, ngspice's nominal temperature, where it takes a card's values unshifted
+NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 AGREE     = 0.01  # deck against hand calculation, relative
 
 WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
@@ -54,21 +60,21 @@ DESCRIPTIONS = {
         "The differential current-reuse core of the SFBCG LNA, with one branch for A and one for B. In each "
         "branch the pfet source Mbp (gate VBP) feeds the amplifying pfet MP of a body-coupled pfet pair, MP and "
         "the amplifying nfet MN of a body-coupled nfet pair share the branch output OUT, and the foot Mbn, its "
-        "gate at VDD so that it works in triode, ties MN's source to VSS. The rppd resistor Rf ties each output "
-        "to its nfet gate GN, a second rppd resistor Rb biases each pfet gate GP from VBG, and a guard ring "
+        "gate at VDD so that it works in triode, ties MN's source to VSS. The {resistor} resistor Rf ties each output "
+        "to its nfet gate GN, a second {resistor} resistor Rb biases each pfet gate GP from VBG, and a guard ring "
         "surrounds the stack."
     ),
     "cascode_mirror": (
         "The LNA's bias, in which a wide-swing cascoded nfet mirror of ratio 1 to `k` takes the reference "
         "current at IREF and sinks `k` times it from the pfet diode MDP, whose gate gives VBP. MDP's fingers are "
         "those of Mbp in the reuse stack, so that Mbp carries `k` times its own finger count over `ng_dp` times "
-        "IREF. The replica MREP on VBP drives its current into the rppd resistor RVBG to set VBG, the gate bias "
-        "of MP, and the rppd resistor RBIAS above the mirror's input sets the cascodes' gate bias."
+        "IREF. The replica MREP on VBP drives its current into the {resistor} resistor RVBG to set VBG, the gate bias "
+        "of MP, and the {resistor} resistor RBIAS above the mirror's input sets the cascodes' gate bias."
     ),
     "mim_array": (
-        "Unit MIM capacitors (the kit's cap_cmim of `unit` by `unit` um, between {m5} and {tm1}) in a grid "
-        "of `rows` by `cols`, all in parallel. Neighbouring units are joined by bridges on {m5} for the bottom "
-        "plates and on {tm1} for the top plates, and a p+ guard ring tied to VSS shields the array unless "
+        "Unit MIM capacitors ({mim_unit}) in a grid "
+        "of `rows` by `cols`, all in parallel. Neighbouring units are joined by bridges on {mim_bottom} for the bottom "
+        "plates and on {mim_top} for the top plates, and a p+ guard ring tied to VSS shields the array unless "
         "`ring` is off."
     ),
     "guard_ring": (
@@ -114,8 +120,8 @@ PORTS = {
         "VSS": "ground and the guard ring",
     },
     "mim_array": {
-        "TOP": "top plates ({tm1})",
-        "BOT": "bottom plates ({m5}), which carry the bottom-plate capacitance to the substrate",
+        "TOP": "top plates ({mim_top})",
+        "BOT": "bottom plates ({mim_bottom}), which carry the bottom-plate capacitance to the substrate",
         "VSS": "the shield ring",
     },
     "guard_ring": {
@@ -124,7 +130,7 @@ PORTS = {
 }
 
 # layer roles that the phrases name
-ROLES = ("nwell", "dnwell", "li", "m1", "m5", "tm1")
+ROLES = ("nwell", "dnwell", "li", "m1", "m5", "tm1", "cap", "via3")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -137,6 +143,8 @@ class Sheet:
     card: Callable             # PDK_ROOT -> the junction card
     passives: str = None       # the passive crossings' report
     cap_corners: str = None    # the kit's cap corner library, under PDK_ROOT
+    mim_model: str = None      # the MIM model's parameters of each cap corner, under PDK_ROOT
+    mim_legacy: str = None     # the kit's legacy MIM parameters of each cap corner, under PDK_ROOT
     magic_tech: str = None     # Magic's rules under PDK_ROOT, where they hold a p-well area term
     isolation: str = ""        # how an nfet's p-well is isolated
     well_tie: str = ""         # what VDD ties
@@ -147,6 +155,7 @@ class Sheet:
     bias: str = ""             # whose bias the junction deck takes
     diode: str = ""            # the deck's device
     card_note: str = ""        # closing sentences of the junction section
+    mim_unit: str = ""         # what one MIM unit is
 
 
 SHEETS = {
@@ -157,6 +166,7 @@ SHEETS = {
         card=lambda pdk: junction_card(os.path.join(pdk, DIODES)),
         passives=PASSIVES_CSV,
         cap_corners=CAP_CORNERS,
+        mim_unit="the kit's cap_cmim of `unit` by `unit` um, between {m5} and {tm1}",
         isolation="the kit's isolbox, with {dnwell} under the p-well and an {nwell} ring round it tied to VDD",
         well_tie="the {nwell} rings and {dnwell}",
         contact="contacted to {m1}",
@@ -170,10 +180,15 @@ SHEETS = {
     ),
     "sky130": Sheet(
         title="SKY130",
-        primitives=("xbody_pair", "guard_ring"),
+        primitives=PRIMITIVES,
         junction=JUNCTION_130,
         card=lambda pdk: pw2dn_card(os.path.join(pdk, PW2DN_MODEL), os.path.join(pdk, PW2DN_TT)),
+        passives=passives.KITS["sky130"].report,
+        mim_model=MIM_MODEL,
+        mim_legacy=MIM_LEGACY,
         magic_tech=MAGIC_TECH,
+        mim_unit="the kit's cap_mim_m3_1 of `unit` by `unit` um, drawn by the library as {cap} on {mim_bottom} "
+                 "with {via3} cuts up to {mim_top}",
         isolation="the library's own drawing, with {dnwell} under the p-well, a closed {nwell} ring over the "
                   "{dnwell}'s edge and an n-tap ring in that ring tied to VDD",
         well_tie="the n-tap rings, and through them the {nwell} rings and {dnwell},",
@@ -316,8 +331,9 @@ def read_figures(path: str) -> dict:
     return report
 
 
-def read_passives(path: str) -> tuple[str, dict[str, list[tuple[float, str]]], dict[str, str]]:
-    """The run's comment line, row -> [(value, corner)], and row -> unit from the crossings' report."""
+def read_passives(path: str, kit_name: str = KIT) -> tuple[str, dict[str, list[tuple[float, str]]], dict[str, str]]:
+    """The run's comment line, row -> [(value, corner)], and row -> unit from the kit's crossings' report."""
+    wanted = passives.count(kit_name)
     try:
         with open(path, newline="") as f:
             text = f.read()
@@ -327,7 +343,7 @@ def read_passives(path: str) -> tuple[str, dict[str, list[tuple[float, str]]], d
     named = re.match(r"# (?P<command>.+); commit (?P<commit>[^;]+); (?P<seconds>\d+) s$", lines[0]) if lines else None
     if not named:
         _fail(path, "the first line is no comment naming the run: '# COMMAND; commit COMMIT; N s'")
-    command = re.sub(r"--corner \S+", f"--corner with the {len(passives.MOS) * len(passives.PASSIVE)} crossings", named["command"])
+    command = re.sub(r"--corner \S+", f"--corner with the {wanted} crossings", named["command"])
     table = list(csv.reader(lines[1:]))
     if not table or table[0] != ["row", "corner", "value", "unit"]:
         _fail(path, "the second line is not row,corner,value,unit")
@@ -341,7 +357,6 @@ def read_passives(path: str) -> tuple[str, dict[str, list[tuple[float, str]]], d
         except ValueError:
             _fail(path, f"line {number}: value {value!r} is no number")
         units[row] = unit
-    wanted = len(passives.MOS) * len(passives.PASSIVE)
     for row in passives.ROWS:
         if len({corner for _, corner in found.get(row, [])}) != wanted:
             _fail(path, f"row {row} has {len(found.get(row, []))} corners, not {wanted}")
@@ -629,6 +644,8 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
         raise KitError(f"kit {kit_name}: the primitives' datasheet is written for {', '.join(SHEETS)} only")
     sheet = SHEETS[kit.name]
     names = {role: kit.name_of(role) for role in ROLES}
+    names |= {"mim_bottom": kit.name_of(kit.mim.get("bottom", "m5")), "mim_top": kit.name_of(kit.mim.get("top", "tm1")),
+              "resistor": kit.resistor}
     config_path = os.path.normpath(config if os.path.isabs(config) else os.path.join(root, config))
     conf = _toml(config_path)
     name = conf.get("name") or os.path.splitext(os.path.basename(config))[0]
@@ -654,7 +671,7 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
     passive_run, passive_values, passive_units = None, {}, {}
     if sheet.passives:
         passives_path = os.path.normpath(os.path.join(root, sheet.passives))
-        passive_run, passive_values, passive_units = read_passives(passives_path)
+        passive_run, passive_values, passive_units = read_passives(passives_path, kit.name)
 
     # cells by primitive, rows by cell
     by_primitive = {p: [] for p in sheet.primitives}
@@ -715,7 +732,7 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
     pdk = _pdk_root(deck)
     card = sheet.card(pdk)
     magic = magic_area_cap(os.path.join(pdk, sheet.magic_tech)) if sheet.magic_tech else None
-    cap_spread = _cap_spread(os.path.join(pdk, sheet.cap_corners)) if "mim_array" in sheet.primitives else None
+    mim_spread = _mim_spread(sheet, pdk) if "mim_array" in sheet.primitives else None
     tt = corners[typical]
     temp = tt.get("temp", NOMINAL_C)
     junction = run_junction(deck, area, perimeter, tt.get("vdd", kit.vdd), temp)
@@ -731,8 +748,8 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
     table = [["signoff", f"the sign-off run in build/signoff/{name}, whose spec/values.csv gives the rows and whose "
                          f"report.json gives the cells' areas ({verdict})", f"{config_name} at commit {head}"]]
     if passive_run:
-        table.append(["passives", f"the passive crossings, res or cap at bcs or wcs against {', '.join(passives.MOS)}, "
-                                  f"read from {sheet.passives}", passive_run.replace("|", "/")])
+        table.append(["passives", f"the passive crossings, {passives.of_kit(kit.name).what} against "
+                                  f"{', '.join(passives.MOS)}, read from {sheet.passives}", passive_run.replace("|", "/")])
     table.append(["junction", f"the junction deck at {typical} on {os.path.relpath(gds, root)}",
                   f"{sheet.junction} at commit {head}"])
     runs = {key: f"run {number}" for number, (key, _, _) in enumerate(table, start=1)}
@@ -763,25 +780,29 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
         "",
     ]
     out += _table(["run", "what it is", "config or deck, and commit"], [[runs[key], what, where] for key, what, where in table])
+    out += _unmet_section(report, runs)
 
     for number, primitive in enumerate(sheet.primitives, start=2):
         members = by_primitive[primitive]
         if not members:
             _fail(config_path, f"no cell of the primitive {primitive}")
-        phrases = {key: getattr(sheet, key).format(**names) for key in ("isolation", "well_tie", "contact")}
+        phrases = {key: getattr(sheet, key).format(**names) for key in ("isolation", "well_tie", "contact", "mim_unit")}
         description = DESCRIPTIONS[primitive].format(**names, **phrases)
         out += ["", f"## {number}. {primitive}", "", f"### {number}.1 Description", "", description, ""]
         out += _ports_section(number, primitive, members, names | phrases)
         out += _parameters_section(number, primitive, members, kit, sheet)
         out += _characteristics_section(number, primitive, members, rows_of, values, typical, figures, runs,
-                                        passive_values, passive_units)
+                                        passive_values, passive_units, kit.name)
         if primitive == "xbody_pair":
             out += _junction_section(number, n_cells[0], area, perimeter, junction, card, hand, typical, temp, runs,
                                      sheet, names, magic)
         if primitive == "cascode_mirror":
-            out += _vbg_section(number, passive_values, runs)
-        if primitive == "mim_array":
-            out += _mim_section(number, passive_values, cap_spread, known["mim_cap"], runs)
+            out += _vbg_section(number, passive_values, runs, sheet, kit.resistor)
+        if primitive == "mim_array" and sheet.cap_corners:
+            out += _mim_section(number, passive_values, mim_spread, known["mim_cap"], runs)
+        elif primitive == "mim_array":
+            out += _mim_model_section(number, passive_values, mim_spread, known["mim_cap"], runs, values,
+                                      _unit_of(members, bench_cell.get("mim")))
     text = "\n".join(out)
     return re.sub(r"\n{3,}", "\n\n", text).rstrip("\n") + "\n"
 
@@ -809,6 +830,25 @@ def read_open(report: dict) -> tuple[dict[str, str], set[str]]:
         if m:
             unmeasured.add(m.group(1))
     return open_rows, unmeasured
+
+
+def _unmet_section(report: dict, runs: dict) -> list[str]:
+    """Items that the sign-off run failed and that its pending list does not hold."""
+    rows = []
+    for check, result in report.get("checks", {}).items():
+        if not isinstance(result, dict):
+            continue
+        failed = [item for item in result.get("items", [])
+                  if isinstance(item, dict) and item.get("status") in ("fail", "error") and not item.get("pending")]
+        for item in failed:
+            rows.append([check, str(item.get("name", "")), str(item.get("text", "")).replace("|", "/")])
+        if result.get("status") in ("fail", "error") and not failed:
+            rows.append([check, "-", "; ".join(map(str, result.get("notes", []))).replace("|", "/") or result["status"]])
+    if not rows:
+        return []
+    items = "item" if len(rows) == 1 else "items"
+    return ["", f"{runs['signoff'].capitalize()} failed {len(rows)} {items} that its pending list does not hold.", ""] + \
+        _table(["check", "item", f"what {runs['signoff']} says"], rows)
 
 
 def _ports_section(number: int, primitive: str, members: list, names: dict) -> list[str]:
@@ -866,7 +906,7 @@ def _parameters_section(number: int, primitive: str, members: list, kit, sheet: 
 
 
 def _characteristics_section(number, primitive, members, rows_of, values, typical, figures, runs,
-                             passive_values, passive_units) -> list[str]:
+                             passive_values, passive_units, kit_name: str) -> list[str]:
     out = [f"### {number}.4 Characteristics", ""]
     measured = [(cell, row) for cell, _, _ in members for row in rows_of.get(cell, [])]
     if measured:
@@ -897,8 +937,8 @@ def _characteristics_section(number, primitive, members, rows_of, values, typica
 
         crossed = [row for _, row in measured if row.name in passive_values]
         if crossed:
-            out += [f"At the passive crossings of {runs['passives']} (res or cap at bcs or wcs against "
-                    f"{', '.join(passives.MOS)}, {len(passives.MOS) * len(passives.PASSIVE)} corners in all) the same "
+            out += [f"At the passive crossings of {runs['passives']} ({passives.of_kit(kit_name).what} against "
+                    f"{', '.join(passives.MOS)}, {passives.count(kit_name)} corners in all) the same "
                     "rows span these values.", ""]
             table = []
             for row in crossed:
@@ -971,14 +1011,14 @@ def _cap_spread(path: str) -> dict[str, float]:
     return {corner: found[corner] / found["typ"] for corner in ("bcs", "wcs")}
 
 
-def _vbg_section(number, passive_values, runs) -> list[str]:
+def _vbg_section(number, passive_values, runs, sheet: Sheet, resistor: str) -> list[str]:
     """The replica's VBG over the passive crossings, which no row holds."""
     found = passive_values.get("mirror.vbg_v")
     if not found:
-        raise ValueError(f"{PASSIVES_CSV}: no mirror.vbg_v at the passive crossings")
+        raise ValueError(f"{sheet.passives}: no mirror.vbg_v at the passive crossings")
     low, high = min(found), max(found)
     return [f"### {number}.5 Layout notes", "",
-            f"The replica's VBG, MP's gate bias, is IREF's share in MREP times RVBG, so it follows the rppd corners: "
+            f"The replica's VBG, MP's gate bias, is IREF's share in MREP times RVBG, so it follows the {resistor} corners: "
             f"over the {len(found)} crossings of {runs['passives']} it spans {low[0]:.3f} V at {low[1]} to "
             f"{high[0]:.3f} V at {high[1]}. No row holds VBG; the mirror bench prints it beside mirror_ratio.", ""]
 
@@ -1007,3 +1047,91 @@ def _mim_section(number, passive_values, spread, row, runs) -> list[str]:
             f"the array's capacitance moves by {span('bcs')} at bcs and {span('wcs')} at wcs against the crossing with "
             f"typical cap at the same MOS corner. The row {row.name} ({row.limit()}) is past its limit at {past} of the "
             f"{len(cap_corners)} cap crossings, and that spread is the kit's, not the layout's.", ""]
+
+
+def mim_parameters(pdk: str, model: str = MIM_MODEL, legacy: str = MIM_LEGACY) -> dict[str, dict[str, float]]:
+    """SKY130's cap_mim_m3_1 at each cap corner: the model's area capacitance ca (F/um2) and side
+    growth dw (um), and the kit's legacy camimc (F/um2), which the model does not read."""
+    found = {}
+    for level, file_level in MIM_LEVELS.items():
+        path = os.path.join(pdk, model.format(level=file_level))
+        old = os.path.join(pdk, legacy.format(level=level))
+        try:
+            with open(path) as f:
+                text = f.read()
+            with open(old) as f:
+                old_text = f.read()
+        except OSError as e:
+            raise OSError(f"{e.filename}: {e.strerror or e}") from None
+        values = {}
+        for key in ("ca", "dw"):
+            # every section of the kit's library sets corner_factor = 1
+            m = re.search(rf"(?m)^\.param\s+sw_cap_mim_{key}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*({NUMBER})\s*\}}", text)
+            if not m:
+                _fail(path, f"no sw_cap_mim_{key} of the form {{A+corner_factor*B}}")
+            values[key] = float(m.group(1)) + float(m.group(2))
+        values["dw"] *= 1e6  # m to um
+        m = re.search(rf"(?m)^\+\s*camimc\s*=\s*({NUMBER})", old_text)
+        if not m:
+            _fail(old, "no camimc")
+        values["camimc"] = float(m.group(1))
+        found[level] = values
+    return found
+
+
+def _mim_spread(sheet: Sheet, pdk: str) -> dict:
+    if sheet.cap_corners:
+        return _cap_spread(os.path.join(pdk, sheet.cap_corners))
+    return mim_parameters(pdk, sheet.mim_model, sheet.mim_legacy)
+
+
+def _unit_of(members: list, cell: str) -> float:
+    for name, _, params in members:
+        if name == cell:
+            return params.unit
+    raise InputError(f"the mim bench's cell {cell} is no mim_array cell of the config")
+
+
+def _mim_model_section(number, passive_values, model, row, runs, values, unit) -> list[str]:
+    """The array at the cap corners against the kit's model, where res and cap move together."""
+    found = {corner: value for value, corner in passive_values[row.name]}
+    typical = {_corner_of(where): value for value, where, _ in values[row.name]}
+    levels = ("low", "high")
+    moves = {}
+    for level in levels:
+        ratios = []
+        for corner, value in found.items():
+            if not corner.endswith(f"_cap_{level}"):
+                continue
+            mos = next((m for m in passives.MOS if corner.startswith(m + "_")), None)
+            if mos not in typical:
+                raise InputError(f"{row.name} at {corner}: {runs['signoff']} has no value at its MOS corner {mos}")
+            ratios.append((1 + value / 100) / (1 + typical[mos] / 100) - 1)
+        if not ratios:
+            raise InputError(f"{row.name}: no crossing at cap {level}")
+        moves[level] = (min(ratios) * 100, max(ratios) * 100)
+
+    def span(level):
+        low, high = moves[level]
+        return f"{low:+.2f} %" if abs(high - low) < 0.005 else f"{low:+.2f} to {high:+.2f} %"
+
+    def unit_cap(level):
+        p = model[level]
+        return p["ca"] * (unit + p["dw"]) ** 2
+
+    every = ("low", "typical", "high")
+    ca     = _join([_num(model[level]["ca"] * 1e15) for level in every])
+    dw     = _join([_num(model[level]["dw"]) for level in every])
+    camimc = _join([_num(model[level]["camimc"] * 1e15) for level in every])
+    unit_moves = " and ".join(f"{(unit_cap(level) / unit_cap('typical') - 1) * 100:+.2f} % at {level}" for level in levels)
+    past = sum(row.margin(v) < 0 for v in found.values())
+    return [f"### {number}.5 Layout notes", "",
+            "The array's capacitance follows the kit's cap_mim_m3_1 spread at the cap corners. The kit's model of "
+            f"cap_mim_m3_1 takes an area capacitance of {ca} fF/um2 at low, typical and high cap, widens each side of a "
+            f"unit by {dw} um and has no perimeter term, so that one unit of {_num(unit)} um moves by {unit_moves}. "
+            f"In {runs['passives']} the array's capacitance moves by {span('low')} at low and {span('high')} at high "
+            f"against {runs['signoff']}'s value at the same MOS corner, where res and cap are typical. The row "
+            f"{row.name} ({row.limit()}) is past its limit at {past} of the {len(found)} crossings, all of which move "
+            "the cap, and that spread is the kit's, not the layout's.", "",
+            f"The model reads neither the kit's legacy camimc ({camimc} fF/um2 at low, typical and high) nor the "
+            "legacy perimeter term cpmimc.", ""]

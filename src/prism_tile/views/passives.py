@@ -4,39 +4,85 @@
 # ------------------------------------------------------------------------------------------------
 import argparse
 import csv
+import dataclasses
 import os
 import subprocess
 import sys
 import time
 import tomllib
 
-CONFIG  = "signoff/primitives_ihp.toml"
-COPY    = "build/primitives_ihp_passives.toml"
-OUT     = "build/signoff/primitives_ihp_passives"
-REPORT  = "doc/passives_sg13g2.csv"
 BENCHES = ("xbody", "reuse", "mirror", "mim")
 ROWS    = ("xbody_boost", "reuse_boost", "mirror_ratio", "mim_cap", "mim_bottom")
 MOS     = ("ss_lv_cold", "ff_lv_hot", "ff_hv_hot", "sf_lv_hot")
-PASSIVE = (("res", "bcs"), ("res", "wcs"), ("cap", "bcs"), ("cap", "wcs"))
 FIGURES = (("mirror", "vbg_v", "V"),)  # bench figures beside the rows: the replica's VBG
 CORES   = 2
+KIT     = "ihp-sg13g2"
+
+
+@dataclasses.dataclass(frozen=True)
+class KitRun:
+    """One kit's crossing run: its config, the copy and run folder, the report, the passive keys."""
+
+    config:  str
+    copy:    str
+    out:     str
+    report:  str
+    passive: tuple  # each crossing's passive keys, ((part, level), ...)
+    what:    str    # the crossings in words
+
+
+KITS = {
+    "ihp-sg13g2": KitRun(
+        config  = "signoff/primitives_ihp.toml",
+        copy    = "build/primitives_ihp_passives.toml",
+        out     = "build/signoff/primitives_ihp_passives",
+        report  = "doc/passives_sg13g2.csv",
+        passive = ((("res", "bcs"),), (("res", "wcs"),), (("cap", "bcs"),), (("cap", "wcs"),)),
+        what    = "res or cap at bcs or wcs",
+    ),
+    # the kit moves res and cap together: each crossing names both
+    "sky130": KitRun(
+        config  = "signoff/primitives_sky130.toml",
+        copy    = "build/primitives_sky130_passives.toml",
+        out     = "build/signoff/primitives_sky130_passives",
+        report  = "doc/passives_sky130.csv",
+        passive = ((("res", "low"), ("cap", "low")), (("res", "low"), ("cap", "high")),
+                   (("res", "high"), ("cap", "low")), (("res", "high"), ("cap", "high"))),
+        what    = "res and cap each at low or high",
+    ),
+}
 
 
 class PassivesError(RuntimeError):
     """The crossing run could not be made or read."""
 
 
-def crossings(limits: dict) -> list[dict]:
-    """The 16 corners: each MOS corner of the limits with res or cap at bcs or wcs."""
+def of_kit(name: str) -> KitRun:
+    if name not in KITS:
+        raise PassivesError(f"kit {name}: the passive crossings are set for {', '.join(KITS)} only")
+    return KITS[name]
+
+
+def count(kit: str = KIT) -> int:
+    """The number of crossings on `kit`."""
+    return len(MOS) * len(of_kit(kit).passive)
+
+
+def crossings(limits: dict, kit: str = KIT) -> list[dict]:
+    """Each MOS corner of the limits with each of the kit's passive corners: 16 on either kit."""
+    table = of_kit(kit)
+    if limits.get("kit", kit) != kit:
+        raise PassivesError(f"the limits are for kit {limits['kit']}, not {kit}")
     known = {c.get("name"): c for c in limits.get("corner", [])}
     found = []
     for mos in MOS:
         if mos not in known:
             raise PassivesError(f"the limits name no corner {mos}")
         base = known[mos]
-        for part, level in PASSIVE:
-            found.append({"name": f"{mos}_{part}_{level}", "process": base["process"], "vdd": base["vdd"],
-                          "temp": base["temp"], part: level})
+        for keys in table.passive:
+            name = "_".join([mos, *(f"{part}_{level}" for part, level in keys)])
+            found.append({"name": name, "process": base["process"], "vdd": base["vdd"], "temp": base["temp"],
+                          **dict(keys)})
     return found
 
 
@@ -51,8 +97,10 @@ def _include(config_text: str, config: str) -> str:
     return include
 
 
-def write_copy(root: str = ".", config: str = CONFIG, copy: str = COPY) -> list[dict]:
-    """Write the project's config with the crossings added; returns the added corners."""
+def write_copy(root: str = ".", config: str = None, copy: str = None, kit: str = KIT) -> list[dict]:
+    """Write the kit's config with the crossings added; returns the added corners."""
+    table = of_kit(kit)
+    config, copy = config or table.config, copy or table.copy
     with open(os.path.join(root, config)) as f:
         text = f.read()
 
@@ -63,10 +111,10 @@ def write_copy(root: str = ".", config: str = CONFIG, copy: str = COPY) -> list[
             limits = tomllib.load(f)
         except tomllib.TOMLDecodeError as e:
             raise PassivesError(f"{include}: {e}") from None
-    added = crossings(limits)
+    added = crossings(limits, kit)
 
     lines = [f"# {copy}: written by prism_tile.views.passives from {config}; do not edit", text.rstrip(), "",
-             "# passive crossings: res or cap at bcs or wcs against four MOS corners"]
+             f"# passive crossings: {table.what} against {', '.join(MOS)}"]
     for corner in added:
         lines += ["", "[[corner]]"]
         for key, value in corner.items():
@@ -90,9 +138,10 @@ def commit(root: str = ".") -> str:
     return head.stdout.strip() + (" plus uncommitted changes" if status.stdout.strip() else "")
 
 
-def command(corners: list[dict], copy: str = COPY, out: str = OUT) -> list[str]:
+def command(corners: list[dict], kit: str = KIT) -> list[str]:
+    table = of_kit(kit)
     names = ",".join(c["name"] for c in corners)
-    return ["signoff", "sim", copy, *BENCHES, "--corner", names, "--samples", "0", "-j", str(CORES), "--out", out]
+    return ["signoff", "sim", table.copy, *BENCHES, "--corner", names, "--samples", "0", "-j", str(CORES), "--out", table.out]
 
 
 def read_values(path: str, corners: list[dict]) -> list[tuple[str, str, float, str]]:
@@ -171,29 +220,32 @@ def write_report(path: str, table, run: str) -> None:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m prism_tile.views.passives",
                                  description="Run the primitives' rows at the passive crossings and write their report.")
-    ap.add_argument("--out", default=REPORT, help=f"the report (default {REPORT})")
+    ap.add_argument("--kit", default=KIT, help=f"the process kit: {' or '.join(KITS)} (default {KIT})")
+    ap.add_argument("--out", help="the report (default the kit's, " + ", ".join(t.report for t in KITS.values()) + ")")
     a = ap.parse_args(argv)
     try:
-        corners = write_copy()
-        cmd = command(corners)
+        table = of_kit(a.kit)
+        out = a.out or table.report
+        corners = write_copy(kit=a.kit)
+        cmd = command(corners, a.kit)
         start = time.monotonic()
         try:
             p = subprocess.run(cmd, capture_output=True, text=True)
         except FileNotFoundError:
             raise PassivesError("signoff is not on PATH") from None
         seconds = time.monotonic() - start
-        with open(os.path.join(OUT, "passives.log"), "w") as f:
+        with open(os.path.join(table.out, "passives.log"), "w") as f:
             f.write(p.stdout + p.stderr)
         # signoff sim exits 1 where a row is missed, which the crossings may show
         if p.returncode not in (0, 1):
             raise PassivesError(f"{' '.join(cmd[:3])} ... exited {p.returncode}: {(p.stdout + p.stderr)[-400:]}")
-        table = read_values(os.path.join(OUT, "spec", "values.csv"), corners) + read_figures(p.stdout, corners)
+        values = read_values(os.path.join(table.out, "spec", "values.csv"), corners) + read_figures(p.stdout, corners)
         run = f"{' '.join(cmd)}; commit {commit()}; {seconds:.0f} s"
-        write_report(a.out, table, run)
+        write_report(out, values, run)
     except (PassivesError, OSError) as e:
         print(f"passives: {e}", file=sys.stderr)
         return 1
-    print(f"wrote {a.out}: {len(table)} values in {seconds:.0f} s")
+    print(f"wrote {out}: {len(values)} values in {seconds:.0f} s")
     return 0
 
 

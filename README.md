@@ -3,7 +3,7 @@
 A Python library of analog layout primitives for designers of sub-GHz impulse-radio receivers for
 sensor nodes. One generator draws each primitive and returns its schematic (an Hdl21 module,
 written as SPICE) and its layout (klayout.db, written as GDS). The primitives are drawn on IHP
-SG13G2 (1.2 V), and two of them on SKY130 (1.8 V) so far. They are the parts of one block that is not built
+SG13G2 (1.2 V) and on SKY130 (1.8 V), each by one generator. They are the parts of one block that is not built
 yet: the fully differential shunt-feedback / common-gate (SFBCG) LNA of "A Sub-mW 960-MHz
 Ultra-Wideband CMOS LNA", with NMOS/PMOS current reuse and cross-coupled back gates, and a
 constant-gm bias cell beside it.
@@ -17,9 +17,9 @@ state on each kit.
 | primitive | default cell | what it is | SG13G2 | SKY130 |
 |---|---|---|---|---|
 | `xbody_pair` | `xbody_pair`, `xbody_pair_p` | two nfets (or two pfets), each in its own well (nfets: isolated p-wells over a deep n-well), body of M1 on S2 and of M2 on S1; `body="self"` draws the uncoupled twin (`xbody_pair_self`, `xbody_pair_p_self`) | DRC, LVS, extraction, row xbody_boost | DRC, LVS, extraction, row xbody_boost |
-| `reuse_stack` | `reuse_stack` | the LNA's differential current-reuse core: the pfet pair over the nfet pair, the pfet sources Mbp, the triode feet Mbn, the feedback resistors Rf and MP's gate-bias resistors Rb | DRC, LVS, extraction, row reuse_boost | not drawn yet |
-| `cascode_mirror` | `cascode_mirror` | the LNA's bias: a self-biased wide-swing cascoded nfet mirror from IREF into a pfet diode of Mbp's fingers (VBP), and a replica giving VBG | DRC, LVS, extraction, rows mirror_ratio and mirror_mc | not drawn yet |
-| `mim_array` | `mim_array` | MIM units in parallel, shield ring to VSS | DRC, LVS, extraction, rows mim_cap and mim_bottom | not drawn yet |
+| `reuse_stack` | `reuse_stack` | the LNA's differential current-reuse core: the pfet pair over the nfet pair, the pfet sources Mbp, the triode feet Mbn, the feedback resistors Rf and MP's gate-bias resistors Rb | DRC, LVS, extraction, row reuse_boost | DRC, LVS, extraction, row reuse_boost |
+| `cascode_mirror` | `cascode_mirror` | the LNA's bias: a self-biased wide-swing cascoded nfet mirror from IREF into a pfet diode of Mbp's fingers (VBP), and a replica giving VBG | DRC, LVS, extraction, rows mirror_ratio and mirror_mc | DRC, LVS, extraction, rows mirror_ratio and mirror_mc |
+| `mim_array` | `mim_array` | MIM units in parallel, shield ring to VSS | DRC, LVS, extraction, rows mim_cap and mim_bottom | DRC, LVS, extraction, rows mim_cap and mim_bottom |
 | `guard_ring` | `guard_ring` | a closed p+ (or n+) tap ring with contacts and the first metal, port RING | DRC; LVS stays open (a pending 'tool:' row) | DRC; LVS stays open (a pending 'tool:' row) |
 
 On SG13G2 the devices, the isolated p-wells and the resistors come from the kit's KLayout PCells.
@@ -28,14 +28,17 @@ project does not use, so on SKY130 the library draws its devices itself in klayo
 kit's rules: vertical fingers with licon, li1 and mcon on every
 source and drain, a contacted poly bar under npc over the gates, and an isolated p-well of dnwell
 under the p-well with a closed nwell ring over its edge (1.03 um inside, 0.4 um outside) carrying
-an n-tap ring. Magic's device generators were not used, because then one kit's layouts would come
-from Tcl and the other's from Python, and the primitives could no longer share one drawing of
-their own. On SKY130 the default L is the kit's least, 0.15 um, and the benches' branch current is
-0.2 mA.
+an n-tap ring. The library also draws SKY130's resistor, res_high_po at the kit's fixed widths
+(0.35, 0.69, 1.41, 2.85 and 5.73 um), and its MIM capacitor, cap_mim_m3_1 (capm over a met3 bottom
+plate, via3 up to a met4 top plate). Magic's device generators were not used, because then one
+kit's layouts would come from Tcl and the other's from Python, and the primitives could no longer
+share one drawing of their own. On SKY130 the default L is the kit's least, 0.15 um, and the
+benches' branch current is 0.2 mA, ten times a reference of 20 uA.
 
 A fixed list of further sizes (tests/cases/sizes.py) is signed off beside the defaults: every set
 is a cell of `signoff/primitives_ihp.toml`, and its SKY130 sets (the same sets with L raised to
-0.15 um, less those the kit refuses by name) are cells of `signoff/primitives_sky130.toml`. Both
+0.15 um and resistor widths taken to the kit's fixed ones, less those the kit refuses by name,
+and sets of the kit's own) are cells of `signoff/primitives_sky130.toml`. Both
 are built by `make` and judged by `signoff run` and by `make check-layout`. The datasheets "Layout
 primitives on IHP SG13G2" and "Layout primitives on SKY130" (doc/) give each primitive's ports,
 parameters, the range the size list covers and the measured figures. Everything
