@@ -32,6 +32,7 @@ Table 1. Wall-clock time of `.ci/run`.
 | 2026-12-23 | 35e9afa | adds the size list, 61 cells beside the 8 defaults, `make check-layout` on 49 cells, run with PDK_ROOT unset                                       | 318 s   | not timed                           |
 | 2026-12-23 | 6297474 | as 35e9afa with 62 size-list cells, `make check-layout` on 50 cells, run with PDK_ROOT unset                                                      | 316 s   | not timed                           |
 | 2026-12-23 | c6915ba | adds the SKY130 config, 35 cells, bench xbody at 21 corners, its three faults, `make check-layout` on 72 cells in all, run with PDK_ROOT unset     | 788 s   | not timed                           |
+| 2026-12-23 | fdfccce | adds reuse_stack, cascode_mirror and mim_array on SKY130, 85 SKY130 cells, benches reuse, mirror (21 corners, 30 samples) and mim on SKY130, `make check-layout` on 122 cells | 1870 s  | not timed                           |
 
 ## 4. Where the time went
 
