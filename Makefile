@@ -53,31 +53,43 @@ build/sky130/bench/lna_bias.param: $(SRC) .venv/done
 	@mkdir -p build/sky130/bench
 	$(TILE) bench-params --kit sky130 > $@
 
-# the project's layout check on every cell with transistors
+# the project's layout check on every cell with transistors, one verdict a cell and kit; a fault
+# entry asks for its own kit's verdicts alone
 LAYOUT_CELLS        := $(filter-out guard_ring% mim_array%,$(CELLS))
 SKY130_LAYOUT_CELLS := $(filter-out guard_ring% mim_array%,$(SKY130_CELLS))
+CHECKS              := $(foreach c,$(LAYOUT_CELLS),build/check/$(c).txt)
+SKY130_CHECKS       := $(foreach c,$(SKY130_LAYOUT_CELLS),build/sky130/check/$(c).txt)
 
-check-layout: all
-	@rc=0; \
-	$(TILE) check-layout $(LAYOUT_CELLS) --kit $(KIT) --build build || rc=1; \
-	$(TILE) check-layout $(SKY130_LAYOUT_CELLS) --kit sky130 --build build/sky130 || rc=1; \
-	exit $$rc
+build/check/%.txt: build/gds/%.gds build/netlist/%.spice
+	@mkdir -p $(@D)
+	@$(TILE) check-layout $* --kit $(KIT) --build build > $@ || { cat $@; exit 1; }
+	@tail -n 1 $@
+
+build/sky130/check/%.txt: build/sky130/gds/%.gds build/sky130/netlist/%.spice
+	@mkdir -p $(@D)
+	@$(TILE) check-layout $* --kit sky130 --build build/sky130 > $@ || { cat $@; exit 1; }
+	@tail -n 1 $@
+
+check-layout: $(CHECKS) $(SKY130_CHECKS)
 
 pytest: all
 	$(PY) -m pytest -q
 
+# every sign-off run records the commit it judged, beside its report
+SIGNOFF = (signoff run $(1); rc=$$?; $(TILE) stamp $(1) || rc=1; exit $$rc)
+
 signoff: all
-	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+	@rc=0; for c in $(CONFIGS); do $(call SIGNOFF,$$c) || rc=1; done; exit $$rc
 
 # the sign-off run that the datasheet reads
-build/signoff/primitives_ihp/report.json: $(VIEWS) build/bench/lna_bias.param signoff/primitives_ihp.toml $(wildcard benches/*/*.sp)
-	signoff run signoff/primitives_ihp.toml
+build/signoff/primitives_ihp/report.json: $(VIEWS) build/bench/lna_bias.param signoff/primitives_ihp.toml signoff/primitives_ihp.limits.toml $(wildcard benches/*/*.sp)
+	$(call SIGNOFF,signoff/primitives_ihp.toml)
 
 doc/primitives_sg13g2.md: build/signoff/primitives_ihp/report.json doc/passives_sg13g2.csv benches/xbody_pair/well_junction.sp $(SRC) .venv/done
 	$(TILE) datasheet signoff/primitives_ihp.toml --kit $(KIT) > $@
 
-build/signoff/primitives_sky130/report.json: $(SKY130_VIEWS) build/sky130/bench/lna_bias.param signoff/primitives_sky130.toml $(wildcard benches/*/*.sp)
-	signoff run signoff/primitives_sky130.toml
+build/signoff/primitives_sky130/report.json: $(SKY130_VIEWS) build/sky130/bench/lna_bias.param signoff/primitives_sky130.toml signoff/primitives_sky130.limits.toml $(wildcard benches/*/*.sp)
+	$(call SIGNOFF,signoff/primitives_sky130.toml)
 
 doc/primitives_sky130.md: build/signoff/primitives_sky130/report.json doc/passives_sky130.csv benches/xbody_pair/well_junction_sky130.sp $(SRC) .venv/done
 	$(TILE) datasheet signoff/primitives_sky130.toml --kit sky130 > $@
@@ -88,7 +100,7 @@ test: all
 	@rc=0; \
 	$(PY) -m pytest -q || rc=1; \
 	$(MAKE) --no-print-directory check-layout || rc=1; \
-	for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+	for c in $(CONFIGS); do $(call SIGNOFF,$$c) || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$rc
 

@@ -10,6 +10,9 @@ plan before any work began. Rows 14 to 19 are sections 14 to 19 of the same docu
 the LNA steps after Release 1 on SG13G2. Rows C1 and C2 are the two cases of the second review of
 the plan that held. That review read the plan against the specification. Rows R1 to R16 are the
 findings of the review repairs of Release 1 on SG13G2, found on Release 1 as committed at a1a1f86.
+Rows S1 to S9 are the findings of the review of Release 1 on both kits, made on a clean clone at
+b733d9b with a sweep of random sizes from a seed that no project file holds and a run of the
+commands as a new user would give them.
 
 2. How to read the table
 ------------------------
@@ -542,3 +545,111 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - The datasheet states 36.72 fF a well at the default size (41.79 um2, 26.34 um, 1.14 V
        reverse bias), from the kit's isolbox model at tt; tests/test_well_junction.py holds it to
        the hand calculation within 10 %.
+
+   * - S1
+     - A layout-check fault entry of one kit passes on the other kit's findings.
+     - Each config's no_guard_ring and no_deep_nwell_layout_check entries ran ``make check-layout``,
+       which checks the cells of both kits. With SKY130's ring detection switched off and
+       no_guard_ring planted, the command still failed on the SG13G2 cells, so the SKY130 entry
+       passed with SKY130's check broken.
+     - high
+     - ``make build/check/CELL.txt`` and ``make build/sky130/check/CELL.txt`` check one cell on one
+       kit. Each entry asks for its own kit's xbody_pair alone, which rebuilds that cell from the
+       patched sources and nothing of the other kit.
+     - tests/test_fault_entries.py applies a probe patch that blinds one kit's ring or well check,
+       with the fault, to a copy of the project: that kit's entry command passes and the other
+       kit's fails with the fault's words, for both kits and both checks.
+     - STATE_S1
+
+   * - S2
+     - The faults take most of CI.
+     - Each layout-check entry rebuilt all 155 cells of both kits in its copy and checked 122 of
+       them. The faults check took 468 s (SG13G2) and 476 s (SKY130) of a 1641 s run on 4 cores,
+       and the run took 1870 s on 2 cores at fdfccce.
+     - medium
+     - Each entry builds and checks one cell of its kit (row S1), and the layout check imports
+       neither Hdl21 nor the generators, so a cell's check takes 0.2 s.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, recorded in "CI time budget".
+     - STATE_S2
+
+   * - S3
+     - A resistor of an odd number of grid steps puts SG13G2's Metal4 half a step off grid.
+     - reuse_stack with rb_w 0.505, 0.515, 0.725, 1.065 or 2.995 um, or rf_w 0.725 or 1.005 um,
+       drew Metal4 wires centred on the resistor's pad: 8 ``metal4_drw_Offgrid`` markers at
+       rb_w = 0.505 um, the first at (-25.012, 28.87). LVS and the layout check passed.
+     - high
+     - Every wire's points go to the kit's grid before it is drawn. No other cell of either
+       config changed.
+     - Five reuse_stack sets of the size list on SG13G2 and two on SKY130 (the same widths taken to
+       the kit's fixed ones), signed off by ``signoff run``.
+     - STATE_S3
+
+   * - S4
+     - The mirror's pfet row breaks LU.a on SG13G2.
+     - cascode_mirror with ng_rep = 12 fails LU.a at (9.52, 20.56), the nearest n-tie 20.03 um
+       away, and so do l_p = 2.5 with ng_rep = 8, l_p = 3 with ng_rep = 8 and l_p = 4 with
+       ng_rep = 6. SKY130 drew tap frames or refused, SG13G2 did neither.
+     - high
+     - FIX_S4
+     - The four sets on the size list of each kit, drawn and signed off or refused by name.
+     - STATE_S4
+
+   * - S5
+     - The router crashes on a bend of rounding size.
+     - ``build cascode_mirror --kit ihp-sg13g2 --param wf_c=1 --param wf_rep=1`` and, on SKY130,
+       wf_c = 3 with wf_rep = 0.42 exited 5 with "wire segments must be horizontal or vertical":
+       VBG's two heights differed by 4e-15 um, and the generator's bend test had a tolerance that
+       the router's did not. 36 of a 10 x 10 grid of wf_c and wf_rep crashed on SG13G2.
+     - high
+     - The router puts every point on the kit's grid, so that two heights that differ by rounding
+       are one (row S3's change).
+     - The three sets on the size lists of both kits.
+     - STATE_S5
+
+   * - S6
+     - No size has an upper bound.
+     - ``build xbody_pair --kit sky130 --param w=1e6`` wrote a 740 MB GDS (SG13G2 took 141 s and
+       3.8 GB), its file ``xbody_pair_n_w1e+06`` and its subcircuit ``xbody_pair_n_w1e_06``, so
+       check-layout and build by name failed on it. A ring of 1e6 um ran past 120 s.
+     - high
+     - Every numeric parameter of every primitive has a least and a greatest value on each kit,
+       the range that the kit's size list signs off, held in the kit's module. A value outside it
+       is refused with exit 3, naming the parameter, the value and the bound.
+     - tests/test_sizes.py holds each kit's bounds equal to its size list's range and refuses a
+       grid step or one finger past each bound. The review's inputs are refused sets of the size
+       list and cases of tests/test_cli.py.
+     - STATE_S6
+
+   * - S7
+     - Two sizes share a name.
+     - guard_ring with inner_w = 1000 and with inner_w = 1000.005 both wrote
+       ``guard_ring_innerw1000``, the second over the first: the value's token had six digits.
+     - medium
+     - A value's token is the shortest text that reads back to the same number, and a name is
+       written only when it reads back to exactly the same parameters; else the size is refused.
+     - tests/test_naming.py: the two rings take two names, and values of 1e-05 and 1e16 um are
+       refused.
+     - STATE_S7
+
+   * - S8
+     - Inputs that are no size crash or pass silently.
+     - ``--param w=nan`` and ``w=inf`` exited 5 with a Python error, a parameter given twice took
+       its last value, ``--param l=1e6`` on SG13G2 exited 3 with "nmos PCell gave 1 gates and 3
+       strips for ng = 8", and every netlist was written with mode 0600.
+     - medium
+     - A NaN or an infinity is refused with exit 3, naming the parameter and its range. A
+       parameter given twice is a usage error (exit 2). A length past the range is refused by
+       its bound before the PCell is asked. Both views take the user's umask.
+     - tests/test_cli.py, a case for each input, and the views' modes under three umasks.
+     - STATE_S8
+
+   * - S9
+     - The datasheets name the wrong run.
+     - The sheets stamped "at commit X" from the checkout's HEAD when generated, while report.json
+       records no commit. The rows of sections 2.4 to 5.4 were measured on the default cell alone,
+       beside a range over the whole size list, without saying so, and "sign-off holds it to DRC"
+       stood where antenna rules are not run.
+     - medium
+     - FIX_S9
+     - TEST_S9
+     - STATE_S9

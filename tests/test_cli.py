@@ -56,6 +56,13 @@ def test_build_takes_a_size_name(tmp_path, capsys):
     (["build", "xbody_pair"], cli.USAGE, "--kit"),
     (["cells", "--var", "SKY 130", os.path.join(ROOT, "signoff/primitives_sky130.toml")], cli.USAGE, "is no make variable name"),
     (["check-layout", "xbody_pair", "--kit", "ihp-sg13g2", "--build", "no/such/folder"], cli.INPUT, "no netlist file"),
+    (["build", "xbody_pair", "--kit", "ihp-sg13g2", "--param", "w=10", "--param", "w=20"], cli.USAGE, "--param w given more than once"),
+    (["build", "xbody_pair", "--kit", "ihp-sg13g2", "--param", "w=nan"], cli.REFUSED, "w = nan is no finite number: the size list signs off 0.6 to 80 um"),
+    (["build", "xbody_pair", "--kit", "ihp-sg13g2", "--param", "w=inf"], cli.REFUSED, "w = inf is no finite number"),
+    (["build", "xbody_pair", "--kit", "sky130", "--param", "w=1e6"], cli.REFUSED, "w = 1e+06 um is over 80 um"),
+    (["build", "xbody_pair", "--kit", "ihp-sg13g2", "--param", "l=1e6"], cli.REFUSED, "l = 1e+06 um is over 2 um"),
+    (["build", "guard_ring", "--kit", "sky130", "--param", "inner_w=1e6", "--param", "inner_h=1e6"], cli.REFUSED, "inner_w = 1e+06 um is over 100 um"),
+    (["build", "guard_ring", "--kit", "ihp-sg13g2", "--param", "inner_w=1000.005"], cli.REFUSED, "inner_w = 1000.005 um is over 100 um"),
 ])
 def test_each_cause_has_its_exit_code_and_one_line(tmp_path, capsys, args, code, says):
     got, out, err = run(capsys, *args, *(["--out", str(tmp_path)] if args[0] == "build" else []))
@@ -91,3 +98,43 @@ def test_every_build_needs_its_kit(module, params):
         module.build(params)
     with pytest.raises(TypeError, match="a Kit is required"):
         module.build(params, None)
+
+
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o077, 0o600), (0o002, 0o664)])
+def test_views_take_the_users_umask(tmp_path, capsys, mask, mode):
+    saved = os.umask(mask)
+    try:
+        code, _, err = run(capsys, "build", "guard_ring", "--kit", "ihp-sg13g2", "--out", str(tmp_path))
+    finally:
+        os.umask(saved)
+    assert (code, err) == (0, "")
+    for view in views(tmp_path):
+        assert os.stat(tmp_path / view).st_mode & 0o777 == mode, view
+
+
+def test_stamp_needs_a_report(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "mine.toml").write_text('include = "x.limits.toml"\n')
+    code, _, err = run(capsys, "stamp", "mine.toml")
+    assert code == cli.INPUT and "build/signoff/mine holds no report.json" in err
+
+
+def test_stamp_records_the_commit_beside_the_report(tmp_path, capsys, monkeypatch):
+    import re
+    import subprocess
+
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "mine.toml").write_text('include = "x.limits.toml"\n')
+    git = ["git", "-c", "user.name=ci", "-c", "user.email=ci@localhost"]
+    subprocess.run(["git", "init", "-q"], check=True)
+    subprocess.run(["git", "add", "mine.toml"], check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "one"], check=True)
+    (tmp_path / "build/signoff/mine").mkdir(parents=True)
+    (tmp_path / "build/signoff/mine/report.json").write_text("{}")
+    code, _, err = run(capsys, "stamp", "mine.toml")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    assert (code, err) == (0, "")
+    assert (tmp_path / "build/signoff/mine/commit").read_text() == head + "\n"
+    (tmp_path / "mine.toml").write_text('include = "y.limits.toml"\n')
+    run(capsys, "stamp", "mine.toml")
+    assert re.fullmatch(rf"{head} plus uncommitted changes\n", (tmp_path / "build/signoff/mine/commit").read_text())

@@ -22,6 +22,31 @@ CASES  = os.path.join(os.path.dirname(__file__), "cases", "datasheet")
 CONFIG = "signoff/mini.toml"
 KIT    = "ihp-sg13g2"
 RUN    = "build/signoff/mini"
+HEAD   = "abc1234"  # the checkout's commit, as the case's root is no checkout
+STAMP  = "def5678"  # the case run's commit line
+SOURCE = 1.0e9      # s, every source's mtime; the run's report and commit line come 10 s later
+
+
+def settle(root, run: str):
+    """Give every source one mtime and the run's report and commit line a later one, as after `make`."""
+    (root / "src" / "prism_tile").mkdir(parents=True, exist_ok=True)
+    (root / "src" / "prism_tile" / "__init__.py").write_text("")
+    for folder in ("src", "benches", "signoff"):
+        for d, _, names in os.walk(root / folder):
+            for n in names:
+                os.utime(os.path.join(d, n), (SOURCE, SOURCE))
+    for n in ("report.json", "commit"):
+        os.utime(root / run / n, (SOURCE + 10, SOURCE + 10))
+
+
+def touch(path, seconds: float):
+    os.utime(path, (seconds, seconds))
+
+
+def write_report(path, text: str):
+    """Rewrite a run's report.json, keeping it before its commit line as `make` leaves it."""
+    path.write_text(text)
+    touch(path, SOURCE + 10)
 
 
 @pytest.fixture
@@ -37,11 +62,13 @@ def case(tmp_path, monkeypatch):
     shutil.copy(os.path.join(ROOT, "benches", "xbody_pair", "well_junction.sp"), root / "benches" / "xbody_pair")
     shutil.copy(os.path.join(CASES, "values.csv"), root / RUN / "spec")
     shutil.copy(os.path.join(CASES, "report.json"), root / RUN)
+    shutil.copy(os.path.join(CASES, "commit"), root / RUN)
     shutil.copy(os.path.join(CASES, "passives.csv"), root / "doc" / "passives_sg13g2.csv")
     draw_islands(str(root / "build" / "gds" / "xbody_pair.gds"), [(0.0, 7.0, 4.5), (12.0, 7.0, 4.5)])
+    settle(root, RUN)
 
     # the case is no checkout
-    monkeypatch.setattr(datasheet, "commit", lambda root: "abc1234")
+    monkeypatch.setattr(datasheet, "commit", lambda root: HEAD)
     return root
 
 
@@ -63,7 +90,7 @@ def table_row(text: str, row: str) -> list[str]:
     """The cells of the characteristics table's line of `row`."""
     for line in text.splitlines():
         cells = [c.strip() for c in line.strip("|").split("|")]
-        if line.startswith("|") and cells[0] == row and len(cells) == 6:
+        if line.startswith("|") and cells[0] == row and len(cells) == 7:
             return cells
     raise AssertionError(f"no characteristics line for {row}")
 
@@ -76,9 +103,9 @@ def table_row(text: str, row: str) -> list[str]:
 def test_min_only_row_takes_its_least_value(case, order):
     set_values(case, "xbody_boost", list(order))
     cells = table_row(render(case), "xbody_boost")
-    assert cells[2] == "6 %"
-    assert cells[3] == "5.5 % at ss_lv_cold"
-    assert cells[4] == "0.5 % (met)"
+    assert cells[3] == "6 %"
+    assert cells[4] == "5.5 % at ss_lv_cold"
+    assert cells[5] == "0.5 % (met)"
 
 
 @pytest.mark.parametrize("order", [(("tt", 0.64), ("ss_lv_cold", 0.9), ("ff_hv_hot", 0.5)),
@@ -86,8 +113,8 @@ def test_min_only_row_takes_its_least_value(case, order):
 def test_max_only_row_takes_its_greatest_value(case, order):
     set_values(case, "mim_bottom", list(order))
     cells = table_row(render(case), "mim_bottom")
-    assert cells[3] == "0.9 % at ss_lv_cold"
-    assert cells[4] == "1.1 % (met)"
+    assert cells[4] == "0.9 % at ss_lv_cold"
+    assert cells[5] == "1.1 % (met)"
 
 
 @pytest.mark.parametrize("order", [(("tt", 0.3), ("ss_lv_cold", -1.8), ("ff_hv_hot", 1.5)),
@@ -95,8 +122,8 @@ def test_max_only_row_takes_its_greatest_value(case, order):
 def test_two_sided_row_takes_the_value_nearest_a_limit(case, order):
     set_values(case, "mirror_ratio", list(order))
     cells = table_row(render(case), "mirror_ratio")
-    assert cells[3] == "-1.8 % at ss_lv_cold"
-    assert cells[4] == "0.2 % (met)"
+    assert cells[4] == "-1.8 % at ss_lv_cold"
+    assert cells[5] == "0.2 % (met)"
 
 
 @pytest.mark.parametrize("order", [(("tt", 0.3), ("ss_lv_cold", -1.2), ("ff_hv_hot", 1.9)),
@@ -104,33 +131,33 @@ def test_two_sided_row_takes_the_value_nearest_a_limit(case, order):
 def test_two_sided_row_larger_side_wins_when_nearer(case, order):
     set_values(case, "mirror_ratio", list(order))
     cells = table_row(render(case), "mirror_ratio")
-    assert cells[3] == "1.9 % at ff_hv_hot"
+    assert cells[4] == "1.9 % at ff_hv_hot"
 
 
 def test_row_just_past_its_limit_is_unmet(case):
     set_values(case, "xbody_boost", [("tt", 5.2), ("ss_lv_cold", 4.99), ("ff_hv_hot", 6.0)])
     cells = table_row(render(case), "xbody_boost")
-    assert cells[3] == "4.99 % at ss_lv_cold"
-    assert cells[4] == "-0.01 % (unmet)"
+    assert cells[4] == "4.99 % at ss_lv_cold"
+    assert cells[5] == "-0.01 % (unmet)"
 
 
 def test_row_just_inside_its_limit_is_met(case):
     set_values(case, "xbody_boost", [("tt", 5.2), ("ss_lv_cold", 5.0), ("ff_hv_hot", 6.0)])
-    assert table_row(render(case), "xbody_boost")[4] == "0 % (met)"
+    assert table_row(render(case), "xbody_boost")[5] == "0 % (met)"
 
 
 def test_margin_by_hand(case):
     # mirror_ratio: worst 1.745 % at ff_hv_hot, limit 2 %: margin 2 - 1.745 = 0.255 %
     cells = table_row(render(case), "mirror_ratio")
-    assert cells[3] == "1.745 % at ff_hv_hot"
-    assert cells[4] == "0.255 % (met)"
+    assert cells[4] == "1.745 % at ff_hv_hot"
+    assert cells[5] == "0.255 % (met)"
 
 
 def test_samples_row_gives_both_values(case):
     cells = table_row(render(case), "mirror_mc")
-    assert cells[2] == "-2.2 % and 2.5 % (mean - 3 sigma, mean + 3 sigma)"
-    assert cells[3].startswith("2.5 % (mean + 3 sigma) at tt")
-    assert cells[4] == "2.5 % (met)"
+    assert cells[3] == "-2.2 % and 2.5 % (mean - 3 sigma, mean + 3 sigma)"
+    assert cells[4].startswith("2.5 % (mean + 3 sigma) at tt")
+    assert cells[5] == "2.5 % (met)"
 
 
 def test_row_past_at_passive_crossings_is_counted(case):
@@ -145,7 +172,7 @@ def test_row_past_at_passive_crossings_is_counted(case):
 def test_sheet_is_complete(case):
     text = render(case)
     first = text.splitlines()[0]
-    assert "make datasheet" in first and "mini" in first and "abc1234" in first and "do not edit" in first
+    assert "make datasheet" in first and "mini" in first and STAMP in first and "do not edit" in first
     for number, primitive in enumerate(datasheet.PRIMITIVES, start=2):
         assert f"## {number}. {primitive}" in text
         for sub, part in enumerate(("Description", "Ports", "Parameters", "Characteristics"), start=1):
@@ -209,7 +236,7 @@ def test_garbled_report_fails(case):
 
 def test_report_without_an_area_fails(case):
     path = case / RUN / "report.json"
-    path.write_text(path.read_text().replace('"guard_ring.area_um2"', '"guard_ring.width_um"'))
+    write_report(path, path.read_text().replace('"guard_ring.area_um2"', '"guard_ring.width_um"'))
     with pytest.raises(InputError, match="report.json: no figure guard_ring.area_um2"):
         render(case)
 
@@ -271,6 +298,278 @@ def test_commit_names_the_checkout():
 def test_commit_outside_a_checkout_fails(tmp_path):
     with pytest.raises(OSError, match="git can't name the commit"):
         datasheet.commit(str(tmp_path))
+
+
+def test_run_is_named_by_its_commit_line_and_the_junction_by_the_checkout(case):
+    text = render(case)
+    assert f"(signoff/mini.toml at commit {STAMP}); do not edit" in text.splitlines()[0]
+    assert f"| signoff/mini.toml at commit {STAMP} |" in text
+    assert f"| benches/xbody_pair/well_junction.sp at commit {HEAD} |" in text
+    assert f"mini.toml at commit {HEAD}" not in text
+
+
+def test_commit_line_with_uncommitted_changes_is_named(case):
+    path = case / RUN / "commit"
+    path.write_text(f"{STAMP} plus uncommitted changes\n")
+    touch(path, SOURCE + 10)
+    assert f"| signoff/mini.toml at commit {STAMP} plus uncommitted changes |" in render(case)
+
+
+@pytest.mark.parametrize("text", ["abcdef0\n", "abcdef0", "ABCDEF0\n", "0123456789abcdef0123456789abcdef01234567\n",
+                                  "abcdef0 plus uncommitted changes\n"])
+def test_commit_line_read(tmp_path, text):
+    path = tmp_path / "commit"
+    path.write_text(text)
+    assert datasheet.read_commit(str(path)) == text.rstrip("\n")
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "commit: empty"),
+    ("\n", "commit: empty"),
+    ("abcdef\n", "commit: not one line"),
+    ("0123456789abcdef0123456789abcdef012345678\n", "commit: not one line"),
+    ("abcdefg\n", "commit: not one line"),
+    ("abcdef0 plus changes\n", "commit: not one line"),
+    ("abcdef0\nabcdef0\n", "commit: not one line"),
+    ("abcdef0\n\n", "commit: not one line"),
+    (" abcdef0\n", "commit: not one line"),
+    ("fatal: not a git repository\n", "commit: not one line"),
+])
+def test_commit_line_garbled_fails(tmp_path, text, says):
+    path = tmp_path / "commit"
+    path.write_text(text)
+    with pytest.raises(InputError, match=says):
+        datasheet.read_commit(str(path))
+
+
+def test_run_without_its_commit_line_fails(case):
+    os.remove(case / RUN / "commit")
+    with pytest.raises(InputError, match="mini/commit: no such file, which `prism-tile stamp` writes"):
+        render(case)
+
+
+def test_run_with_a_garbled_commit_line_fails(case):
+    path = case / RUN / "commit"
+    path.write_text("HEAD\n")
+    touch(path, SOURCE + 10)
+    with pytest.raises(InputError, match="mini/commit: not one line"):
+        render(case)
+
+
+# ------------------------------------------------------------------------------------------------
+# the report against its sources
+
+@pytest.mark.parametrize("source", ["src/prism_tile/__init__.py", "benches/xbody.sp", "benches/xbody_pair/well_junction.sp",
+                                    "signoff/mini.toml", "signoff/mini.limits.toml"])
+def test_source_a_second_newer_than_the_report_fails(case, source):
+    touch(case / source, SOURCE + 11)
+    with pytest.raises(InputError, match=f"mini/report.json: older than \\S*{re.escape(source)}, so the run judged"):
+        render(case)
+
+
+@pytest.mark.parametrize("report", [SOURCE + 1, SOURCE])
+def test_report_a_second_newer_than_every_source_or_as_old_passes(case, report):
+    touch(case / RUN / "report.json", report)
+    touch(case / RUN / "commit", report)
+    render(case)
+
+
+@pytest.mark.parametrize("deck, config, newest", [(SOURCE + 12, SOURCE + 11, "benches/mim.sp"),
+                                                  (SOURCE + 11, SOURCE + 12, "signoff/mini.toml")])
+def test_newest_source_is_named(case, deck, config, newest):
+    touch(case / "benches" / "mim.sp", deck)
+    touch(case / "signoff" / "mini.toml", config)
+    with pytest.raises(InputError, match=f"older than \\S*{re.escape(newest)},"):
+        render(case)
+
+
+@pytest.mark.parametrize("commit, passes", [(SOURCE + 9, False), (SOURCE + 10, True), (SOURCE + 11, True)])
+def test_commit_line_older_than_its_report_fails(case, commit, passes):
+    touch(case / RUN / "commit", commit)
+    if passes:
+        render(case)
+    else:
+        with pytest.raises(InputError, match="mini/commit: older than \\S*report.json, so it names an earlier run"):
+            render(case)
+
+
+def test_no_python_source_fails(case):
+    shutil.rmtree(case / "src")
+    with pytest.raises(InputError, match="src/prism_tile: no Python source"):
+        render(case)
+
+
+def test_no_deck_fails(case):
+    shutil.rmtree(case / "benches")
+    with pytest.raises(InputError, match="benches: no deck"):
+        render(case)
+
+
+# ------------------------------------------------------------------------------------------------
+# which cell a row measures, what the DRC leaves out
+
+def characteristics(text: str, number: int) -> str:
+    """The paragraph that opens section N.4."""
+    return text.split(f"### {number}.4 Characteristics\n\n", 1)[1].split("\n\n", 1)[0]
+
+
+@pytest.mark.parametrize("row, cell", [("xbody_boost", "xbody_pair"), ("reuse_boost", "reuse_stack"),
+                                       ("mirror_ratio", "cascode_mirror"), ("mirror_mc", "cascode_mirror"),
+                                       ("mim_cap", "mim_array"), ("mim_bottom", "mim_array")])
+def test_row_names_the_cell_its_bench_measures(case, row, cell):
+    assert table_row(render(case), row)[1] == cell
+
+
+def test_row_names_the_cell_its_deck_instantiates(case):
+    deck = case / "benches" / "xbody.sp"
+    deck.write_text(deck.read_text().replace(" xbody_pair\n", " xbody_pair_p\n"))
+    touch(deck, SOURCE)
+    assert table_row(render(case), "xbody_boost")[1] == "xbody_pair_p"
+
+
+def test_other_cells_are_held_to_layout_checks_without_a_row(case):
+    text = render(case)
+    assert ("Each of the specification's rows for xbody_pair is measured on the one cell that its bench instantiates, "
+            "named in the table, on its extracted layout at every corner of run 1. The other cell of the range in "
+            "section 2.3 is not simulated, and run 1 holds it to DRC, LVS and extraction without a row.") in text
+    assert ("The config holds no other cell of reuse_stack, and run 1 also holds reuse_stack to DRC, LVS and "
+            "extraction.") in text
+    assert "the same rows of the same cells span these values" in text
+
+
+def test_other_cells_counted_past_one(case):
+    config = case / "signoff" / "mini.toml"
+    config.write_text(config.read_text().replace('"xbody_pair_p", ', '"xbody_pair_p", "xbody_pair_n_w10_ng4", '))
+    report = case / RUN / "report.json"
+    data = json.loads(report.read_text())
+    data["figures"]["xbody_pair_n_w10_ng4.area_um2"] = 234.0
+    for check in datasheet.HELD:
+        data["checks"][check]["items"].append({"name": "xbody_pair_n_w10_ng4", "status": "pass", "text": "held"})
+    write_report(report, json.dumps(data))
+    touch(config, SOURCE)
+    text = render(case)
+    assert ("The other 2 cells of the range in section 2.3 are not simulated, and run 1 holds them to DRC, LVS and "
+            "extraction without a row.") in text
+    assert "| w | um | 20 | 10 to 40 |" in text
+
+
+DRC_NOTES = ("In run 1's DRC, as its report notes, density rules run only on cells with density = true and antenna "
+             "rules are not run.")
+
+
+def test_every_mention_of_drc_says_what_it_leaves_out(case):
+    text = render(case)
+    mentions = [p for p in text.split("\n\n") if "DRC" in p]
+    assert len(mentions) == 5
+    assert all(DRC_NOTES in p for p in mentions)
+    assert "sign-off holds it to DRC" not in text
+    assert (f"No row of the specification measures guard_ring, and run 1 holds each of its cells to DRC. {DRC_NOTES} "
+            "The config marks no cell of guard_ring as a finished tile with density = true, so the density rules check "
+            "none of them.") in text
+
+
+def set_notes(root, notes):
+    report = root / RUN / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["drc"]["notes"] = notes
+    write_report(report, json.dumps(data))
+
+
+def test_drc_notes_are_the_reports(case):
+    set_notes(case, ["antenna rules are not run"])
+    text = render(case)
+    assert "In run 1's DRC, as its report notes, antenna rules are not run. The table gives" in text
+    assert "density" not in text
+
+
+def test_drc_without_notes_says_so(case):
+    set_notes(case, [])
+    assert "Run 1's report notes no rule that its DRC leaves out." in characteristics(render(case), 6)
+
+
+@pytest.mark.parametrize("notes", ["antenna rules are not run", [3], [""], None])
+def test_drc_notes_garbled_fail(case, notes):
+    set_notes(case, notes)
+    with pytest.raises(InputError, match="report.json: the drc check's notes are not a list of sentences"):
+        render(case)
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs", "pex"])
+def test_report_without_a_layout_check_fails(case, check):
+    report = case / RUN / "report.json"
+    data = json.loads(report.read_text())
+    del data["checks"][check]
+    write_report(report, json.dumps(data))
+    with pytest.raises(InputError, match=f"report.json: no {check} check"):
+        render(case)
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs", "pex"])
+def test_layout_check_without_an_item_for_a_cell_fails(case, check):
+    report = case / RUN / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"][check]["items"] = [i for i in data["checks"][check]["items"] if i["name"] != "xbody_pair_p"]
+    write_report(report, json.dumps(data))
+    with pytest.raises(InputError, match=f"report.json: the {check} check holds no item for xbody_pair_p"):
+        render(case)
+
+
+@pytest.mark.parametrize("items", [None, "xbody_pair", [{"status": "pass"}]])
+def test_layout_check_items_garbled_fail(case, items):
+    report = case / RUN / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["pex"]["items"] = items
+    write_report(report, json.dumps(data))
+    with pytest.raises(InputError, match="report.json: the pex check's items are not a list of named items"):
+        render(case)
+
+
+def test_report_without_checks_fails(case):
+    report = case / RUN / "report.json"
+    data = json.loads(report.read_text())
+    del data["checks"]
+    write_report(report, json.dumps(data))
+    with pytest.raises(InputError, match="report.json: no checks"):
+        render(case)
+
+
+@pytest.mark.parametrize("extra, number, says", [
+    ('[[cell]]\nname = "guard_ring"\ndensity = true\n', 6,
+     "The config marks every cell of guard_ring as a finished tile with density = true, so the density rules check them all."),
+    ('[[cell]]\nname = "guard_ring"\ndensity = false\n', 6,
+     "The config marks no cell of guard_ring as a finished tile with density = true, so the density rules check none of them."),
+    ('[[cell]]\nname = "xbody_pair"\ndensity = true\n', 2,
+     "The config marks xbody_pair as a finished tile with density = true, so the density rules check only this cell of xbody_pair."),
+])
+def test_finished_tiles_are_the_configs(case, extra, number, says):
+    config = case / "signoff" / "mini.toml"
+    config.write_text(config.read_text() + "\n" + extra)
+    touch(config, SOURCE)
+    assert says in characteristics(render(case), number)
+
+
+def test_finished_tiles_by_default_and_one_taken_out(case):
+    config = case / "signoff" / "mini.toml"
+    text = config.read_text().replace('layout = "build/gds/{cell}.gds"', 'layout = "build/gds/{cell}.gds"\ndensity = true')
+    config.write_text(text + '\n[[cell]]\nname = "xbody_pair_p"\ndensity = false\n')
+    touch(config, SOURCE)
+    text = render(case)
+    assert "The config marks xbody_pair as a finished tile with density = true" in characteristics(text, 2)
+    assert "The config marks every cell of guard_ring as a finished tile" in characteristics(text, 6)
+
+
+@pytest.mark.parametrize("where", ["library", "cell"])
+def test_finished_tile_garbled_fails(case, where):
+    config = case / "signoff" / "mini.toml"
+    text = config.read_text()
+    if where == "library":
+        text = text.replace('layout = "build/gds/{cell}.gds"', 'layout = "build/gds/{cell}.gds"\ndensity = "yes"')
+    else:
+        text += '\n[[cell]]\nname = "guard_ring"\ndensity = 1\n'
+    config.write_text(text)
+    touch(config, SOURCE)
+    with pytest.raises(InputError, match="mini.toml: .*density = .* is not true or false"):
+        render(case)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -452,23 +751,25 @@ def case_130(root):
     shutil.copy(DECK_130, root / "benches" / "xbody_pair")
     shutil.copy(os.path.join(CASES_130, "values.csv"), root / RUN_130 / "spec")
     shutil.copy(os.path.join(CASES_130, "report.json"), root / RUN_130)
+    shutil.copy(os.path.join(CASES_130, "commit"), root / RUN_130)
     shutil.copy(os.path.join(CASES_130, "passives.csv"), root / "doc" / "passives_sky130.csv")
     x, w, h = ISLAND
     draw_islands_130(str(root / "build" / "sky130" / "gds" / "xbody_pair.gds"), [ISLAND, (x + 12.0, w, h)])
+    settle(root, RUN_130)
     return root
 
 
 @pytest.fixture
 def case130(tmp_path, monkeypatch):
     """A SKY130 project root with the case's config, limits, deck, run and layout."""
-    monkeypatch.setattr(datasheet, "commit", lambda root: "abc1234")
+    monkeypatch.setattr(datasheet, "commit", lambda root: HEAD)
     return case_130(tmp_path / "root")
 
 
 @pytest.fixture(scope="module")
 def sheet130(tmp_path_factory):
     """The SKY130 case's sheet, rendered once: each render runs the kit's junction deck."""
-    saved, datasheet.commit = datasheet.commit, lambda root: "abc1234"
+    saved, datasheet.commit = datasheet.commit, lambda root: HEAD
     try:
         return datasheet.render(CONFIG_130, KIT_130, str(case_130(tmp_path_factory.mktemp("sky130") / "root")))
     finally:
@@ -510,7 +811,7 @@ def figure_row(text: str, figure: str) -> list[str]:
 def test_sky130_sheet_renders(sheet130):
     text = sheet130
     first = text.splitlines()[0]
-    assert "mini130" in first and "abc1234" in first and "do not edit" in first
+    assert "mini130" in first and STAMP in first and "do not edit" in first
     assert "# Layout primitives on SKY130" in text
     assert "describes the five layout primitives of prism-tile on SKY130 at 1.8 V" in text
     for number, primitive in enumerate(datasheet.PRIMITIVES, start=2):
@@ -559,13 +860,22 @@ def test_sky130_defaults_named_against_the_dataclass(sheet130):
     ("mim_bottom", "0.765 %", "0.765 % at tt and 4 more with the same value", "1.235 % (met)"),
 ])
 def test_sky130_rows_at_tt_and_worst_corner_name_their_run(sheet130, row, tt, worst, margin):
-    assert table_row(sheet130, row)[2:] == [tt, worst, margin, "run 1"]
+    assert table_row(sheet130, row)[3:] == [tt, worst, margin, "run 1"]
+
+
+@pytest.mark.parametrize("row, cell, number", [("xbody_boost", "xbody_pair", 2), ("reuse_boost", "reuse_stack", 3),
+                                               ("mirror_ratio", "cascode_mirror", 4), ("mim_cap", "mim_array", 5)])
+def test_sky130_rows_name_their_cell_beside_the_others(sheet130, row, cell, number):
+    assert table_row(sheet130, row)[1] == cell
+    assert (f"The other cell of the range in section {number}.3 is not simulated, and run 1 holds it to DRC, LVS and "
+            "extraction without a row. In run 1's DRC, as its report notes, density rules run only on cells with "
+            "density = true and antenna rules are not run.") in sheet130
 
 
 def test_sky130_samples_row(sheet130):
     cells = table_row(sheet130, "mirror_mc")
-    assert cells[2] == "-2.9 % and 3.4 % (mean - 3 sigma, mean + 3 sigma)"
-    assert cells[4] == "1.6 % (met)"
+    assert cells[3] == "-2.9 % and 3.4 % (mean - 3 sigma, mean + 3 sigma)"
+    assert cells[5] == "1.6 % (met)"
 
 
 def test_sky130_rows_at_the_passive_crossings(sheet130):
@@ -608,9 +918,9 @@ def test_sky130_sheet_speaks_the_kit(sheet130):
 
 def test_sky130_characteristics(sheet130):
     cells = table_row(sheet130, "xbody_boost")
-    assert cells[2] == "17.2 %"
-    assert cells[3] == "14.1 % at ff_hv_hot"
-    assert cells[4] == "9.1 % (met)"
+    assert cells[3] == "17.2 %"
+    assert cells[4] == "14.1 % at ff_hv_hot"
+    assert cells[5] == "9.1 % (met)"
 
 
 def test_sky130_junction_against_hand_calculation(sheet130):
@@ -691,7 +1001,7 @@ def test_sky130_open_row_whose_bench_the_config_holds_fails(case130):
     report = case130 / RUN_130 / "report.json"
     data = json.loads(report.read_text())
     data["checks"]["spec"]["items"][0]["pending"] = "not measured yet"
-    report.write_text(json.dumps(data))
+    write_report(report, json.dumps(data))
     with pytest.raises(InputError, match="no value of row xbody_boost, whose bench xbody the config holds"):
         render_130(case130)
 
@@ -711,8 +1021,8 @@ def test_sky130_report_without_its_spec_section_fails(case130):
     drop_values(case130, "mirror_ratio")
     report = case130 / RUN_130 / "report.json"
     data = json.loads(report.read_text())
-    del data["checks"]
-    report.write_text(json.dumps(data))
+    del data["checks"]["spec"]
+    write_report(report, json.dumps(data))
     with pytest.raises(InputError, match="no value of row mirror_ratio"):
         render_130(case130)
 
@@ -728,7 +1038,7 @@ def test_sky130_stretch_row_noted_unmeasured_whose_bench_the_config_holds_fails(
     report = case130 / RUN_130 / "report.json"
     data = json.loads(report.read_text())
     data["checks"]["spec"]["notes"] = ["stretch row mim_bottom, not measured: its bench printed no bottom_pct"]
-    report.write_text(json.dumps(data))
+    write_report(report, json.dumps(data))
     with pytest.raises(InputError, match="no value of row mim_bottom, whose bench mim the config holds"):
         render_130(case130)
 
@@ -795,14 +1105,13 @@ def test_sky130_failed_item_outside_the_pending_list_is_named(case130):
     report = case130 / RUN_130 / "report.json"
     data = json.loads(report.read_text())
     data["verdict"] = "FAIL"
-    data["checks"]["drc"] = {"status": "fail", "items": [
-        {"name": "cascode_mirror", "status": "fail", "text": "2 violations: capm.11"},
-        {"name": "mim_array", "status": "pass", "text": "no violation"}], "notes": []}
-    report.write_text(json.dumps(data))
+    data["checks"]["drc"]["status"] = "fail"
+    data["checks"]["drc"]["items"][4] = {"name": "cascode_mirror/capm.11", "status": "fail", "text": "2 violations: capm.11"}
+    write_report(report, json.dumps(data))
     sheet = render_130(case130)
     assert "(verdict FAIL)" in sheet
     assert "Run 1 failed 1 item that its pending list does not hold." in sheet
-    assert "| drc | cascode_mirror | 2 violations: capm.11 |" in sheet
+    assert "| drc | cascode_mirror/capm.11 | 2 violations: capm.11 |" in sheet
     # an item open in the pending list is no failure here
     assert "| lvs | guard_ring |" not in sheet
 

@@ -9,7 +9,7 @@ import pytest
 
 from prism_tile import naming
 from prism_tile.cli import resolve, write_part
-from prism_tile.kits import kit
+from prism_tile.kits import SizeError, kit
 from prism_tile.primitives import cascode_mirror, guard_ring, mim_array, reuse_stack, xbody_pair
 
 K = kit("ihp-sg13g2")
@@ -105,3 +105,23 @@ def test_a_composed_cell_names_its_children_by_their_sizes(tmp_path):
     assert "reuse_stack_wn10__xbody_pair_n_w10_noring" in names
     assert all(n == "reuse_stack_wn10" or n.startswith("reuse_stack_wn10__") for n in names)
     assert ".SUBCKT xbody_pair_n_w10_noring" in open(spice).read()
+
+
+def test_two_sizes_a_grid_step_apart_take_two_names():
+    # six digits wrote both of these as guard_ring_innerw1000
+    names = [guard_ring.cell_name(guard_ring.GuardRingParams(inner_w=w)) for w in (1000.0, 1000.005)]
+    assert names == ["guard_ring_innerw1000", "guard_ring_innerw1000p005"]
+    for name, w in zip(names, (1000.0, 1000.005)):
+        assert guard_ring.from_name(name).inner_w == w
+
+
+@pytest.mark.parametrize("value", [1e-05, 1e16, -1e-07])
+def test_a_value_whose_name_does_not_read_back_is_refused(value):
+    with pytest.raises(SizeError, match="does not read back to the same parameters"):
+        guard_ring.cell_name(guard_ring.GuardRingParams(inner_w=value))
+
+
+def test_a_name_reads_back_exactly():
+    for w in (0.505, 2.995, 26.46, 0.1 + 0.2):
+        p = xbody_pair.XbodyPairParams(w=w)
+        assert xbody_pair.from_name(xbody_pair.cell_name(p)) == p

@@ -11,7 +11,7 @@ import pytest
 from cases.sizes import REFUSED, SIZES, SKY130_REFUSED, SKY130_SIZES
 from prism_tile.checks import ring_net
 from prism_tile.cli import PRIMITIVES, resolve
-from prism_tile.kits import SizeError, kit
+from prism_tile.kits import KitError, SizeError, kit
 
 from conftest import ROOT
 
@@ -121,9 +121,13 @@ def test_sky130_reuse_stack_sizes_are_the_ihp_sets_on_fixed_widths():
     def fixed(k, v):
         return max(w for w in K130.res_widths if w <= v + 1e-9) if k in ("rf_w", "rb_w") else v
 
+    # compared as whole sizes: a set that lands on the kit's default is its default cell
+    def size(kw):
+        return params_130("reuse_stack", kw)[1]
+
     theirs = [{k: fixed(k, v) for k, v in kw.items()} for p, kw, _ in SIZES + REFUSED if p == "reuse_stack"]
-    ours = [kw for p, kw, _ in SKY130_SIZES + SKY130_REFUSED if p == "reuse_stack"]
-    assert [kw for kw in theirs if kw not in ours] == []
+    ours = [size(kw) for p, kw, _ in SKY130_SIZES + SKY130_REFUSED if p == "reuse_stack"] + [size({})]
+    assert [kw for kw in theirs if size(kw) not in ours] == []
     widths = {kw.get(k) for p, kw, _ in SKY130_SIZES if p == "reuse_stack" for k in ("rf_w", "rb_w")}
     assert set(K130.res_widths) <= widths | {K130.defaults["reuse_stack"][k] for k in ("rf_w", "rb_w")}
 
@@ -158,3 +162,81 @@ def test_sky130_refused_size_names_parameter_and_rule(primitive, changes, says):
 def test_sky130_guard_rings_are_one_closed_labelled_net(name):
     v = ring_net.check(os.path.join(ROOT, "build/sky130/gds", name + ".gds"), name, "sky130")
     assert v.ok, str(v)
+
+
+# --- the signed-off range ------------------------------------------------------------------------
+
+def signed_off(primitive: str, kit_name: str) -> list:
+    """Every size of `primitive` that the kit's config signs off: its defaults and the size list."""
+    k = kit(kit_name)
+    module, cls = PRIMITIVES[primitive]
+    made = params if kit_name == "ihp-sg13g2" else params_130
+    sizes = SIZES if kit_name == "ihp-sg13g2" else SKY130_SIZES
+    if primitive == "xbody_pair":
+        found = [module.default(cls(flavour=f, body=b), k) for f in "np" for b in ("cross", "self")]
+    elif primitive == "guard_ring":
+        found = [module.default(kind, k) for kind in "pn"]
+    else:
+        found = [module.default(k)]
+    return found + [made(p, kw)[1] for p, kw, _ in sizes if p == primitive]
+
+
+def numeric(p) -> list[str]:
+    return [f.name for f in dataclasses.fields(p) if isinstance(getattr(p, f.name), (int, float))
+            and not isinstance(getattr(p, f.name), bool)]
+
+
+@pytest.mark.parametrize("kit_name", ["ihp-sg13g2", "sky130"])
+@pytest.mark.parametrize("primitive", list(PRIMITIVES))
+def test_bounds_are_the_size_lists_range(kit_name, primitive):
+    found = signed_off(primitive, kit_name)
+    span = {f: (min(getattr(p, f) for p in found), max(getattr(p, f) for p in found)) for f in numeric(found[0])}
+    assert kit(kit_name).bounds[primitive] == span
+
+
+@pytest.mark.parametrize("kit_name", ["ihp-sg13g2", "sky130"])
+@pytest.mark.parametrize("primitive", list(PRIMITIVES))
+def test_a_step_past_either_bound_is_refused_by_name(kit_name, primitive):
+    k = kit(kit_name)
+    base = signed_off(primitive, kit_name)[0]
+    for f, (least, greatest) in k.bounds[primitive].items():
+        step = 1 if isinstance(least, int) else k.rules.grid
+        for value, word in ((least - step, "under"), (greatest + step, "over")):
+            with pytest.raises(SizeError, match=rf"{primitive} {f} = .* is {word} .*the size list signs off on {kit_name}"):
+                k.within(primitive, dataclasses.replace(base, **{f: value}))
+        for value in (least, greatest):
+            k.within(primitive, dataclasses.replace(base, **{f: value}))
+
+
+def test_a_primitive_without_a_range_is_refused():
+    with pytest.raises(KitError, match="no signed-off range of nokit_cell"):
+        K.within("nokit_cell", PRIMITIVES["guard_ring"][1]())
+
+
+def test_reach_refuses_just_past_the_tie_distance():
+    # cascode_mirror's tap frames: a finger's middle 14.9 um from the contacts is in reach, 14.905 is not
+    import klayout.db as db
+    from prism_tile.primitives import cascode_mirror
+
+    inset = (cascode_mirror.TAP_W - K130.rules.cont_w) / 2
+    for half, refused in ((14.9 - inset, False), (14.905 - inset, True)):
+        activ = [db.DBox(0, 0, 1, 2 * half)]
+        if refused:
+            with pytest.raises(SizeError, match=r"wf_c = 1 um: its fingers' middle lies 14.905 um .* over 14.9 um \(LU.2\)"):
+                cascode_mirror._reach(K130, "n", activ, 0.0, 2 * half, "wf_c", 1.0)
+        else:
+            cascode_mirror._reach(K130, "n", activ, 0.0, 2 * half, "wf_c", 1.0)
+
+
+def test_reach_on_sg13g2_starts_at_the_tap_edge():
+    # KLayout grows SG13G2's ties from their diffusion: 20 um is in reach, 20.005 um is not
+    import klayout.db as db
+    from prism_tile.primitives import cascode_mirror
+
+    for half, refused in ((20.0, False), (20.005, True)):
+        activ = [db.DBox(0, 0, 1, 2 * half)]
+        if refused:
+            with pytest.raises(SizeError, match=r"wf_p = 1 um: its fingers' middle lies 20.005 um from the taps .* over 20 um \(LU.a\)"):
+                cascode_mirror._reach(K, "p", activ, 0.0, 2 * half, "wf_p", 1.0)
+        else:
+            cascode_mirror._reach(K, "p", activ, 0.0, 2 * half, "wf_p", 1.0)

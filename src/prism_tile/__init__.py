@@ -2,10 +2,15 @@
 # __init__.py
 # Part: what a generator returns
 # ------------------------------------------------------------------------------------------------
-from dataclasses import dataclass, field
+from __future__ import annotations
 
-import hdl21 as h
-import klayout.db as db
+from dataclasses import dataclass, field
+from typing import TYPE_CHECKING
+
+# Hdl21 takes most of a second to import: a check that reads built views does without it
+if TYPE_CHECKING:
+    import hdl21 as h
+    import klayout.db as db
 
 
 @dataclass

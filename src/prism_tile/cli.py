@@ -9,13 +9,9 @@ import sys
 import tempfile
 import tomllib
 
-import hdl21 as h
-import klayout.db as db
-
 from . import naming
 from .checks.layout_rules import InputError
 from .kits import KitError, kit as get_kit
-from .primitives import cascode_mirror, guard_ring, mim_array, reuse_stack, xbody_pair
 
 # exit codes, the same for the same cause in every subcommand
 FINDINGS = 1  # the check ran and found faults
@@ -24,13 +20,27 @@ REFUSED  = 3  # the kit is unknown, or the kit or a generator refuses the size
 INPUT    = 4  # an input is missing or can't be read
 CRASH    = 5  # the program failed
 
-PRIMITIVES = {
-    "xbody_pair":     (xbody_pair, xbody_pair.XbodyPairParams),
-    "reuse_stack":    (reuse_stack, reuse_stack.ReuseStackParams),
-    "cascode_mirror": (cascode_mirror, cascode_mirror.CascodeMirrorParams),
-    "mim_array":      (mim_array, mim_array.MimArrayParams),
-    "guard_ring":     (guard_ring, guard_ring.GuardRingParams),
-}
+NAMES = ("xbody_pair", "reuse_stack", "cascode_mirror", "mim_array", "guard_ring")
+
+
+def primitives() -> dict:
+    """primitive -> (its module, its params dataclass), imported on first use."""
+    from .primitives import cascode_mirror, guard_ring, mim_array, reuse_stack, xbody_pair
+
+    return {
+        "xbody_pair":     (xbody_pair, xbody_pair.XbodyPairParams),
+        "reuse_stack":    (reuse_stack, reuse_stack.ReuseStackParams),
+        "cascode_mirror": (cascode_mirror, cascode_mirror.CascodeMirrorParams),
+        "mim_array":      (mim_array, mim_array.MimArrayParams),
+        "guard_ring":     (guard_ring, guard_ring.GuardRingParams),
+    }
+
+
+def __getattr__(name: str):
+    # PRIMITIVES stays importable without importing the generators with this module
+    if name == "PRIMITIVES":
+        return primitives()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 class UsageError(ValueError):
@@ -39,7 +49,11 @@ class UsageError(ValueError):
 
 def resolve(cell: str, changes: list[str], kit=None):
     """The primitive module and parameters of a cell name on `kit`, with `name=value` changes applied."""
-    for base, (module, _) in PRIMITIVES.items():
+    keys = [change.partition("=")[0] for change in changes]
+    twice = sorted({key for key in keys if keys.count(key) > 1})
+    if twice:
+        raise UsageError(f"--param {', '.join(twice)} given more than once")
+    for base, (module, _) in primitives().items():
         if cell == base or cell.startswith(base + "_"):
             try:
                 params = module.from_name(cell, kit)
@@ -48,11 +62,14 @@ def resolve(cell: str, changes: list[str], kit=None):
             except ValueError as e:
                 raise UsageError(str(e)) from None
             return module, params
-    raise UsageError(f"no primitive makes a cell {cell!r}: the primitives are {', '.join(PRIMITIVES)}")
+    raise UsageError(f"no primitive makes a cell {cell!r}: the primitives are {', '.join(NAMES)}")
 
 
 def write_part(part, out: str) -> tuple[str, str]:
     """Write OUT/netlist/NAME.spice and OUT/gds/NAME.gds, both or neither."""
+    import hdl21 as h
+    import klayout.db as db
+
     text = io.StringIO()
     text.write(f"* {part.name}: written by prism-tile build from its generator; do not edit\n")
     h.netlist(part.module, text, fmt="spice")
@@ -71,7 +88,12 @@ def write_part(part, out: str) -> tuple[str, str]:
         opts.write_context_info = False
         opts.add_cell(part.cell.cell_index())
         part.layout.write(temps[1], opts)
+
+        # mkstemp makes a file only its owner reads: take the user's umask, as open() would
+        mask = os.umask(0)
+        os.umask(mask)
         for temp, path in zip(temps, paths):
+            os.chmod(temp, 0o666 & ~mask)
             os.replace(temp, path)
     finally:
         for temp in temps:
@@ -90,7 +112,7 @@ def _parser() -> argparse.ArgumentParser:
     b = sub.add_parser("build", help="write a cell's netlist and layout",
                        description="Write OUT/netlist/NAME.spice and OUT/gds/NAME.gds, both or neither. "
                        "NAME carries every parameter that differs from the cell's default.")
-    b.add_argument("cell", help=f"a primitive ({', '.join(PRIMITIVES)}) or a cell name such as xbody_pair_n_w10_ng4")
+    b.add_argument("cell", help=f"a primitive ({', '.join(NAMES)}) or a cell name such as xbody_pair_n_w10_ng4")
     b.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2 or sky130")
     b.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                    help="a parameter of the primitive's params dataclass, e.g. w=10 or ring=false; repeatable")
@@ -109,6 +131,10 @@ def _parser() -> argparse.ArgumentParser:
     p = sub.add_parser("bench-params", help="the LNA bias that the benches take from the generators",
                        description="Print .param lines of the default sizes and currents that the benches use.")
     p.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2 or sky130")
+    t = sub.add_parser("stamp", help="record the commit of a config's last sign-off run",
+                       description="Write build/signoff/NAME/commit: the commit of the checkout that the config's "
+                       "last `signoff run` judged, for the datasheet to name.")
+    t.add_argument("config", help="signoff/NAME.toml")
     d = sub.add_parser("datasheet", help="the primitives' datasheet from a sign-off run",
                        description="Print the Markdown datasheet of a config's primitives from its last sign-off run.")
     d.add_argument("config", help="signoff/NAME.toml")
@@ -164,6 +190,8 @@ def _cells(a) -> int:
 
 
 def _bench_params(a) -> int:
+    from .primitives import cascode_mirror, mim_array, reuse_stack
+
     k = get_kit(a.kit)
     stack, mirror = reuse_stack.default(k), cascode_mirror.default(k)
     iref = k.defaults.get("bench", {}).get("iref", cascode_mirror.IREF)
@@ -172,6 +200,23 @@ def _bench_params(a) -> int:
     print("* written by prism-tile bench-params from the generators' defaults; do not edit")
     for key, value in values.items():
         print(f".param {key} = {value:g}")
+    return 0
+
+
+def _stamp(a) -> int:
+    from .views import passives
+
+    with open(a.config, "rb") as f:
+        try:
+            config = tomllib.load(f)
+        except tomllib.TOMLDecodeError as e:
+            raise InputError(f"{a.config}: {e}") from None
+    name = config.get("name") or os.path.splitext(os.path.basename(a.config))[0]
+    run = os.path.join("build", "signoff", name)
+    if not os.path.isfile(os.path.join(run, "report.json")):
+        raise InputError(f"{run} holds no report.json: run `signoff run {a.config}` first")
+    with open(os.path.join(run, "commit"), "w") as f:
+        f.write(passives.commit(".") + "\n")
     return 0
 
 
@@ -187,7 +232,7 @@ def main(argv=None) -> int:
     try:
         a = _parser().parse_args(sys.argv[1:] if argv is None else argv)
         run = {"build": _build, "check-layout": _check_layout, "cells": _cells, "bench-params": _bench_params,
-               "datasheet": _datasheet}
+               "stamp": _stamp, "datasheet": _datasheet}
         return run[a.command](a)
     except UsageError as e:
         code, message = USAGE, str(e)

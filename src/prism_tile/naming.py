@@ -5,12 +5,18 @@
 import dataclasses
 import re
 
+from .kits import SizeError
+
 TOKEN = re.compile(r"^([a-z]+)(m?\d+(?:p\d+)?)$")
 
 
 def value_token(value) -> str:
-    """1.5 -> '1p5', -2 -> 'm2', 20.0 -> '20'."""
-    return f"{value:g}".replace("-", "m").replace(".", "p")
+    """1.5 -> '1p5', -2 -> 'm2', 20.0 -> '20', 1000.005 -> '1000p005': the shortest text that
+    reads back to the same number."""
+    text = repr(value)
+    if text.endswith(".0"):
+        text = text[:-2]
+    return text.replace("-", "m").replace(".", "p")
 
 
 def field_token(field: str) -> str:
@@ -34,7 +40,17 @@ def name(base: str, params, default, words: list[str] = ()) -> str:
         parts.append(field_token(f.name) + value_token(value))
     if hasattr(params, "ring") and not params.ring:
         parts.append("noring")
-    return "_".join(parts)
+    name = "_".join(parts)
+
+    # a value with an exponent (1e-05) names no size: refuse it rather than write a second name
+    try:
+        back = parse_tokens([t for t in parts[1 + len(words):] if t], default)
+    except ValueError:
+        back = None
+    if back != params:
+        odd = [f.name for f in dataclasses.fields(params) if back is None or getattr(back, f.name) != getattr(params, f.name)]
+        raise SizeError(f"{base} {', '.join(odd)}: the cell name {name} does not read back to the same parameters")
+    return name
 
 
 def parse_tokens(tokens: list[str], params):

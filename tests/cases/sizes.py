@@ -42,6 +42,11 @@ SIZES = [
      "probe: 0.25 um input fingers, M1.b"),
     ("reuse_stack", dict(wn=8.0, wp=8.0, ng=16, lbp=0.5, wbn=1.0, ngbn=4, rf_w=0.5, rf_l=20.0, rb_w=1.0, rb_l=10.0),
      "probe: 0.5 um input fingers and a 0.25 um foot, M1.b"),
+    ("reuse_stack", dict(rb_w=0.505), "review: a resistor of an odd number of grid steps put Metal4 half a step off grid"),
+    ("reuse_stack", dict(rf_w=0.725, rb_w=0.515), "review: Metal4 half a step off grid"),
+    ("reuse_stack", dict(rf_w=1.005, rb_w=0.725), "review: Metal4 half a step off grid"),
+    ("reuse_stack", dict(rb_w=1.065), "review: Metal4 half a step off grid"),
+    ("reuse_stack", dict(rb_w=2.995), "review: Metal4 half a step off grid"),
     # cascode_mirror
     ("cascode_mirror", dict(rvbg_l=40.0), "review: LU.b"),
     ("cascode_mirror", dict(k=10), "review: k 10"),
@@ -58,6 +63,14 @@ SIZES = [
     ("cascode_mirror", dict(units=4, wf_n=1.0, ng_dp=8, wf_rep=20.0, rvbg_l=60.0), "probe: Metal1 to VSS wider than Slt.c"),
     ("cascode_mirror", dict(k=1, units=4, wf_n=0.5, l_n=0.5, wf_c=20.0, l_c=1.0, ng_dp=8, rbias_l=50.0, rvbg_l=10.0),
      "probe: two risers on one gap line closer than V3.b"),
+    ("cascode_mirror", dict(wf_c=1.0, wf_rep=1.0), "review: VBG's bend 4e-15 um high crashed the router"),
+    ("cascode_mirror", dict(ng_rep=12), "review: LU.a under the replica's middle, now framed"),
+    ("cascode_mirror", dict(l_p=2.5, ng_rep=8), "review: LU.a, now framed"),
+    ("cascode_mirror", dict(l_p=3.0, ng_rep=8), "review: LU.a, now framed"),
+    ("cascode_mirror", dict(l_p=4.0, ng_rep=6), "review: LU.a, now framed"),
+    ("cascode_mirror", dict(ng_dp=16), "LU.a under the diode's middle, now framed"),
+    ("cascode_mirror", dict(wf_n=14.7), "the first lower fingers that leave the cascodes out of LU.b: both rows framed"),
+    ("cascode_mirror", dict(wf_p=38.0, ng_dp=16), "the tallest diode fingers within LU.a"),
     # mim_array
     ("mim_array", dict(rows=1, cols=1), "one unit"),
     ("mim_array", dict(rows=2, cols=2, unit=5.5), "review: Pin.g at small units"),
@@ -96,6 +109,16 @@ REFUSED = [
     ("guard_ring", dict(inner_w=0.2), "inner_w = 0.2 um: the ring's inner Activ edges need 0.21 um (Act.b)"),
     ("guard_ring", dict(inner_w=0.38, inner_h=0.38), "inner_w x inner_h = 0.1444 um2: the ring's hole needs 0.15 um2 (Act.e)"),
     ("guard_ring", dict(width=0.25), "width = 0.25 um: a contact needs 0.3 um of tap (Cnt.a, Cnt.c)"),
+    # review: sizes past the signed-off range, and values that are no size
+    ("xbody_pair", dict(w=1e6), "xbody_pair w = 1e+06 um is over 80 um, the greatest the size list signs off on ihp-sg13g2"),
+    ("xbody_pair", dict(l=1e6), "xbody_pair l = 1e+06 um is over 2 um, the greatest the size list signs off on ihp-sg13g2"),
+    ("xbody_pair", dict(w=float("nan")), "xbody_pair w = nan is no finite number"),
+    ("xbody_pair", dict(w=float("inf")), "xbody_pair w = inf is no finite number"),
+    ("xbody_pair", dict(w=68.0, ng=34), "xbody_pair ng = 34 is over 32, the greatest the size list signs off"),
+    ("guard_ring", dict(inner_w=1e6, inner_h=1e6), "guard_ring inner_w = 1e+06 um is over 100 um"),
+    ("guard_ring", dict(inner_w=1000.005), "guard_ring inner_w = 1000.005 um is over 100 um"),
+    ("guard_ring", dict(inner_w=100.005), "guard_ring inner_w = 100.005 um is over 100 um"),
+    ("guard_ring", dict(width=2.005), "guard_ring width = 2.005 um is over 2 um"),
 ]
 
 # SKY130: the sets above of the primitives drawn on it, with each L under the kit's least L
@@ -146,6 +169,9 @@ SKY130_SIZES = [
     ("reuse_stack", dict(wbn=40.0, ngbn=16, lbn=2.0), "a foot wider than the sources' spacing: it moves out, SN jogs"),
     ("reuse_stack", dict(rf_l=2.0), "OUT's row just over Rf's upper pad: the notch between them filled (met4.2)"),
     ("reuse_stack", dict(rf_l=4.8), "OUT's row just under Rf's upper pad: the notch between them filled (met4.2)"),
+    # reuse_stack: the SG13G2 sets of resistors an odd number of grid steps wide, on fixed widths
+    ("reuse_stack", dict(rb_w=0.69), "review: Metal4 half a step off grid, on the kit's widths"),
+    ("reuse_stack", dict(rb_w=2.85), "review: Metal4 half a step off grid, on the kit's widths"),
     # cascode_mirror: the SG13G2 sets, each resistor length under res_high_po's least raised to it
     ("cascode_mirror", dict(rvbg_l=40.0), "review: LU.b"),
     ("cascode_mirror", dict(k=10), "review: k 10"),
@@ -171,6 +197,14 @@ SKY130_SIZES = [
     ("cascode_mirror", dict(wf_p=27.7, l_p=4.0, ng_dp=8, ng_rep=8), "the tallest fingers of a wide diode within LU.3"),
     ("cascode_mirror", dict(rbias_l=21.7), "Rbias's upper pad just under the IREF bus: joined on met3"),
     ("cascode_mirror", dict(rbias_l=23.0), "Rbias's upper pad over the IREF bus: one via stack"),
+    ("cascode_mirror", dict(wf_c=1.0, wf_rep=1.0), "review: VBG's bend 4e-15 um high crashed the router"),
+    ("cascode_mirror", dict(wf_c=3.0, wf_rep=0.42), "review: VBG's bend 4e-15 um high crashed the router"),
+    ("cascode_mirror", dict(ng_rep=12), "review: LU.a on SG13G2, framed here too"),
+    ("cascode_mirror", dict(l_p=2.5, ng_rep=8), "review: LU.a on SG13G2"),
+    ("cascode_mirror", dict(l_p=3.0, ng_rep=8), "review: LU.a on SG13G2"),
+    ("cascode_mirror", dict(l_p=4.0, ng_rep=6), "review: LU.a on SG13G2"),
+    ("cascode_mirror", dict(ng_dp=16), "LU.a on SG13G2"),
+    ("cascode_mirror", dict(wf_n=14.7), "LU.b on SG13G2"),
     # mim_array
     ("mim_array", dict(rows=1, cols=1), "one unit"),
     ("mim_array", dict(rows=2, cols=2, unit=1.0), "the least unit (capm.1)"),
@@ -220,8 +254,9 @@ SKY130_REFUSED = [
     ("cascode_mirror", dict(units=3), "units = 3: each half of M1 and MC1 is one device"),
     ("cascode_mirror", dict(wf_n=0.415), "finger width wf_n = 0.415 um is below the minimum 0.42 um (difftap.2)"),
     ("cascode_mirror", dict(l_c=0.145), "l_c = 0.145 um is below the minimum 0.15 um (poly.1a)"),
-    ("cascode_mirror", dict(wf_c=26.5), "wf_c = 26.5 um: its fingers' middle lies 15.000 um from the tap contacts above, below and beside it, over 14.9 um (LU.2)"),
-    ("cascode_mirror", dict(wf_p=28.0, l_p=4.0, ng_dp=8, ng_rep=8), "wf_p = 28 um: its fingers' middle lies 14.975 um from the tap contacts above, below and beside it, over 14.9 um (LU.3)"),
+    ("cascode_mirror", dict(wf_p=38.0, ng_dp=16), "cascode_mirror wf_p = 38 um is over 27.7 um, the greatest the size list signs off on sky130"),
+    ("cascode_mirror", dict(wf_c=26.5), "cascode_mirror wf_c = 26.5 um is over 26.46 um, the greatest the size list signs off on sky130"),
+    ("cascode_mirror", dict(wf_p=28.0, l_p=4.0, ng_dp=8, ng_rep=8), "cascode_mirror wf_p = 28 um is over 27.7 um, the greatest the size list signs off on sky130"),
     ("mim_array", dict(unit=0.995), "unit = 0.995 um: a capm needs 1 um a side (capm.1)"),
     ("mim_array", dict(unit=30.005), "unit = 30.005 um: the kit lays out a cap_mim_m3_1 of at most 30 um a side (wmax, lmax of Magic's device generator)"),
     ("mim_array", dict(unit=29.001), "mim_array unit = 29.001 um is off the 0.005 um grid"),
@@ -230,4 +265,10 @@ SKY130_REFUSED = [
     ("guard_ring", dict(inner_w=0.21, inner_h=1.0, width=2.0), "inner_w = 0.21 um: the ring's inner tap edges need 0.27 um (difftap.3)"),
     ("guard_ring", dict(inner_w=0.35, inner_h=0.35), "the hole of its met1 is 0.1369 um2, under 0.14 um2 (met1.7)"),
     ("guard_ring", dict(width=0.24), "width = 0.24 um: a contact needs 0.25 um of tap (licon.1, licon.5a)"),
+    # review: sizes past the signed-off range, and values that are no size
+    ("xbody_pair", dict(w=1e6), "xbody_pair w = 1e+06 um is over 80 um, the greatest the size list signs off on sky130"),
+    ("xbody_pair", dict(w=float("nan")), "xbody_pair w = nan is no finite number"),
+    ("xbody_pair", dict(l=float("-inf")), "xbody_pair l = -inf is no finite number"),
+    ("guard_ring", dict(inner_w=1e6, inner_h=1e6), "guard_ring inner_w = 1e+06 um is over 100 um"),
+    ("guard_ring", dict(inner_w=1000.005), "guard_ring inner_w = 1000.005 um is over 100 um"),
 ]

@@ -85,10 +85,21 @@ def via_side(kit, via: str) -> float:
     return r.via_w + 2 * (r.m1_enc_via_end if via == "via1" else r.mn_enc_via_end)
 
 
+def on_grid(kit, value: float) -> float:
+    """`value` (um) on the kit's grid."""
+    g = kit.rules.grid
+    return round(value / g) * g
+
+
 def wire(cell, kit, layer: str, pts: list[tuple[float, float]], width: float):
-    """A Manhattan path through `pts` on `layer`, drawn as overlapping rectangles of `width`."""
+    """A Manhattan path through `pts` on `layer`, drawn as overlapping rectangles of `width`.
+
+    Each point goes to the kit's grid first: a centre derived from an odd number of grid steps
+    would put the wire's edges half a step off, and two coordinates that differ by rounding alone
+    become one."""
     hw = width / 2
+    pts = [(on_grid(kit, x), on_grid(kit, y)) for x, y in pts]
     for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
         if x0 != x1 and y0 != y1:
-            raise ValueError("wire segments must be horizontal or vertical")
+            raise ValueError(f"wire segments must be horizontal or vertical: ({x0:g}, {y0:g}) to ({x1:g}, {y1:g})")
         rect(cell, kit, layer, db.DBox(min(x0, x1) - hw, min(y0, y1) - hw, max(x0, x1) + hw, max(y0, y1) + hw))

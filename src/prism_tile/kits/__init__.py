@@ -2,7 +2,8 @@
 # kits/__init__.py
 # Kit facts: layers, rules, devices, supply
 # ------------------------------------------------------------------------------------------------
-from dataclasses import dataclass, field
+import math
+from dataclasses import dataclass, field, fields
 from typing import Callable
 
 
@@ -116,6 +117,7 @@ class Kit:
     res_narrow: float = 0.5  # the narrowest body, um: the bias resistors' width
     mim: dict = field(default_factory=dict, repr=False)  # the MIM's layers and rules, where the library draws it
     pcell_lib: Callable = field(repr=False, default=None)  # returns the kit's PCell library
+    bounds: dict = field(default_factory=dict, repr=False)  # primitive -> {parameter: (least, greatest)}: the size list's range
 
     layers: dict = field(init=False, repr=False, compare=False)  # role -> (GDS layer, datatype)
 
@@ -132,12 +134,48 @@ class Kit:
             raise KitError(f"kit {self.name}: no layer {name!r}")
         return layout.layer(*self.layers[name])
 
+    def within(self, owner: str, params) -> None:
+        """Refuse a numeric parameter of the primitive `owner` outside the range that the size list
+        signs off on this kit, naming the parameter and the bound."""
+        bounds = self.bounds.get(owner)
+        if bounds is None:
+            raise KitError(f"kit {self.name}: no signed-off range of {owner}")
+        for f in fields(params):
+            value = getattr(params, f.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                continue
+            if f.name not in bounds:
+                raise KitError(f"kit {self.name}: no signed-off range of {owner} {f.name}")
+            least, greatest = bounds[f.name]
+            unit = "" if isinstance(value, int) else " um"
+            said = f"kit {self.name}: {owner} {f.name} = {number(value)}{unit}"
+            if value < least - 1e-9:
+                raise SizeError(f"{said} is under {number(least)}{unit}, the least the size list signs off on {self.name}")
+            if value > greatest + 1e-9:
+                raise SizeError(f"{said} is over {number(greatest)}{unit}, the greatest the size list signs off on {self.name}")
+
     def snap_check(self, what: str, value_um: float) -> float:
         """Return value_um if it lies on the kit grid, else raise a KitError naming it."""
         steps = round(value_um / self.rules.grid)
         if abs(steps * self.rules.grid - value_um) > 1e-9:
             raise SizeError(f"kit {self.name}: {what} = {value_um:.6g} um is off the {self.rules.grid} um grid")
         return steps * self.rules.grid
+
+
+def number(value) -> str:
+    """`value` as short as it reads back exactly: 1e+06, 0.505, 1000.005."""
+    short = f"{value:g}"
+    return short if float(short) == value else repr(value)
+
+
+def finite(kit: "Kit", owner: str, params) -> None:
+    """Refuse a NaN or an infinity in any numeric parameter of `owner`, naming it and its range."""
+    for f in fields(params):
+        value = getattr(params, f.name)
+        if isinstance(value, float) and not math.isfinite(value):
+            least, greatest = kit.bounds.get(owner, {}).get(f.name, (None, None))
+            span = f": the size list signs off {number(least)} to {number(greatest)} um on {kit.name}" if least is not None else ""
+            raise SizeError(f"kit {kit.name}: {owner} {f.name} = {value} is no finite number{span}")
 
 
 def require(kit) -> "Kit":

@@ -177,6 +177,15 @@ def mim_nominal(w: float, l: float) -> float:
     return MIM_CAREA * w * l + MIM_CPERIM * 2 * (w + l)
 
 
+# least and greatest of each parameter that the size list signs off on this kit
+BOUNDS = {
+    "xbody_pair":     {"w": (0.6, 80.0), "l": (0.13, 2.0), "ng": (2, 32)},
+    "reuse_stack":    {"wn": (4.0, 80.0), "wp": (8.0, 70.0), "l": (0.13, 0.5), "ng": (4, 16), "wbp": (80.0, 160.0), "lbp": (0.5, 2.0), "ngbp": (2, 8), "wbn": (1.0, 8.0), "lbn": (0.13, 0.5), "ngbn": (2, 4), "rf_w": (0.5, 2.0), "rf_l": (3.8, 20.0), "rb_w": (0.5, 2.995), "rb_l": (5.0, 30.0)},
+    "cascode_mirror": {"k": (1, 12), "units": (2, 4), "wf_n": (0.5, 14.7), "l_n": (0.5, 8.0), "wf_c": (1.0, 20.0), "l_c": (1.0, 4.0), "wf_p": (20.0, 38.0), "l_p": (2.0, 4.0), "ng_dp": (2, 16), "ng_rep": (2, 12), "wf_rep": (1.0, 20.0), "rbias_l": (5.0, 50.0), "rvbg_l": (0.5, 60.0)},
+    "mim_array":      {"rows": (1, 8), "cols": (1, 8), "unit": (5.5, 60.0)},
+    "guard_ring":     {"inner_w": (0.21, 100.0), "inner_h": (0.39, 100.0), "width": (0.36, 2.0)},
+}
+
 KIT = Kit(
     name="ihp-sg13g2",
     vdd=1.2,
@@ -189,4 +198,5 @@ KIT = Kit(
     hdl21_mim=hdl21_mim,
     mim_nominal=mim_nominal,
     pcell_lib=pcell_lib,
+    bounds=BOUNDS,
 )

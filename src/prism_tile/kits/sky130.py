@@ -224,6 +224,15 @@ def mim_nominal(w: float, l: float) -> float:
     return MIM_CAREA * wc * lc + MIM_CPERIM * 2 * (wc + lc)
 
 
+# least and greatest of each parameter that the size list signs off on this kit
+BOUNDS = {
+    "xbody_pair":     {"w": (0.84, 80.0), "l": (0.15, 2.0), "ng": (2, 32)},
+    "reuse_stack":    {"wn": (10.0, 80.0), "wp": (20.0, 80.0), "l": (0.15, 0.5), "ng": (4, 16), "wbp": (80.0, 480.0), "lbp": (1.0, 4.0), "ngbp": (4, 24), "wbn": (1.0, 40.0), "lbn": (0.15, 2.0), "ngbn": (2, 16), "rf_w": (0.35, 5.73), "rf_l": (0.51, 10.0), "rb_w": (0.35, 5.73), "rb_l": (0.51, 30.0)},
+    "cascode_mirror": {"k": (1, 12), "units": (2, 8), "wf_n": (0.42, 14.7), "l_n": (0.15, 8.0), "wf_c": (0.42, 26.46), "l_c": (0.15, 4.0), "wf_p": (0.42, 27.7), "l_p": (0.15, 4.0), "ng_dp": (2, 16), "ng_rep": (2, 12), "wf_rep": (0.42, 20.0), "rbias_l": (0.51, 50.0), "rvbg_l": (0.51, 60.0)},
+    "mim_array":      {"rows": (1, 8), "cols": (1, 8), "unit": (1.0, 30.0)},
+    "guard_ring":     {"inner_w": (0.27, 100.0), "inner_h": (0.36, 100.0), "width": (0.25, 2.0)},
+}
+
 KIT = Kit(
     name="sky130",
     vdd=1.8,
@@ -277,6 +286,7 @@ KIT = Kit(
     res_widths=RES_WIDTHS,
     res_l_min=0.51,  # Magic: the body less 0.08 um at each contact end is 0.35 um at least (P+ poly.1a)
     res_narrow=0.35,
+    bounds=BOUNDS,
 )
 
 

@@ -15,7 +15,7 @@ from ..draw.pins import pin
 from ..draw import res
 from ..draw.route import METALS, VIAS, rect, via_side, via_stack, wire
 from ..draw.taps import implant, tap_bar
-from ..kits import SizeError, require
+from ..kits import SizeError, finite, require
 from . import guard_ring
 
 IREF     = 15e-6  # A, the LNA's reference current
@@ -32,6 +32,7 @@ STRAP_PITCH = 10.0  # um
 TAP_W     = 0.36  # um, tap bars: one contact row
 TAP_GAP   = 0.14  # um, a tap bar off the source or drain bar beside it
 SIDE_GAP  = 0.6   # um, pfet row to its side n-taps
+SIDE_END  = 0.3   # um, a side n-tap's top under the bar over the sources
 NW_MARGIN = 0.4   # um, n-well round the pfet row and its taps (NW.c 0.31, NW.e 0.24)
 RING_GAP  = 0.8   # um, contents to the guard ring
 RES_PAD   = 0.43  # um, a resistor's body end to the middle of rppd's pad; the library's taller pads hold it too
@@ -73,7 +74,9 @@ def from_name(name: str, kit=None) -> CascodeMirrorParams:
 
 
 def check(p: CascodeMirrorParams, kit) -> None:
-    """Refuse a size the kit can't draw, naming the parameter and the rule."""
+    """Refuse a size the kit can't draw, naming the parameter and the rule, then one outside the
+    signed-off range, naming the bound."""
+    finite(kit, "cascode_mirror", p)
     if p.k < 1 or p.units < 1:
         raise SizeError(f"cascode_mirror k = {p.k}, units = {p.units}: each at least 1")
     if p.units % 2:
@@ -86,6 +89,7 @@ def check(p: CascodeMirrorParams, kit) -> None:
         check_size(kit, device, *sizes, names=names, owner="cascode_mirror")
     res.check(kit, kit.res_narrow, p.rbias_l, ("width", c + "rbias_l"))
     res.check(kit, kit.res_narrow, p.rvbg_l, ("width", c + "rvbg_l"))
+    kit.within("cascode_mirror", p)
 
 
 def bench_params(p: CascodeMirrorParams, stack, iref: float = IREF) -> dict:
@@ -158,17 +162,41 @@ def _bus(kit, gate: db.DBox, lands: list, width: float) -> float:
     return min(gate.center().y, min(b.bottom for b in lands) - kit.rules.mn_space - width / 2)
 
 
+def _inset(kit) -> float:
+    """How far inside a tap bar its reach starts: at its contacts where Magic holds every point of
+    a diffusion (SKY130), at its edge where KLayout grows the tie's diffusion (SG13G2)."""
+    return (TAP_W - kit.rules.cont_w) / 2 if kit.rules.tie_every_point else 0.0
+
+
 def _reach(kit, flavour: str, activs: list, below: float, above: float, name: str, value: float, across: float = math.inf) -> None:
     """Refuse fingers whose middle lies out of reach of the tap bars below and above them, and
-    `across` um or more from a side bar's contacts."""
+    `across` um or more from a side bar's reach."""
     r = kit.rules
     mid = (below + above) / 2
     far = max(min(y - below, above - y) for y in (min(max(mid, a.bottom), a.top) for a in activs))
-    far = min(far + (TAP_W - r.cont_w) / 2, across)
-    limit = r.tie_distance - REACH_CUT
+    far = min(far + _inset(kit), across)
+    limit = r.tie_distance - (REACH_CUT if r.tie_every_point else 0.0)
+    taps = "tap contacts" if r.tie_every_point else "taps"
     if far > limit + 1e-9:
         raise SizeError(f"kit {kit.name}: cascode_mirror {name} = {value:g} um: its fingers' middle lies {far:.3f} um from the "
-                        f"tap contacts above, below and beside it, over {limit:g} um ({r.rule('tie_distance_' + flavour)})")
+                        f"{taps} above, below and beside it, over {limit:g} um ({r.rule('tie_distance_' + flavour)})")
+
+
+def _beyond(ties: list, activs: list, reach: float, dbu: float) -> db.Region:
+    """The parts of `activs` over `reach` from every box of `ties`, each grown with square corners
+    as KLayout grows an n-tie through its n-well (LU.a)."""
+    grown, left = db.Region(), db.Region()
+    for t in ties:
+        grown.insert(t.enlarged(reach, reach).to_itype(dbu))
+    for a in activs:
+        left.insert(a.to_itype(dbu))
+    return left - grown
+
+
+def _apart(a: db.DBox, b: db.DBox) -> float:
+    """The distance between two boxes in a straight line, which KLayout's octagons round a p-tie
+    never fall short of (LU.b)."""
+    return math.hypot(max(a.left - b.right, b.left - a.right, 0.0), max(a.bottom - b.top, b.bottom - a.top, 0.0))
 
 
 def _segment(ly, kit, flavour, wf, l, ng, name, tap=False):
@@ -185,13 +213,15 @@ def _segment(ly, kit, flavour, wf, l, ng, name, tap=False):
         t = tap_bar(cell, kit, db.DBox(s.left, s.bottom - TAP_GAP - TAP_W, s.right, s.bottom - TAP_GAP), "p")
         rect(cell, kit, "m1", db.DBox(s.left, t.top - 0.01, s.right, s.bottom + 0.01))
         bbox = bbox + t
+        lands = dict(lands, tap=t)
     d_end = db.DBox(dev.d.right - 0.5, dev.d.bottom, dev.d.right, dev.d.top)
     return cell, dict(lands, s=dev.s, d_end=d_end, bbox=bbox, activ=dev.activ)
 
 
-def _row(top, ly, kit, cells, y0):
-    """Place segments [outer, inner] of each half left to right as outer|inner|inner|outer, the right
-    half mirrored; returns the landings of [outer_left, inner_left, inner_right, outer_right]."""
+def _row(cells, y0):
+    """Places of segments [outer, inner] of each half left to right as outer|inner|inner|outer, the
+    right half mirrored: (cell, transformation, landings) of [outer_left, inner_left, inner_right,
+    outer_right]."""
     (co, to), (ci, ti) = cells
     # inner left: its right edge AXIS_GAP/2 left of the axis; outer left: SEG_GAP further left
     xi = -AXIS_GAP / 2 - ti["bbox"].right
@@ -199,13 +229,34 @@ def _row(top, ly, kit, cells, y0):
     out = []
     for c, t, x in ((co, to, xo), (ci, ti, xi)):
         tr = db.DTrans(x, y0 - t["bbox"].bottom)
-        top.insert(db.DCellInstArray(c.cell_index(), tr))
-        out.append({k: v.transformed(tr) for k, v in t.items()})
+        out.append((c, tr, {k: v.transformed(tr) for k, v in t.items()}))
     for c, t, x in ((ci, ti, xi), (co, to, xo)):
         tr = db.DTrans(db.DTrans.M90, -x, y0 - t["bbox"].bottom)
-        top.insert(db.DCellInstArray(c.cell_index(), tr))
-        out.append({k: v.transformed(tr) for k, v in t.items()})
+        out.append((c, tr, {k: v.transformed(tr) for k, v in t.items()}))
     return out
+
+
+def _rows(lows: list, highs: list):
+    """Row 1 of the segments `lows` and row 2 of `highs` ROW_GAP over it, each as `_row` places it."""
+    r1 = _row(lows, 0.0)
+    return r1, _row(highs, max(t["bbox"].top for *_, t in r1) + ROW_GAP)
+
+
+def _pfets(tdp: dict, trp: dict, y3: float):
+    """Places of MDP left of the axis and MREP right, mirrored so that their drain bars face down,
+    their lower edges at `y3`: (transformation, landings) of each."""
+    tr_dp = db.DTrans(db.DTrans.M0, -AXIS_GAP / 2 - tdp["bbox"].right, y3 + tdp["bbox"].top)
+    tr_rp = db.DTrans(db.DTrans.M0, AXIS_GAP / 2 - trp["bbox"].left, y3 + trp["bbox"].top)
+    return [(tr, {k: v.transformed(tr) for k, v in t.items()}) for tr, t in ((tr_dp, tdp), (tr_rp, trp))]
+
+
+def _open_taps(dp: dict, rp: dict) -> list:
+    """The open pfet row's n-taps: a bar over both source bars, and one down each side."""
+    s_top = max(dp["s"].top, rp["s"].top)
+    tap = db.DBox(dp["s"].left, s_top + TAP_GAP, rp["s"].right, s_top + TAP_GAP + TAP_W)
+    side_l = db.DBox(dp["bbox"].left - SIDE_GAP - TAP_W, dp["activ"].bottom, dp["bbox"].left - SIDE_GAP, tap.bottom - SIDE_END)
+    side_r = db.DBox(rp["bbox"].right + SIDE_GAP, rp["activ"].bottom, rp["bbox"].right + SIDE_GAP + TAP_W, tap.bottom - SIDE_END)
+    return [tap, side_l, side_r]
 
 
 def _side_bar(cell, kit, x: float, low: db.DBox, high: db.DBox, kind: str) -> None:
@@ -240,14 +291,17 @@ def _row_frame(top, kit, p: CascodeMirrorParams, r1: list, r2: list) -> dict:
             db.DBox(left, top2 + FRAME_GAP, right, top2 + FRAME_GAP + TAP_W)]
     m1 = [tap_bar(top, kit, b, "p") for b in bars]
     for s in r1:
-        rect(top, kit, "m1", db.DBox(s["s"].left, m1[0].top - 0.01, s["s"].right, s["s"].bottom + 0.01))
+        # take the landing down too where the notch under it would be under a Metal1 space
+        src = s["s"] + s["s_up"] if s["s"].bottom - m1[0].top < r.m1_space - 1e-9 else s["s"]
+        rect(top, kit, "m1", db.DBox(src.left, m1[0].top - 0.01, src.right, s["s"].bottom + 0.01))
     ends = [db.DBox(x + d, m1[0].bottom, x + TAP_W - d, m1[2].top) for x in (left, right - TAP_W)]
     for e in ends:
         rect(top, kit, "m1", e)
 
-    # every finger in reach of the bars on either side (LU)
-    _reach(kit, "n", [s["activ"] for s in r1], bars[0].top, bars[1].bottom, "wf_n", p.wf_n)
-    _reach(kit, "n", [s["activ"] for s in r2], bars[1].top, bars[2].bottom, "wf_c", p.wf_c)
+    # every finger in reach of the bars on either side, where the kit holds every point (LU)
+    if r.tie_every_point:
+        _reach(kit, "n", [s["activ"] for s in r1], bars[0].top, bars[1].bottom, "wf_n", p.wf_n)
+        _reach(kit, "n", [s["activ"] for s in r2], bars[1].top, bars[2].bottom, "wf_c", p.wf_c)
     return dict(bbox=db.DBox(left, bars[0].bottom, right, bars[2].top), ends=ends)
 
 
@@ -269,7 +323,7 @@ def _pfet_frame(top, kit, p: CascodeMirrorParams, dp: dict, rp: dict) -> dict:
     _side_bar(top, kit, right - TAP_W, low, high_rp, "n")
 
     # every finger in reach of the bars over and under it or of its side bar (LU)
-    inset = (TAP_W - kit.rules.cont_w) / 2
+    inset = _inset(kit)
     _reach(kit, "p", [dp["activ"]], low.top, high_dp.bottom, "wf_p", p.wf_p, dp["activ"].right - (left + TAP_W - inset))
     _reach(kit, "p", [rp["activ"]], low.top, high_rp.bottom, "wf_rep", p.wf_rep, right - TAP_W + inset - rp["activ"].left)
     return dict(vdd=vdd, bbox=low + high_dp + high_rp)
@@ -288,11 +342,24 @@ def build(params: CascodeMirrorParams, kit) -> Part:
     framed = r.tie_every_point
 
     # row 1: M2 | M1 | M1 | M2 (lower devices), row 2: MC2 | MC1 | MC1 | MC2 (cascodes)
-    r1 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half", tap=not framed),
-                             _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half", tap=not framed)], 0.0)
-    y2 = max(s["bbox"].top for s in r1) + ROW_GAP
-    r2 = _row(top, ly, kit, [_segment(ly, kit, "n", p.wf_c, p.l_c, p.k * u, "mc2_half"), _segment(ly, kit, "n", p.wf_c, p.l_c, u, "mc1_half")], y2)
-    frame = _row_frame(top, kit, p, r1, r2) if framed else None
+    lows = [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half", tap=not framed),
+            _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half", tap=not framed)]
+    highs = [_segment(ly, kit, "n", p.wf_c, p.l_c, p.k * u, "mc2_half"), _segment(ly, kit, "n", p.wf_c, p.l_c, u, "mc1_half")]
+    r1, r2 = _rows(lows, highs)
+
+    # frame the rows too where a cascode segment lies over the tie distance from every tap of row 1,
+    # rather than count on the ring (LU.b)
+    taps = [t["tap"] for *_, t in r1 if "tap" in t]
+    rows_framed = framed or any(min(_apart(t["activ"], b) for b in taps) > r.tie_distance for *_, t in r2)
+    if rows_framed and not framed:
+        for c, _ in lows:
+            ly.prune_cell(c.cell_index(), -1)
+        lows = [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half"), _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half")]
+        r1, r2 = _rows(lows, highs)
+    for c, tr, _ in r1 + r2:
+        top.insert(db.DCellInstArray(c.cell_index(), tr))
+    r1, r2 = [t for *_, t in r1], [t for *_, t in r2]
+    frame = _row_frame(top, kit, p, r1, r2) if rows_framed else None
 
     # pfet row above, mirrored so its drain bars face the cascodes: MDP left of the axis, MREP right
     cdp, tdp = _segment(ly, kit, "p", p.wf_p, p.l_p, p.ng_dp, "mdp")
@@ -300,26 +367,26 @@ def build(params: CascodeMirrorParams, kit) -> Part:
     y3 = max(s["bbox"].top for s in r2) + NW_GAP + NW_MARGIN
     if framed:
         y3 += TAP_GAP + TAP_W
-    tr_dp = db.DTrans(db.DTrans.M0, -AXIS_GAP / 2 - tdp["bbox"].right, y3 + tdp["bbox"].top)
-    tr_rp = db.DTrans(db.DTrans.M0, AXIS_GAP / 2 - trp["bbox"].left, y3 + trp["bbox"].top)
+    (tr_dp, dp), (tr_rp, rp) = _pfets(tdp, trp, y3)
+
+    # every point of a pfet's diffusion keeps the tie distance on both kits: frame the pfet row too
+    # where the open row's taps leave a point out of reach (LU.a)
+    pfets_framed = framed or not _beyond(_open_taps(dp, rp), [dp["activ"], rp["activ"]], r.tie_distance, ly.dbu).is_empty()
+    if pfets_framed and not framed:
+        (tr_dp, dp), (tr_rp, rp) = _pfets(tdp, trp, y3 + TAP_GAP + TAP_W)
     top.insert(db.DCellInstArray(cdp.cell_index(), tr_dp))
     top.insert(db.DCellInstArray(crp.cell_index(), tr_rp))
-    dp = {k: v.transformed(tr_dp) for k, v in tdp.items()}
-    rp = {k: v.transformed(tr_rp) for k, v in trp.items()}
-    if framed:
+    if pfets_framed:
         pf = _pfet_frame(top, kit, p, dp, rp)
         tap_m1, tap = pf["vdd"], pf["bbox"]
     else:
         # n-tap above the pfets' source bars (VDD), joined to them; one n-well over the row
-        s_top = max(dp["s"].top, rp["s"].top)
-        tap = db.DBox(dp["s"].left, s_top + TAP_GAP, rp["s"].right, s_top + TAP_GAP + TAP_W)
+        tap, side_l, side_r = _open_taps(dp, rp)
         tap_m1 = tap_bar(top, kit, tap, "n")
         for t in (dp, rp):
             s = t["s"] + t["s_up"]  # the source bar with its landing
             rect(top, kit, "m1", db.DBox(s.left, s.bottom, s.right, tap_m1.bottom + 0.01))
         # n-taps down both sides of the pfet row, so that no p+ lies 20 um or more from a tie (LU.a)
-        side_l = db.DBox(dp["bbox"].left - SIDE_GAP - TAP_W, dp["activ"].bottom, dp["bbox"].left - SIDE_GAP, tap.bottom - 0.3)
-        side_r = db.DBox(rp["bbox"].right + SIDE_GAP, rp["activ"].bottom, rp["bbox"].right + SIDE_GAP + TAP_W, tap.bottom - 0.3)
         for side in (side_l, side_r):
             m1 = tap_bar(top, kit, side, "n")
             rect(top, kit, "m1", db.DBox(m1.left, m1.top - 0.01, m1.right, tap_m1.top))

@@ -12,7 +12,7 @@ from .. import Part, naming
 from ..draw.cells import tile
 from ..draw.pins import pin
 from ..draw.taps import tap_ring
-from ..kits import SizeError, require
+from ..kits import SizeError, finite, require
 
 
 @dataclass
@@ -38,7 +38,9 @@ def from_name(name: str, kit=None) -> GuardRingParams:
 
 
 def check(p: GuardRingParams, kit) -> None:
-    """Refuse a ring the kit's rules forbid, naming the parameter and the rule."""
+    """Refuse a ring the kit's rules forbid, naming the parameter and the rule, then one outside the
+    signed-off range, naming the bound."""
+    finite(kit, "guard_ring", p)
     r = kit.rules
     tap = kit.name_of("tap")
     if p.kind not in ("p", "n"):
@@ -57,6 +59,7 @@ def check(p: GuardRingParams, kit) -> None:
     need = r.cont_w + 2 * r.activ_enc_cont
     if p.width < need - 1e-9:
         raise SizeError(f"guard_ring width = {p.width:g} um: a contact needs {need:g} um of tap ({r.rule('cont_w')}, {r.rule('activ_enc_cont')})")
+    kit.within("guard_ring", p)
 
 
 def around(cell, kit, contents: db.DBox, gap: float, width: float = 0.36, kind: str = "p") -> db.DBox:

@@ -11,7 +11,7 @@ from .. import Part, naming
 from ..draw.cells import own_names, tile
 from ..draw.pins import pin
 from ..draw.route import cut_array, rect
-from ..kits import SizeError, require
+from ..kits import SizeError, finite, require
 from . import guard_ring
 
 # SG13G2: the kit's cmim PCell
@@ -50,17 +50,20 @@ def from_name(name: str, kit=None) -> MimArrayParams:
 
 
 def check(p: MimArrayParams, kit) -> None:
-    """Refuse an array the kit's rules forbid, naming the parameter and the rule."""
+    """Refuse an array the kit's rules forbid, naming the parameter and the rule, then one outside
+    the signed-off range, naming the bound."""
+    finite(kit, "mim_array", p)
     if p.rows < 1 or p.cols < 1:
         raise SizeError(f"mim_array rows = {p.rows}, cols = {p.cols}: at least one unit")
     kit.snap_check("mim_array unit", p.unit)
     if kit.mim:
         _check_own(p, kit)
-        return
-    if p.unit * p.unit > MIM_AREA + 1e-9:
-        raise SizeError(f"mim_array unit = {p.unit:g} um: a cap_cmim holds at most {MIM_AREA} um2 (MIM.g)")
-    if 0.4 * p.unit < BRIDGE_MIN - 1e-9:
-        raise SizeError(f"mim_array unit = {p.unit:g} um: its TopMetal1 bridges, 0.4 x unit, need {BRIDGE_MIN} um (TM1.a)")
+    else:
+        if p.unit * p.unit > MIM_AREA + 1e-9:
+            raise SizeError(f"mim_array unit = {p.unit:g} um: a cap_cmim holds at most {MIM_AREA} um2 (MIM.g)")
+        if 0.4 * p.unit < BRIDGE_MIN - 1e-9:
+            raise SizeError(f"mim_array unit = {p.unit:g} um: its TopMetal1 bridges, 0.4 x unit, need {BRIDGE_MIN} um (TM1.a)")
+    kit.within("mim_array", p)
 
 
 def _check_own(p: MimArrayParams, kit) -> None:

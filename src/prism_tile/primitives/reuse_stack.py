@@ -15,7 +15,7 @@ from ..draw.pins import pin
 from ..draw import res
 from ..draw.route import METALS, VIAS, rect, via_side, via_stack, wire
 from ..draw.taps import tap_bar
-from ..kits import SizeError, require
+from ..kits import SizeError, finite, require
 from . import guard_ring, xbody_pair
 
 
@@ -57,7 +57,9 @@ def _pairs(p: ReuseStackParams):
 
 
 def check(p: ReuseStackParams, kit) -> None:
-    """Refuse a size the kit can't draw, naming the parameter and the rule."""
+    """Refuse a size the kit can't draw, naming the parameter and the rule, then one outside the
+    signed-off range, naming the bound."""
+    finite(kit, "reuse_stack", p)
     name = "reuse_stack "
     for device, sizes, names in ((kit.nfet, (p.wn, p.l, p.ng), ("wn", "l", "ng")),
                                  (kit.pfet, (p.wp, p.l, p.ng), ("wp", "l", "ng")),
@@ -66,6 +68,7 @@ def check(p: ReuseStackParams, kit) -> None:
         check_size(kit, device, *sizes, names=names, owner="reuse_stack")
     res.check(kit, p.rf_w, p.rf_l, (name + "rf_w", name + "rf_l"))
     res.check(kit, p.rb_w, p.rb_l, (name + "rb_w", name + "rb_l"))
+    kit.within("reuse_stack", p)
 
 
 PORTS = ["GN_A", "GN_B", "GP_A", "GP_B", "SN_A", "SN_B", "SP_A", "SP_B", "OUT_A", "OUT_B", "VBP", "VBG", "VDD", "VSS"]

@@ -14,7 +14,7 @@ from ..draw.pins import pin
 from ..draw.route import rect, via_side, via_stack, wire
 from ..draw.taps import implant, tap_bar
 from ..draw.wells import isolated_pwell
-from ..kits import SizeError, require
+from ..kits import SizeError, finite, require
 from . import guard_ring
 
 
@@ -72,13 +72,16 @@ def ports(flavour: str) -> list[str]:
 
 
 def check(p: XbodyPairParams, kit) -> None:
-    """Refuse a size the kit can't draw, naming the parameter and the rule."""
+    """Refuse a size the kit can't draw, naming the parameter and the rule, then one outside the
+    signed-off range, naming the bound."""
+    finite(kit, "xbody_pair", p)
     if p.flavour not in ("n", "p"):
         raise SizeError(f"xbody_pair flavour = {p.flavour!r}: 'n' or 'p'")
     if p.body not in ("cross", "self"):
         raise SizeError(f"xbody_pair body = {p.body!r}: 'cross' or 'self'")
     device = kit.nfet if p.flavour == "n" else kit.pfet
     check_size(kit, device, p.w, p.l, p.ng, owner="xbody_pair")
+    kit.within("xbody_pair", p)
 
 
 def schematic(p: XbodyPairParams, kit, name: str) -> h.Module:

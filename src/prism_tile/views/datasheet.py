@@ -46,6 +46,10 @@ NOMINAL_C = 27    # C, ngspice's nominal temperature, where it takes a card's va
 NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 AGREE     = 0.01  # deck against hand calculation, relative
 
+# the sign-off run's commit line, and the checks that hold every cell
+COMMIT_LINE = re.compile(r"[0-9a-fA-F]{7,40}(?: plus uncommitted changes)?")
+HELD        = ("drc", "lvs", "pex")
+
 WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
 
 DESCRIPTIONS = {
@@ -329,6 +333,90 @@ def read_figures(path: str) -> dict:
     if not isinstance(report, dict) or not isinstance(report.get("figures"), dict):
         _fail(path, "no figures")
     return report
+
+
+def read_commit(path: str) -> str:
+    """The commit that a sign-off run judged, from the line that `prism-tile stamp` writes beside its report."""
+    try:
+        with open(path, "rb") as f:
+            data = f.read()
+    except FileNotFoundError:
+        _fail(path, "no such file, which `prism-tile stamp` writes after the sign-off run")
+    except OSError as e:
+        _fail(path, f"can't be read ({e.strerror or e})")
+    if not data.strip():
+        _fail(path, "empty")
+    text = data.decode("ascii", errors="replace")
+    line = text[:-1] if text.endswith("\n") else text
+    if not COMMIT_LINE.fullmatch(line):
+        _fail(path, f"not one line of 7 to 40 hex digits, with or without ' plus uncommitted changes': {text[:80]!r}")
+    return line
+
+
+def read_checks(report: dict, cells: list[str], path: str) -> list[str]:
+    """The notes of the run's DRC, once every check that the sheet names holds an item for every cell."""
+    checks = report.get("checks")
+    if not isinstance(checks, dict):
+        _fail(path, "no checks")
+    for check in HELD:
+        if not isinstance(checks.get(check), dict):
+            _fail(path, f"no {check} check")
+        items = checks[check].get("items")
+        if not isinstance(items, list) or not all(isinstance(i, dict) and isinstance(i.get("name"), str) for i in items):
+            _fail(path, f"the {check} check's items are not a list of named items")
+
+        # a failed rule is named CELL/RULE
+        named = {item["name"].split("/")[0] for item in items}
+        missing = [cell for cell in cells if cell not in named]
+        if missing:
+            _fail(path, f"the {check} check holds no item for {', '.join(missing)}")
+    notes = checks["drc"].get("notes")
+    if not isinstance(notes, list) or not all(isinstance(n, str) and n.strip() for n in notes):
+        _fail(path, "the drc check's notes are not a list of sentences")
+    return [n.strip().rstrip(".") for n in notes]
+
+
+def read_finished(config: dict, cells: list[str], path: str) -> set[str]:
+    """The config's cells that set density = true, which signoff's DRC takes as finished tiles."""
+    default = config.get("library", {}).get("density", False)
+    if not isinstance(default, bool):
+        _fail(path, f"[library] density = {default!r} is not true or false")
+    own = {}
+    for entry in config.get("cell", []):
+        if "density" not in entry:
+            continue
+        if not isinstance(entry["density"], bool):
+            _fail(path, f"[[cell]] {entry.get('name', '?')}: density = {entry['density']!r} is not true or false")
+        own[entry.get("name")] = entry["density"]
+    return {cell for cell in cells if own.get(cell, default)}
+
+
+def sources(root: str, config: str, limits: str) -> list[str]:
+    """What a sign-off run's report depends on: the library's Python, the benches' decks, the config and its limits."""
+    found = []
+    for folder, suffix, what in (("src/prism_tile", ".py", "Python source"), ("benches", ".sp", "deck")):
+        top = os.path.normpath(os.path.join(root, folder))
+        files = sorted(os.path.join(d, n) for d, _, names in os.walk(top) for n in names if n.endswith(suffix))
+        if not files:
+            _fail(top, f"no {what}")
+        found += files
+    return found + [config, limits]
+
+
+def check_fresh(report: str, commit_file: str, sources: list[str]):
+    """The report must be no older than any source, and its commit line no older than it."""
+    def mtime(path):
+        try:
+            return os.stat(path).st_mtime_ns
+        except OSError as e:
+            raise OSError(f"{path}: {e.strerror or e}") from None
+
+    written = mtime(report)
+    newest = max(sources, key=mtime)
+    if mtime(newest) > written:
+        _fail(report, f"older than {newest}, so the run judged other sources: run the sign-off again")
+    if mtime(commit_file) < written:
+        _fail(commit_file, f"older than {report}, so it names an earlier run")
 
 
 def read_passives(path: str, kit_name: str = KIT) -> tuple[str, dict[str, list[tuple[float, str]]], dict[str, str]]:
@@ -665,9 +753,14 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
     run_dir = os.path.normpath(os.path.join(root, "build", "signoff", name))
     values_path = os.path.join(run_dir, "spec", "values.csv")
     report_path = os.path.join(run_dir, "report.json")
+    commit_path = os.path.join(run_dir, "commit")
     values = read_values(values_path)
     report = read_figures(report_path)
     figures = report["figures"]
+    run_commit = read_commit(commit_path)
+    drc_notes = read_checks(report, cells, report_path)
+    check_fresh(report_path, commit_path, sources(root, config_path, limits_path))
+    finished = read_finished(conf, cells, config_path)
     passive_run, passive_values, passive_units = None, {}, {}
     if sheet.passives:
         passives_path = os.path.normpath(os.path.join(root, sheet.passives))
@@ -745,8 +838,9 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
     config_name = os.path.relpath(config_path, root)
     not_run = report.get("not_run") or []
     verdict = f"verdict {report.get('verdict', 'not given')}" + (f", with {', '.join(not_run)} not run" if not_run else "")
-    table = [["signoff", f"the sign-off run in build/signoff/{name}, whose spec/values.csv gives the rows and whose "
-                         f"report.json gives the cells' areas ({verdict})", f"{config_name} at commit {head}"]]
+    table = [["signoff", f"the sign-off run in build/signoff/{name}, whose spec/values.csv gives the rows, whose "
+                         f"report.json gives the cells' areas ({verdict}) and whose commit file gives the commit "
+                         "it judged", f"{config_name} at commit {run_commit}"]]
     if passive_run:
         table.append(["passives", f"the passive crossings, {passives.of_kit(kit.name).what} against "
                                   f"{', '.join(passives.MOS)}, read from {sheet.passives}", passive_run.replace("|", "/")])
@@ -768,7 +862,7 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
                 intro += f", and the stretch {'row' if len(stretch) == 1 else 'rows'} {_join(stretch)} {'is' if len(stretch) == 1 else 'are'} not measured"
         intro += "."
     out = [
-        f"*Generated by `make datasheet` from the sign-off run {name} ({config_name} at commit {head}); do not edit this file.*",
+        f"*Generated by `make datasheet` from the sign-off run {name} ({config_name} at commit {run_commit}); do not edit this file.*",
         "",
         f"# Layout primitives on {sheet.title}",
         "",
@@ -791,8 +885,9 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
         out += ["", f"## {number}. {primitive}", "", f"### {number}.1 Description", "", description, ""]
         out += _ports_section(number, primitive, members, names | phrases)
         out += _parameters_section(number, primitive, members, kit, sheet)
+        drc = _drc_text(drc_notes, runs["signoff"], primitive, [c for c, _, _ in members], finished)
         out += _characteristics_section(number, primitive, members, rows_of, values, typical, figures, runs,
-                                        passive_values, passive_units, kit.name)
+                                        passive_values, passive_units, kit.name, drc)
         if primitive == "xbody_pair":
             out += _junction_section(number, n_cells[0], area, perimeter, junction, card, hand, typical, temp, runs,
                                      sheet, names, magic)
@@ -905,16 +1000,53 @@ def _parameters_section(number: int, primitive: str, members: list, kit, sheet: 
     return out + [""]
 
 
+def _drc_text(notes: list[str], run: str, primitive: str, cells: list[str], finished: set[str]) -> str:
+    """What the run's DRC leaves out, from its report's notes, and which cells it takes as finished tiles."""
+    if not notes:
+        return f"{run.capitalize()}'s report notes no rule that its DRC leaves out."
+    text = f"In {run}'s DRC, as its report notes, {_join(notes)}."
+    if not any("density = true" in note for note in notes):
+        return text
+    marked = [cell for cell in cells if cell in finished]
+    if not marked:
+        text += (f" The config marks no cell of {primitive} as a finished tile with density = true, so the density "
+                 "rules check none of them.")
+    elif len(marked) == len(cells):
+        text += (f" The config marks every cell of {primitive} as a finished tile with density = true, so the density "
+                 "rules check them all.")
+    else:
+        tiles = "a finished tile" if len(marked) == 1 else "finished tiles"
+        text += (f" The config marks {_join(marked)} as {tiles} with density = true, so the density rules check "
+                 f"only {'this cell' if len(marked) == 1 else 'these cells'} of {primitive}.")
+    return text
+
+
+def _held_text(number: int, primitive: str, cells_named: list[str], others: int, run: str) -> str:
+    """Which cells the run holds to its layout checks without simulating them."""
+    checks = "DRC, LVS and extraction"
+    if not others:
+        held = cells_named[0] if len(cells_named) == 1 else "these"
+        return f"The config holds no other cell of {primitive}, and {run} also holds {held} to {checks}."
+    if others == 1:
+        return (f"The other cell of the range in section {number}.3 is not simulated, and {run} holds it to "
+                f"{checks} without a row.")
+    return (f"The other {others} cells of the range in section {number}.3 are not simulated, and {run} holds them to "
+            f"{checks} without a row.")
+
+
 def _characteristics_section(number, primitive, members, rows_of, values, typical, figures, runs,
-                             passive_values, passive_units, kit_name: str) -> list[str]:
+                             passive_values, passive_units, kit_name: str, drc: str) -> list[str]:
     out = [f"### {number}.4 Characteristics", ""]
     measured = [(cell, row) for cell, _, _ in members for row in rows_of.get(cell, [])]
     if measured:
-        cells_named = ", ".join(dict.fromkeys(cell for cell, _ in measured))
+        cells_named = list(dict.fromkeys(cell for cell, _ in measured))
         on_layout = all(n == "layout" for _, row in measured for _, _, n in values[row.name])
-        out += [f"The specification's rows for {cells_named}, measured {'on the extracted layout ' if on_layout else ''}at every corner of "
-                f"{runs['signoff']}, are given here with the value at {typical}, the worst corner and the margin to "
-                "the limit; a negative margin is a row unmet.", ""]
+        out += [f"Each of the specification's rows for {primitive} is measured on the one cell that its bench "
+                f"instantiates, named in the table, {'on its extracted layout ' if on_layout else ''}at every corner "
+                f"of {runs['signoff']}. "
+                + _held_text(number, primitive, cells_named, len(members) - len(cells_named), runs["signoff"])
+                + f" {drc} The table gives each row with its cell, its value at {typical}, its worst corner and its "
+                "margin to the limit, where a negative margin is a row unmet.", ""]
         table = []
         for cell, row in measured:
             found = values[row.name]
@@ -931,15 +1063,15 @@ def _characteristics_section(number, primitive, members, rows_of, values, typica
                 side = "mean - 3 sigma" if worst == min(v for v, _, _ in found) else "mean + 3 sigma"
                 worst_text = f"{_num(worst)}{unit} ({side}) at {where}"
             run = runs["signoff"] + ("" if netlists == ["layout"] else f" ({', '.join(netlists)} netlist)")
-            table.append([row.name, row.limit(), _values_text(at_tt, row), worst_text,
+            table.append([row.name, cell, row.limit(), _values_text(at_tt, row), worst_text,
                           f"{_num(margin)}{unit} ({verdict})", run])
-        out += _table(["row", "limit", typical, "worst corner", "margin", "run"], table) + [""]
+        out += _table(["row", "cell", "limit", typical, "worst corner", "margin", "run"], table) + [""]
 
         crossed = [row for _, row in measured if row.name in passive_values]
         if crossed:
             out += [f"At the passive crossings of {runs['passives']} ({passives.of_kit(kit_name).what} against "
                     f"{', '.join(passives.MOS)}, {passives.count(kit_name)} corners in all) the same "
-                    "rows span these values.", ""]
+                    "rows of the same cells span these values.", ""]
             table = []
             for row in crossed:
                 found = passive_values[row.name]
@@ -950,7 +1082,8 @@ def _characteristics_section(number, primitive, members, rows_of, values, typica
                               f"{_num(high[0])}{unit} at {_where(high, found)}", f"{outside} of {len(found)}"])
             out += _table(["row", "limit", "least", "greatest", "corners past the limit"], table) + [""]
     else:
-        out += ["No row of the specification measures this primitive; sign-off holds it to DRC.", ""]
+        out += [f"No row of the specification measures {primitive}, and {runs['signoff']} holds each of its cells "
+                f"to DRC. {drc}", ""]
 
     has_wiring = [cell for cell, _, _ in members if f"{cell}.wiring_fF" in figures]
     if has_wiring and len(has_wiring) != len(members):

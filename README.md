@@ -44,6 +44,15 @@ primitives on IHP SG13G2" and "Layout primitives on SKY130" (doc/) give each pri
 parameters, the range the size list covers and the measured figures. Everything
 not built or not met yet is listed in `signoff/pending`.
 
+The size list also sets each primitive's range on each kit. Every numeric parameter has a least
+and a greatest value on each kit, the least and greatest that the kit's size list signs off,
+held in the kit's module (`BOUNDS` in `kits/sg13g2.py` and `kits/sky130.py`) and held equal to
+the size list by a test. A size outside its range, a NaN or an infinity is refused with exit 3
+and an error that names the parameter, the value and the bound, after any rule of the kit that
+the value breaks. A size inside the range that still breaks a rule is refused with the rule's
+name. A designer who needs a size outside the range adds it to the size list, which widens the
+range once `signoff run` passes on it.
+
 ## 2. Cell names
 
 A cell at its default size keeps the primitive's name. Any other size is named after the
@@ -87,8 +96,16 @@ and every nfet whose body is not VSS in the schematic lies in an isolated p-well
     make              # makes .venv, then every netlist and layout that a signoff config lists
     make test         # pytest, the build, `make check-layout`, `signoff run` on every config,
                       # then prints signoff/pending
+    make check-layout # the project's layout check on every cell with transistors, both kits
+    make build/check/CELL.txt          # that check on one SG13G2 cell, built first
+    make build/sky130/check/CELL.txt   # the same on one SKY130 cell
     make datasheet    # doc/primitives_sg13g2.md and doc/primitives_sky130.md from the last
                       # `signoff run` of primitives_ihp and of primitives_sky130
+
+Each `signoff run` that make starts is followed by `prism-tile stamp`, which writes the commit it
+judged to `build/signoff/NAME/commit` beside the run's report, for the datasheet to name. A
+[[fault]] entry of the layout check asks for one cell of its own kit, so that it rebuilds that
+cell from the patched sources and can fail only on its own kit's finding.
 
 `make test` fails when any of its parts fails. One cell at a size:
 
@@ -96,9 +113,10 @@ and every nfet whose body is not VSS in the schematic lies in an isolated p-well
     .venv/bin/prism-tile check-layout xbody_pair_n_w10_ng4 --kit ihp-sg13g2
     .venv/bin/prism-tile build xbody_pair --kit sky130 --out build/sky130
 
-`prism-tile build` writes both views or neither. Every subcommand exits 1 when a check finds a
-fault, 2 on a wrong command line, 3 when the kit is unknown or refuses the size, 4 when an input is
-missing or can't be read and 5 when the program fails, each with one error line.
+`prism-tile build` writes both views or neither, with the user's umask. Every subcommand exits 1
+when a check finds a fault, 2 on a wrong command line (a parameter given twice among them), 3 when
+the kit is unknown or refuses the size, 4 when an input is missing or can't be read and 5 when the
+program fails, each with one error line.
 
 ## 5. From Python
 
