@@ -96,11 +96,15 @@ doc/primitives_sky130.md: build/signoff/primitives_sky130/report.json doc/passiv
 
 datasheet: doc/primitives_sg13g2.md doc/primitives_sky130.md
 
+# pytest runs on one core beside the layout check and the sign-off runs, which leave cores idle
+# while their faults run one at a time; its report follows theirs
 test: all
 	@rc=0; \
-	$(PY) -m pytest -q || rc=1; \
+	$(PY) -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory check-layout || rc=1; \
 	for c in $(CONFIGS); do $(call SIGNOFF,$$c) || rc=1; done; \
+	wait $$tests || rc=1; \
+	echo "== pytest"; cat build/pytest.log; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$rc
 

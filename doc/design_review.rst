@@ -590,7 +590,12 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        away, and so do l_p = 2.5 with ng_rep = 8, l_p = 3 with ng_rep = 8 and l_p = 4 with
        ng_rep = 6. SKY130 drew tap frames or refused, SG13G2 did neither.
      - high
-     - FIX_S4
+     - On SG13G2 the generator frames a row where a size needs it, as it always does on SKY130:
+       the pfet row takes n-tap bars under its drains and over its sources when a point of its
+       diffusion lies past 20 um of the open row's taps, grown with square corners as the kit's
+       deck grows them (LU.a), and both nfet rows take p-tap bars when a cascode lies past 20 um
+       of every tap of row 1 (LU.b). Past the tallest fingers that a frame holds, the size is
+       refused by name with LU.a. Every cell of both configs that was clean before is unchanged.
      - The four sets on the size list of each kit, drawn and signed off or refused by name.
      - STATE_S4
 
@@ -650,6 +655,14 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        beside a range over the whole size list, without saying so, and "sign-off holds it to DRC"
        stood where antenna rules are not run.
      - medium
-     - FIX_S9
-     - TEST_S9
+     - ``prism-tile stamp`` writes the commit beside report.json after every ``signoff run``
+       that make starts, and the datasheet names the run by it. The datasheet refuses a report
+       older than any source (the generators, the benches, the config and its limits). Each row
+       names the cell that its bench measured, and the sheet says that the other cells of the
+       range are held to DRC, LVS and extraction without a row. Where the sheet names DRC, it
+       gives what the run's DRC left out, from the report's own notes (antenna rules, and density
+       rules on cells that are not finished tiles).
+     - tests/test_datasheet.py: the commit file read, a missing or garbled one refused, a source
+       one second newer than the report refused and one second older passing, the cell column,
+       and the DRC notes carried from the report.
      - STATE_S9

@@ -94,8 +94,8 @@ and every nfet whose body is not VSS in the schematic lies in an isolated p-well
 ## 4. Commands
 
     make              # makes .venv, then every netlist and layout that a signoff config lists
-    make test         # pytest, the build, `make check-layout`, `signoff run` on every config,
-                      # then prints signoff/pending
+    make test         # the build, then pytest beside `make check-layout` and `signoff run` on
+                      # every config, then pytest's report and signoff/pending
     make check-layout # the project's layout check on every cell with transistors, both kits
     make build/check/CELL.txt          # that check on one SG13G2 cell, built first
     make build/sky130/check/CELL.txt   # the same on one SKY130 cell
