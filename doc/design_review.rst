@@ -557,47 +557,57 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        kit. Each entry asks for its own kit's xbody_pair alone, which rebuilds that cell from the
        patched sources and nothing of the other kit.
      - tests/test_fault_entries.py applies a probe patch that blinds one kit's ring or well check,
-       with the fault, to a copy of the project: that kit's entry command passes and the other
-       kit's fails with the fault's words, for both kits and both checks.
-     - STATE_S1
+       with the fault, to a copy of the project: that kit's entry command passes and the other kit's
+       fails with the fault's words, for both kits and both checks.
+     - Met. tests/test_fault_entries.py passes in the clean-clone ``.ci/run`` at 3a4afe9 on 2 cores:
+       with the probe patch on either kit and either fault, that kit's entry command exits 0 without
+       the fault's words and the other kit's exits 2 with them. Both configs' faults checks pass, 3
+       of 3 each.
 
    * - S2
      - The faults take most of CI.
      - Each layout-check entry rebuilt all 155 cells of both kits in its copy and checked 122 of
-       them. The faults check took 468 s (SG13G2) and 476 s (SKY130) of a 1641 s run on 4 cores,
-       and the run took 1870 s on 2 cores at fdfccce.
+       them. The faults check took 468 s (SG13G2) and 476 s (SKY130) of a 1641 s run on 4 cores, and
+       the run took 1870 s on 2 cores at fdfccce.
      - medium
      - Each entry builds and checks one cell of its kit (row S1), and the layout check imports
        neither Hdl21 nor the generators, so a cell's check takes 0.2 s.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, recorded in "CI time budget".
-     - STATE_S2
+     - Met. The clean-clone ``.ci/run`` at 3a4afe9 on 2 cores took 824 s against the 15 minutes set
+       for the primitives ("CI time budget", section 4), with the faults checks at 39 s (SG13G2) and
+       86 s (SKY130).
 
    * - S3
      - A resistor of an odd number of grid steps puts SG13G2's Metal4 half a step off grid.
-     - reuse_stack with rb_w 0.505, 0.515, 0.725, 1.065 or 2.995 um, or rf_w 0.725 or 1.005 um,
-       drew Metal4 wires centred on the resistor's pad: 8 ``metal4_drw_Offgrid`` markers at
-       rb_w = 0.505 um, the first at (-25.012, 28.87). LVS and the layout check passed.
+     - reuse_stack with rb_w 0.505, 0.515, 0.725, 1.065 or 2.995 um, or rf_w 0.725 or 1.005 um, drew
+       Metal4 wires centred on the resistor's pad: 8 ``metal4_drw_Offgrid`` markers at rb_w = 0.505
+       um, the first at (-25.012, 28.87). LVS and the layout check passed.
      - high
-     - Every wire's points go to the kit's grid before it is drawn. No other cell of either
-       config changed.
+     - Every wire's points go to the kit's grid before it is drawn. No other cell of either config
+       changed.
      - Five reuse_stack sets of the size list on SG13G2 and two on SKY130 (the same widths taken to
        the kit's fixed ones), signed off by ``signoff run``.
-     - STATE_S3
+     - Met. The five SG13G2 sets and the two SKY130 sets pass DRC, LVS and extraction in the
+       clean-clone ``.ci/run`` at 3a4afe9 on 2 cores.
 
    * - S4
      - The mirror's pfet row breaks LU.a on SG13G2.
-     - cascode_mirror with ng_rep = 12 fails LU.a at (9.52, 20.56), the nearest n-tie 20.03 um
-       away, and so do l_p = 2.5 with ng_rep = 8, l_p = 3 with ng_rep = 8 and l_p = 4 with
-       ng_rep = 6. SKY130 drew tap frames or refused, SG13G2 did neither.
+     - cascode_mirror with ng_rep = 12 fails LU.a at (9.52, 20.56), the nearest n-tie 20.03 um away,
+       and so do l_p = 2.5 with ng_rep = 8, l_p = 3 with ng_rep = 8 and l_p = 4 with ng_rep = 6.
+       SKY130 drew tap frames or refused, SG13G2 did neither.
      - high
-     - On SG13G2 the generator frames a row where a size needs it, as it always does on SKY130:
-       the pfet row takes n-tap bars under its drains and over its sources when a point of its
-       diffusion lies past 20 um of the open row's taps, grown with square corners as the kit's
-       deck grows them (LU.a), and both nfet rows take p-tap bars when a cascode lies past 20 um
-       of every tap of row 1 (LU.b). Past the tallest fingers that a frame holds, the size is
-       refused by name with LU.a. Every cell of both configs that was clean before is unchanged.
+     - On SG13G2 the generator frames a row where a size needs it, as it always does on SKY130: the
+       pfet row takes n-tap bars under its drains and over its sources when a point of its diffusion
+       lies past 20 um of the open row's taps, grown with square corners as the kit's deck grows
+       them (LU.a), and both nfet rows take p-tap bars when a cascode lies past 20 um of every tap
+       of row 1 (LU.b). Past the tallest fingers that a frame holds, the size is refused by name
+       with LU.a. Every cell of both configs that was clean before is unchanged.
      - The four sets on the size list of each kit, drawn and signed off or refused by name.
-     - STATE_S4
+     - Met. The four sets are drawn on both kits with the pfet row framed, and pass DRC, LVS,
+       extraction and the layout check in the clean-clone ``.ci/run`` at 3a4afe9 on 2 cores, beside
+       the diode of 16 fingers and the lower fingers of 14.7 um that first needed a frame on SG13G2.
+       The tallest diode fingers that the frame holds on SG13G2, 38 um, are on its size list. The
+       refusal past them is held by a test of the reach measure (20.005 um against 20 um).
 
    * - S5
      - The router crashes on a bend of rounding size.
@@ -609,21 +619,24 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - The router puts every point on the kit's grid, so that two heights that differ by rounding
        are one (row S3's change).
      - The three sets on the size lists of both kits.
-     - STATE_S5
+     - Met. The sets build and pass DRC, LVS and extraction in the clean-clone ``.ci/run`` at
+       3a4afe9 on 2 cores.
 
    * - S6
      - No size has an upper bound.
-     - ``build xbody_pair --kit sky130 --param w=1e6`` wrote a 740 MB GDS (SG13G2 took 141 s and
-       3.8 GB), its file ``xbody_pair_n_w1e+06`` and its subcircuit ``xbody_pair_n_w1e_06``, so
+     - ``build xbody_pair --kit sky130 --param w=1e6`` wrote a 740 MB GDS (SG13G2 took 141 s and 3.8
+       GB), its file ``xbody_pair_n_w1e+06`` and its subcircuit ``xbody_pair_n_w1e_06``, so
        check-layout and build by name failed on it. A ring of 1e6 um ran past 120 s.
      - high
-     - Every numeric parameter of every primitive has a least and a greatest value on each kit,
-       the range that the kit's size list signs off, held in the kit's module. A value outside it
-       is refused with exit 3, naming the parameter, the value and the bound.
-     - tests/test_sizes.py holds each kit's bounds equal to its size list's range and refuses a
-       grid step or one finger past each bound. The review's inputs are refused sets of the size
-       list and cases of tests/test_cli.py.
-     - STATE_S6
+     - Every numeric parameter of every primitive has a least and a greatest value on each kit, the
+       range that the kit's size list signs off, held in the kit's module. A value outside it is
+       refused with exit 3, naming the parameter, the value and the bound.
+     - tests/test_sizes.py holds each kit's bounds equal to its size list's range and refuses a grid
+       step or one finger past each bound. The review's inputs are refused sets of the size list and
+       cases of tests/test_cli.py.
+     - Met in the clean-clone ``.ci/run`` at 3a4afe9 on 2 cores. ``build xbody_pair --kit sky130
+       --param w=1e6`` exits 3 with "kit sky130: xbody_pair w = 1e+06 um is over 80 um, the greatest
+       the size list signs off on sky130", and the ring of 1e6 um exits 3 at once.
 
    * - S7
      - Two sizes share a name.
@@ -634,7 +647,9 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        written only when it reads back to exactly the same parameters; else the size is refused.
      - tests/test_naming.py: the two rings take two names, and values of 1e-05 and 1e16 um are
        refused.
-     - STATE_S7
+     - Met in the clean-clone ``.ci/run`` at 3a4afe9 on 2 cores: the two rings are
+       ``guard_ring_innerw1000`` and ``guard_ring_innerw1000p005``, and both are refused on the kits
+       as over 100 um.
 
    * - S8
      - Inputs that are no size crash or pass silently.
@@ -642,11 +657,12 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        its last value, ``--param l=1e6`` on SG13G2 exited 3 with "nmos PCell gave 1 gates and 3
        strips for ng = 8", and every netlist was written with mode 0600.
      - medium
-     - A NaN or an infinity is refused with exit 3, naming the parameter and its range. A
-       parameter given twice is a usage error (exit 2). A length past the range is refused by
-       its bound before the PCell is asked. Both views take the user's umask.
+     - A NaN or an infinity is refused with exit 3, naming the parameter and its range. A parameter
+       given twice is a usage error (exit 2). A length past the range is refused by its bound before
+       the PCell is asked. Both views take the user's umask.
      - tests/test_cli.py, a case for each input, and the views' modes under three umasks.
-     - STATE_S8
+     - Met in the clean-clone ``.ci/run`` at 3a4afe9 on 2 cores. The exit codes and messages of each
+       input are those of the cases of tests/test_cli.py.
 
    * - S9
      - The datasheets name the wrong run.
@@ -655,14 +671,16 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        beside a range over the whole size list, without saying so, and "sign-off holds it to DRC"
        stood where antenna rules are not run.
      - medium
-     - ``prism-tile stamp`` writes the commit beside report.json after every ``signoff run``
-       that make starts, and the datasheet names the run by it. The datasheet refuses a report
-       older than any source (the generators, the benches, the config and its limits). Each row
-       names the cell that its bench measured, and the sheet says that the other cells of the
-       range are held to DRC, LVS and extraction without a row. Where the sheet names DRC, it
-       gives what the run's DRC left out, from the report's own notes (antenna rules, and density
-       rules on cells that are not finished tiles).
-     - tests/test_datasheet.py: the commit file read, a missing or garbled one refused, a source
-       one second newer than the report refused and one second older passing, the cell column,
-       and the DRC notes carried from the report.
-     - STATE_S9
+     - ``prism-tile stamp`` writes the commit beside report.json after every ``signoff run`` that
+       make starts, and the datasheet names the run by it. The datasheet refuses a report older than
+       any source (the generators, the benches, the config and its limits). Each row names the cell
+       that its bench measured, and the sheet says that the other cells of the range are held to
+       DRC, LVS and extraction without a row. Where the sheet names DRC, it gives what the run's DRC
+       left out, from the report's own notes (antenna rules, and density rules on cells that are not
+       finished tiles).
+     - tests/test_datasheet.py: the commit file read, a missing or garbled one refused, a source one
+       second newer than the report refused and one second older passing, the cell column, and the
+       DRC notes carried from the report.
+     - Met. The datasheets of both kits were generated from the sign-off runs at 3a4afe9, which they
+       name by the commit file, with the cell column and the DRC notes; tests/test_datasheet.py
+       passes in the clean-clone ``.ci/run`` at 3a4afe9 on 2 cores.

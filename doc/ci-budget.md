@@ -33,6 +33,8 @@ Table 1. Wall-clock time of `.ci/run`.
 | 2026-12-23 | 6297474 | as 35e9afa with 62 size-list cells, `make check-layout` on 50 cells, run with PDK_ROOT unset                                                      | 316 s   | not timed                           |
 | 2026-12-23 | c6915ba | adds the SKY130 config, 35 cells, bench xbody at 21 corners, its three faults, `make check-layout` on 72 cells in all, run with PDK_ROOT unset     | 788 s   | not timed                           |
 | 2026-12-23 | fdfccce | adds reuse_stack, cascode_mirror and mim_array on SKY130, 85 SKY130 cells, benches reuse, mirror (21 corners, 30 samples) and mim on SKY130, `make check-layout` on 122 cells | 1870 s  | not timed                           |
+| 2026-12-23 | 993ec78 | 83 SG13G2 and 95 SKY130 cells, each layout-check fault entry building and checking its own kit's xbody_pair alone, `make check-layout` on 136 cells | 965 s   | not timed                           |
+| 2026-12-23 | 3a4afe9 | as 993ec78, with pytest run beside the layout check and the sign-off runs                                                                      | 824 s   | not timed                           |
 
 ## 4. Where the time went
 
@@ -54,6 +56,33 @@ the views of both kits in its copy. The machine's other six cores were running a
 configs at the same time. A second run at 7e3517a, which adds only documents, with the other cores
 idle, took 814 s, so the load on the other cores did not slow the run.
 
+The primitives of both kits have a target of 15 minutes on 2 cores, so that the LNA's configs
+fit in the rest of the hour. The run at 993ec78 on 2 cores took 965 s, and pytest took 236 s of
+it on one core while the other stood idle. Of the SKY130 sign-off, Magic's and KLayout's DRC ended
+389 s into the config's run and the faults check took 78 s more. From 3a4afe9 on, `make test`
+runs pytest beside the layout check and the sign-off runs, and `.ci/run` times the build apart.
+
+In the run at 3a4afe9 on 2 cores, `.ci/run` took 824 s, within the target. Table 2 gives where
+the time went, from the lines that `.ci/run` prints and from each config's report.json.
+
+Table 2. The run at 3a4afe9 on 2 cores.
+
+| Part                                                                  | Time                                  |
+|-----------------------------------------------------------------------|---------------------------------------|
+| `make all`: `.venv` and the views of 178 cells                        | 147 s                                 |
+| `make check-layout` on 136 cells, then `signoff run` on both configs  | 677 s in all, with pytest beside them |
+| pytest, 739 passed and 1 expected failure, beside the above           | 381 s                                 |
+| primitives_ihp: DRC, then LVS, extraction and the benches             | ended at 53 s and 87 s of its run     |
+| primitives_ihp: the faults check, its three entries at once           | 39 s                                  |
+| primitives_sky130: LVS, extraction and the benches                    | ended at 287 s of its run             |
+| primitives_sky130: DRC in KLayout's deck and Magic's full rules       | ended at 429 s of its run             |
+| primitives_sky130: the faults check, its three entries at once        | 86 s                                  |
+
+Each layout-check fault entry now builds one cell of its kit and checks it, which took 3 to 4 s
+in the SKY130 config's copies. Most of each faults check is the no_deep_nwell entry, whose LVS
+signoff runs on every cell of the config in its copy, on one core, although the entry names one
+item (73 s of the SKY130 config's 86 s at 993ec78). The SKY130 DRC is the longest part of the run.
+
 ## 5. The fault that failed on all cores
 
 The run on all cores at 8329391 failed one fault, no_deep_nwell_layout_check. The faults check
@@ -67,10 +96,10 @@ tests/test_pcell_loading.py loads it in eight processes at once.
 The time Magic needs to extract MIM arrays was taken with `signoff extract` (parasitics "c", on
 all cores) and recorded at e0fcad5. The 15-unit array is the mim_array cell of
 `signoff/primitives_ihp.toml`, and the 64-unit array is the LNA's whole MIM budget, which the
-config holds as the size-list cell mim_array_rows8_cols8 from 8168e79 on. Table 2 gives both
+config holds as the size-list cell mim_array_rows8_cols8 from 8168e79 on. Table 3 gives both
 times.
 
-Table 2. Extraction time of MIM arrays.
+Table 3. Extraction time of MIM arrays.
 
 | Array                      | Units | Capacitance | Extraction time |
 |----------------------------|-------|-------------|-----------------|
