@@ -213,30 +213,22 @@ def test_a_primitive_without_a_range_is_refused():
         K.within("nokit_cell", PRIMITIVES["guard_ring"][1]())
 
 
-def test_reach_refuses_just_past_the_tie_distance():
-    # cascode_mirror's tap frames: a finger's middle 14.9 um from the contacts is in reach, 14.905 is not
+# the mirror's tap frames: SKY130 reaches from the tap contacts, 0.095 um inside the bar, less
+# Magic's 0.1 um; SG13G2 from the bar's edge, as KLayout grows the tie's diffusion
+@pytest.mark.parametrize("kit_name, flavour, limit, inset, says", [
+    ("sky130", "n", 14.9, 0.095, r"wf = 1 um: its fingers' middle lies 14.905 um from the tap contacts .* over 14.9 um \(LU.2\)"),
+    ("ihp-sg13g2", "p", 20.0, 0.0, r"wf = 1 um: its fingers' middle lies 20.005 um from the taps .* over 20 um \(LU.a\)"),
+])
+def test_reach_refuses_just_past_the_tie_distance(kit_name, flavour, limit, inset, says):
     import klayout.db as db
     from prism_tile.primitives import cascode_mirror
 
-    inset = (cascode_mirror.TAP_W - K130.rules.cont_w) / 2
-    for half, refused in ((14.9 - inset, False), (14.905 - inset, True)):
+    k = kit(kit_name)
+    for far, refused in ((limit, False), (limit + 0.005, True)):
+        half = far - inset
         activ = [db.DBox(0, 0, 1, 2 * half)]
         if refused:
-            with pytest.raises(SizeError, match=r"wf_c = 1 um: its fingers' middle lies 14.905 um .* over 14.9 um \(LU.2\)"):
-                cascode_mirror._reach(K130, "n", activ, 0.0, 2 * half, "wf_c", 1.0)
+            with pytest.raises(SizeError, match=says):
+                cascode_mirror._reach(k, flavour, activ, 0.0, 2 * half, "wf", 1.0)
         else:
-            cascode_mirror._reach(K130, "n", activ, 0.0, 2 * half, "wf_c", 1.0)
-
-
-def test_reach_on_sg13g2_starts_at_the_tap_edge():
-    # KLayout grows SG13G2's ties from their diffusion: 20 um is in reach, 20.005 um is not
-    import klayout.db as db
-    from prism_tile.primitives import cascode_mirror
-
-    for half, refused in ((20.0, False), (20.005, True)):
-        activ = [db.DBox(0, 0, 1, 2 * half)]
-        if refused:
-            with pytest.raises(SizeError, match=r"wf_p = 1 um: its fingers' middle lies 20.005 um from the taps .* over 20 um \(LU.a\)"):
-                cascode_mirror._reach(K, "p", activ, 0.0, 2 * half, "wf_p", 1.0)
-        else:
-            cascode_mirror._reach(K, "p", activ, 0.0, 2 * half, "wf_p", 1.0)
+            cascode_mirror._reach(k, flavour, activ, 0.0, 2 * half, "wf", 1.0)
