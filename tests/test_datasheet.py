@@ -576,7 +576,7 @@ def test_finished_tile_garbled_fails(case, where):
 # the passive crossings' run
 
 def test_crossings_are_the_sixteen():
-    limits = datasheet._toml(os.path.join(ROOT, "signoff", "primitives_ihp.limits.toml"))
+    limits = datasheet.read_toml(os.path.join(ROOT, "signoff", "primitives_ihp.limits.toml"))
     corners = passives.crossings(limits)
     assert len(corners) == 16 == len({c["name"] for c in corners})
     assert {(c.get("res", "typ"), c.get("cap", "typ")) for c in corners} == {("bcs", "typ"), ("wcs", "typ"), ("typ", "bcs"), ("typ", "wcs")}
@@ -597,7 +597,7 @@ def test_copy_is_a_config_signoff_reads(tmp_path):
 
 
 def test_sky130_crossings_are_res_and_cap_low_and_high_together():
-    limits = datasheet._toml(os.path.join(ROOT, "signoff", "primitives_sky130.limits.toml"))
+    limits = datasheet.read_toml(os.path.join(ROOT, "signoff", "primitives_sky130.limits.toml"))
     corners = passives.crossings(limits, "sky130")
     assert len(corners) == 16 == len({c["name"] for c in corners}) == passives.count("sky130")
     assert {(c["res"], c["cap"]) for c in corners} == {("low", "low"), ("low", "high"), ("high", "low"), ("high", "high")}
@@ -610,17 +610,17 @@ def test_sky130_crossings_are_res_and_cap_low_and_high_together():
 @pytest.mark.parametrize("level", ["bcs", "wcs", "typ"])
 def test_sky130_crossings_take_no_sg13g2_level(level):
     assert all(level not in (c["res"], c["cap"]) for c in passives.crossings(
-        datasheet._toml(os.path.join(ROOT, "signoff", "primitives_sky130.limits.toml")), "sky130"))
+        datasheet.read_toml(os.path.join(ROOT, "signoff", "primitives_sky130.limits.toml")), "sky130"))
 
 
 def test_crossings_of_nokit_fail():
-    limits = datasheet._toml(os.path.join(ROOT, "signoff", "primitives_sky130.limits.toml"))
+    limits = datasheet.read_toml(os.path.join(ROOT, "signoff", "primitives_sky130.limits.toml"))
     with pytest.raises(passives.PassivesError, match="kit nokit: the passive crossings are set for ihp-sg13g2, sky130 only"):
         passives.crossings(limits, "nokit")
 
 
 def test_crossings_of_the_other_kits_limits_fail():
-    limits = datasheet._toml(os.path.join(ROOT, "signoff", "primitives_ihp.limits.toml"))
+    limits = datasheet.read_toml(os.path.join(ROOT, "signoff", "primitives_ihp.limits.toml"))
     with pytest.raises(passives.PassivesError, match="the limits are for kit ihp-sg13g2, not sky130"):
         passives.crossings(limits, "sky130")
 

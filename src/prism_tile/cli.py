@@ -204,15 +204,9 @@ def _bench_params(a) -> int:
 
 
 def _stamp(a) -> int:
-    from .views import passives
+    from .views import datasheet, passives
 
-    with open(a.config, "rb") as f:
-        try:
-            config = tomllib.load(f)
-        except tomllib.TOMLDecodeError as e:
-            raise InputError(f"{a.config}: {e}") from None
-    name = config.get("name") or os.path.splitext(os.path.basename(a.config))[0]
-    run = os.path.join("build", "signoff", name)
+    run = os.path.relpath(datasheet.run_folder(a.config, datasheet.read_toml(a.config)))
     if not os.path.isfile(os.path.join(run, "report.json")):
         raise InputError(f"{run} holds no report.json: run `signoff run {a.config}` first")
     with open(os.path.join(run, "commit"), "w") as f:

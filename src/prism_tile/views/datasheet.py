@@ -264,7 +264,15 @@ def commit(root: str = ".") -> str:
     return passives.commit(root)
 
 
-def _toml(path: str) -> dict:
+def run_folder(config: str, conf: dict, root: str = ".") -> str:
+    """build/signoff/NAME, where `signoff run` leaves a config's run: NAME is the config's name, or
+    its file's."""
+    name = conf.get("name") or os.path.splitext(os.path.basename(config))[0]
+    return os.path.normpath(os.path.join(root, "build", "signoff", name))
+
+
+def read_toml(path: str) -> dict:
+    """A signoff config or limits file; a missing or garbled one fails."""
     try:
         with open(path, "rb") as f:
             return tomllib.load(f)
@@ -276,7 +284,7 @@ def _toml(path: str) -> dict:
 
 def read_limits(path: str) -> tuple[list[Row], dict, str]:
     """The [[spec]] rows, the corners by name and the kit of a limits file."""
-    data = _toml(path)
+    data = read_toml(path)
     rows = []
     for entry in data.get("spec", []):
         try:
@@ -735,8 +743,9 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
     names |= {"mim_bottom": kit.name_of(kit.mim.get("bottom", "m5")), "mim_top": kit.name_of(kit.mim.get("top", "tm1")),
               "resistor": kit.resistor}
     config_path = os.path.normpath(config if os.path.isabs(config) else os.path.join(root, config))
-    conf = _toml(config_path)
-    name = conf.get("name") or os.path.splitext(os.path.basename(config))[0]
+    conf = read_toml(config_path)
+    run_dir = run_folder(config, conf, root)
+    name = os.path.basename(run_dir)
     cells = conf.get("library", {}).get("cells", [])
     if not cells:
         _fail(config_path, "no [library] cells")
@@ -750,7 +759,6 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
         _fail(limits_path, f"kit {limits_kit!r}, not {kit_name}")
     typical = _typical(corners, limits_path)
 
-    run_dir = os.path.normpath(os.path.join(root, "build", "signoff", name))
     values_path = os.path.join(run_dir, "spec", "values.csv")
     report_path = os.path.join(run_dir, "report.json")
     commit_path = os.path.join(run_dir, "commit")
