@@ -37,7 +37,10 @@ include build/cells.mk
 VIEWS        := $(foreach c,$(CELLS),build/gds/$(c).gds build/netlist/$(c).spice)
 SKY130_VIEWS := $(foreach c,$(SKY130_CELLS),build/sky130/gds/$(c).gds build/sky130/netlist/$(c).spice)
 
-all: $(VIEWS) $(SKY130_VIEWS) build/bench/lna_bias.param build/sky130/bench/lna_bias.param
+BENCH        := build/bench/lna_bias.param build/bench/devices.spice
+SKY130_BENCH := build/sky130/bench/lna_bias.param build/sky130/bench/devices.spice
+
+all: $(VIEWS) $(SKY130_VIEWS) $(BENCH) $(SKY130_BENCH)
 
 build/gds/%.gds build/netlist/%.spice: $(SRC) .venv/done
 	$(TILE) build $* --kit $(KIT) --out build
@@ -52,6 +55,14 @@ build/bench/lna_bias.param: $(SRC) .venv/done
 build/sky130/bench/lna_bias.param: $(SRC) .venv/done
 	@mkdir -p build/sky130/bench
 	$(TILE) bench-params --kit sky130 > $@
+
+build/bench/devices.spice: $(SRC) .venv/done
+	@mkdir -p build/bench
+	$(TILE) bench-devices --kit $(KIT) > $@
+
+build/sky130/bench/devices.spice: $(SRC) .venv/done
+	@mkdir -p build/sky130/bench
+	$(TILE) bench-devices --kit sky130 > $@
 
 # the project's layout check on every cell with transistors, one verdict a cell and kit; a fault
 # entry asks for its own kit's verdicts alone
@@ -82,13 +93,13 @@ signoff: all
 	@rc=0; for c in $(CONFIGS); do $(call SIGNOFF,$$c) || rc=1; done; exit $$rc
 
 # the sign-off run that the datasheet reads
-build/signoff/primitives_ihp/report.json: $(VIEWS) build/bench/lna_bias.param signoff/primitives_ihp.toml signoff/primitives_ihp.limits.toml $(wildcard benches/*/*.sp)
+build/signoff/primitives_ihp/report.json: $(VIEWS) $(BENCH) signoff/primitives_ihp.toml signoff/primitives_ihp.limits.toml $(wildcard benches/*/*.sp)
 	$(call SIGNOFF,signoff/primitives_ihp.toml)
 
 doc/primitives_sg13g2.md: build/signoff/primitives_ihp/report.json doc/passives_sg13g2.csv benches/xbody_pair/well_junction.sp $(SRC) .venv/done
 	$(TILE) datasheet signoff/primitives_ihp.toml --kit $(KIT) > $@
 
-build/signoff/primitives_sky130/report.json: $(SKY130_VIEWS) build/sky130/bench/lna_bias.param signoff/primitives_sky130.toml signoff/primitives_sky130.limits.toml $(wildcard benches/*/*.sp)
+build/signoff/primitives_sky130/report.json: $(SKY130_VIEWS) $(SKY130_BENCH) signoff/primitives_sky130.toml signoff/primitives_sky130.limits.toml $(wildcard benches/*/*.sp)
 	$(call SIGNOFF,signoff/primitives_sky130.toml)
 
 doc/primitives_sky130.md: build/signoff/primitives_sky130/report.json doc/passives_sky130.csv benches/xbody_pair/well_junction_sky130.sp $(SRC) .venv/done
@@ -108,9 +119,19 @@ test: all
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$rc
 
+# the leg budgets at the low supply and 125 C, runs on the schematic outside CI
+doc/legs_sg13g2.csv: build/netlist/cascode_mirror.spice build/netlist/reuse_stack.spice benches/legs/legs.sp src/prism_tile/views/legs.py
+	PYTHONPATH=src $(PY) -m prism_tile.views.legs --kit ihp-sg13g2 --out $@
+
+doc/legs_sky130.csv: build/sky130/netlist/cascode_mirror.spice build/sky130/netlist/reuse_stack.spice benches/legs/legs_sky130.sp src/prism_tile/views/legs.py
+	PYTHONPATH=src $(PY) -m prism_tile.views.legs --kit sky130 --out $@
+
+doc/legs_study.csv: $(SRC) $(wildcard benches/legs/*.sp)
+	PYTHONPATH=src $(PY) -m prism_tile.views.legs --study --out $@
+
 # the primitives' rows at the passive crossings, a run outside CI
-doc/passives_sg13g2.csv: $(VIEWS) signoff/primitives_ihp.toml signoff/primitives_ihp.limits.toml $(wildcard benches/*/*.sp) src/prism_tile/views/passives.py
+doc/passives_sg13g2.csv: $(VIEWS) $(BENCH) signoff/primitives_ihp.toml signoff/primitives_ihp.limits.toml $(wildcard benches/*/*.sp) src/prism_tile/views/passives.py
 	PYTHONPATH=src $(PY) -m prism_tile.views.passives --out $@
 
-doc/passives_sky130.csv: $(SKY130_VIEWS) build/sky130/bench/lna_bias.param signoff/primitives_sky130.toml signoff/primitives_sky130.limits.toml $(wildcard benches/*/*.sp) src/prism_tile/views/passives.py
+doc/passives_sky130.csv: $(SKY130_VIEWS) $(SKY130_BENCH) signoff/primitives_sky130.toml signoff/primitives_sky130.limits.toml $(wildcard benches/*/*.sp) src/prism_tile/views/passives.py
 	PYTHONPATH=src $(PY) -m prism_tile.views.passives --kit sky130 --out $@

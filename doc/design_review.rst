@@ -12,7 +12,10 @@ the plan that held. That review read the plan against the specification. Rows R1
 findings of the review repairs of Release 1 on SG13G2, found on Release 1 as committed at a1a1f86.
 Rows S1 to S9 are the findings of the review of Release 1 on both kits, made on a clean clone at
 b733d9b with a sweep of random sizes from a seed that no project file holds and a run of the
-commands as a new user would give them.
+commands as a new user would give them. Rows S10 and S11 are two more findings of that review,
+measured on the extracted mirror driving the extracted reuse stack and on the SKY130 schematic's
+mismatch. Rows 20, 22 and 23 are sections 20, 22 and 23 of "prism-tile: design review of the plan",
+its review of the plan's changes after Release 1 on both kits.
 
 2. How to read the table
 ------------------------
@@ -310,7 +313,61 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        section 6).
      - That row in CI.
      - Not built. The cascode_mirror of Release 1 (a1a1f86) still makes VBG as the current of MREP
-       in Rvbg. Step 5 writes the ``ac`` bench that prints each VDS - VDSAT, and the row.
+       in Rvbg. Step 5 writes the ``ac`` bench that prints each VDS - VDSAT, and the row. The
+       primitives' own row saturation_mv (row S10) measures the same margins on the extracted
+       mirror driving the extracted stack, and stands in ``signoff/pending`` on both kits.
+
+   * - 20
+     - A bias change can't meet the saturation row: each leg's total is fixed.
+     - At ss_lv_hot on SG13G2 (15 uA) MC2's drain is VBP, so VDS(M2) + VDS(MC2) = VDD - VSG(MDP)
+       and the two margins add to 8 mV against the 100 mV that two devices need. The input leg holds
+       VGS(M1), and the stack VDD - VGS(MN) - VDS(Mbn), whatever VBG is.
+     - high
+     - The three leg budgets are written out on each kit at the low supply and 125 C under the
+       reference law (30.6 uA), with what each leg holds, what its two devices need at 50 mV each,
+       and the sizes or the topology change that would hold each failing leg. They are the input of
+       the LNA's sizing ("Leg budgets of the bias mirror and the reuse stack").
+     - ``python -m prism_tile.views.legs`` at the five process corners of each kit, and
+       tests/test_legs.py: each leg's hold against a hand calculation from a separate run (VGS(M1)
+       from a swept-VGS run of M1 alone, the stack from its devices' own voltages).
+     - Written out at 6f2f813 with this change in the tree. On SG13G2 every leg misses at every
+       corner at the Release 1 sizes, the output leg by up to 395.3 mV at ss. No size keeps the
+       mirror's cascodes, and both mirror legs hold without them. On SKY130 every leg holds, the
+       least by 101.5 mV (output leg, sf). The sizing (step 5) sets the sizes.
+
+
+   * - 22
+     - Tuning margins now would tune sizes that the LNA's sizing replaces.
+     - The primitives' defaults (k = 5, Mbp 160/2 um, MN 20 um, MP 40 um, IREF 15 uA held) give way
+       in step 5 to 20 uA under T^1.5 (30.6 uA at 125 C) with MN 60 to 120 um and a 1.9 to 3 um
+       foot, and MC1's VDS, VGS(MC1) - IREF RBIAS, loses about 135 mV.
+     - high
+     - This step builds only what does not depend on sizing: the saturation measure and its row,
+       the leg budgets written out, ``mult`` in the SKY130 schematics. No default size changes. The
+       row stands in ``signoff/pending`` with its worst figure and device until the sizing meets it.
+     - ``signoff/pending``, whose rows ``primitives_ihp:spec:saturation_mv`` and
+       ``primitives_sky130:spec:saturation_mv`` give the worst figure and device, and the sign-off
+       run that prints them.
+     - Held. No default size changed, and both rows stand in ``signoff/pending``.
+
+   * - 23
+     - One comparison can't calibrate VDSAT across inversion levels.
+     - PSP's vdss tends to ln(50) times the thermal voltage in weak inversion (101 mV at 27 C) while
+       BSIM4's vdsat tends to about 45 to 60 mV, so 50 mV over VDSAT buys a different distance from
+       the knee on each kit.
+     - medium
+     - The reuse bench prints, for every device that must be saturated, its VDSAT and the VDS at
+       which its current falls 1 % under the tangent to ID(VDS) at VDSAT + 250 mV. The datasheets
+       give both at -40, 27 and 125 C, and name every device whose 1 % point lies more than 50 mV
+       above its VDSAT.
+     - tests/test_saturation.py: the replicas' VDS and VDSAT against each device's own in the
+       schematic on both kits, the 1 % point of M2 and MN against a 1 mV sweep of the device alone,
+       and the least picked in any order. tests/test_datasheet.py for the tables.
+     - Measured in the sign-off runs at this change, which the datasheets name. Over the 21 corners
+       the 1 % point lies 18 to 88 mV above PSP's vdss on SG13G2 (MP and MN above 50 mV at every
+       corner), and 39 to 112 mV above BSIM4's vdsat on SKY130 for every device but MP, whose 1 %
+       point lies up to 81 mV under its vdsat. SKY130's M1, at 33 mV over its vdsat at ss_hv_hot,
+       sits 35 mV under its 1 % point there.
 
    * - C1
      - No bench starts the constant-gm bias cell from zero.
@@ -684,3 +741,39 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - Met. The datasheets of both kits were generated from the sign-off runs at 3a4afe9, which they
        name by the commit file, with the cell column and the DRC notes; tests/test_datasheet.py
        passes in the clean-clone ``.ci/run`` at 3a4afe9 on 2 cores.
+
+   * - S10
+     - No current source's saturation is measured.
+     - On the extracted mirror driving the extracted reuse stack at b733d9b (IREF held at 15 uA on
+       SG13G2 and 20 uA on SKY130, 21 corners and 16 passive crossings), MP of SG13G2 sat 131 mV
+       under its VDSAT at sf_lv_hot and MC1 was in triode at every hot corner, while every row
+       passed. On SKY130, M1 and M2 stood 15 mV over their VDSAT at sf_lv_hot.
+     - high
+     - The reuse bench biases the stack from the mirror and prints, for M1, M2, MC1, MC2, MDP, Mbp,
+       MP and MN, VDS, VDSAT (read from a one-finger replica held at the device's terminal voltages,
+       since the extracted devices are renumbered), their difference, the 1 % point and the least
+       margin. The project's own row saturation_mv holds the least at 50 mV or more at every
+       corner, and stands in ``signoff/pending`` with its worst figure and device until the LNA's
+       sizing meets it.
+     - The row saturation_mv in both configs' sign-off runs, and tests/test_saturation.py.
+     - Open, as the review asked. In the sign-off runs at this change the least margin is
+       -114.1 mV on SG13G2 (MP at sf_lv_hot, 18 of 21 corners under 50 mV) and 33.3 mV on SKY130
+       (M1 at ss_hv_hot, 10 of 21 corners under 50 mV), and both rows stand in
+       ``signoff/pending``.
+
+   * - S11
+     - The SKY130 schematic draws one mismatch for all of a device's fingers.
+     - Each transistor was written with m = ng and no ``mult``, and the kit's mismatch reads only
+       ``mult``. ``signoff sim signoff/primitives_sky130.toml mirror --schematic --samples 300``
+       gave a sigma of 2.22 % and missed the +-5 % row (-7.43 % to +5.87 %), against 0.735 % on
+       the extracted mirror.
+     - medium
+     - SKY130 schematics take their devices from sky130-hdl21, every transistor with one finger's
+       width, m = ng and mult = ng. The mirror bench's test pfet is Mbp as the same writer gives it
+       (``prism-tile bench-devices``), in place of a hand-written line with its own ``mult``.
+     - tests/test_mirror_sigma_sky130.py: 300 samples of the schematic mirror against 300 of its
+       extraction, within 20 %.
+     - Met. With this change the test gives 0.676 % on the schematic and 0.738 % on the extraction
+       (seed 1301), and ``signoff sim`` over 300 samples gives 0.804 % on the schematic and 0.760 %
+       extracted, both at 6f2f813 with this change in the tree. LVS of every SKY130 cell is as
+       before, 82 of 95 cells matching and the 13 guard rings open on their 'tool:' rows.

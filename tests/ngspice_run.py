@@ -14,16 +14,18 @@ class RunError(RuntimeError):
     pass
 
 
-# each kit: its models, its compiled device models, and the benches' bias file of the build
+# each kit: its models, its compiled device models, and the benches' bias and devices of the build
 KITS = {
-    "ihp-sg13g2": ("ihp-sg13g2/libs.tech/ngspice/models", OSDI, "build/bench/lna_bias.param"),
-    "sky130":     ("sky130A/libs.tech/ngspice", None, "build/sky130/bench/lna_bias.param"),
+    "ihp-sg13g2": ("ihp-sg13g2/libs.tech/ngspice/models", OSDI, "build/bench/lna_bias.param", "build/bench/devices.spice"),
+    "sky130":     ("sky130A/libs.tech/combined", None, "build/sky130/bench/lna_bias.param", "build/sky130/bench/devices.spice"),
 }
 
 
 def _models(root: str, kit: str, process: str) -> list[str]:
     models = os.path.join(root, KITS[kit][0])
     if kit == "sky130":
+        # the continuous models that signoff runs: libs.tech/ngspice's older ones load in 14 s
+        # and give 2.6 % more current on a short nfet
         return [f".lib {os.path.join(models, 'sky130.lib.spice')} {process}"]
     return [
         f".lib {os.path.join(models, 'cornerMOSlv.lib')} mos_{process}",
@@ -44,8 +46,8 @@ def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=None, te
     if vdd is None:
         vdd = {"ihp-sg13g2": 1.2, "sky130": 1.8}[kit]
     root_dir = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    bias = os.path.join(root_dir, KITS[kit][2])
-    for path in [deck, bias, *netlists]:
+    bias, devices = (os.path.join(root_dir, path) for path in KITS[kit][2:])
+    for path in [deck, bias, devices, *netlists]:
         if not os.path.isfile(path):
             raise RunError(f"no file {path}")
     lines = open(deck).read().replace("$ROOT", root_dir).splitlines()
@@ -61,6 +63,7 @@ def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=None, te
         f".temp {temp}",
         f".param vdd={vdd}",
         f".include {bias}",
+        f".include {devices}",
         *[f".include {os.path.abspath(n)}" for n in netlists],
     ]
     run_sp = os.path.join(workdir, "run.sp")
@@ -89,13 +92,14 @@ def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=None, te
     return values
 
 
-def op_and_bench(tmp, op_deck: str, bench: str, cell: str, root: str, kit="ihp-sg13g2") -> tuple[dict, dict]:
-    """A hand check's two runs on the schematic of `cell` at tt: the operating-point deck given as
-    text, and the bench deck; returns the printed values of each."""
+def op_and_bench(tmp, op_deck: str, bench: str, cell, root: str, kit="ihp-sg13g2") -> tuple[dict, dict]:
+    """A hand check's two runs on the schematic of `cell` (a name or a list of names) at tt: the
+    operating-point deck given as text, and the bench deck; returns the printed values of each."""
     build = os.path.join(root, "build", *(["sky130"] if kit == "sky130" else []))
-    netlist = os.path.join(build, "netlist", cell + ".spice")
+    cells = [cell] if isinstance(cell, str) else list(cell)
+    netlists = [os.path.join(build, "netlist", c + ".spice") for c in cells]
     op_sp = os.path.join(str(tmp), "op.sp")
     with open(op_sp, "w") as f:
         f.write(op_deck)
-    op = run(op_sp, os.path.join(str(tmp), "op"), [netlist], kit=kit)
-    return op, run(bench, os.path.join(str(tmp), "bench"), [netlist], kit=kit)
+    op = run(op_sp, os.path.join(str(tmp), "op"), netlists, kit=kit)
+    return op, run(bench, os.path.join(str(tmp), "bench"), netlists, kit=kit)

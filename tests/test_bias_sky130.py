@@ -30,10 +30,10 @@ M3_PERIM_AF = 40.99
 
 REUSE_OP = """reuse hand check on SKY130: operating point of branch A at the bench's bias
 Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Iref vbp 0 {idiode}
-Xref vbp vbp vref vref sky130_fd_pr__pfet_01v8 w={mdp_w * 1e6 / mdp_ng} l={mdp_l * 1e6} m={mdp_ng}
-Vbg vbg 0 0.42
+Vddb vddb 0 {vdd}
+Iref vddb iref {iref}
+Xbias iref vbp vbg vddb 0 cascode_mirror
+.nodeset v(iref)=0.9
 Xdut gn_a gn_b gp_a gp_b sn_a sn_b sp_a sp_b out_a out_b vbp vbg vdd 0 reuse_stack
 .control
 op
@@ -70,7 +70,7 @@ print i_test_ua
 
 
 def test_gm_ratio_matches_operating_point_at_tt(tmp_path):
-    op, bench = op_and_bench(tmp_path, REUSE_OP, REUSE_BENCH, "reuse_stack", ROOT, kit="sky130")
+    op, bench = op_and_bench(tmp_path, REUSE_OP, REUSE_BENCH, ["reuse_stack", "cascode_mirror"], ROOT, kit="sky130")
     # (gmn + gmp) / gmn from the devices against the bench's two small-signal currents
     assert bench["gm_ratio"] == pytest.approx(op["ratio_op"], rel=0.05)
     assert bench["gmn_ms"] == pytest.approx(op["gmn_op"] * 1e3, rel=0.05)
@@ -87,7 +87,7 @@ def test_mirror_currents_against_k_and_n_times_iref(tmp_path):
     assert abs(op["i_mdp_ua"]) == pytest.approx(op["i_mc2_ua"], rel=0.01)
     assert op["i_test_ua"] == pytest.approx(BIAS["mirror_n"] * iref_ua, rel=0.02)
     assert bench["ratio_err_pct"] == pytest.approx((op["i_test_ua"] / (BIAS["mirror_n"] * iref_ua) - 1) * 100, abs=0.05)
-    # VBG near the 0.42 V the reuse bench assumes
+    # VBG near the 0.42 V the stack was sized for
     assert 0.38 < bench["vbg_v"] < 0.46
 
 

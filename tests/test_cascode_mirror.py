@@ -45,7 +45,6 @@ def test_ratio_is_k_times_fingers():
 
 
 OP_DECK = """mirror hand check: device currents at tt
-.include $ROOT/build/bench/lna_bias.param
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
 Xdut iref vbp vbg vdd 0 cascode_mirror
@@ -73,5 +72,5 @@ def test_output_current_against_n_times_iref(tmp_path):
     assert op["i_test_ua"] == pytest.approx(BIAS["mirror_n"] * iref_ua, rel=0.02)
     # the bench's figure is the same current read another way
     assert bench["ratio_err_pct"] == pytest.approx((op["i_test_ua"] / (BIAS["mirror_n"] * iref_ua) - 1) * 100, abs=0.05)
-    # VBG near the 0.2 V the reuse bench assumes
+    # VBG near the 0.2 V the stack was sized for
     assert 0.18 < bench["vbg_v"] < 0.26

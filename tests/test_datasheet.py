@@ -19,6 +19,7 @@ from prism_tile.views import datasheet, passives
 from test_well_junction import draw_islands
 
 CASES  = os.path.join(os.path.dirname(__file__), "cases", "datasheet")
+DECK   = os.path.join(CASES, "saturation", "reuse.sp")  # the stack biased from the mirror
 CONFIG = "signoff/mini.toml"
 KIT    = "ihp-sg13g2"
 RUN    = "build/signoff/mini"
@@ -43,6 +44,22 @@ def touch(path, seconds: float):
     os.utime(path, (seconds, seconds))
 
 
+def add_saturation(root, run: str, config: str, case: str):
+    """The case's saturation row and the corners it reads, the reuse deck with its bias, and the run's
+    value and log of the bench at each corner."""
+    path = root / config
+    with open(os.path.join(case, "config.toml")) as f:
+        path.write_text(path.read_text() + "\n" + f.read())
+    values = root / run / "spec" / "values.csv"
+    with open(os.path.join(case, "values.csv")) as f:
+        values.write_text(values.read_text() + f.read())
+    shutil.copy(DECK, root / "benches" / "reuse.sp")
+    for name in os.listdir(os.path.join(case, "logs")):
+        folder = root / run / "spec" / "reuse" / name.removesuffix(".txt")
+        folder.mkdir(parents=True)
+        shutil.copy(os.path.join(case, "logs", name), folder / "run.log")
+
+
 def write_report(path, text: str):
     """Rewrite a run's report.json, keeping it before its commit line as `make` leaves it."""
     path.write_text(text)
@@ -65,6 +82,7 @@ def case(tmp_path, monkeypatch):
     shutil.copy(os.path.join(CASES, "commit"), root / RUN)
     shutil.copy(os.path.join(CASES, "passives.csv"), root / "doc" / "passives_sg13g2.csv")
     draw_islands(str(root / "build" / "gds" / "xbody_pair.gds"), [(0.0, 7.0, 4.5), (12.0, 7.0, 4.5)])
+    add_saturation(root, RUN, CONFIG, os.path.join(CASES, "saturation"))
     settle(root, RUN)
 
     # the case is no checkout
@@ -182,6 +200,9 @@ def test_sheet_is_complete(case):
     assert "(only with flavour = n)" in text
     assert "| xbody_pair_p | 222.12 |" in text
     assert "| p-well area A | 31.5 um2 |" in text and "| p-well perimeter P | 23 um |" in text
+    assert "## 7. Saturation of the current sources" in text and "## 8." not in text
+    for sub, part in enumerate(("Requirement", "At the typical process", "Least VDS - VDSAT over the corners"), start=1):
+        assert f"### 7.{sub} {part}" in text
 
 
 # ------------------------------------------------------------------------------------------------
@@ -755,6 +776,7 @@ def case_130(root):
     shutil.copy(os.path.join(CASES_130, "passives.csv"), root / "doc" / "passives_sky130.csv")
     x, w, h = ISLAND
     draw_islands_130(str(root / "build" / "sky130" / "gds" / "xbody_pair.gds"), [ISLAND, (x + 12.0, w, h)])
+    add_saturation(root, RUN_130, CONFIG_130, os.path.join(CASES_130, "saturation"))
     settle(root, RUN_130)
     return root
 
@@ -818,7 +840,8 @@ def test_sky130_sheet_renders(sheet130):
         assert f"## {number}. {primitive}" in text
         for sub, part in enumerate(("Description", "Ports", "Parameters", "Characteristics"), start=1):
             assert f"### {number}.{sub} {part}" in text
-    assert "not drawn" not in text and "## 7." not in text
+    assert "not drawn" not in text
+    assert "## 7. Saturation of the current sources" in text and "## 8." not in text
     assert "three runs" in text
     assert ("| run 2 | the passive crossings, res and cap each at low or high against ss_lv_cold, ff_lv_hot, ff_hv_hot, "
             "sf_lv_hot, read from doc/passives_sky130.csv | signoff sim build/primitives_sky130_passives.toml xbody "
@@ -1235,3 +1258,324 @@ def test_deck_and_hand_calculation_must_agree(case, monkeypatch, factor, agrees)
     else:
         with pytest.raises(InputError, match="differ by more than 1%"):
             render(case)
+
+
+# ------------------------------------------------------------------------------------------------
+# the current sources' saturation
+
+def log_path(root, corner: str, run: str = RUN):
+    return root / run / "spec" / "reuse" / corner / "run.log"
+
+
+def set_device(root, corner: str, dev: str, vds: float = None, vdsat: float = None, edge: float = None,
+               run: str = RUN):
+    """Rewrite a device's lines in a corner's log, with its sat, the log's least and the row's value to match."""
+    path = log_path(root, corner, run)
+    text = path.read_text()
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    for kind, value in (("vds", vds), ("vdsat", vdsat), ("edge", edge)):
+        if value is not None:
+            found[f"{kind}_{dev}_mv"] = value
+    found[f"sat_{dev}_mv"] = found[f"vds_{dev}_mv"] - found[f"vdsat_{dev}_mv"]
+    found["sat_least_mv"] = least = min(found[f"sat_{d}_mv"] for d, _, _ in datasheet.SAT_DEVICES)
+    path.write_text(re.sub(r"(?m)^(\w+) = (\S+)$", lambda m: f"{m[1]} = {found[m[1]]:.10e}", text))
+    values = root / run / "spec" / "values.csv"
+    values.write_text(re.sub(rf"(?m)^saturation_mv,{corner},[^,]*,", f"saturation_mv,{corner},{least:.11g},",
+                             values.read_text()))
+
+
+def edit_log(root, corner: str, edit, run: str = RUN):
+    path = log_path(root, corner, run)
+    path.write_text(edit(path.read_text()))
+
+
+def part(text: str, heading: str) -> str:
+    """The text under a heading, up to the next one."""
+    return re.split(r"\n#{2,3} ", text.split(heading + "\n", 1)[1], maxsplit=1)[0]
+
+
+def device_row(text: str, heading: str, device: str) -> list[str]:
+    for line in part(text, heading).splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if line.startswith("|") and cells[0] == device:
+            return cells
+    raise AssertionError(f"no line for {device} under {heading}")
+
+
+def _num(value: float) -> str:
+    return f"{value:.4g}"
+
+
+def far_sentence(text: str) -> str:
+    """The sentence after the table of section 7.3: the devices whose 1 % point lies far above VDSAT."""
+    return part(text, "### 7.3 Least VDS - VDSAT over the corners").strip().splitlines()[-1]
+
+
+def test_saturation_section_on_the_case(case):
+    text = render(case)
+    intro = part(text, "## 7. Saturation of the current sources")
+    assert ("The bench reuse biases reuse_stack from cascode_mirror at the bench's IREF and reads, at each of the 5 "
+            "corners of run 1, every device that must be saturated, which are M1, M2, MC1, MC2 and MDP of "
+            "cascode_mirror and Mbp, MP and MN of branch A of reuse_stack.") in intro
+    assert "the model's VDSAT (PSP's vdss) read from a one-finger replica at the device's own terminal voltages" in intro
+    assert ("The 1 % point of a device is the VDS at which the replica's drain current has fallen 1 % under its "
+            "saturated line, the tangent to ID(VDS) at VDSAT + 250 mV.") in intro
+    assert part(text, "### 7.1 Requirement").strip() == (
+        "The project's row saturation_mv requires the least VDS - VDSAT of the eight devices to be at least 50 mV at "
+        "every corner. Run 1 does not meet it. Its least value over the 5 corners is that of MC1 at ff_hv_hot, given "
+        "in section 7.3, which leaves a margin of -133 mV, and 4 of the 5 corners fall short of the limit.")
+    typical = part(text, "### 7.2 At the typical process")
+    assert ("at tt_lv_cold (-40 C, VDD = 1.08 V), tt (27 C, VDD = 1.2 V) and tt_lv_hot (125 C, VDD = 1.08 V), "
+            "from run 1.") in typical
+    assert ("| device | cell | VDSAT, -40 C | VDS - VDSAT, -40 C | 1 % point, -40 C | VDSAT, 27 C | VDS - VDSAT, 27 C | "
+            "1 % point, 27 C | VDSAT, 125 C | VDS - VDSAT, 125 C | 1 % point, 125 C |") in typical
+    # by hand from the case's logs: VDS 168.5, 176 and 145 mV over VDSAT 141.5, 165 and 200 mV
+    assert device_row(text, "### 7.2 At the typical process", "MP") == [
+        "MP", "reuse_stack, branch A", "141.5", "27", "224.5", "165", "11", "240.5", "200", "-55", "269.5"]
+    assert device_row(text, "### 7.2 At the typical process", "M1") == [
+        "M1", "cascode_mirror", "172.5", "54", "201", "211", "34", "234.5", "276.5", "-0.5", "295"]
+    least = "### 7.3 Least VDS - VDSAT over the corners"
+    assert device_row(text, least, "MC1") == ["MC1", "cascode_mirror", "-83", "ff_hv_hot", "196", "222.5"]
+    assert device_row(text, least, "Mbp") == ["Mbp", "reuse_stack, branch A", "55", "ss_lv_cold", "180", "222"]
+    assert device_row(text, least, "MP")[2:4] == ["-55", "tt_lv_hot and 1 more with the same value"]
+    assert far_sentence(text) == (
+        "The 1 % points of MP and MN lie more than 50 mV above their VDSAT at some corner of run 1, by up to 83 mV at "
+        "tt_lv_cold for MP and 75.5 mV at tt_lv_hot for MN, so that for these devices 50 mV over VDSAT does not reach "
+        "the 1 % point.")
+
+
+def test_saturation_row_is_not_among_the_characteristics(case):
+    text = render(case)
+    assert "| saturation_mv |" not in text
+    assert "The bench reuse biases reuse_stack from cascode_mirror. The config holds no other cell" in characteristics(text, 3)
+
+
+@pytest.mark.parametrize("gap, named", [(49.9, False), (50.0, False), (50.1, True)])
+def test_one_percent_point_just_past_50_mV_over_vdsat_is_named(case, gap, named):
+    set_device(case, "tt", "m2", edge=211.0 + gap)
+    sentence = far_sentence(render(case))
+    if named:
+        assert sentence.startswith("The 1 % points of M2, MP and MN lie more than 50 mV above their VDSAT")
+        assert "by up to 50.1 mV at tt for M2, 83 mV at tt_lv_cold for MP and 75.5 mV at tt_lv_hot for MN," in sentence
+    else:
+        assert sentence.startswith("The 1 % points of MP and MN lie")
+
+
+def test_one_device_far_over_vdsat_is_named_alone(case):
+    for corner in ("tt", "tt_lv_cold", "tt_lv_hot", "ss_lv_cold", "ff_hv_hot"):
+        set_device(case, corner, "mn", edge=170.0)
+    assert far_sentence(render(case)) == (
+        "The 1 % point of MP lies more than 50 mV above its VDSAT at some corner of run 1, by up to 83 mV at "
+        "tt_lv_cold, so that 50 mV over VDSAT does not reach the 1 % point of MP.")
+
+
+def test_no_device_far_over_vdsat_says_so(case):
+    for corner in ("tt", "tt_lv_cold", "tt_lv_hot", "ss_lv_cold", "ff_hv_hot"):
+        set_device(case, corner, "mn", edge=170.0)
+        set_device(case, corner, "mp", edge=100.0)
+    assert far_sentence(render(case)) == (
+        "At no corner of run 1 does the 1 % point of a device lie more than 50 mV above its VDSAT, so 50 mV over "
+        "VDSAT reaches the 1 % point of every device.")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hv_hot"])
+def test_largest_gap_at_the_first_or_last_corner(case, corner):
+    # MN's gaps: 69.5, 72.5, 75.5, 69 and 70 mV; 90 mV at the run's first corner or its last
+    set_device(case, corner, "mn", edge=(150.5 if corner == "tt" else 185.0) + 90.0)
+    assert "and 90 mV at " + corner + " for MN," in far_sentence(render(case))
+
+
+@pytest.mark.parametrize("dev, name", [("m1", "M1"), ("mn", "MN")])
+def test_least_device_first_or_last_in_the_log(case, dev, name):
+    # MC1 holds the least at ff_hv_hot, -83 mV; M1 (first) or MN (last) 7 mV under it
+    vdsat = {"m1": 265.0, "mn": 185.0}[dev]
+    set_device(case, "ff_hv_hot", dev, vds=vdsat - 90.0)
+    text = render(case)
+    assert f"Its least value over the 5 corners is that of {name} at ff_hv_hot," in text
+    assert "which leaves a margin of -140 mV" in text
+    assert device_row(text, "### 7.3 Least VDS - VDSAT over the corners", name)[2:4] == ["-90", "ff_hv_hot"]
+
+
+def test_least_shared_by_two_devices_names_both(case):
+    set_device(case, "ff_hv_hot", "mn", vds=185.0 - 83.0)
+    assert "Its least value over the 5 corners is that of MC1 and MN at ff_hv_hot," in render(case)
+
+
+@pytest.mark.parametrize("corner, vdsat", [("tt", 211.0), ("ff_hv_hot", 265.0)])
+def test_least_corner_of_a_device_first_or_last(case, corner, vdsat):
+    # M2's margins: 40, 56, 7, 59 and 13 mV; 2 mV at the run's first corner or its last
+    set_device(case, corner, "m2", vds=vdsat + 2.0)
+    row = device_row(render(case), "### 7.3 Least VDS - VDSAT over the corners", "M2")
+    assert row[2:] == ["2", corner, _num(vdsat), _num({"tt": 234.5, "ff_hv_hot": 290.0}[corner])]
+
+
+def test_saturation_row_just_met(case):
+    # every corner's least at 50 mV, then one at 49.9
+    for corner, vdsat in (("tt", 165.0), ("tt_lv_cold", 141.5), ("tt_lv_hot", 200.0), ("ss_lv_cold", 142.5),
+                          ("ff_hv_hot", 205.0)):
+        for dev in ("m1", "m2", "mc1", "mc2", "mbp"):
+            set_device(case, corner, dev, vds=1000.0)
+        set_device(case, corner, "mp", vds=vdsat + 50.0)
+    text = part(render(case), "### 7.1 Requirement")
+    assert "Run 1 meets it." in text and "which leaves a margin of 0 mV." in text
+    set_device(case, "ss_lv_cold", "mp", vds=142.5 + 49.9)
+    text = part(render(case), "### 7.1 Requirement")
+    assert "Run 1 does not meet it." in text
+    assert "at ss_lv_cold, given in section 7.3, which leaves a margin of -0.1 mV, and 1 of the 5 corners fall short" in text
+
+
+def test_saturation_row_open_in_the_pending_list_is_said(case):
+    report = case / RUN / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["spec"] = {"status": "open", "items": [{"name": "saturation_mv", "status": "fail", "text": "missed",
+                                                            "pending": "the stack's bias leaves MP under 50 mV"}]}
+    write_report(report, json.dumps(data))
+    assert part(render(case), "### 7.1 Requirement").strip().endswith(
+        "fall short of the limit. The row stands in the pending list of run 1.")
+
+
+# inputs that must fail
+
+def test_saturation_missing_log_fails(case):
+    os.remove(log_path(case, "tt_lv_hot"))
+    with pytest.raises(InputError, match="spec/reuse/tt_lv_hot/run.log: no such file"):
+        render(case)
+
+
+def test_saturation_missing_corner_folder_fails(case):
+    shutil.rmtree(log_path(case, "ss_lv_cold").parent)
+    with pytest.raises(InputError, match="spec/reuse/ss_lv_cold: no such folder"):
+        render(case)
+
+
+@pytest.mark.parametrize("name", ["vds_m1_mv", "vdsat_mdp_mv", "sat_mbp_mv", "edge_mn_mv", "sat_least_mv"])
+def test_saturation_missing_line_fails(case, name):
+    edit_log(case, "tt", lambda text: re.sub(rf"(?m)^{name} = .*\n", "", text))
+    with pytest.raises(InputError, match=f"reuse/tt/run.log: no line {name}"):
+        render(case)
+
+
+@pytest.mark.parametrize("line", ["vds_m1_mv = 2.45e+02 mV", "vds_m1_mv = abc", "vds_m1_mv = nan", "vds_m1_mv = inf",
+                                  "vds_m1_mv 245", "vds_m1_mv =", "vds_m1_mv = 2.45e+02 = 1"])
+def test_saturation_garbled_line_fails(case, line):
+    edit_log(case, "tt", lambda text: re.sub(r"(?m)^vds_m1_mv = .*$", line, text))
+    with pytest.raises(InputError, match=r"reuse/tt/run.log: line \d+ is not 'vds_m1_mv = NUMBER'"):
+        render(case)
+
+
+def test_saturation_line_twice_fails(case):
+    edit_log(case, "tt_lv_cold", lambda text: text + "edge_mp_mv = 2.0e+02\n")
+    with pytest.raises(InputError, match="reuse/tt_lv_cold/run.log: line \\d+: edge_mp_mv a second time"):
+        render(case)
+
+
+def test_saturation_margin_not_vds_less_vdsat_fails(case):
+    edit_log(case, "tt", lambda text: text.replace("sat_mc2_mv = 2.3600000000e+02", "sat_mc2_mv = 2.3500000000e+02"))
+    with pytest.raises(InputError, match="reuse/tt/run.log: sat_mc2_mv = 235 is not vds_mc2_mv - vdsat_mc2_mv = 236"):
+        render(case)
+
+
+def test_saturation_least_not_the_least_fails(case):
+    edit_log(case, "tt", lambda text: text.replace("sat_least_mv = 1.1000000000e+01", "sat_least_mv = 3.4000000000e+01"))
+    with pytest.raises(InputError, match="reuse/tt/run.log: sat_least_mv = 34 is not the least sat_DEVICE_mv, 11"):
+        render(case)
+
+
+def test_saturation_log_against_values_fails(case):
+    path = case / RUN / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("saturation_mv,tt_lv_cold,27,", "saturation_mv,tt_lv_cold,27.5,"))
+    with pytest.raises(InputError, match="reuse/tt_lv_cold/run.log: sat_least_mv = 27, where .*values.csv gives row "
+                                         "saturation_mv 27.5 at tt_lv_cold"):
+        render(case)
+
+
+def test_saturation_row_short_of_a_corner_fails(case):
+    path = case / RUN / "spec" / "values.csv"
+    path.write_text("".join(ln for ln in path.read_text().splitlines(True) if not ln.startswith("saturation_mv,tt_lv_hot,")))
+    with pytest.raises(InputError, match="values.csv: row saturation_mv has no value at tt_lv_hot"):
+        render(case)
+
+
+def test_saturation_row_twice_at_a_corner_fails(case):
+    path = case / RUN / "spec" / "values.csv"
+    path.write_text(path.read_text() + "saturation_mv,tt,11,mV,layout\n")
+    with pytest.raises(InputError, match="values.csv: row saturation_mv has two values at tt"):
+        render(case)
+
+
+def test_saturation_row_without_values_fails(case):
+    path = case / RUN / "spec" / "values.csv"
+    path.write_text("".join(ln for ln in path.read_text().splitlines(True) if not ln.startswith("saturation_mv,")))
+    with pytest.raises(InputError, match="values.csv: no value of row saturation_mv"):
+        render(case)
+
+
+def set_config(root, edit):
+    config = root / "signoff" / "mini.toml"
+    config.write_text(edit(config.read_text()))
+    touch(config, SOURCE)
+
+
+def test_config_without_the_saturation_row_fails(case):
+    set_config(case, lambda text: text.replace('figure = "reuse.sat_least_mv"', 'figure = "reuse.sat_mv"'))
+    with pytest.raises(InputError, match="mini.toml: 0 rows of figure reuse.sat_least_mv, not one"):
+        render(case)
+
+
+def test_config_row_of_the_limits_name_fails(case):
+    set_config(case, lambda text: text.replace('name = "saturation_mv"', 'name = "reuse_boost"'))
+    with pytest.raises(InputError, match="mini.toml: row reuse_boost is a row of .*mini.limits.toml too"):
+        render(case)
+
+
+def test_saturation_without_its_typical_corner_fails(case):
+    set_config(case, lambda text: text.replace('name = "tt_lv_hot"\nprocess = "tt"', 'name = "tt_lv_hot"\nprocess = "ss"'))
+    with pytest.raises(InputError, match="mini.toml: corner tt_lv_hot is not the typical process"):
+        render(case)
+
+
+def test_saturation_row_in_another_unit_fails(case):
+    set_config(case, lambda text: text.replace('unit = "mV"', 'unit = "V"'))
+    with pytest.raises(InputError, match="row saturation_mv is not 'min = N' in mV"):
+        render(case)
+
+
+def test_reuse_deck_without_its_bias_fails(case):
+    deck = case / "benches" / "reuse.sp"
+    deck.write_text("".join(ln for ln in deck.read_text().splitlines(True) if not ln.startswith("Xbias")))
+    touch(deck, SOURCE)
+    with pytest.raises(InputError, match="the bench reuse biases reuse_stack from 0 of the config's cells, not one mirror"):
+        render(case)
+
+
+def test_deck_of_two_cells_without_xdut_fails(case):
+    deck = case / "benches" / "reuse.sp"
+    deck.write_text(deck.read_text().replace("Xdut ", "Xstack "))
+    touch(deck, SOURCE)
+    with pytest.raises(InputError, match="reuse.sp: instantiates 2 of the config's cells, and not one of them alone as Xdut"):
+        render(case)
+
+
+def test_sky130_saturation_section(sheet130):
+    text = sheet130
+    assert "the model's VDSAT (BSIM4's vdsat) read from a one-finger replica" in text
+    assert "PSP" not in text
+    assert part(text, "### 7.1 Requirement").strip() == (
+        "The project's row saturation_mv requires the least VDS - VDSAT of the eight devices to be at least 50 mV at "
+        "every corner. Run 1 meets it. Its least value over the 7 corners is that of M1 at sf_lv_hot, given in "
+        "section 7.3, which leaves a margin of 0.5 mV.")
+    assert "at tt_lv_cold (-40 C, VDD = 1.62 V), tt (27 C, VDD = 1.8 V) and tt_lv_hot (125 C, VDD = 1.62 V)" in text
+    # the case's MP: VDSAT 123.5 mV, VDS 469.5 mV and 1 % point 100 mV at tt, each shifted at the other corners
+    assert device_row(text, "### 7.2 At the typical process", "MP") == [
+        "MP", "reuse_stack, branch A", "93.5", "366", "70", "123.5", "346", "100", "168.5", "336.5", "145"]
+    assert device_row(text, "### 7.3 Least VDS - VDSAT over the corners", "M1") == [
+        "M1", "cascode_mirror", "50.5", "sf_lv_hot", "205", "240"]
+    assert far_sentence(text) == (
+        "At no corner of run 1 does the 1 % point of a device lie more than 50 mV above its VDSAT, so 50 mV over "
+        "VDSAT reaches the 1 % point of every device.")
+
+
+def test_sky130_saturation_missing_log_fails(case130):
+    os.remove(log_path(case130, "sf_lv_hot", RUN_130))
+    with pytest.raises(InputError, match="mini130/spec/reuse/sf_lv_hot/run.log: no such file"):
+        render_130(case130)

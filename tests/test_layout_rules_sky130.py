@@ -184,6 +184,9 @@ def test_nfet_without_dnwell_fails(tmp_path):
         (2, "nf='1' m='1'", False),  # one finger more
         (3, "nf='1' m='2'", False),
         (2, "ng='2' m='1'", False),  # ng is SG13G2's finger count, no SKY130 parameter
+        (2, "nf='1' mult='2' m='2'", True),  # mult scales mismatch alone
+        (2, "nf='1' mult='2' m='1'", False),
+        (2, "nf='1' ad='int((nf+1)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' mult='2' m='2'", True),
     ],
 )
 def test_located_device_takes_nf_times_m_fingers(tmp_path, layout_fingers, counts, ok):

@@ -40,12 +40,11 @@ def test_branches_join_as_in_the_paper():
 
 
 OP_DECK = """reuse hand check: operating point of branch A at the bench's bias
-.include $ROOT/build/bench/lna_bias.param
 Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Iref vbp 0 {idiode}
-Xref vbp vbp vref vref sg13_lv_pmos w={mdp_w} l={mdp_l} ng={mdp_ng}
-Vbg vbg 0 0.2
+Vddb vddb 0 {vdd}
+Iref vddb iref {iref}
+Xbias iref vbp vbg vddb 0 cascode_mirror
+.nodeset v(iref)=0.55
 Xdut gn_a gn_b gp_a gp_b sn_a sn_b sp_a sp_b out_a out_b vbp vbg vdd 0 reuse_stack
 .control
 op
@@ -63,12 +62,13 @@ print id_mn_ua
 
 
 def test_gm_ratio_matches_operating_point_at_tt(tmp_path):
-    op, bench = op_and_bench(tmp_path, OP_DECK, os.path.join(ROOT, "benches/reuse_stack/reuse.sp"), "reuse_stack", ROOT)
+    op, bench = op_and_bench(tmp_path, OP_DECK, os.path.join(ROOT, "benches/reuse_stack/reuse.sp"),
+                             ["reuse_stack", "cascode_mirror"], ROOT)
     # (gmn + gmp) / gmn from the devices against the bench's two small-signal currents
     assert bench["gm_ratio"] == pytest.approx(op["ratio_op"], rel=0.05)
     assert bench["gmn_ms"] == pytest.approx(op["gmn_op"] * 1e3, rel=0.05)
     # the branch current is MN's drain current (the gate and Rf draw none)
     assert bench["ibranch_ua"] == pytest.approx(op["id_mn_ua"], rel=0.02)
-    # and twice the diode's current, within the error of a 1:2 pfet mirror at VSD < VSG
+    # and N x IREF: twice the diode's current, within the error of a 1:2 pfet mirror at VSD < VSG
     idiode_ua = cascode_mirror.bench_params(cascode_mirror.CascodeMirrorParams(), reuse_stack.ReuseStackParams())["idiode"] * 1e6
     assert 0.8 * 2 * idiode_ua < bench["ibranch_ua"] < 1.1 * 2 * idiode_ua

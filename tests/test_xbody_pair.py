@@ -101,7 +101,9 @@ def test_sky130_schematic_has_one_device_a_finger():
     buf = io.StringIO()
     h.netlist(part.module, buf, fmt="spice")
     text = " ".join(buf.getvalue().replace("\n+", " ").split())
-    assert "xM1 D1 G1 S1 S2 sky130_fd_pr__nfet_01v8 w='2.5' l='0.15' nf='1' m='8'" in text
+    assert "xM1 D1 G1 S1 S2 sky130_fd_pr__nfet_01v8 w='2.5' l='0.15' nf='1' ad=" in text
+    # one mismatch draw a finger: the kit's models read mult, not m
+    assert "sd='0' mult='8' m='8' xM2" in text
 
 
 def test_run_fails_on_a_garbled_deck(tmp_path):

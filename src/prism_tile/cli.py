@@ -131,6 +131,10 @@ def _parser() -> argparse.ArgumentParser:
     p = sub.add_parser("bench-params", help="the LNA bias that the benches take from the generators",
                        description="Print .param lines of the default sizes and currents that the benches use.")
     p.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2 or sky130")
+    v = sub.add_parser("bench-devices", help="the devices that the benches take from the generators",
+                       description="Print the subcircuits d g s b that the benches instantiate: mbp, the reuse "
+                       "stack's Mbp, and one_DEVICE, one finger of each device that must be saturated.")
+    v.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2 or sky130")
     t = sub.add_parser("stamp", help="record the commit of a config's last sign-off run",
                        description="Write build/signoff/NAME/commit: the commit of the checkout that the config's "
                        "last `signoff run` judged, for the datasheet to name.")
@@ -203,6 +207,20 @@ def _bench_params(a) -> int:
     return 0
 
 
+def _bench_devices(a) -> int:
+    import hdl21 as h
+
+    from .primitives import cascode_mirror, reuse_stack
+
+    k = get_kit(a.kit)
+    modules = cascode_mirror.bench_devices(cascode_mirror.default(k), reuse_stack.default(k), k)
+    text = io.StringIO()
+    h.netlist(h.to_proto(modules, domain="bench_devices"), text, fmt="spice")
+    print("* written by prism-tile bench-devices from the generators' defaults; do not edit")
+    print(text.getvalue(), end="")
+    return 0
+
+
 def _stamp(a) -> int:
     from .views import datasheet, passives
 
@@ -226,7 +244,7 @@ def main(argv=None) -> int:
     try:
         a = _parser().parse_args(sys.argv[1:] if argv is None else argv)
         run = {"build": _build, "check-layout": _check_layout, "cells": _cells, "bench-params": _bench_params,
-               "stamp": _stamp, "datasheet": _datasheet}
+               "bench-devices": _bench_devices, "stamp": _stamp, "datasheet": _datasheet}
         return run[a.command](a)
     except UsageError as e:
         code, message = USAGE, str(e)

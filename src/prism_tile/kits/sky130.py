@@ -2,8 +2,6 @@
 # kits/sky130.py
 # SKY130 at 1.8 V, devices drawn by the library
 # ------------------------------------------------------------------------------------------------
-import functools
-
 from . import Kit, KitError, Rules
 
 # role: (the kit's name, GDS layer, datatype)
@@ -147,68 +145,60 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 
-@functools.cache
-def _mos_module(model: str):
-    import hdl21 as h
-
-    @h.paramclass
-    class MosParams:
-        w  = h.Param(dtype=float, desc="width of one finger, um")
-        l  = h.Param(dtype=float, desc="length, um")
-        nf = h.Param(dtype=int, desc="fingers of one device", default=1)
-        m  = h.Param(dtype=int, desc="devices in parallel", default=1)
-
-    return h.ExternalModule(
-        name=model,
-        port_list=[h.Port(name=n) for n in ("d", "g", "s", "b")],
-        paramtype=MosParams,
-        desc=f"the kit's {model}",
-    )
-
-
 def hdl21_mos(flavour: str, w: float, l: float, ng: int):
-    """The kit's device for a MOS of flavour 'n' or 'p', total width w and length l in um.
+    """sky130-hdl21's device for a MOS of flavour 'n' or 'p', total width w and length l in um.
 
     Each finger is one device (m = ng): the kit's models pick their bin by w alone, so a wide
-    device of narrow fingers (w = 20, nf = 8) takes a wide finger's bin and fails to simulate."""
-    model = {"n": NFET, "p": PFET}.get(flavour)
-    if model is None:
+    device of narrow fingers (w = 20, nf = 8) takes a wide finger's bin and fails to simulate.
+    mult = ng as well: the models scale their mismatch by 1/sqrt(l w mult) and ignore m, so
+    each finger draws its own, as the layout's extraction gives ng devices."""
+    import sky130_hdl21.primitives as prim
+    from sky130_hdl21.pdk_data import MosParams
+
+    device = {"n": prim.NMOS_1p8V_STD, "p": prim.PMOS_1p8V_STD}.get(flavour)
+    if device is None:
         raise KitError(f"kit sky130: MOS flavour {flavour!r} is not 'n' or 'p'")
-    module = _mos_module(model)
-    return module(module.paramtype(w=round(w / ng, 4), l=round(l, 4), nf=1, m=ng))
+
+    # ad, As, pd and ps from the package: a lone finger's diffusions at nf = 1; nrd and nrs at
+    # the model's own 0.14/w, as the extraction writes none (the package's 0.29/w costs 3 % of a
+    # short finger's current)
+    import hdl21 as h
+
+    params = MosParams(w=round(w / ng, 4), l=round(l, 4), nf=1, mult=ng, m=ng,
+                       nrd=h.Literal("0.14 / w"), nrs=h.Literal("0.14 / w"))
+    return device(params)
 
 
 RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # um, res_high_po's fixed widths
 
 
-@functools.cache
-def _external(model: str, ports: tuple, params: tuple):
-    import hdl21 as h
-
-    fields = {name: h.Param(dtype=dtype, desc=desc, default=default) for name, dtype, desc, default in params}
-    paramtype = h.paramclass(type(model + "_params", (), {"__annotations__": {}, **fields}))
-    return h.ExternalModule(name=model, port_list=[h.Port(name=n) for n in ports], paramtype=paramtype, desc=f"the kit's {model}")
-
-
 def hdl21_res(kind: str, w: float, l: float):
-    """The kit's res_high_po of body width w (one of the fixed widths) and length l in um, ports
-    p, n and b (the body)."""
+    """sky130-hdl21's res_high_po of body width w (one of the fixed widths) and length l in um,
+    ports p, n and b (the body)."""
+    import sky130_hdl21.primitives as prim
+    from sky130_hdl21.pdk_data import Sky130PrecResParams
+
     if kind != "res_high_po":
         raise KitError(f"kit sky130: resistor kind {kind!r} is not drawn (res_high_po only)")
     fixed = [x for x in RES_WIDTHS if abs(x - w) < 1e-9]
     if not fixed:
         raise KitError(f"kit sky130: res_high_po w = {w:g} um is none of the fixed widths {RES_WIDTHS}")
-    model = f"sky130_fd_pr__res_high_po_{fixed[0]:.2f}".replace(".", "p")
-    module = _external(model, ("p", "n", "b"), (("l", float, "body length, um", 1.0), ("mult", int, "in parallel", 1)))
-    return module(module.paramtype(l=round(l, 4), mult=1))
+    device = getattr(prim, f"PP_PREC_{fixed[0]:.2f}".replace(".", "p"))
+    return device(Sky130PrecResParams(l=round(l, 4), mult=1, m=1))
 
 
 def hdl21_mim(w: float, l: float, m: int):
-    """The kit's cap_mim_m3_1 (ports p = top plate, capm under met4; n = bottom plate, met3), w
-    and l in um, m units in parallel."""
-    module = _external("sky130_fd_pr__cap_mim_m3_1", ("p", "n"),
-                       (("w", float, "width, um", 1.0), ("l", float, "length, um", 1.0), ("m", int, "units in parallel", 1)))
-    return module(module.paramtype(w=round(w, 4), l=round(l, 4), m=m))
+    """sky130-hdl21's cap_mim_m3_1 (ports p = top plate, capm under met4; n = bottom plate,
+    met3), w and l in um, m units in parallel.
+
+    Write one instance a unit: the package's Sky130MimParams counts units in mf, a parameter
+    the kit's model does not take and ngspice drops without a word."""
+    import hdl21 as h
+    import sky130_hdl21.primitives as prim
+    from sky130_hdl21.pdk_data import Sky130MimParams
+
+    unit = prim.MIM_M3(Sky130MimParams(w=round(w, 4), l=round(l, 4), mf=1))
+    return h.InstanceArray(of=unit, n=m)
 
 
 # cap_mim_m3_1 in the kit's ngspice model at the typical corner: area and perimeter terms of

@@ -105,6 +105,39 @@ def bench_params(p: CascodeMirrorParams, stack, iref: float = IREF) -> dict:
     }
 
 
+# devices that must be saturated, as the benches name them
+SATURATED = ("m1", "m2", "mc1", "mc2", "mdp", "mbp", "mp", "mn")
+
+
+def bench_devices(p: CascodeMirrorParams, stack, kit) -> list:
+    """Subcircuits d g s b for the benches: `mbp`, the stack's Mbp with every finger as the
+    schematic writes it, and `one_<device>`, one finger of each device that must be saturated."""
+    if abs(p.wf_p - stack.wbp / stack.ngbp) > 1e-9 or p.l_p != stack.lbp:
+        raise SizeError(f"cascode_mirror wf_p = {p.wf_p:g} um, l_p = {p.l_p:g} um: MDP's fingers are Mbp's ({stack.wbp / stack.ngbp:g}/{stack.lbp:g} um)")
+    fingers = {
+        "m1":  ("n", p.wf_n,                 p.l_n),
+        "m2":  ("n", p.wf_n,                 p.l_n),
+        "mc1": ("n", p.wf_c,                 p.l_c),
+        "mc2": ("n", p.wf_c,                 p.l_c),
+        "mdp": ("p", p.wf_p,                 p.l_p),
+        "mbp": ("p", stack.wbp / stack.ngbp, stack.lbp),
+        "mp":  ("p", stack.wp / stack.ng,    stack.l),
+        "mn":  ("n", stack.wn / stack.ng,    stack.l),
+    }
+    modules = [_device_module("mbp", kit.hdl21_mos("p", stack.wbp, stack.lbp, stack.ngbp))]
+    for name in SATURATED:
+        flavour, w, l = fingers[name]
+        modules.append(_device_module("one_" + name, kit.hdl21_mos(flavour, w, l, 1)))
+    return modules
+
+
+def _device_module(name: str, device) -> h.Module:
+    m = h.Module(name=name)
+    m.d, m.g, m.s, m.b = h.Port(), h.Port(), h.Port(), h.Port()
+    m.M = device(d=m.d, g=m.g, s=m.s, b=m.b)
+    return m
+
+
 def schematic(p: CascodeMirrorParams, kit, name: str) -> h.Module:
     m = h.Module(name=name)
     for port in PORTS:

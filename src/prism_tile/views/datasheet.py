@@ -50,7 +50,16 @@ AGREE     = 0.01  # deck against hand calculation, relative
 COMMIT_LINE = re.compile(r"[0-9a-fA-F]{7,40}(?: plus uncommitted changes)?")
 HELD        = ("drc", "lvs", "pex")
 
-WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
+WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
+
+# the devices that must be saturated, as the reuse bench prints them: name in its log, device, and
+# whether it sits in the bias cell or in branch A of the stack
+SAT_FIGURE  = "reuse.sat_least_mv"
+SAT_DEVICES = (("m1", "M1", "bias"), ("m2", "M2", "bias"), ("mc1", "MC1", "bias"), ("mc2", "MC2", "bias"),
+               ("mdp", "MDP", "bias"), ("mbp", "Mbp", "stack"), ("mp", "MP", "stack"), ("mn", "MN", "stack"))
+SAT_KINDS   = ("vds", "vdsat", "sat", "edge")
+SAT_CORNERS = ("tt_lv_cold", "tt", "tt_lv_hot")  # the typical process at -40, 27 and 125 C
+SAT_AGREE   = 1e-6  # mV, and relative: printed figures against each other, past their 11 digits
 
 DESCRIPTIONS = {
     "xbody_pair": (
@@ -160,6 +169,7 @@ class Sheet:
     diode: str = ""            # the deck's device
     card_note: str = ""        # closing sentences of the junction section
     mim_unit: str = ""         # what one MIM unit is
+    vdsat: str = ""            # the model's VDSAT, as the reuse bench reads it
 
 
 SHEETS = {
@@ -179,6 +189,7 @@ SHEETS = {
         well_measure="as the kit's LVS derives the isolated p-well ({dnwell} inside the hole of the {nwell} ring)",
         bias="the LNA's bias",
         diode="the kit's isolbox diode",
+        vdsat="PSP's vdss",
         card_note="The kit's isolbox takes {offset} um off the perimeter of its sidewall term, and the hand "
                   "calculation does the same.",
     ),
@@ -202,6 +213,7 @@ SHEETS = {
         well_measure="as the p-well inside the hole of the {nwell} ring over {dnwell}",
         bias="the xbody bench's bias",
         diode="the kit's pw2dn diode",
+        vdsat="BSIM4's vdsat",
         card_note="The deck's diode is the kit's p-well to deep n-well card, pw2dn, and not pw2nd, whose cards "
                   "model n+ diffusion in a p-well. The card's cj and cjsw carry factors of 1e-12 and 1e-6, so that "
                   "its area and pj are in um2 and um. Its pb is VJ above, and CJ and CJSW above are the card's values times the tt "
@@ -285,6 +297,15 @@ def read_toml(path: str) -> dict:
 def read_limits(path: str) -> tuple[list[Row], dict, str]:
     """The [[spec]] rows, the corners by name and the kit of a limits file."""
     data = read_toml(path)
+    rows = read_rows(data, path)
+    if not rows:
+        _fail(path, "no [[spec]] row")
+    corners = {c.get("name"): c for c in data.get("corner", [])}
+    return rows, corners, data.get("kit", "")
+
+
+def read_rows(data: dict, path: str) -> list[Row]:
+    """The [[spec]] rows of a limits file or of a config's own."""
     rows = []
     for entry in data.get("spec", []):
         try:
@@ -298,10 +319,7 @@ def read_limits(path: str) -> tuple[list[Row], dict, str]:
         if "." not in row.figure:
             _fail(path, f"row {row.name}: figure {row.figure!r} is not BENCH.NAME")
         rows.append(row)
-    if not rows:
-        _fail(path, "no [[spec]] row")
-    corners = {c.get("name"): c for c in data.get("corner", [])}
-    return rows, corners, data.get("kit", "")
+    return rows
 
 
 def read_values(path: str) -> dict[str, list[tuple[float, str, str]]]:
@@ -665,9 +683,9 @@ def _typical(corners: dict, path: str) -> str:
     _fail(path, "no typical corner (tt at 27 C with typical passives)")
 
 
-def _bench_cells(root: str, config: dict, cells: list[str], path: str) -> dict[str, str]:
-    """bench -> the config's cell that its deck instantiates."""
-    found = {}
+def _bench_cells(root: str, config: dict, cells: list[str], path: str) -> tuple[dict[str, str], dict[str, list[str]]]:
+    """bench -> the config's cell that its deck tests, and bench -> the config's cells that bias it."""
+    found, biases = {}, {}
     for bench in config.get("bench", []):
         if "deck" not in bench:
             continue
@@ -677,11 +695,21 @@ def _bench_cells(root: str, config: dict, cells: list[str], path: str) -> dict[s
                 text = f.read()
         except OSError as e:
             raise OSError(f"{deck}: {e.strerror or e}") from None
-        named = [c for c in cells if re.search(rf"(?im)^x\S*\s.*\s{re.escape(c)}\s*$", text)]
-        if len(named) != 1:
+        instances = {}
+        for c in cells:
+            for m in re.finditer(rf"(?im)^(x\S*)\s.*\s{re.escape(c)}\s*$", text):
+                instances.setdefault(c, []).append(m.group(1).lower())
+        named = list(instances)
+        if len(named) > 1:
+            # a deck of several cells tests the one on Xdut
+            named = [c for c in instances if "xdut" in instances[c]]
+            if len(named) != 1:
+                _fail(deck, f"instantiates {len(instances)} of the config's cells, and not one of them alone as Xdut")
+        elif len(named) != 1:
             _fail(deck, f"instantiates {len(named)} of the config's cells, not one")
         found[bench["name"]] = named[0]
-    return found
+        biases[bench["name"]] = [c for c in instances if c != named[0]]
+    return found, biases
 
 
 def _ports(module, params) -> list[str]:
@@ -759,6 +787,17 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
         _fail(limits_path, f"kit {limits_kit!r}, not {kit_name}")
     typical = _typical(corners, limits_path)
 
+    # the config's own rows beside the specification's
+    own = read_rows(conf, config_path)
+    twice = [row.name for row in own if row.name in {r.name for r in rows}]
+    if twice:
+        _fail(config_path, f"row {twice[0]} is a row of {limits_path} too")
+    rows += own
+    saturation = [row for row in rows if row.figure == SAT_FIGURE]
+    if len(saturation) != 1:
+        _fail(config_path, f"{len(saturation)} rows of figure {SAT_FIGURE}, not one, whose saturation the datasheet states")
+    saturation = saturation[0]
+
     values_path = os.path.join(run_dir, "spec", "values.csv")
     report_path = os.path.join(run_dir, "report.json")
     commit_path = os.path.join(run_dir, "commit")
@@ -787,7 +826,7 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
         by_primitive[primitive].append((cell, module, params))
         if f"{cell}.area_um2" not in figures:
             _fail(report_path, f"no figure {cell}.area_um2")
-    bench_cell = _bench_cells(root, conf, cells, config_path)
+    bench_cell, bench_bias = _bench_cells(root, conf, cells, config_path)
 
     # every row of the limits has values or is open in the run, and every value a row
     known = {r.name: r for r in rows}
@@ -805,14 +844,15 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
         missing.append(row)
     for extra in values:
         if extra not in known:
-            _fail(values_path, f"row {extra} is no row of {limits_path}")
+            _fail(values_path, f"row {extra} is no row of {limits_path} or {config_path}")
     for row in rows:
         for _, where, _ in values.get(row.name, []):
             if _corner_of(where) not in corners:
                 _fail(values_path, f"row {row.name}: {where!r} names no corner of {limits_path}")
     rows_of = {}
     for row in rows:
-        if row in missing:
+        # the saturation row has a section of its own
+        if row in missing or row is saturation:
             continue
         bench = row.figure.rpartition(".")[0]
         if bench not in bench_cell:
@@ -895,7 +935,7 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
         out += _parameters_section(number, primitive, members, kit, sheet)
         drc = _drc_text(drc_notes, runs["signoff"], primitive, [c for c, _, _ in members], finished)
         out += _characteristics_section(number, primitive, members, rows_of, values, typical, figures, runs,
-                                        passive_values, passive_units, kit.name, drc)
+                                        passive_values, passive_units, kit.name, drc, bench_bias)
         if primitive == "xbody_pair":
             out += _junction_section(number, n_cells[0], area, perimeter, junction, card, hand, typical, temp, runs,
                                      sheet, names, magic)
@@ -906,6 +946,15 @@ def render(config: str, kit_name: str, root: str = ".") -> str:
         elif primitive == "mim_array":
             out += _mim_model_section(number, passive_values, mim_spread, known["mim_cap"], runs, values,
                                       _unit_of(members, bench_cell.get("mim")))
+
+    bench = saturation.figure.rpartition(".")[0]
+    if bench not in bench_cell:
+        _fail(config_path, f"row {saturation.name}: the config has no [[bench]] {bench}")
+    if len(bench_bias[bench]) != 1:
+        _fail(config_path, f"row {saturation.name}: the bench {bench} biases {bench_cell[bench]} from "
+                           f"{len(bench_bias[bench])} of the config's cells, not one mirror")
+    out += saturation_section(len(sheet.primitives) + 2, saturation, values, corners, run_dir, bench, bench_cell[bench],
+                              bench_bias[bench][0], sheet, runs, open_rows, values_path, config_path)
     text = "\n".join(out)
     return re.sub(r"\n{3,}", "\n\n", text).rstrip("\n") + "\n"
 
@@ -1043,15 +1092,18 @@ def _held_text(number: int, primitive: str, cells_named: list[str], others: int,
 
 
 def _characteristics_section(number, primitive, members, rows_of, values, typical, figures, runs,
-                             passive_values, passive_units, kit_name: str, drc: str) -> list[str]:
+                             passive_values, passive_units, kit_name: str, drc: str, biases: dict) -> list[str]:
     out = [f"### {number}.4 Characteristics", ""]
     measured = [(cell, row) for cell, _, _ in members for row in rows_of.get(cell, [])]
     if measured:
         cells_named = list(dict.fromkeys(cell for cell, _ in measured))
         on_layout = all(n == "layout" for _, row in measured for _, _, n in values[row.name])
+        benches = dict.fromkeys((row.figure.rpartition(".")[0], cell) for cell, row in measured)
+        biased = "".join(f"The bench {bench} biases {cell} from {_join(biases[bench])}. "
+                         for bench, cell in benches if biases.get(bench))
         out += [f"Each of the specification's rows for {primitive} is measured on the one cell that its bench "
                 f"instantiates, named in the table, {'on its extracted layout ' if on_layout else ''}at every corner "
-                f"of {runs['signoff']}. "
+                f"of {runs['signoff']}. " + biased
                 + _held_text(number, primitive, cells_named, len(members) - len(cells_named), runs["signoff"])
                 + f" {drc} The table gives each row with its cell, its value at {typical}, its worst corner and its "
                 "margin to the limit, where a negative margin is a row unmet.", ""]
@@ -1276,3 +1328,170 @@ def _mim_model_section(number, passive_values, model, row, runs, values, unit) -
             "the cap, and that spread is the kit's, not the layout's.", "",
             f"The model reads neither the kit's legacy camimc ({camimc} fF/um2 at low, typical and high) nor the "
             "legacy perimeter term cpmimc.", ""]
+
+
+# ------------------------------------------------------------------------------------------------
+# the current sources' saturation
+
+def read_saturation(path: str) -> tuple[dict[str, dict[str, float]], float]:
+    """One corner's run log of the reuse bench: device -> its vds, vdsat, sat and edge in mV, and the
+    least sat that the bench printed."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except FileNotFoundError:
+        _fail(path, "no such file")
+    except OSError as e:
+        _fail(path, f"can't be read ({e.strerror or e})")
+    except UnicodeDecodeError:
+        _fail(path, "not text")
+    wanted = {f"{kind}_{dev}_mv" for kind in SAT_KINDS for dev, _, _ in SAT_DEVICES} | {"sat_least_mv"}
+    found = {}
+    for number, line in enumerate(lines, start=1):
+        name = re.split(r"[\s=]", line.strip(), maxsplit=1)[0]
+        if name not in wanted:
+            continue
+        m = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if not m:
+            _fail(path, f"line {number} is not '{name} = NUMBER': {line.strip()[:80]!r}")
+        if name in found:
+            _fail(path, f"line {number}: {name} a second time")
+        found[name] = float(m.group(2))
+        if not math.isfinite(found[name]):
+            _fail(path, f"line {number}: {name} is not finite")
+    missing = [name for name in sorted(wanted) if name not in found]
+    if missing:
+        _fail(path, f"no line {_join(missing)}")
+
+    devices = {dev: {kind: found[f"{kind}_{dev}_mv"] for kind in SAT_KINDS} for dev, _, _ in SAT_DEVICES}
+    for dev, d in devices.items():
+        if not _agree(d["sat"], d["vds"] - d["vdsat"]):
+            _fail(path, f"sat_{dev}_mv = {_num(d['sat'])} is not vds_{dev}_mv - vdsat_{dev}_mv = {_num(d['vds'] - d['vdsat'])}")
+    least = min(d["sat"] for d in devices.values())
+    if not _agree(found["sat_least_mv"], least):
+        _fail(path, f"sat_least_mv = {_num(found['sat_least_mv'])} is not the least sat_DEVICE_mv, {_num(least)}")
+    return devices, found["sat_least_mv"]
+
+
+def _agree(a: float, b: float) -> bool:
+    return math.isclose(a, b, rel_tol=SAT_AGREE, abs_tol=SAT_AGREE)
+
+
+def read_saturation_run(run_dir: str, bench: str, row: Row, values: list, corners: dict, values_path: str,
+                        corners_path: str) -> dict[str, dict[str, dict[str, float]]]:
+    """corner -> device -> figures from the run log of each corner of the row, in the order of values.csv.
+    The row must have one value at every corner, and each log's least must be that value."""
+    order = {}
+    for value, where, _ in values:
+        corner = _corner_of(where)
+        if corner in order:
+            _fail(values_path, f"row {row.name} has two values at {corner}")
+        order[corner] = value
+    missing = [c for c in corners if c not in order]
+    if missing:
+        _fail(values_path, f"row {row.name} has no value at {_join(missing)}, a corner of {corners_path}")
+    found = {}
+    for corner, value in order.items():
+        folder = os.path.join(run_dir, "spec", bench, corner)
+        if not os.path.isdir(folder):
+            _fail(folder, f"no such folder, where the run keeps the bench {bench}'s log at {corner}")
+        path = os.path.join(folder, "run.log")
+        devices, least = read_saturation(path)
+        if not _agree(least, value):
+            _fail(path, f"sat_least_mv = {_num(least)}, where {values_path} gives row {row.name} {_num(value)} at {corner}")
+        found[corner] = devices
+    return found
+
+
+def saturation_section(number, row, values, corners, run_dir, bench, cell, bias, sheet, runs, open_rows,
+                       values_path, config_path) -> list[str]:
+    """VDS - VDSAT and the 1 % point of every device that must be saturated, from the run's logs."""
+    if row.name not in values:
+        _fail(values_path, f"no value of row {row.name}, whose saturation section {number} states")
+    if row.min is None or row.max is not None or row.unit != "mV":
+        _fail(config_path, f"row {row.name} is not 'min = N' in mV, the VDS - VDSAT that every device must keep")
+    found = read_saturation_run(run_dir, bench, row, values[row.name], corners, values_path, config_path)
+    for corner in SAT_CORNERS:
+        c = corners.get(corner)
+        if c is None or corner not in found:
+            _fail(config_path, f"no corner {corner}, at which section {number} gives every device's saturation")
+        if c.get("process") != "tt" or not all(isinstance(c.get(k), (int, float)) for k in ("vdd", "temp")):
+            _fail(config_path, f"corner {corner} is not the typical process with its vdd and temp")
+
+    run = runs["signoff"]
+    limit = _num(row.min)
+    where = {"bias": bias, "stack": f"{cell}, branch A"}
+    names = {dev: name for dev, name, _ in SAT_DEVICES}
+    count = len(found)
+    out = [f"## {number}. Saturation of the current sources", "",
+           f"The bench {bench} biases {cell} from {bias} at the bench's IREF and reads, at each of the {count} "
+           f"corners of {run}, every device that must be saturated, which are "
+           f"{_join([names[d] for d, _, w in SAT_DEVICES if w == 'bias'])} of {bias} and "
+           f"{_join([names[d] for d, _, w in SAT_DEVICES if w == 'stack'])} of branch A of {cell}. The run log of "
+           f"each corner, spec/{bench}/CORNER/run.log in the folder of {run}, gives each device's VDS (VSD for a "
+           f"pfet) at the operating point, the model's VDSAT ({sheet.vdsat}) read from a one-finger replica at the "
+           "device's own terminal voltages, and VDS - VDSAT. The 1 % point of a device is the VDS at which the "
+           "replica's drain current has fallen 1 % under its saturated line, the tangent to ID(VDS) at "
+           "VDSAT + 250 mV.", ""]
+
+    # the row, from values.csv
+    worst, at = row.worst([(v, w) for v, w, _ in values[row.name]])
+    corner = _corner_of(at)
+    least = min(d["sat"] for d in found[corner].values())
+    holders = [names[dev] for dev, d in found[corner].items() if d["sat"] == least]
+    past = sum(row.margin(v) < 0 for v, _, _ in values[row.name])
+    met = row.margin(worst) >= 0
+    text = (f"The project's row {row.name} requires the least VDS - VDSAT of the {WORDS[len(SAT_DEVICES)]} devices to be "
+            f"{row.limit()} at every corner. {run.capitalize()} {'meets' if met else 'does not meet'} it. Its least "
+            f"value over the {count} corners is that of {_join(holders)} at "
+            f"{_where((worst, corner), [(v, _corner_of(w)) for v, w, _ in values[row.name]])}, given in section "
+            f"{number}.3, which leaves a margin of {_num(row.margin(worst))} mV")
+    text += f", and {past} of the {count} corners fall short of the limit." if past else "."
+    if row.name in open_rows:
+        text += f" The row stands in the pending list of {run}."
+    out += [f"### {number}.1 Requirement", "", text, ""]
+
+    # the typical process at three temperatures
+    named = [f"{c} ({_num(corners[c]['temp'])} C, VDD = {_num(corners[c]['vdd'])} V)" for c in SAT_CORNERS]
+    out += [f"### {number}.2 At the typical process", "",
+            f"The table gives each device's VDSAT, VDS - VDSAT and 1 % point in mV at {_join(named)}, from {run}.", ""]
+    head = ["device", "cell"]
+    for c in SAT_CORNERS:
+        temp = f"{_num(corners[c]['temp'])} C"
+        head += [f"VDSAT, {temp}", f"VDS - VDSAT, {temp}", f"1 % point, {temp}"]
+    table = []
+    for dev, name, part in SAT_DEVICES:
+        line = [name, where[part]]
+        for c in SAT_CORNERS:
+            d = found[c][dev]
+            line += [_num(d["vdsat"]), _num(d["sat"]), _num(d["edge"])]
+        table.append(line)
+    out += _table(head, table) + [""]
+
+    # each device's least over the corners, and where its 1 % point lies far above VDSAT
+    out += [f"### {number}.3 Least VDS - VDSAT over the corners", "",
+            f"The table gives each device's least VDS - VDSAT over the {count} corners of {run}, the corner where it "
+            "falls, and the device's VDSAT and 1 % point at that corner, in mV.", ""]
+    table, far = [], []
+    for dev, name, part in SAT_DEVICES:
+        low = min(((found[c][dev]["sat"], c) for c in found), key=lambda v: v[0])
+        d = found[low[1]][dev]
+        table.append([name, where[part], _num(low[0]), _where(low, [(found[c][dev]["sat"], c) for c in found]),
+                      _num(d["vdsat"]), _num(d["edge"])])
+        gap = max(((found[c][dev]["edge"] - found[c][dev]["vdsat"], c) for c in found), key=lambda v: v[0])
+        if gap[0] > row.min:
+            far.append((name, gap))
+    out += _table(["device", "cell", "least VDS - VDSAT", "corner", "VDSAT there", "1 % point there"], table) + [""]
+    if not far:
+        out += [f"At no corner of {run} does the 1 % point of a device lie more than {limit} mV above its VDSAT, so "
+                f"{limit} mV over VDSAT reaches the 1 % point of every device.", ""]
+    elif len(far) == 1:
+        name, (gap, c) = far[0]
+        out += [f"The 1 % point of {name} lies more than {limit} mV above its VDSAT at some corner of {run}, by up "
+                f"to {_num(gap)} mV at {c}, so that {limit} mV over VDSAT does not reach the 1 % point of {name}.", ""]
+    else:
+        gaps = _join([f"{_num(gap)} mV at {c} for {name}" for name, (gap, c) in far])
+        out += [f"The 1 % points of {_join([name for name, _ in far])} lie more than {limit} mV above their VDSAT "
+                f"at some corner of {run}, by up to {gaps}, so that for these devices {limit} mV over VDSAT does not "
+                "reach the 1 % point.", ""]
+    return out

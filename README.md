@@ -17,7 +17,7 @@ state on each kit.
 | primitive | default cell | what it is | SG13G2 | SKY130 |
 |---|---|---|---|---|
 | `xbody_pair` | `xbody_pair`, `xbody_pair_p` | two nfets (or two pfets), each in its own well (nfets: isolated p-wells over a deep n-well), body of M1 on S2 and of M2 on S1; `body="self"` draws the uncoupled twin (`xbody_pair_self`, `xbody_pair_p_self`) | DRC, LVS, extraction, row xbody_boost | DRC, LVS, extraction, row xbody_boost |
-| `reuse_stack` | `reuse_stack` | the LNA's differential current-reuse core: the pfet pair over the nfet pair, the pfet sources Mbp, the triode feet Mbn, the feedback resistors Rf and MP's gate-bias resistors Rb | DRC, LVS, extraction, row reuse_boost | DRC, LVS, extraction, row reuse_boost |
+| `reuse_stack` | `reuse_stack` | the LNA's differential current-reuse core: the pfet pair over the nfet pair, the pfet sources Mbp, the triode feet Mbn, the feedback resistors Rf and MP's gate-bias resistors Rb | DRC, LVS, extraction, row reuse_boost; row saturation_mv open (pending) | DRC, LVS, extraction, row reuse_boost; row saturation_mv open (pending) |
 | `cascode_mirror` | `cascode_mirror` | the LNA's bias: a self-biased wide-swing cascoded nfet mirror from IREF into a pfet diode of Mbp's fingers (VBP), and a replica giving VBG | DRC, LVS, extraction, rows mirror_ratio and mirror_mc | DRC, LVS, extraction, rows mirror_ratio and mirror_mc |
 | `mim_array` | `mim_array` | MIM units in parallel, shield ring to VSS | DRC, LVS, extraction, rows mim_cap and mim_bottom | DRC, LVS, extraction, rows mim_cap and mim_bottom |
 | `guard_ring` | `guard_ring` | a closed p+ (or n+) tap ring with contacts and the first metal, port RING | DRC; LVS stays open (a pending 'tool:' row) | DRC; LVS stays open (a pending 'tool:' row) |
@@ -34,6 +34,27 @@ plate, via3 up to a met4 top plate). Magic's device generators were not used, be
 kit's layouts would come from Tcl and the other's from Python, and the primitives could no longer
 share one drawing of their own. On SKY130 the default L is the kit's least, 0.15 um, and the
 benches' branch current is 0.2 mA, ten times a reference of 20 uA.
+
+SKY130 schematics take their devices from sky130-hdl21: the transistors, the res_high_po
+resistors and the cap_mim_m3_1 capacitor, which is written one instance a unit. Every transistor
+is written as one finger's width with `m` and `mult` both equal to its finger count. The kit's
+models scale their threshold mismatch by 1/sqrt(l w mult) and never read `m`, so a device written
+with `m` alone draws one mismatch for all its fingers. Written so, at b733d9b, the mirror's ratio
+sigma over 300 samples read 2.22 % on the schematic against 0.735 % on the extracted layout. With
+`mult` the schematic reads 0.804 % and the extracted layout 0.760 %
+(`signoff sim signoff/primitives_sky130.toml mirror --samples 300`, with and without
+`--schematic`, at 6f2f813 with this change in the tree). A test holds the schematic's 300-sample
+sigma within 20 % of the extraction's.
+
+The reuse bench biases the stack from the mirror and prints, for every device that must be
+saturated (the mirror's M1, M2, MC1, MC2 and MDP, and branch A's Mbp, MP and MN), its VDS, the
+model's VDSAT (PSP's vdss on SG13G2, BSIM4's vdsat on SKY130), their difference and the VDS at
+which its drain current falls 1 % under the tangent to its output curve at VDSAT + 250 mV. The
+extracted devices are renumbered, so the bench reads each device's VDSAT from a one-finger replica
+held at the device's own terminal voltages by E sources. The project's own row saturation_mv holds
+the least VDS - VDSAT at 50 mV or more at every corner. At the Release 1 sizes it fails on both
+kits and stands in `signoff/pending`; the LNA's sizing sets the sizes that meet it. The leg
+budgets that decide those sizes are in "Leg budgets of the bias and the stack" (doc/).
 
 A fixed list of further sizes (tests/cases/sizes.py) is signed off beside the defaults: every set
 is a cell of `signoff/primitives_ihp.toml`, and its SKY130 sets (the same sets with L raised to
@@ -68,7 +89,7 @@ The following table lists what the project runs and where it comes from.
 
 | tool | use | from |
 |---|---|---|
-| Python 3.11 with `venv` | the library; the Makefile makes `.venv` with the pinned packages of `pyproject.toml` (Hdl21 7.0 with its IHP package, the klayout 0.30.8 wheel, psutil for the kit's PCell loader, pytest) | the machine, PyPI |
+| Python 3.11 with `venv` | the library; the Makefile makes `.venv` with the pinned packages of `pyproject.toml` (Hdl21 7.0 with its IHP and SKY130 packages, the klayout 0.30.8 wheel, psutil for the kit's PCell loader, pytest) | the machine, PyPI |
 | process kits | `ihp-sg13g2` and `sky130A` under `$PDK_ROOT` | the machine |
 | ngspice 45, Magic, netgen, KLayout | run by `signoff` | the machine |
 | `signoff` | the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list | the machine |
@@ -144,7 +165,7 @@ cells = ["xbody_pair_n_w10_ng4"]
 layout = "build/gds/{cell}.gds"
 schematic = "build/netlist/{cell}.spice"
 [spice]
-include = ["build/bench/lna_bias.param"]
+include = ["build/bench/lna_bias.param", "build/bench/devices.spice"]
 [[bench]]
 name = "xbody"
 deck = "my_xbody.sp"
@@ -166,9 +187,10 @@ is not a sign-off.
 - `src/prism_tile/checks/`: the project's layout check and the guard ring's stand-in for LVS.
 - `src/prism_tile/views/`: the datasheet generator.
 - `benches/<cell>/*.sp`: plain ngspice decks that signoff runs at every corner after extraction;
-  they take their sizes and currents from `build/bench/lna_bias.param` (SKY130:
-  `build/sky130/bench/lna_bias.param`), which `make` writes from the generators and each config
-  includes.
+  they take their sizes and currents from `build/bench/lna_bias.param` and their test pfet and
+  replica devices from `build/bench/devices.spice` (SKY130: under `build/sky130/bench/`), which
+  `make` writes from the generators (`prism-tile bench-params` and `prism-tile bench-devices`)
+  and each config includes.
 - `signoff/`: the configs (`NAME.toml`), the copies of the locked limits and the pending list.
 - `tests/`: pytest; `tests/cases/` holds the size list and the layouts drawn at test time;
   `tests/faults/` holds deliberate test bugs as patches.
