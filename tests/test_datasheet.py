@@ -719,6 +719,18 @@ def test_sim_figure_missing_at_a_crossing_fails():
         passives.read_figures(PRINTED[0], [{"name": "a"}, {"name": "b"}])
 
 
+def test_sim_figures_read_from_a_shortened_line():
+    # signoff sim ends a long line with `and N more`; the other benches' lines are not read
+    printed = ["reuse a: gm_ratio=1.9, sat_mn_mv=695.5 and 9 more",
+               "mirror a: ratio_err_pct=0.1, vbg_v=0.21, vbp_v=0.45, viref_v=0.5 and 15 more"]
+    assert passives.read_figures("\n".join(printed), [{"name": "a"}]) == [("mirror.vbg_v", "a", 0.21, "V")]
+
+
+def test_sim_figure_left_in_the_rest_fails():
+    with pytest.raises(passives.PassivesError, match="printed no mirror.vbg_v at a"):
+        passives.read_figures("mirror a: ratio_err_pct=0.1 and 18 more", [{"name": "a"}])
+
+
 def test_sim_figure_garbled_fails():
     with pytest.raises(passives.PassivesError, match="no number"):
         passives.read_figures("mirror a: vbg_v=nan0", [{"name": "a"}])

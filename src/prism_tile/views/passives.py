@@ -6,6 +6,7 @@ import argparse
 import csv
 import dataclasses
 import os
+import re
 import subprocess
 import sys
 import time
@@ -180,12 +181,15 @@ def read_values(path: str, corners: list[dict]) -> list[tuple[str, str, float, s
 def read_figures(text: str, corners: list[dict]) -> list[tuple[str, str, float, str]]:
     """(BENCH.NAME, corner, value, unit) of each of FIGURES from `signoff sim`'s printed lines,
     `BENCH CORNER: name=value, ...`; a figure missing at a crossing fails."""
+    benches = {bench for bench, _, _ in FIGURES}
     printed = {}
     for line in text.splitlines():
         head, colon, rest = line.partition(": ")
         words = head.split()
-        if not colon or len(words) != 2:
+        if not colon or len(words) != 2 or words[0] not in benches:
             continue
+        # a long line ends `name=value and N more`: the rest is not printed
+        rest = re.sub(r" and \d+ more$", "", rest)
         for pair in rest.split(", "):
             name, eq, value = pair.partition("=")
             if eq:

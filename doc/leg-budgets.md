@@ -39,6 +39,7 @@ Table 1. Conditions.
 | Mirror ratio N     | 10 (k = 5, Mbp 8 fingers over MDP 4)           | 10 (k = 5, Mbp 24 fingers over MDP 12)       |
 | Branch current     | N x IREF = 305.6 uA at 125 C                   | the same                                     |
 | Saturation voltage | PSP's `vdss`, absolute value                   | BSIM4's `vdsat`, absolute value              |
+| Models             | `cornerMOSlv.lib`, `cornerRES.lib` of ngspice  | `libs.tech/combined/sky130.lib.spice`        |
 | Deck               | the legs deck                                  | the legs deck on SKY130                      |
 
 The deck (`benches/legs/legs.sp`, `benches/legs/legs_sky130.sp`) joins the mirror's schematic
@@ -50,15 +51,19 @@ decks without cascodes (`legs_bare.sp`, `legs_bare_sky130.sp`) differ only in th
 The runs are the following, each one ngspice run a corner on one thread, two at a time.
 
 - The default sizes on SG13G2: `PYTHONPATH=src .venv/bin/python -m prism_tile.views.legs --kit ihp-sg13g2`
-  at commit 6f2f813 with uncommitted changes in the tree, on the netlists that `prism-tile build`
-  wrote (cascode_mirror SHA-256 edcc4fb9556a, reuse_stack 0f4282a8d3ee).
+  at commit c236d3f, on the netlists that `prism-tile build` wrote (cascode_mirror SHA-256
+  edcc4fb9556a, reuse_stack 0f4282a8d3ee).
 - The default sizes on SKY130: the same command with `--kit sky130` at the same commit (netlists
-  cascode_mirror 2c886c2a136e, reuse_stack 7d68cefe8b2e).
+  cascode_mirror 4d8c28091864, reuse_stack 015bbe1e9ca3).
 - The study sizes: the same command with `--study` at the same commit. It writes each study's
   netlists from the generators' schematic functions with the changes of Table 8, without the size
   check, because several study sizes lie outside the signed-off bounds (Table 8 says which). The
   mirror has no parameter that leaves its cascodes out; a study without cascodes takes the
   generator's module and removes MC1 and MC2, so that M1 is a diode on y and M2 drives VBP.
+
+Every SKY130 run, the study `division` with them, loads the kit's continuous models
+(`sky130A/libs.tech/combined/sky130.lib.spice`) at the section of its process corner. These are the
+models that the primitives' sign-off runs load.
 
 Table 2 gives the default sizes that the runs of sections 3 and 4 use. A width is the total of
 its fingers.
@@ -131,53 +136,57 @@ Table 5. Leg budgets on SKY130 at 1.62 V, 125 C, mV.
 
 | Leg    | Figure | tt    | ss    | ff    | sf    | fs    |
 |--------|--------|-------|-------|-------|-------|-------|
-| input  | hold   | 715.2 | 744.3 | 687.0 | 677.9 | 753.5 |
-| input  | need   | 486.3 | 493.0 | 479.8 | 478.9 | 494.2 |
-| input  | spare  | 228.9 | 251.2 | 207.2 | 199.1 | 259.4 |
-| output | hold   | 633.6 | 595.7 | 670.0 | 581.0 | 683.8 |
-| output | need   | 486.7 | 493.8 | 479.8 | 479.5 | 494.4 |
-| output | spare  | 146.9 | 101.8 | 190.2 | 101.5 | 189.4 |
-| stack  | hold   | 808.6 | 729.3 | 868.3 | 888.8 | 697.4 |
-| stack  | need   | 436.7 | 436.9 | 429.4 | 444.2 | 421.3 |
-| stack  | spare  | 371.9 | 292.4 | 439.0 | 444.6 | 276.1 |
+| input  | hold   | 715.7 | 732.5 | 698.8 | 688.0 | 743.4 |
+| input  | need   | 487.2 | 488.7 | 485.7 | 487.0 | 487.5 |
+| input  | spare  | 228.5 | 243.9 | 213.1 | 201.1 | 255.8 |
+| output | hold   | 633.4 | 620.1 | 646.8 | 590.7 | 676.0 |
+| output | need   | 487.6 | 489.2 | 486.0 | 487.6 | 487.8 |
+| output | spare  | 145.8 | 130.9 | 160.8 | 103.1 | 188.2 |
+| stack  | hold   | 790.6 | 709.4 | 855.6 | 848.5 | 727.8 |
+| stack  | need   | 437.0 | 436.7 | 438.1 | 430.6 | 444.4 |
+| stack  | spare  | 353.7 | 272.7 | 417.5 | 417.9 | 283.4 |
 
-Every leg holds at every corner, the input and output legs least at sf and the stack least at fs.
+Every leg holds at every corner, the input and output legs least at sf and the stack least at ss.
 Table 6 gives the saturation voltages and the branch current of the same run.
 
 Table 6. Saturation voltages (mV) and branch current (uA) on SKY130 at 1.62 V, 125 C.
 
 | Figure          | tt    | ss    | ff    | sf    | fs    |
 |-----------------|-------|-------|-------|-------|-------|
-| VDSAT(M1)       | 238.5 | 243.3 | 233.9 | 233.2 | 244.1 |
-| VDSAT(M2)       | 238.5 | 243.3 | 233.9 | 233.2 | 244.1 |
-| VDSAT(MC1)      | 147.8 | 149.8 | 145.8 | 145.7 | 150.1 |
-| VDSAT(MC2)      | 148.2 | 150.6 | 145.9 | 146.3 | 150.3 |
-| VDSAT(MDP)      | 159.0 | 161.1 | 155.4 | 164.9 | 152.3 |
-| VDSAT(Mbp)      | 158.9 | 161.1 | 155.4 | 164.8 | 152.3 |
-| VDSAT(MP)       | 177.7 | 175.9 | 174.0 | 179.4 | 169.0 |
-| VDSAT(MN)       | 75.7  | 82.7  | 67.7  | 67.4  | 85.8  |
-| Branch current  | 294.8 | 289.2 | 297.4 | 287.2 | 297.5 |
+| VDSAT(M1)       | 238.8 | 240.1 | 237.5 | 238.6 | 239.1 |
+| VDSAT(M2)       | 238.8 | 240.1 | 237.5 | 238.6 | 239.1 |
+| VDSAT(MC1)      | 148.4 | 148.6 | 148.2 | 148.3 | 148.4 |
+| VDSAT(MC2)      | 148.8 | 149.1 | 148.4 | 149.0 | 148.7 |
+| VDSAT(MDP)      | 159.0 | 159.9 | 158.0 | 159.3 | 158.7 |
+| VDSAT(Mbp)      | 158.9 | 159.8 | 158.0 | 159.3 | 158.7 |
+| VDSAT(MP)       | 178.1 | 176.9 | 180.1 | 171.3 | 185.8 |
+| VDSAT(MN)       | 78.2  | 83.2  | 74.7  | 78.6  | 77.8  |
+| Branch current  | 296.3 | 294.2 | 298.0 | 293.9 | 298.3 |
 
-The totals hold, but the resistor that sets VBG divides the stack unevenly. Table 7 gives each
-device's VDS less its VDSAT, computed from the same run, at the default RVBG of 22.3 um and at
-20 um from the study `division`.
+The totals hold, and what each device of the stack keeps depends on how the resistor that sets VBG
+divides it. Table 7 gives each device's VDS less its VDSAT, computed from the same run at the
+default RVBG of 22.3 um and from the study `division` at 20 um.
 
 Table 7. VDS - VDSAT on SKY130 at 1.62 V, 125 C, mV.
 
 | Device | RVBG    | tt    | ss    | ff    | sf    | fs    |
 |--------|---------|-------|-------|-------|-------|-------|
-| M1     | 22.3 um | 114.0 | 112.3 | 116.0 | 116.8 | 111.3 |
-| MC1    | 22.3 um | 214.9 | 239.0 | 191.2 | 182.2 | 248.0 |
-| M2     | 22.3 um | 113.5 | 111.4 | 115.9 | 116.1 | 111.1 |
-| MC2    | 22.3 um | 133.3 | 90.5  | 174.2 | 85.4  | 178.3 |
-| Mbp    | 22.3 um | 134.3 | 52.0  | 220.3 | 35.2  | 224.0 |
-| MP     | 22.3 um | 337.6 | 340.4 | 318.7 | 509.4 | 152.1 |
-| Mbp    | 20 um   | 192.8 | 110.1 | 277.0 | 94.3  | 278.3 |
-| MP     | 20 um   | 277.0 | 275.1 | 260.9 | 444.7 | 95.3  |
+| M1     | 22.3 um | 94.2  | 86.9  | 102.2 | 93.6  | 94.8  |
+| MC1    | 22.3 um | 234.3 | 257.0 | 211.0 | 207.5 | 261.0 |
+| M2     | 22.3 um | 93.8  | 86.2  | 101.9 | 92.9  | 94.5  |
+| MC2    | 22.3 um | 152.1 | 144.6 | 159.0 | 110.2 | 193.7 |
+| Mbp    | 22.3 um | 181.1 | 123.3 | 247.9 | 124.3 | 236.0 |
+| MP     | 22.3 um | 272.6 | 249.4 | 269.5 | 393.6 | 147.4 |
+| Mbp    | 20 um   | 233.9 | 175.8 | 300.1 | 177.1 | 288.5 |
+| MP     | 20 um   | 217.9 | 193.4 | 216.7 | 338.6 | 92.8  |
 
-At the default RVBG, Mbp keeps less than the 50 mV that the saturation row asks for at sf. With
-RVBG at 0.35 x 20 um, inside the signed-off range, every device keeps 85 mV or more at every corner
-(the mirror's devices move by less than 0.3 mV with RVBG). No size change is needed on SKY130 at 125 C.
+At the default RVBG every device keeps more than 85 mV over its VDSAT at every corner, and so does
+every device with RVBG at 0.35 x 20 um, inside the signed-off range. In both runs M2 and M1 at ss
+keep least, and RVBG does not move them (the mirror's devices move by less than 0.1 mV between the
+two runs). Of the stack's devices, Mbp at ss keeps least at the default RVBG. The smaller RVBG
+moves margin from MP to Mbp, so that MP keeps less at fs than either stack device keeps at any
+corner with the default RVBG. The default RVBG therefore divides the stack better than 20 um does,
+and no size or resistor change is needed on SKY130 at 125 C.
 
 ## 4. What would hold each failing leg on SG13G2
 
@@ -376,8 +385,9 @@ Table 14. Leg limits on SG13G2.
 | output | VDD - VSG(MDP) >= VDSAT(M2) + 50 mV, M2 alone      | ss             | cascodes out, MDP and Mbp four times the default      |
 | stack  | VDD - VGS(MN) - VDS(Mbn) >= VDSAT(Mbp) + VDSAT(MP) + 100 mV | ss   | Mbp 640/2 um, foot 4 um, MN 80 um, MP 70 um            |
 
-On SKY130 all three legs hold at the defaults with the cascodes, and RVBG at 0.35 x 20 um divides
-the stack so that every device keeps 50 mV or more.
+On SKY130 all three legs hold at the defaults with the cascodes, and the default RVBG of
+0.35 x 22.3 um divides the stack so that every device keeps more than 50 mV at every corner
+(section 3.2).
 
 ## 7. Limits of these figures
 
