@@ -330,10 +330,10 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - ``python -m prism_tile.views.legs`` at the five process corners of each kit, and
        tests/test_legs.py: each leg's hold against a hand calculation from a separate run (VGS(M1)
        from a swept-VGS run of M1 alone, the stack from its devices' own voltages).
-     - Written out at 6f2f813 with this change in the tree. On SG13G2 every leg misses at every
-       corner at the Release 1 sizes, the output leg by up to 395.3 mV at ss. No size keeps the
-       mirror's cascodes, and both mirror legs hold without them. On SKY130 every leg holds, the
-       least by 101.5 mV (output leg, sf). The sizing (step 5) sets the sizes.
+     - Written out from runs at c236d3f. On SG13G2 every leg misses at every corner at the
+       Release 1 sizes, the output leg by up to 395.3 mV at ss. No size studied keeps the mirror's
+       cascodes, and both mirror legs hold without them. On SKY130 every leg holds, the least by
+       103.1 mV (output leg, sf). The sizing (step 5) sets the sizes.
 
 
    * - 22
@@ -363,7 +363,7 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - tests/test_saturation.py: the replicas' VDS and VDSAT against each device's own in the
        schematic on both kits, the 1 % point of M2 and MN against a 1 mV sweep of the device alone,
        and the least picked in any order. tests/test_datasheet.py for the tables.
-     - Measured in the sign-off runs at this change, which the datasheets name. Over the 21 corners
+     - Measured in the sign-off runs at 834a948, which the datasheets name. Over the 21 corners
        the 1 % point lies 18 to 88 mV above PSP's vdss on SG13G2 (MP and MN above 50 mV at every
        corner), and 39 to 112 mV above BSIM4's vdsat on SKY130 for every device but MP, whose 1 %
        point lies up to 81 mV under its vdsat. SKY130's M1, at 33 mV over its vdsat at ss_hv_hot,
@@ -756,10 +756,12 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        corner, and stands in ``signoff/pending`` with its worst figure and device until the LNA's
        sizing meets it.
      - The row saturation_mv in both configs' sign-off runs, and tests/test_saturation.py.
-     - Open, as the review asked. In the sign-off runs at this change the least margin is
-       -114.1 mV on SG13G2 (MP at sf_lv_hot, 18 of 21 corners under 50 mV) and 33.3 mV on SKY130
-       (M1 at ss_hv_hot, 10 of 21 corners under 50 mV), and both rows stand in
-       ``signoff/pending``.
+     - Open, as the review asked. In the sign-off runs at 834a948 the least margin is -114.1 mV on
+       SG13G2 (MP at sf_lv_hot, 18 of 21 corners under 50 mV) and 33.3 mV on SKY130 (M1 at
+       ss_hv_hot, 10 of 21 corners under 50 mV), and both rows stand in ``signoff/pending``. The
+       runs at the passive crossings for the datasheets at 834a948 give -131.1 mV (MP at
+       sf_lv_hot_res_bcs) and 15.0 mV (M2 at sf_lv_hot_res_low_cap_high), the review's own
+       figures.
 
    * - S11
      - The SKY130 schematic draws one mismatch for all of a device's fingers.
@@ -773,7 +775,7 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        (``prism-tile bench-devices``), in place of a hand-written line with its own ``mult``.
      - tests/test_mirror_sigma_sky130.py: 300 samples of the schematic mirror against 300 of its
        extraction, within 20 %.
-     - Met. With this change the test gives 0.676 % on the schematic and 0.738 % on the extraction
-       (seed 1301), and ``signoff sim`` over 300 samples gives 0.804 % on the schematic and 0.760 %
-       extracted, both at 6f2f813 with this change in the tree. LVS of every SKY130 cell is as
-       before, 82 of 95 cells matching and the 13 guard rings open on their 'tool:' rows.
+     - Met. At 834a948 the test gives 0.677 % on the schematic and 0.740 % on the extraction
+       (seed 1301), and ``signoff sim`` over 300 samples gives 0.805 % on the schematic and 0.762 %
+       extracted. LVS of every SKY130 cell is as before in the sign-off run at 834a948, 82 of 95
+       cells matching and the 13 guard rings open on their 'tool:' rows.

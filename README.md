@@ -41,9 +41,9 @@ is written as one finger's width with `m` and `mult` both equal to its finger co
 models scale their threshold mismatch by 1/sqrt(l w mult) and never read `m`, so a device written
 with `m` alone draws one mismatch for all its fingers. Written so, at b733d9b, the mirror's ratio
 sigma over 300 samples read 2.22 % on the schematic against 0.735 % on the extracted layout. With
-`mult` the schematic reads 0.804 % and the extracted layout 0.760 %
+`mult` the schematic reads 0.805 % and the extracted layout 0.762 %
 (`signoff sim signoff/primitives_sky130.toml mirror --samples 300`, with and without
-`--schematic`, at 6f2f813 with this change in the tree). A test holds the schematic's 300-sample
+`--schematic`, at 834a948). A test holds the schematic's 300-sample
 sigma within 20 % of the extraction's.
 
 The reuse bench biases the stack from the mirror and prints, for every device that must be

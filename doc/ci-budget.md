@@ -35,6 +35,7 @@ Table 1. Wall-clock time of `.ci/run`.
 | 2026-12-23 | fdfccce | adds reuse_stack, cascode_mirror and mim_array on SKY130, 85 SKY130 cells, benches reuse, mirror (21 corners, 30 samples) and mim on SKY130, `make check-layout` on 122 cells | 1870 s  | not timed                           |
 | 2026-12-23 | 993ec78 | 83 SG13G2 and 95 SKY130 cells, each layout-check fault entry building and checking its own kit's xbody_pair alone, `make check-layout` on 136 cells | 965 s   | not timed                           |
 | 2026-12-23 | 3a4afe9 | as 993ec78, with pytest run beside the layout check and the sign-off runs                                                                      | 824 s   | not timed                           |
+| 2026-12-24 | c236d3f | as 3a4afe9, the reuse bench biased by the mirror with the saturation row and 1 % points on both kits, 103 more tests (SKY130 sigma, saturation, leg budgets) | 884 s   | not timed                           |
 
 ## 4. Where the time went
 
@@ -82,6 +83,14 @@ Each layout-check fault entry now builds one cell of its kit and checks it, whic
 in the SKY130 config's copies. Most of each faults check is the no_deep_nwell entry, whose LVS
 signoff runs on every cell of the config in its copy, on one core, although the entry names one
 item (73 s of the SKY130 config's 86 s at 993ec78). The SKY130 DRC is the longest part of the run.
+
+In the run at c236d3f on 2 cores, `.ci/run` took 884 s, still within the target. `make all` took
+151 s and `make test` 733 s. pytest gave 842 passed and 1 expected failure in 515 s beside the
+layout check and the sign-off runs, 134 s more than at 3a4afe9: the SKY130 sigma test alone runs
+600 mirror benches (about 75 s), and the saturation and leg-budget tests add about 50 s. The
+pytest run now sets the end of the SKY130 sign-off's LVS, extraction and benches, which ended at
+423 to 434 s of its run, against 280 to 287 s at 3a4afe9. Its DRC ended at 486 s and its faults
+check took 72 s. The SG13G2 config's benches ended at 97 s and its faults took 39 s.
 
 ## 5. The fault that failed on all cores
 
