@@ -36,6 +36,7 @@ Table 1. Wall-clock time of `.ci/run`.
 | 2026-12-23 | 993ec78 | 83 SG13G2 and 95 SKY130 cells, each layout-check fault entry building and checking its own kit's xbody_pair alone, `make check-layout` on 136 cells | 965 s   | not timed                           |
 | 2026-12-23 | 3a4afe9 | as 993ec78, with pytest run beside the layout check and the sign-off runs                                                                      | 824 s   | not timed                           |
 | 2026-12-24 | c236d3f | as 3a4afe9, the reuse bench biased by the mirror with the saturation row and 1 % points on both kits, 103 more tests (SKY130 sigma, saturation, leg budgets) | 884 s   | not timed                           |
+| 2026-12-24 | b3b2570 | as c236d3f, with the datasheets and passive crossings regenerated (documents only beside one reader fix)                                        | 1031 s  | not timed                           |
 
 ## 4. Where the time went
 
@@ -91,6 +92,13 @@ layout check and the sign-off runs, 134 s more than at 3a4afe9: the SKY130 sigma
 pytest run now sets the end of the SKY130 sign-off's LVS, extraction and benches, which ended at
 423 to 434 s of its run, against 280 to 287 s at 3a4afe9. Its DRC ended at 486 s and its faults
 check took 72 s. The SG13G2 config's benches ended at 97 s and its faults took 39 s.
+
+The run at b3b2570, whose tests differ from c236d3f's by two cases of the passive crossings'
+reader, took 1031 s on 2 cores, over the target. `make all` took 165 s and `make test` 866 s, and
+pytest took 616 s beside the sign-off runs. Alone on 2 cores the same pytest took 271 s at
+b3b2570, with the SKY130 sigma test the longest case at 75 s and the SKY130 datasheet cases, each
+loading the kit's models for the junction deck, at 12 to 17 s each. The two runs' difference is
+the spread of pytest beside the sign-off runs, which now ends after them and sets the run's time.
 
 ## 5. The fault that failed on all cores
 
