@@ -40,10 +40,23 @@ SKY130_VIEWS := $(foreach c,$(SKY130_CELLS),build/sky130/gds/$(c).gds build/sky1
 BENCH        := build/bench/lna_bias.param build/bench/devices.spice
 SKY130_BENCH := build/sky130/bench/lna_bias.param build/sky130/bench/devices.spice
 
-all: $(VIEWS) $(SKY130_VIEWS) $(BENCH) $(SKY130_BENCH)
+# the LNA on SG13G2: both variants' netlists and its benches' parameters; no layout yet
+LNA_VIEWS := build/netlist/sfbcg_lna.spice build/netlist/sfbcg_lna_nobg.spice build/bench/sfbcg_lna.param
+
+all: $(VIEWS) $(SKY130_VIEWS) $(BENCH) $(SKY130_BENCH) $(LNA_VIEWS)
 
 build/gds/%.gds build/netlist/%.spice: $(SRC) .venv/done
 	$(TILE) build $* --kit $(KIT) --out build
+
+build/netlist/sfbcg_lna.spice: $(SRC) .venv/done
+	$(TILE) build sfbcg_lna --kit $(KIT) --out build
+
+build/netlist/sfbcg_lna_nobg.spice: $(SRC) .venv/done
+	$(TILE) build sfbcg_lna_nobg --kit $(KIT) --out build
+
+build/bench/sfbcg_lna.param: $(SRC) .venv/done
+	@mkdir -p build/bench
+	$(TILE) lna-params --kit $(KIT) > $@
 
 build/sky130/gds/%.gds build/sky130/netlist/%.spice: $(SRC) .venv/done
 	$(TILE) build $* --kit sky130 --out build/sky130
@@ -102,10 +115,13 @@ doc/primitives_sg13g2.md: build/signoff/primitives_ihp/report.json doc/passives_
 build/signoff/primitives_sky130/report.json: $(SKY130_VIEWS) $(SKY130_BENCH) signoff/primitives_sky130.toml signoff/primitives_sky130.limits.toml $(wildcard benches/*/*.sp)
 	$(call SIGNOFF,signoff/primitives_sky130.toml)
 
+build/signoff/lna_ihp/report.json: $(LNA_VIEWS) signoff/lna_ihp.toml signoff/lna_ihp.limits.toml $(wildcard benches/sfbcg_lna/*.sp)
+	$(call SIGNOFF,signoff/lna_ihp.toml)
+
 doc/primitives_sky130.md: build/signoff/primitives_sky130/report.json doc/passives_sky130.csv benches/xbody_pair/well_junction_sky130.sp $(SRC) .venv/done
 	$(TILE) datasheet signoff/primitives_sky130.toml --kit sky130 > $@
 
-datasheet: doc/primitives_sg13g2.md doc/primitives_sky130.md
+datasheet: doc/primitives_sg13g2.md doc/primitives_sky130.md doc/sfbcg_lna_sg13g2.md
 
 # pytest runs on one core beside the layout check and the sign-off runs, which leave cores idle
 # while their faults run one at a time; its report follows theirs
@@ -125,6 +141,24 @@ doc/legs_sg13g2.csv: build/netlist/cascode_mirror.spice build/netlist/reuse_stac
 
 doc/legs_sky130.csv: build/sky130/netlist/cascode_mirror.spice build/sky130/netlist/reuse_stack.spice benches/legs/legs_sky130.sp src/prism_tile/views/legs.py
 	PYTHONPATH=src $(PY) -m prism_tile.views.legs --kit sky130 --out $@
+
+# the LNA's gm/ID tables, simulated on the kit's devices, and its sizing report, outside CI
+src/prism_tile/sizing/gmid_sg13g2.csv src/prism_tile/sizing/rppd_sg13g2.csv &: benches/sizing/gmid.sp src/prism_tile/sizing/gmid.py signoff/lna_ihp.limits.toml
+	PYTHONPATH=src $(PY) -m prism_tile.sizing.gmid --kit $(KIT)
+
+doc/sizing_sg13g2.txt: src/prism_tile/sizing/gmid_sg13g2.csv src/prism_tile/sizing/rppd_sg13g2.csv $(wildcard src/prism_tile/sizing/*.py) benches/sizing/mrep.sp
+	$(TILE) size --kit $(KIT) --out $@
+
+# the LNA's ac bench at the crossings outside the config, and the half-width fault's three attempts
+doc/lna_crossings_sg13g2.csv: $(LNA_VIEWS) signoff/lna_ihp.toml signoff/lna_ihp.limits.toml benches/sfbcg_lna/ac.sp src/prism_tile/views/lna_runs.py
+	PYTHONPATH=src $(PY) -m prism_tile.views.lna_runs --crossings
+
+doc/lna_attempts_sg13g2.csv: $(SRC) signoff/lna_ihp.toml signoff/lna_ihp.limits.toml $(wildcard benches/sfbcg_lna/*.sp)
+	PYTHONPATH=src $(PY) -m prism_tile.views.lna_runs --attempts
+
+# the LNA's schematic datasheet from its last sign-off run
+doc/sfbcg_lna_sg13g2.md: build/signoff/lna_ihp/report.json doc/sizing_sg13g2.txt doc/lna_crossings_sg13g2.csv doc/lna_attempts_sg13g2.csv doc/ci-budget.md $(SRC)
+	PYTHONPATH=src $(PY) -m prism_tile.views.lna_sheet --out $@
 
 doc/legs_study.csv: $(SRC) $(wildcard benches/legs/*.sp)
 	PYTHONPATH=src $(PY) -m prism_tile.views.legs --study --out $@

@@ -55,6 +55,8 @@ def run(deck: str, workdir: str, netlists: list[str], process="tt", vdd=None, te
         raise RunError(f"{deck} is empty")
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        # one thread a run: ngspice 45 takes two whatever OMP_NUM_THREADS says
+        f.write("set num_threads=1\n")
         for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi") if KITS[kit][1] else ():
             f.write(f"osdi '{os.path.join(root, KITS[kit][1], m)}'\n")
     head = [

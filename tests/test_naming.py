@@ -125,3 +125,57 @@ def test_a_name_reads_back_exactly():
     for w in (0.505, 2.995, 26.46, 0.1 + 0.2):
         p = xbody_pair.XbodyPairParams(w=w)
         assert xbody_pair.from_name(xbody_pair.cell_name(p)) == p
+
+
+# --- boolean parameters ----------------------------------------------------------------------------
+
+K130 = kit("sky130")
+
+
+@pytest.mark.parametrize("kit_, changes, name", [
+    (K,    dict(cascodes=False),                    "cascode_mirror_nocascodes"),
+    (K,    dict(rep_diode=True),                    "cascode_mirror_repdiode"),
+    (K,    dict(cascodes=False, rep_diode=True),    "cascode_mirror_nocascodes_repdiode"),
+    (K,    dict(cascodes=False, rep_diode=True, ring=False), "cascode_mirror_nocascodes_repdiode_noring"),
+    (K,    dict(cascodes=False, rep_diode=True, ng_dp=12, wf_rep=2.0, rvbg_l=60.0),
+     "cascode_mirror_ngdp12_wfrep2_rvbgl60_nocascodes_repdiode"),
+    (K130, dict(cascodes=False, rep_diode=True, ng_dp=12, wf_rep=2.0, rvbg_l=60.0),
+     "cascode_mirror_wfrep2_rvbgl60_nocascodes_repdiode"),
+], ids=["nocascodes", "repdiode", "both", "both-noring", "lna", "lna-sky130"])
+def test_a_switch_off_its_default_is_named_and_reads_back(kit_, changes, name):
+    import dataclasses
+
+    p = dataclasses.replace(cascode_mirror.default(kit_), **changes)
+    assert cascode_mirror.cell_name(p, kit_) == name
+    assert cascode_mirror.from_name(name, kit_) == p
+    module, q = resolve(name, [], kit_)
+    assert module is cascode_mirror and q == p
+
+
+def test_a_switch_takes_its_value_from_the_command_line():
+    _, p = resolve("cascode_mirror", ["cascodes=false", "rep_diode=true"])
+    assert (p.cascodes, p.rep_diode) == (False, True)
+    assert cascode_mirror.cell_name(p) == "cascode_mirror_nocascodes_repdiode"
+    with pytest.raises(ValueError, match="rep_diode takes a value of type bool"):
+        naming.set_param(p, "rep_diode=yes")
+
+
+@pytest.mark.parametrize("name, why", [
+    ("cascode_mirror_cascodes", "named cascode_mirror"),
+    ("cascode_mirror_norepdiode", "named cascode_mirror"),
+    ("cascode_mirror_repdiode_nocascodes", "named cascode_mirror_nocascodes_repdiode"),
+    ("cascode_mirror_repdiode_repdiode", "named cascode_mirror_repdiode"),
+    ("cascode_mirror_nocascode", "'nocascode' names no parameter"),
+    ("cascode_mirror_repdiode1", "'repdiode1': rep_diode is on or off, named 'repdiode' or 'norepdiode'"),
+    ("cascode_mirror_ring0", "'ring0': ring is on or off"),
+    ("xbody_pair_n_repdiode", "'repdiode' names no parameter"),
+    ("cascode_mirror_ring", "named cascode_mirror"),
+])
+def test_a_switch_named_at_its_default_or_garbled_is_refused(name, why):
+    with pytest.raises(ValueError, match=re.escape(why)):
+        resolve(name, [])
+
+
+def test_a_number_in_a_switch_names_no_cell():
+    with pytest.raises(SizeError, match="the cell name cascode_mirror_repdiode1 does not read back"):
+        cascode_mirror.cell_name(cascode_mirror.CascodeMirrorParams(rep_diode=1))

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------------------------
 import dataclasses
 import os
+import re
 import tomllib
 
 import pytest
@@ -133,11 +134,17 @@ def test_sky130_reuse_stack_sizes_are_the_ihp_sets_on_fixed_widths():
 
 
 def test_sky130_cascode_mirror_sizes_are_the_ihp_sets_raised():
-    # each L, finger width and resistor length under the kit's least raised to it
+    # each L, finger width and resistor length under the kit's least raised to it; an l_rep of 0
+    # stays, as it takes l_p
     r = K130.rules
-    least = {"l_n": r.mos_l_min, "l_c": r.mos_l_min, "l_p": r.mos_l_min, "wf_n": r.finger_w_min, "wf_c": r.finger_w_min,
-             "wf_p": r.finger_w_min, "wf_rep": r.finger_w_min, "rbias_l": K130.res_l_min, "rvbg_l": K130.res_l_min}
-    theirs = [{k: max(v, least.get(k, v)) for k, v in kw.items()} for p, kw, _ in SIZES + REFUSED if p == "cascode_mirror"]
+    least = {"l_n": r.mos_l_min, "l_c": r.mos_l_min, "l_p": r.mos_l_min, "l_rep": r.mos_l_min, "wf_n": r.finger_w_min,
+             "wf_c": r.finger_w_min, "wf_p": r.finger_w_min, "wf_rep": r.finger_w_min, "rbias_l": K130.res_l_min,
+             "rvbg_l": K130.res_l_min}
+
+    def raised(k, v):
+        return v if k == "l_rep" and v == 0 else max(v, least.get(k, v))
+
+    theirs = [{k: raised(k, v) for k, v in kw.items()} for p, kw, _ in SIZES + REFUSED if p == "cascode_mirror"]
     ours = [kw for p, kw, _ in SKY130_SIZES + SKY130_REFUSED if p == "cascode_mirror"]
     assert [kw for kw in theirs if kw not in ours] == []
 
@@ -232,3 +239,43 @@ def test_reach_refuses_just_past_the_tie_distance(kit_name, flavour, limit, inse
                 cascode_mirror._reach(k, flavour, activ, 0.0, 2 * half, "wf", 1.0)
         else:
             cascode_mirror._reach(k, flavour, activ, 0.0, 2 * half, "wf", 1.0)
+
+
+# the LNA's sizes on SG13G2 set the greatest wp, wbp and ngbp of the stack and w of the pair: a
+# grid step past each is refused by the range, and the first drawable size past each by name
+LNA_STACK = dict(wn=80.0, wp=100.0, ng=16, wbp=640.0, ngbp=32, wbn=3.0, rf_l=6.0)
+LNA_PAIR  = dict(flavour="p", w=100.0, ng=16)
+
+
+@pytest.mark.parametrize("primitive, at, field, value, says", [
+    ("reuse_stack", LNA_STACK, "wp",   100.005, "reuse_stack wp = 100.005 um is over 100 um"),
+    ("reuse_stack", LNA_STACK, "wbp",  640.005, "reuse_stack wbp = 640.005 um is over 640 um"),
+    ("reuse_stack", LNA_STACK, "ngbp", 33,      "reuse_stack ngbp = 33 is over 32"),
+    ("xbody_pair",  LNA_PAIR,  "w",    100.005, "xbody_pair w = 100.005 um is over 100 um"),
+])
+def test_a_grid_step_past_the_lnas_bounds_is_refused(primitive, at, field, value, says):
+    _, p = params(primitive, at)
+    K.within(primitive, p)
+    with pytest.raises(SizeError, match=re.escape(says + ", the greatest the size list signs off on ihp-sg13g2")):
+        K.within(primitive, dataclasses.replace(p, **{field: value}))
+
+
+@pytest.mark.parametrize("primitive, changes, says", [
+    ("reuse_stack", dict(LNA_STACK, wp=100.08),              "reuse_stack wp = 100.08 um is over 100 um"),
+    ("reuse_stack", dict(LNA_STACK, wbp=640.16),             "reuse_stack wbp = 640.16 um is over 640 um"),
+    ("reuse_stack", dict(LNA_STACK, wbp=639.2, ngbp=34),     "reuse_stack ngbp = 34 is over 32"),
+    ("xbody_pair",  dict(LNA_PAIR, w=100.16),                "xbody_pair w = 100.16 um is over 100 um"),
+])
+def test_the_first_drawable_size_past_the_lnas_bounds_is_refused(primitive, changes, says):
+    module, p = params(primitive, changes)
+    with pytest.raises(SizeError, match=re.escape(says)):
+        module.build(p, K)
+
+
+def test_switches_take_no_range():
+    from prism_tile.primitives import cascode_mirror
+
+    for k in (K, K130):
+        assert not {"cascodes", "rep_diode", "ring"} & set(k.bounds["cascode_mirror"])
+        for on in (True, False):
+            k.within("cascode_mirror", dataclasses.replace(cascode_mirror.default(k), cascodes=on, rep_diode=on))

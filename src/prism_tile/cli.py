@@ -20,6 +20,8 @@ REFUSED  = 3  # the kit is unknown, or the kit or a generator refuses the size
 INPUT    = 4  # an input is missing or can't be read
 CRASH    = 5  # the program failed
 
+LNA_BODY_V = 0.04  # V, the LNA's body nets: the foot's VDS at tt
+
 NAMES = ("xbody_pair", "reuse_stack", "cascode_mirror", "mim_array", "guard_ring")
 
 
@@ -62,11 +64,19 @@ def resolve(cell: str, changes: list[str], kit=None):
             except ValueError as e:
                 raise UsageError(str(e)) from None
             return module, params
-    raise UsageError(f"no primitive makes a cell {cell!r}: the primitives are {', '.join(NAMES)}")
+    from .blocks import sfbcg_lna
+
+    if cell in sfbcg_lna.BODY.values():
+        if changes:
+            raise UsageError(f"--param {', '.join(keys)}: the block {cell} takes its sizes from its generator")
+        return sfbcg_lna, sfbcg_lna.from_name(cell, kit)
+    raise UsageError(f"no primitive or block makes a cell {cell!r}: the primitives are {', '.join(NAMES)}, "
+                     f"the blocks {', '.join(sfbcg_lna.BODY.values())}")
 
 
-def write_part(part, out: str) -> tuple[str, str]:
-    """Write OUT/netlist/NAME.spice and OUT/gds/NAME.gds, both or neither."""
+def write_part(part, out: str) -> tuple[str, ...]:
+    """Write OUT/netlist/NAME.spice and OUT/gds/NAME.gds, both or neither; a block not yet drawn,
+    its netlist alone."""
     import hdl21 as h
     import klayout.db as db
 
@@ -74,6 +84,8 @@ def write_part(part, out: str) -> tuple[str, str]:
     text.write(f"* {part.name}: written by prism-tile build from its generator; do not edit\n")
     h.netlist(part.module, text, fmt="spice")
     paths = [os.path.join(out, "netlist", part.name + ".spice"), os.path.join(out, "gds", part.name + ".gds")]
+    if part.layout is None:
+        paths = paths[:1]
     temps = []
     try:
         for path in paths:
@@ -83,11 +95,12 @@ def write_part(part, out: str) -> tuple[str, str]:
             temps.append(temp)
         with open(temps[0], "w") as f:
             f.write(text.getvalue())
-        opts = db.SaveLayoutOptions()
-        opts.format = "GDS2"
-        opts.write_context_info = False
-        opts.add_cell(part.cell.cell_index())
-        part.layout.write(temps[1], opts)
+        if part.layout is not None:
+            opts = db.SaveLayoutOptions()
+            opts.format = "GDS2"
+            opts.write_context_info = False
+            opts.add_cell(part.cell.cell_index())
+            part.layout.write(temps[1], opts)
 
         # mkstemp makes a file only its owner reads: take the user's umask, as open() would
         mask = os.umask(0)
@@ -99,7 +112,7 @@ def write_part(part, out: str) -> tuple[str, str]:
         for temp in temps:
             if os.path.exists(temp):
                 os.remove(temp)
-    return paths[0], paths[1]
+    return tuple(paths)
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -135,6 +148,9 @@ def _parser() -> argparse.ArgumentParser:
                        description="Print the subcircuits d g s b that the benches instantiate: mbp, the reuse "
                        "stack's Mbp, and one_DEVICE, one finger of each device that must be saturated.")
     v.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2 or sky130")
+    w = sub.add_parser("lna-params", help="the LNA benches' reference and well loads from the generators",
+                       description="Print the .param lines of the LNA benches: the reference at 27 C and each isolated p-well's junction load.")
+    w.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2")
     t = sub.add_parser("stamp", help="record the commit of a config's last sign-off run",
                        description="Write build/signoff/NAME/commit: the commit of the checkout that the config's "
                        "last `signoff run` judged, for the datasheet to name.")
@@ -143,6 +159,11 @@ def _parser() -> argparse.ArgumentParser:
                        description="Print the Markdown datasheet of a config's primitives from its last sign-off run.")
     d.add_argument("config", help="signoff/NAME.toml")
     d.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2 or sky130")
+    z = sub.add_parser("size", help="the LNA's sizing from the gm/ID tables, and its report",
+                       description="Size the SFBCG LNA by its rules at the corners that bind first, predict every row at every "
+                       "corner, and print the report; with --out, write it there too.")
+    z.add_argument("--kit", required=True, help="the process kit: ihp-sg13g2")
+    z.add_argument("--out", help="the report file, e.g. doc/sizing_sg13g2.txt")
     return ap
 
 
@@ -221,6 +242,32 @@ def _bench_devices(a) -> int:
     return 0
 
 
+def _lna_params(a) -> int:
+    from .blocks import sfbcg_lna
+    from .primitives import xbody_pair
+    from .views import datasheet
+
+    k = get_kit(a.kit)
+    if k.name != datasheet.KIT:
+        raise UsageError(f"lna-params --kit {k.name}: the LNA is drawn on {datasheet.KIT} alone so far")
+    p = sfbcg_lna.default(k)
+    stack = p.stack
+    pair = xbody_pair.XbodyPairParams(w=stack.wn, l=stack.l, ng=stack.ng, flavour="n", ring=False)
+    pdk = os.environ.get("PDK_ROOT", "")
+    card = datasheet.junction_card(os.path.join(pdk, datasheet.DIODES))
+
+    # one island's junction, measured on the pair's own layout at the LNA's body bias
+    with tempfile.TemporaryDirectory() as folder:
+        gds = write_part(xbody_pair.build(pair, k), folder)[1]
+        area, perimeter = datasheet.well_junction(gds, k.name)
+    cwell = datasheet.hand_cap_ff(card, area, perimeter, k.vdd - LNA_BODY_V) * 1e-15
+    print("* written by prism-tile lna-params from the generators' defaults; do not edit")
+    print(f"* one isolated p-well of MN: {area:g} um2, {perimeter:g} um, reverse bias {k.vdd - LNA_BODY_V:g} V")
+    for key, value in (("iref27", p.iref), ("cwell", cwell)):
+        print(f".param {key} = {value:.6g}")
+    return 0
+
+
 def _stamp(a) -> int:
     from .views import datasheet, passives
 
@@ -240,11 +287,33 @@ def _datasheet(a) -> int:
     return 0
 
 
+def _size(a) -> int:
+    from .sizing import report, sfbcg
+    from .sizing.tables import TableError
+    from .views import passives
+
+    k = get_kit(a.kit)
+    if k.name != sfbcg.KIT:
+        raise UsageError(f"size --kit {k.name}: the sizing's tables are simulated on {sfbcg.KIT} alone")
+    try:
+        text = report.render(sfbcg.answer(), passives.commit(".") if a.out else "")
+    except TableError as e:
+        raise InputError(str(e)) from None
+    except sfbcg.SizingError as e:
+        print(f"prism-tile: the sizing found no answer: {e}", file=sys.stderr)
+        return FINDINGS
+    print(text)
+    if a.out:
+        report.write(a.out, text)
+        print(f"wrote {a.out}", file=sys.stderr)
+    return 0
+
+
 def main(argv=None) -> int:
     try:
         a = _parser().parse_args(sys.argv[1:] if argv is None else argv)
         run = {"build": _build, "check-layout": _check_layout, "cells": _cells, "bench-params": _bench_params,
-               "bench-devices": _bench_devices, "stamp": _stamp, "datasheet": _datasheet}
+               "bench-devices": _bench_devices, "lna-params": _lna_params, "stamp": _stamp, "datasheet": _datasheet, "size": _size}
         return run[a.command](a)
     except UsageError as e:
         code, message = USAGE, str(e)

@@ -29,13 +29,21 @@ def on_kit(base: str, params, kit=None):
     return dataclasses.replace(params, **(kit.defaults.get(base, {}) if kit else {}))
 
 
+def switch_token(field: str, value: bool) -> str:
+    """cascodes off -> 'nocascodes', rep_diode on -> 'repdiode'."""
+    return ("" if value else "no") + field_token(field)
+
+
 def name(base: str, params, default, words: list[str] = ()) -> str:
-    """`base`, then each word, then a token for each numeric field that differs from `default`,
-    then 'noring' where the ring is off."""
+    """`base`, then each word, then a token for each numeric or boolean field that differs from
+    `default`, then 'noring' where the ring is off."""
     parts = [base, *words]
     for f in dataclasses.fields(params):
         value, was = getattr(params, f.name), getattr(default, f.name)
         if f.name == "ring" or isinstance(value, str) or value == was:
+            continue
+        if isinstance(value, bool):
+            parts.append(switch_token(f.name, value))
             continue
         parts.append(field_token(f.name) + value_token(value))
     if hasattr(params, "ring") and not params.ring:
@@ -54,17 +62,23 @@ def name(base: str, params, default, words: list[str] = ()) -> str:
 
 
 def parse_tokens(tokens: list[str], params):
-    """Apply numeric tokens and 'noring' to `params`; returns the new params."""
+    """Apply numeric tokens and the tokens of boolean fields ('noring', 'repdiode') to `params`;
+    returns the new params."""
     fields = {field_token(f.name): f for f in dataclasses.fields(params)}
+    switches = {switch_token(f.name, on): (f.name, on) for f in dataclasses.fields(params)
+                if isinstance(getattr(params, f.name), bool) for on in (True, False)}
     changes = {}
     for token in tokens:
-        if token == "noring" and "ring" in fields:
-            changes["ring"] = False
+        if token in switches:
+            key, on = switches[token]
+            changes[key] = on
             continue
         match = TOKEN.match(token)
         if not match or match.group(1) not in fields:
             raise ValueError(f"'{token}' names no parameter")
         f = fields[match.group(1)]
+        if isinstance(getattr(params, f.name), bool):
+            raise ValueError(f"'{token}': {f.name} is on or off, named '{switch_token(f.name, True)}' or '{switch_token(f.name, False)}'")
         text = match.group(2).replace("m", "-").replace("p", ".")
         value = float(text)
         if f.type in (int, "int"):

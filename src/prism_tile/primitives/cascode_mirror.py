@@ -23,7 +23,7 @@ PORTS    = ["IREF", "VBP", "VBG", "VDD", "VSS"]
 SEG_GAP  = 1.6  # um, between segments of a row
 AXIS_GAP = 2.4  # um, between the two middle segments: the axis wire
 ROW_GAP  = 3.0  # um, between rows
-NW_GAP   = 2.0  # um, cascode row to the pfet row's n-well (NW.d 0.31; the VBP wire)
+NW_GAP   = 2.0  # um, upper nfet row to the pfet row's n-well (NW.d 0.31; the VBP wire)
 RES_GAP  = 2.0  # um, resistor columns from the rows
 W3       = 0.3  # um, Metal3 wires, or the kit's wider
 W4       = 0.3  # um, Metal4 wires, or the kit's wider
@@ -52,11 +52,14 @@ class CascodeMirrorParams:
     l_c: float = 4.0
     wf_p: float = 20.0  # um, finger width of MDP and MREP: Mbp's finger
     l_p: float = 2.0
+    l_rep: float = 0.0  # um, MREP's L; 0 takes l_p
     ng_dp: int = 4  # MDP fingers
     ng_rep: int = 2  # MREP fingers
     wf_rep: float = 10.0  # um, MREP finger width: MREP is one Mbp finger (20 um) in two
     rbias_l: float = 17.0  # um, rppd 0.5 um wide
     rvbg_l: float = 20.5  # um, rppd 0.5 um wide
+    cascodes: bool = True  # MC1, MC2 and RBIAS; off, M1 is a diode on IREF and M2 drives VBP
+    rep_diode: bool = False  # MREP's gate on its drain: VBG one VSG under VDD, not on VBP
     ring: bool = True  # guard ring round the mirror
 
 
@@ -73,6 +76,11 @@ def from_name(name: str, kit=None) -> CascodeMirrorParams:
     return naming.parse(name, "cascode_mirror", default(kit), lambda q: cell_name(q, kit))
 
 
+def rep_l(p: CascodeMirrorParams) -> float:
+    """MREP's L: l_rep, or l_p where l_rep is 0."""
+    return p.l_rep if p.l_rep else p.l_p
+
+
 def check(p: CascodeMirrorParams, kit) -> None:
     """Refuse a size the kit can't draw, naming the parameter and the rule, then one outside the
     signed-off range, naming the bound."""
@@ -81,11 +89,13 @@ def check(p: CascodeMirrorParams, kit) -> None:
         raise SizeError(f"cascode_mirror k = {p.k}, units = {p.units}: each at least 1")
     if p.units % 2:
         raise SizeError(f"cascode_mirror units = {p.units}: each half of M1 and MC1 is one device of `units` fingers, and the source straps need an even count")
+    if p.l_rep < 0:
+        raise SizeError(f"cascode_mirror l_rep = {p.l_rep:g} um: MREP's L is a length, or 0 to take l_p's")
     c = "cascode_mirror "
     for device, sizes, names in ((kit.nfet, (p.wf_n * p.units, p.l_n, p.units), ("wf_n x units", "l_n", "units", "wf_n")),
                                  (kit.nfet, (p.wf_c * p.units, p.l_c, p.units), ("wf_c x units", "l_c", "units", "wf_c")),
                                  (kit.pfet, (p.wf_p * p.ng_dp, p.l_p, p.ng_dp), ("wf_p x ng_dp", "l_p", "ng_dp", "wf_p")),
-                                 (kit.pfet, (p.wf_rep * p.ng_rep, p.l_p, p.ng_rep), ("wf_rep x ng_rep", "l_p", "ng_rep", "wf_rep"))):
+                                 (kit.pfet, (p.wf_rep * p.ng_rep, rep_l(p), p.ng_rep), ("wf_rep x ng_rep", "l_rep" if p.l_rep else "l_p", "ng_rep", "wf_rep"))):
         check_size(kit, device, *sizes, names=names, owner="cascode_mirror")
     res.check(kit, kit.res_narrow, p.rbias_l, ("width", c + "rbias_l"))
     res.check(kit, kit.res_narrow, p.rvbg_l, ("width", c + "rvbg_l"))
@@ -142,16 +152,22 @@ def schematic(p: CascodeMirrorParams, kit, name: str) -> h.Module:
     m = h.Module(name=name)
     for port in PORTS:
         setattr(m, port, h.Port())
-    m.y, m.a, m.b = h.Signal(), h.Signal(), h.Signal()
     ng1 = 2 * p.units
     ng2 = p.k * ng1
-    m.M1 = kit.hdl21_mos("n", p.wf_n * ng1, p.l_n, ng1)(d=m.a, g=m.y, s=m.VSS, b=m.VSS)
-    m.M2 = kit.hdl21_mos("n", p.wf_n * ng2, p.l_n, ng2)(d=m.b, g=m.y, s=m.VSS, b=m.VSS)
-    m.MC1 = kit.hdl21_mos("n", p.wf_c * ng1, p.l_c, ng1)(d=m.y, g=m.IREF, s=m.a, b=m.VSS)
-    m.MC2 = kit.hdl21_mos("n", p.wf_c * ng2, p.l_c, ng2)(d=m.VBP, g=m.IREF, s=m.b, b=m.VSS)
+    if p.cascodes:
+        m.y, m.a, m.b = h.Signal(), h.Signal(), h.Signal()
+        m.M1 = kit.hdl21_mos("n", p.wf_n * ng1, p.l_n, ng1)(d=m.a, g=m.y, s=m.VSS, b=m.VSS)
+        m.M2 = kit.hdl21_mos("n", p.wf_n * ng2, p.l_n, ng2)(d=m.b, g=m.y, s=m.VSS, b=m.VSS)
+        m.MC1 = kit.hdl21_mos("n", p.wf_c * ng1, p.l_c, ng1)(d=m.y, g=m.IREF, s=m.a, b=m.VSS)
+        m.MC2 = kit.hdl21_mos("n", p.wf_c * ng2, p.l_c, ng2)(d=m.VBP, g=m.IREF, s=m.b, b=m.VSS)
+    else:
+        m.M1 = kit.hdl21_mos("n", p.wf_n * ng1, p.l_n, ng1)(d=m.IREF, g=m.IREF, s=m.VSS, b=m.VSS)
+        m.M2 = kit.hdl21_mos("n", p.wf_n * ng2, p.l_n, ng2)(d=m.VBP, g=m.IREF, s=m.VSS, b=m.VSS)
     m.MDP = kit.hdl21_mos("p", p.wf_p * p.ng_dp, p.l_p, p.ng_dp)(d=m.VBP, g=m.VBP, s=m.VDD, b=m.VDD)
-    m.MREP = kit.hdl21_mos("p", p.wf_rep * p.ng_rep, p.l_p, p.ng_rep)(d=m.VBG, g=m.VBP, s=m.VDD, b=m.VDD)
-    m.RBIAS = kit.hdl21_res(kit.resistor, kit.res_narrow, p.rbias_l)(p=m.IREF, n=m.y, b=m.VSS)
+    rep_gate = m.VBG if p.rep_diode else m.VBP
+    m.MREP = kit.hdl21_mos("p", p.wf_rep * p.ng_rep, rep_l(p), p.ng_rep)(d=m.VBG, g=rep_gate, s=m.VDD, b=m.VDD)
+    if p.cascodes:
+        m.RBIAS = kit.hdl21_res(kit.resistor, kit.res_narrow, p.rbias_l)(p=m.IREF, n=m.y, b=m.VSS)
     m.RVBG = kit.hdl21_res(kit.resistor, kit.res_narrow, p.rvbg_l)(p=m.VBG, n=m.VSS, b=m.VSS)
     return m
 
@@ -270,8 +286,11 @@ def _row(cells, y0):
 
 
 def _rows(lows: list, highs: list):
-    """Row 1 of the segments `lows` and row 2 of `highs` ROW_GAP over it, each as `_row` places it."""
+    """Row 1 of the segments `lows` and row 2 of `highs` ROW_GAP over it, each as `_row` places it;
+    no row 2 without `highs`."""
     r1 = _row(lows, 0.0)
+    if not highs:
+        return r1, []
     return r1, _row(highs, max(t["bbox"].top for *_, t in r1) + ROW_GAP)
 
 
@@ -308,8 +327,8 @@ def _side_bar(cell, kit, x: float, low: db.DBox, high: db.DBox, kind: str) -> No
 
 
 def _row_frame(top, kit, p: CascodeMirrorParams, r1: list, r2: list) -> dict:
-    """p-tap bars under row 1, between the rows and over row 2, full width, joined by Metal1 down
-    both ends; row 1's sources tie to the bar under them."""
+    """p-tap bars under row 1, between the rows and over row 2 (over row 1 without row 2), full
+    width, joined by Metal1 down both ends; row 1's sources tie to the bar under them."""
     r = kit.rules
     g = r.grid
     d = r.activ_enc_cont - r.m1_enc_cont
@@ -317,25 +336,29 @@ def _row_frame(top, kit, p: CascodeMirrorParams, r1: list, r2: list) -> dict:
     left = min(s["bbox"].left for s in rows) - END_GAP - TAP_W
     right = max(s["bbox"].right for s in rows) + END_GAP + TAP_W
     s1 = min(s["s"].bottom for s in r1)
-    top1, bottom2, top2 = max(s["bbox"].top for s in r1), min(s["bbox"].bottom for s in r2), max(s["bbox"].top for s in r2)
-    mid = round(((top1 + bottom2) / 2 - TAP_W / 2) / g) * g
-    bars = [db.DBox(left, s1 - TAP_GAP - TAP_W, right, s1 - TAP_GAP),
-            db.DBox(left, mid, right, mid + TAP_W),
-            db.DBox(left, top2 + FRAME_GAP, right, top2 + FRAME_GAP + TAP_W)]
+    top1 = max(s["bbox"].top for s in r1)
+    bars = [db.DBox(left, s1 - TAP_GAP - TAP_W, right, s1 - TAP_GAP)]
+    if r2:
+        bottom2, top2 = min(s["bbox"].bottom for s in r2), max(s["bbox"].top for s in r2)
+        mid = round(((top1 + bottom2) / 2 - TAP_W / 2) / g) * g
+        bars += [db.DBox(left, mid, right, mid + TAP_W), db.DBox(left, top2 + FRAME_GAP, right, top2 + FRAME_GAP + TAP_W)]
+    else:
+        bars += [db.DBox(left, top1 + FRAME_GAP, right, top1 + FRAME_GAP + TAP_W)]
     m1 = [tap_bar(top, kit, b, "p") for b in bars]
     for s in r1:
         # take the landing down too where the notch under it would be under a Metal1 space
         src = s["s"] + s["s_up"] if s["s"].bottom - m1[0].top < r.m1_space - 1e-9 else s["s"]
         rect(top, kit, "m1", db.DBox(src.left, m1[0].top - 0.01, src.right, s["s"].bottom + 0.01))
-    ends = [db.DBox(x + d, m1[0].bottom, x + TAP_W - d, m1[2].top) for x in (left, right - TAP_W)]
+    ends = [db.DBox(x + d, m1[0].bottom, x + TAP_W - d, m1[-1].top) for x in (left, right - TAP_W)]
     for e in ends:
         rect(top, kit, "m1", e)
 
     # every finger in reach of the bars on either side, where the kit holds every point (LU)
     if r.tie_every_point:
         _reach(kit, "n", [s["activ"] for s in r1], bars[0].top, bars[1].bottom, "wf_n", p.wf_n)
-        _reach(kit, "n", [s["activ"] for s in r2], bars[1].top, bars[2].bottom, "wf_c", p.wf_c)
-    return dict(bbox=db.DBox(left, bars[0].bottom, right, bars[2].top), ends=ends)
+        if r2:
+            _reach(kit, "n", [s["activ"] for s in r2], bars[1].top, bars[2].bottom, "wf_c", p.wf_c)
+    return dict(bbox=db.DBox(left, bars[0].bottom, right, bars[-1].top), ends=ends)
 
 
 def _pfet_frame(top, kit, p: CascodeMirrorParams, dp: dict, rp: dict) -> dict:
@@ -362,82 +385,26 @@ def _pfet_frame(top, kit, p: CascodeMirrorParams, dp: dict, rp: dict) -> dict:
     return dict(vdd=vdd, bbox=low + high_dp + high_rp)
 
 
-def build(params: CascodeMirrorParams, kit) -> Part:
-    p = params
-    require(kit)
-    check(p, kit)
+def _diode_net(top, kit, r1: list, y_g1: float) -> None:
+    """IREF without cascodes: M1's drains (Metal3 across the middle, Metal4 down the axis) to the
+    row-1 gate bus, which is the pin."""
+    w3, w4 = max(W3, kit.rules.mn_w), max(W4, kit.rules.mn_w)
+    wire(top, kit, "m3", [(r1[0]["g_up"].center().x, y_g1), (r1[3]["g_up"].center().x, y_g1)], w3)
+    y_d1 = r1[1]["d_up"].center().y
+    for s in (r1[1], r1[2]):
+        _stack(top, kit, s["d_up"], "m2", "m3", 1)
+    wire(top, kit, "m3", [(r1[1]["d_up"].center().x, y_d1), (r1[2]["d_up"].center().x, y_d1)], w3)
+    _stack(top, kit, db.DBox(-0.25, y_d1 - 0.15, 0.25, y_d1 + 0.15), "m3", "m4", 1)
+    iref = _stack(top, kit, db.DBox(-0.25, y_g1 - 0.15, 0.25, y_g1 + 0.15), "m3", "m4", -1)
+    wire(top, kit, "m4", [(0.0, y_g1), (0.0, y_d1)], w4)
+    pin(top, kit, "m3", iref, "IREF")
+
+
+def _cascode_nets(top, kit, p: CascodeMirrorParams, r1: list, r2: list, core: db.DBox, y_g1: float):
+    """y from the row-1 gate bus out to Rbias and up to MC1's drains, a and b between the rows, and
+    IREF on the row-2 gates; returns Rbias."""
     r = kit.rules
-    name = cell_name(p, kit)
-    ly, top = tile(name)
-    u = p.units
     w3, w4 = max(W3, r.mn_w), max(W4, r.mn_w)
-    # a kit that holds its tie distance at every point of a diffusion takes tap frames round the rows
-    framed = r.tie_every_point
-
-    # row 1: M2 | M1 | M1 | M2 (lower devices), row 2: MC2 | MC1 | MC1 | MC2 (cascodes)
-    lows = [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half", tap=not framed),
-            _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half", tap=not framed)]
-    highs = [_segment(ly, kit, "n", p.wf_c, p.l_c, p.k * u, "mc2_half"), _segment(ly, kit, "n", p.wf_c, p.l_c, u, "mc1_half")]
-    r1, r2 = _rows(lows, highs)
-
-    # frame the rows too where a cascode segment lies over the tie distance from every tap of row 1,
-    # rather than count on the ring (LU.b)
-    taps = [t["tap"] for *_, t in r1 if "tap" in t]
-    rows_framed = framed or any(min(_apart(t["activ"], b) for b in taps) > r.tie_distance for *_, t in r2)
-    if rows_framed and not framed:
-        for c, _ in lows:
-            ly.prune_cell(c.cell_index(), -1)
-        lows = [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half"), _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half")]
-        r1, r2 = _rows(lows, highs)
-    for c, tr, _ in r1 + r2:
-        top.insert(db.DCellInstArray(c.cell_index(), tr))
-    r1, r2 = [t for *_, t in r1], [t for *_, t in r2]
-    frame = _row_frame(top, kit, p, r1, r2) if rows_framed else None
-
-    # pfet row above, mirrored so its drain bars face the cascodes: MDP left of the axis, MREP right
-    cdp, tdp = _segment(ly, kit, "p", p.wf_p, p.l_p, p.ng_dp, "mdp")
-    crp, trp = _segment(ly, kit, "p", p.wf_rep, p.l_p, p.ng_rep, "mrep")
-    y3 = max(s["bbox"].top for s in r2) + NW_GAP + NW_MARGIN
-    if framed:
-        y3 += TAP_GAP + TAP_W
-    (tr_dp, dp), (tr_rp, rp) = _pfets(tdp, trp, y3)
-
-    # every point of a pfet's diffusion keeps the tie distance on both kits: frame the pfet row too
-    # where the open row's taps leave a point out of reach (LU.a)
-    pfets_framed = framed or not _beyond(_open_taps(dp, rp), [dp["activ"], rp["activ"]], r.tie_distance, ly.dbu).is_empty()
-    if pfets_framed and not framed:
-        (tr_dp, dp), (tr_rp, rp) = _pfets(tdp, trp, y3 + TAP_GAP + TAP_W)
-    top.insert(db.DCellInstArray(cdp.cell_index(), tr_dp))
-    top.insert(db.DCellInstArray(crp.cell_index(), tr_rp))
-    if pfets_framed:
-        pf = _pfet_frame(top, kit, p, dp, rp)
-        tap_m1, tap = pf["vdd"], pf["bbox"]
-    else:
-        # n-tap above the pfets' source bars (VDD), joined to them; one n-well over the row
-        tap, side_l, side_r = _open_taps(dp, rp)
-        tap_m1 = tap_bar(top, kit, tap, "n")
-        for t in (dp, rp):
-            s = t["s"] + t["s_up"]  # the source bar with its landing
-            rect(top, kit, "m1", db.DBox(s.left, s.bottom, s.right, tap_m1.bottom + 0.01))
-        # n-taps down both sides of the pfet row, so that no p+ lies 20 um or more from a tie (LU.a)
-        for side in (side_l, side_r):
-            m1 = tap_bar(top, kit, side, "n")
-            rect(top, kit, "m1", db.DBox(m1.left, m1.top - 0.01, m1.right, tap_m1.top))
-        tap = tap + side_l + side_r
-    nwell = (dp["bbox"] + rp["bbox"] + tap).enlarged(NW_MARGIN, NW_MARGIN)
-    rect(top, kit, "nwell", nwell)
-
-    rows = r1 + r2
-    core = nwell
-    for s in rows:
-        core = core + s["bbox"]
-    if frame:
-        core = core + frame["bbox"]
-
-    # y: row-1 gates (Metal3 bus) + MC1 drains (Metal3 across the middle, Metal4 down the axis)
-    y_g1 = _bus(kit, r1[0]["g_up"], [_land(kit, s["d_end"], "m2", "m4", 1) for s in r1], w3)
-    for s in r1:
-        _stack(top, kit, s["g_up"], "m1", "m3", -1)
     w_res = kit.res_narrow
     x_res = core.left - RES_GAP - w_res - res.margin(kit, w_res)
     x_rb = x_res + w_res / 2
@@ -493,36 +460,136 @@ def build(params: CascodeMirrorParams, kit) -> Part:
         iref = _stack(top, kit, iref, "m3", "m4")
         wire(top, kit, "m4", [(x_rb, rb.b.center().y), (x_rb, y_g2)], w4)
     pin(top, kit, "m3", iref, "IREF")
+    return rb
 
-    # VBP: MC2 drains up on Metal4 to a Metal4 line under the pfet row; MDP drain and gate, MREP gate
-    y_vbp = (max(s["bbox"].top for s in r2) + nwell.bottom) / 2
-    for s in (r2[0], r2[3]):
-        _stack(top, kit, s["d_up"], "m2", "m4", 1)
-        wire(top, kit, "m4", [(s["d_up"].center().x, s["d_up"].center().y), (s["d_up"].center().x, y_vbp)], w4)
+
+def build(params: CascodeMirrorParams, kit) -> Part:
+    p = params
+    require(kit)
+    check(p, kit)
+    r = kit.rules
+    name = cell_name(p, kit)
+    ly, top = tile(name)
+    u = p.units
+    w3, w4 = max(W3, r.mn_w), max(W4, r.mn_w)
+    # a kit that holds its tie distance at every point of a diffusion takes tap frames round the rows
+    framed = r.tie_every_point
+
+    # row 1: M2 | M1 | M1 | M2 (lower devices), row 2: MC2 | MC1 | MC1 | MC2 (cascodes), if any
+    lows = [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half", tap=not framed),
+            _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half", tap=not framed)]
+    highs = []
+    if p.cascodes:
+        highs = [_segment(ly, kit, "n", p.wf_c, p.l_c, p.k * u, "mc2_half"), _segment(ly, kit, "n", p.wf_c, p.l_c, u, "mc1_half")]
+    r1, r2 = _rows(lows, highs)
+
+    # frame the rows too where a cascode segment lies over the tie distance from every tap of row 1,
+    # rather than count on the ring (LU.b)
+    taps = [t["tap"] for *_, t in r1 if "tap" in t]
+    rows_framed = framed or any(min(_apart(t["activ"], b) for b in taps) > r.tie_distance for *_, t in r2)
+    if rows_framed and not framed:
+        for c, _ in lows:
+            ly.prune_cell(c.cell_index(), -1)
+        lows = [_segment(ly, kit, "n", p.wf_n, p.l_n, p.k * u, "m2_half"), _segment(ly, kit, "n", p.wf_n, p.l_n, u, "m1_half")]
+        r1, r2 = _rows(lows, highs)
+    for c, tr, _ in r1 + r2:
+        top.insert(db.DCellInstArray(c.cell_index(), tr))
+    r1, r2 = [t for *_, t in r1], [t for *_, t in r2]
+    frame = _row_frame(top, kit, p, r1, r2) if rows_framed else None
+
+    # pfet row above, mirrored so its drain bars face the nfet rows: MDP left of the axis, MREP right
+    cdp, tdp = _segment(ly, kit, "p", p.wf_p, p.l_p, p.ng_dp, "mdp")
+    crp, trp = _segment(ly, kit, "p", p.wf_rep, rep_l(p), p.ng_rep, "mrep")
+    upper = r2 or r1  # the nfet row under the pfets
+    y3 = max(s["bbox"].top for s in upper) + NW_GAP + NW_MARGIN
+    if framed:
+        y3 += TAP_GAP + TAP_W
+    (tr_dp, dp), (tr_rp, rp) = _pfets(tdp, trp, y3)
+
+    # every point of a pfet's diffusion keeps the tie distance on both kits: frame the pfet row too
+    # where the open row's taps leave a point out of reach (LU.a)
+    pfets_framed = framed or not _beyond(_open_taps(dp, rp), [dp["activ"], rp["activ"]], r.tie_distance, ly.dbu).is_empty()
+    if pfets_framed and not framed:
+        (tr_dp, dp), (tr_rp, rp) = _pfets(tdp, trp, y3 + TAP_GAP + TAP_W)
+    top.insert(db.DCellInstArray(cdp.cell_index(), tr_dp))
+    top.insert(db.DCellInstArray(crp.cell_index(), tr_rp))
+    if pfets_framed:
+        pf = _pfet_frame(top, kit, p, dp, rp)
+        tap_m1, tap = pf["vdd"], pf["bbox"]
+    else:
+        # n-tap above the pfets' source bars (VDD), joined to them; one n-well over the row
+        tap, side_l, side_r = _open_taps(dp, rp)
+        tap_m1 = tap_bar(top, kit, tap, "n")
+        for t in (dp, rp):
+            s = t["s"] + t["s_up"]  # the source bar with its landing
+            rect(top, kit, "m1", db.DBox(s.left, s.bottom, s.right, tap_m1.bottom + 0.01))
+        # n-taps down both sides of the pfet row, so that no p+ lies 20 um or more from a tie (LU.a)
+        for side in (side_l, side_r):
+            m1 = tap_bar(top, kit, side, "n")
+            rect(top, kit, "m1", db.DBox(m1.left, m1.top - 0.01, m1.right, tap_m1.top))
+        tap = tap + side_l + side_r
+    nwell = (dp["bbox"] + rp["bbox"] + tap).enlarged(NW_MARGIN, NW_MARGIN)
+    rect(top, kit, "nwell", nwell)
+
+    rows = r1 + r2
+    core = nwell
+    for s in rows:
+        core = core + s["bbox"]
+    if frame:
+        core = core + frame["bbox"]
+
+    # y: row-1 gates on a Metal3 bus, and the net's drains: MC1's, or M1's without cascodes
+    y_g1 = _bus(kit, r1[0]["g_up"], [_land(kit, s["d_end"], "m2", "m4", 1) for s in r1], w3)
+    for s in r1:
+        _stack(top, kit, s["g_up"], "m1", "m3", -1)
+    rb = _cascode_nets(top, kit, p, r1, r2, core, y_g1) if p.cascodes else _diode_net(top, kit, r1, y_g1)
+
+    # VBP: MC2 drains (M2's without cascodes) up on Metal4 to a Metal4 line under the pfet row;
+    # MDP drain and gate, MREP gate unless it is a diode
+    y_vbp = (max(s["bbox"].top for s in upper) + nwell.bottom) / 2
+    outs = [upper[0]["d_up"], upper[3]["d_up"]]
+    for box in outs:
+        _stack(top, kit, box, "m2", "m4", 1)
+        wire(top, kit, "m4", [(box.center().x, box.center().y), (box.center().x, y_vbp)], w4)
     _stack(top, kit, dp["d_up"], "m2", "m4", -1)
     _stack(top, kit, dp["g_up"], "m1", "m4", 1)
-    rp_g = _stack(top, kit, rp["g_up"], "m1", "m4", 1)
-    for box in (dp["d_up"], dp["g_up"], rp["g_up"]):
+    rp_g = _stack(top, kit, rp["g_up"], "m1", "m3" if p.rep_diode else "m4", 1)
+    gates = [dp["d_up"], dp["g_up"]] + ([] if p.rep_diode else [rp["g_up"]])
+    for box in gates:
         wire(top, kit, "m4", [(box.center().x, box.center().y), (box.center().x, y_vbp)], w4)
-    xs = [b.center().x for b in (r2[0]["d_up"], r2[3]["d_up"], dp["d_up"], dp["g_up"], rp["g_up"])]
+    xs = [b.center().x for b in outs + gates]
     wire(top, kit, "m4", [(min(xs), y_vbp), (max(xs), y_vbp)], w4)
     pin(top, kit, "m4", dp["d_up"], "VBP")
 
     # VBG: MREP drain on Metal3 out to Rvbg on the right, a space clear of MREP's gate landing;
     # Rvbg's lower end to the guard ring
+    w_res = kit.res_narrow
     x_rv = core.right + RES_GAP + res.margin(kit, w_res)
     y_dr = rp["d_up"].center().y
     y_vbg = min(y_dr, rp_g.bottom - r.mn_space - w3 / 2)
-    rv = res.resistor(top, kit, w_res, p.rvbg_l, db.DPoint(x_rv, y_dr - p.rvbg_l - RES_PAD - res.PAD + res.PAD / 2))
+    y_rv = y_dr - p.rvbg_l - RES_PAD - res.PAD + res.PAD / 2
+    # without cascodes Rvbg stands on the core's bottom rather than hang under the one row, where
+    # it alone would set the tile's height
+    if not p.cascodes:
+        scratch = db.Layout()
+        depth = -res.resistor(scratch.create_cell("depth"), kit, w_res, p.rvbg_l, db.DPoint(0.0, 0.0)).bbox.bottom
+        y_rv = max(y_rv, math.ceil((core.bottom + depth) / r.grid - 1e-9) * r.grid)
+    rv = res.resistor(top, kit, w_res, p.rvbg_l, db.DPoint(x_rv, y_rv))
     _stack(top, kit, rp["d_up"], "m2", "m3", -1)
     _stack(top, kit, rv.b, "m1", "m3")
     xd = rp["d_up"].center().x
     drop = [(xd, y_vbg)] if y_vbg < y_dr - 1e-9 else []
     wire(top, kit, "m3", [(xd, y_dr)] + drop + [(rv.b.center().x, y_vbg), (rv.b.center().x, rv.b.center().y)], w3)
+    # MREP as a diode: its gate landing down to the VBG wire under it
+    if p.rep_diode:
+        xg = rp_g.center().x
+        wire(top, kit, "m3", [(xg, rp_g.center().y), (xg, y_vbg)], w3)
     pin(top, kit, "m3", rv.b, "VBG")
     pin(top, kit, "m1", tap_m1, "VDD")
 
-    bound = core + rb.bbox + rv.bbox
+    bound = core + rv.bbox
+    if rb is not None:
+        bound = bound + rb.bbox
     if p.ring:
         bound = guard_ring.around(top, kit, bound, RING_GAP, TAP_W)
         d = r.activ_enc_cont - r.m1_enc_cont

@@ -2,6 +2,7 @@
 # reuse_stack.py
 # Differential current-reuse core of the SFBCG LNA
 # ------------------------------------------------------------------------------------------------
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -35,6 +36,7 @@ class ReuseStackParams:
     rf_l: float = 3.8
     rb_w: float = 0.5  # um, Rb (rppd)
     rb_l: float = 19.0
+    body: str = "cross"  # "cross": back gates cross-coupled; "self": each body on its own source
     ring: bool = True  # guard ring round the stack
 
 
@@ -44,22 +46,31 @@ def default(kit=None) -> ReuseStackParams:
 
 
 def cell_name(p: ReuseStackParams, kit=None) -> str:
-    return naming.name("reuse_stack", p, default(kit))
+    """reuse_stack at the default size, reuse_stack_self with every body on its own source; then
+    each changed parameter, as reuse_stack_self_wn10."""
+    if p.body not in BODIES:
+        raise SizeError(f"reuse_stack body = {p.body!r}: one of {', '.join(BODIES)}")
+    words = ["self"] if p.body == "self" else []
+    return naming.name("reuse_stack", p, dataclasses.replace(default(kit), body=p.body), words)
 
 
 def from_name(name: str, kit=None) -> ReuseStackParams:
-    return naming.parse(name, "reuse_stack", default(kit), lambda q: cell_name(q, kit))
+    body = "self" if name.split("_")[2:3] == ["self"] else "cross"
+    start = dataclasses.replace(default(kit), body=body)
+    return naming.parse(name, "reuse_stack", start, lambda q: cell_name(q, kit), ("self",))
 
 
 def _pairs(p: ReuseStackParams):
-    return (xbody_pair.XbodyPairParams(w=p.wn, l=p.l, ng=p.ng, flavour="n", ring=False),
-            xbody_pair.XbodyPairParams(w=p.wp, l=p.l, ng=p.ng, flavour="p", ring=False))
+    return (xbody_pair.XbodyPairParams(w=p.wn, l=p.l, ng=p.ng, flavour="n", body=p.body, ring=False),
+            xbody_pair.XbodyPairParams(w=p.wp, l=p.l, ng=p.ng, flavour="p", body=p.body, ring=False))
 
 
 def check(p: ReuseStackParams, kit) -> None:
     """Refuse a size the kit can't draw, naming the parameter and the rule, then one outside the
     signed-off range, naming the bound."""
     finite(kit, "reuse_stack", p)
+    if p.body not in BODIES:
+        raise SizeError(f"reuse_stack body = {p.body!r}: one of {', '.join(BODIES)}")
     name = "reuse_stack "
     for device, sizes, names in ((kit.nfet, (p.wn, p.l, p.ng), ("wn", "l", "ng")),
                                  (kit.pfet, (p.wp, p.l, p.ng), ("wp", "l", "ng")),
@@ -71,7 +82,8 @@ def check(p: ReuseStackParams, kit) -> None:
     kit.within("reuse_stack", p)
 
 
-PORTS = ["GN_A", "GN_B", "GP_A", "GP_B", "SN_A", "SN_B", "SP_A", "SP_B", "OUT_A", "OUT_B", "VBP", "VBG", "VDD", "VSS"]
+BODIES = ("cross", "self")
+PORTS  = ["GN_A", "GN_B", "GP_A", "GP_B", "SN_A", "SN_B", "SP_A", "SP_B", "OUT_A", "OUT_B", "VBP", "VBG", "VDD", "VSS"]
 
 GAP_NP    = 2.4   # um, nfet pair's well rings to the pfet pair's n-wells (NW.b1 1.8, NBL.d 2.2), or the kit's more
 GAP_PB    = 2.4   # um, pfet pair's n-wells to the Mbp devices (NW.b1 1.8)
@@ -127,6 +139,11 @@ def _device(ly, kit, flavour, w, l, ng, name, names):
     # a wide pfet of long fingers takes a third bar over its drain bar, and its sides reach it
     half = (right - left - t) / 2 if sides else math.inf
     far = min(half, dev.activ.top - tap.center().y) if r.tie_every_point else 0.0
+    # where the kit holds some point of a diffusion, KLayout grows each bar by the tie distance
+    # with square corners (LU.a): the middle of a wide pfet of long fingers stays out of reach
+    if sides and not r.tie_every_point and sides[1].left - sides[0].right > 2 * r.tie_distance \
+            and dev.activ.top - tap.top > r.tie_distance:
+        far = math.inf
     if sides and far > r.tie_distance + 1e-9:
         cap = db.DBox(left, dev.d.top + CAP_GAP, right, dev.d.top + CAP_GAP + t)
         far = min(far, (cap.center().y - tap.center().y) / 2)

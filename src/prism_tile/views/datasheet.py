@@ -82,7 +82,10 @@ DESCRIPTIONS = {
         "current at IREF and sinks `k` times it from the pfet diode MDP, whose gate gives VBP. MDP's fingers are "
         "those of Mbp in the reuse stack, so that Mbp carries `k` times its own finger count over `ng_dp` times "
         "IREF. The replica MREP on VBP drives its current into the {resistor} resistor RVBG to set VBG, the gate bias "
-        "of MP, and the {resistor} resistor RBIAS above the mirror's input sets the cascodes' gate bias."
+        "of MP, and the {resistor} resistor RBIAS above the mirror's input sets the cascodes' gate bias. With "
+        "`cascodes` off, MC1, MC2 and RBIAS are left out, M1 is a diode on IREF and M2 drives VBP. With `rep_diode` "
+        "on, MREP's gate is its own drain, so that VBG sits one VSG of MREP under VDD, and `l_rep` gives MREP a "
+        "length of its own, where 0 takes `l_p`."
     ),
     "mim_array": (
         "Unit MIM capacitors ({mim_unit}) in a grid "

@@ -3,10 +3,11 @@
 A Python library of analog layout primitives for designers of sub-GHz impulse-radio receivers for
 sensor nodes. One generator draws each primitive and returns its schematic (an Hdl21 module,
 written as SPICE) and its layout (klayout.db, written as GDS). The primitives are drawn on IHP
-SG13G2 (1.2 V) and on SKY130 (1.8 V), each by one generator. They are the parts of one block that is not built
-yet: the fully differential shunt-feedback / common-gate (SFBCG) LNA of "A Sub-mW 960-MHz
-Ultra-Wideband CMOS LNA", with NMOS/PMOS current reuse and cross-coupled back gates, and a
-constant-gm bias cell beside it.
+SG13G2 (1.2 V) and on SKY130 (1.8 V), each by one generator. They are the parts of one block: the
+fully differential shunt-feedback / common-gate (SFBCG) LNA of "A Sub-mW 960-MHz Ultra-Wideband
+CMOS LNA", with NMOS/PMOS current reuse and cross-coupled back gates, and a constant-gm bias cell
+beside it. The LNA's schematic is built on SG13G2 and judged at every corner; its layout, the bias
+cell and the SKY130 LNA are not built yet.
 
 ## 1. What is built
 
@@ -65,6 +66,13 @@ primitives on IHP SG13G2" and "Layout primitives on SKY130" (doc/) give each pri
 parameters, the range the size list covers and the measured figures. Everything
 not built or not met yet is listed in `signoff/pending`.
 
+The mirror takes two switches. `cascodes=False` leaves out MC1, MC2 and RBIAS, so that M1 is a
+diode on IREF and M2 drives VBP (cell names carry `nocascodes`), and `rep_diode=True` puts MREP's
+gate on its own drain, so that VBG sits one VSG of MREP under VDD instead of being IREF's share in
+RVBG (`repdiode`). `l_rep` gives MREP a length of its own (0, the default, takes MDP's `l_p`); the
+LNA sets it to MP's 0.13 um so that VBG follows MP over the process corners.
+`reuse_stack(body="self")` puts every body on its own source (`reuse_stack_self`).
+
 The size list also sets each primitive's range on each kit. Every numeric parameter has a least
 and a greatest value on each kit, the least and greatest that the kit's size list signs off,
 held in the kit's module (`BOUNDS` in `kits/sg13g2.py` and `kits/sky130.py`) and held equal to
@@ -73,6 +81,28 @@ and an error that names the parameter, the value and the bound, after any rule o
 the value breaks. A size inside the range that still breaks a rule is refused with the rule's
 name. A designer who needs a size outside the range adds it to the size list, which widens the
 range once `signoff run` passes on it.
+
+### 1.1 The LNA on SG13G2
+
+`blocks/sfbcg_lna.py` assembles the LNA from the primitives alone: one reuse_stack, the
+cascode_mirror without its cascodes and with its replica a diode, six mim_array couplers, two
+mim_array bridges between each branch's gates, and the guard ring. Its pins are INP, INN, OUTP,
+OUTN, VDD, VSS and IREF, with OUTP on branch B's drains so that the gain is non-inverting.
+`sfbcg_lna_nobg` is the same generator with every body on its own source. `make` writes both
+netlists and `build/bench/sfbcg_lna.param` (`prism-tile lna-params`: the bench's reference at
+27 C and each isolated p-well's junction load, measured on the nfet pair's layout). The layout
+is not drawn yet, so `signoff/lna_ihp.toml` judges every row on the schematic, at the 21 corners
+of the specification and 13 of its own (the resistor and MIM crossings against ss_lv_cold and
+ff_hv_hot, with the reference scaled by 1/R, and the hot low-supply corners under the T law of
+the reference), and in 40 mismatch samples. Its own row saturation_mv holds every current source
+50 mV over its VDSAT.
+
+The sizes are the answer of the sizing, `prism-tile size --kit ihp-sg13g2`
+(`src/prism_tile/sizing/`), which applies equations (5) to (8) of the reference paper in the
+forms that hold on the kit, with device figures from gm/ID tables that ngspice simulates on the
+kit's devices (`python -m prism_tile.sizing.gmid`, written to `src/prism_tile/sizing/*.csv`).
+Its report is "Sizing of the SFBCG LNA on IHP SG13G2" and the schematic's figures are in "SFBCG
+LNA on SG13G2: schematic datasheet" (doc/).
 
 ## 2. Cell names
 
@@ -120,8 +150,11 @@ and every nfet whose body is not VSS in the schematic lies in an isolated p-well
     make check-layout # the project's layout check on every cell with transistors, both kits
     make build/check/CELL.txt          # that check on one SG13G2 cell, built first
     make build/sky130/check/CELL.txt   # the same on one SKY130 cell
-    make datasheet    # doc/primitives_sg13g2.md and doc/primitives_sky130.md from the last
-                      # `signoff run` of primitives_ihp and of primitives_sky130
+    make datasheet    # doc/primitives_sg13g2.md, doc/primitives_sky130.md and
+                      # doc/sfbcg_lna_sg13g2.md from the last `signoff run` of each config
+    make doc/sizing_sg13g2.txt          # the LNA's sizing report, outside CI
+    make doc/lna_crossings_sg13g2.csv   # the LNA's ac bench at the crossings outside the config
+    make doc/lna_attempts_sg13g2.csv    # three sizings with the half-width input fault
 
 Each `signoff run` that make starts is followed by `prism-tile stamp`, which writes the commit it
 judged to `build/signoff/NAME/commit` beside the run's report, for the datasheet to name. A
@@ -184,13 +217,19 @@ is not a sign-off.
   SKY130), taps, isolated p-wells, via stacks, resistors, pin labels, and the naming of a tile's
   cells. It names layers by role (diff, tap, poly, cont, li, m1 ...), which each kit maps to its own.
 - `src/prism_tile/primitives/`: one file a primitive, one params dataclass, one `build(params, kit)`.
+- `src/prism_tile/blocks/`: the LNA, assembled from the primitives.
+- `src/prism_tile/sizing/`: the LNA's sizing, its gm/ID tables and their generator.
 - `src/prism_tile/checks/`: the project's layout check and the guard ring's stand-in for LVS.
-- `src/prism_tile/views/`: the datasheet generator.
+- `src/prism_tile/views/`: the datasheet generators, the leg budgets, the crossing runs.
 - `benches/<cell>/*.sp`: plain ngspice decks that signoff runs at every corner after extraction;
   they take their sizes and currents from `build/bench/lna_bias.param` and their test pfet and
   replica devices from `build/bench/devices.spice` (SKY130: under `build/sky130/bench/`), which
   `make` writes from the generators (`prism-tile bench-params` and `prism-tile bench-devices`)
   and each config includes.
+- `benches/sfbcg_lna/*.sp`: the LNA's decks `ac` (supply current, S11, gain, band edges, NF and
+  the saturation of every current source in one run), `iip3` (two tones), `drift` (-40 to
+  125 C) and `bgc` (both variants). They feed IREF from a B source that follows the constant-gm
+  law in `temper`, and read `build/bench/sfbcg_lna.param`.
 - `signoff/`: the configs (`NAME.toml`), the copies of the locked limits and the pending list.
 - `tests/`: pytest; `tests/cases/` holds the size list and the layouts drawn at test time;
   `tests/faults/` holds deliberate test bugs as patches.
