@@ -204,8 +204,9 @@ def render(root: str = ".") -> str:
     cross_run, cross = read_csv_report(os.path.join(root, CROSSINGS))
     att_run, attempts = read_csv_report(os.path.join(root, ATTEMPTS))
     date, ci_commit, ci_seconds = ci_time(os.path.join(root, BUDGET))
-    runs = [("run 1", "the sign-off run: 34 corners of the config, 40 mismatch samples at tt, the faults", run1),
-            ("run 2", "the sizing's predictions from its gm/ID tables", sizing_line.lstrip("# ")),
+    n_corners = len([c for c in corners if "sample" not in c])
+    runs = [("run 1", f"the sign-off run: {n_corners} corners of the config, 40 mismatch samples at tt, the faults", run1),
+            ("run 2", "the sizing's predictions from its gm/ID tables", sizing_line),
             ("run 3", "the ac bench at the crossings outside CI", cross_run),
             ("run 4", "three sizings, each clean and with half-width input devices", att_run),
             ("run 5", "CI on 2 cores", f"`taskset -c 0,1 bash .ci/run` at {ci_commit}, {date} (\"CI time budget\", section 3)")]
@@ -220,11 +221,12 @@ def render(root: str = ".") -> str:
             continue
         worst_v, worst_at = row.worst(got)
         at_tt = [v for v, w in got if w == "tt"]
-        table.append([row.name, row.limit(), _num(at_tt[0]) if at_tt else "-", f"{_num(worst_v)} at {worst_at}",
-                      _num(row.margin(worst_v)), "met" if row.margin(worst_v) >= 0 else "missed"])
+        unit = f" {row.unit}" if row.unit else ""
+        table.append([row.name, row.limit(), f"{_num(at_tt[0])}{unit}" if at_tt else "-", f"{_num(worst_v)}{unit} at {worst_at}",
+                      f"{_num(row.margin(worst_v))}{unit}", "met" if row.margin(worst_v) >= 0 else "missed"])
     out += ["## 5. Rows on the schematic", "",
             "Table 4 gives every row of the specification and of the project's config on the schematic, at tt and at "
-            "its worst corner of the 34, with the margin there, from run 1. The Monte Carlo rows give their worst "
+            f"its worst corner of the {n_corners}, with the margin there, from run 1. The Monte Carlo rows give their worst "
             "sample at tt. Stretch rows gate nothing.", "", "Table 4. Rows on the schematic, run 1.", ""]
     out += _table(["Row", "Limit", "tt", "Worst", "Margin", "State"], table) + [""]
 
@@ -256,7 +258,7 @@ def render(root: str = ".") -> str:
                    f"{_num(p_worst[0])} at {p_worst[1]}", f"{_num(s_worst[0])} at {s_worst[1]}"])
     out += ["## 7. The sizing's predictions beside the simulation", "",
             "Table 6 sets the sizing's predictions of run 2 beside the simulated figures of run 1, at tt and at each "
-            "row's worst corner of the 34 that both hold.", "", "Table 6. Predicted and simulated rows.", ""]
+            f"row's worst corner of the {len([c for c in pred if c in corners])} that both hold.", "", "Table 6. Predicted and simulated rows.", ""]
     out += _table(["Row", "tt, predicted", "tt, run 1", "Worst, predicted", "Worst, run 1"], pr) + [""]
 
     # 8. crossings
@@ -264,7 +266,10 @@ def render(root: str = ".") -> str:
     out += ["## 8. Crossings outside CI", "",
             f"Run 3 took the ac bench to {len({r['corner'] for r in cross})} crossings that the config does not hold. "
             + (f"{len(missed)} of its values missed their rows there, as Table 7 shows." if missed else
-               "Every binding row held at every one of them. Table 7 gives each row's worst there."), "",
+               "Every binding row held at every one of them. Table 7 gives each row's worst there.")
+            + " An earlier run of the same command, with MREP 2 um long, found MP at 38.2 mV over its vdss at "
+            "sf_lv_hot_res_bcs, under the saturation row's 50 mV. MREP at MP's length mended it, and that crossing is a "
+            "corner of the config since.", "",
             "Table 7. Rows at the crossings outside CI, run 3.", ""]
     out += _table(["Row", "Worst", "Corner", "State"], _crossing_rows(cross)) + [""]
 
@@ -327,14 +332,17 @@ def attempt_table(rows: list) -> tuple:
 
 
 def _first_line(path: str) -> str:
+    """The command and the tree that the sizing report's first two lines name."""
     try:
         with open(path) as f:
-            line = f.readline().strip()
+            first, second = f.readline().strip(), f.readline().strip()
     except OSError as e:
         raise OSError(f"{path}: {e.strerror or e}") from None
-    if not line.startswith("#"):
-        _fail(path, "no first line naming its run")
-    return line
+    command = re.search(r"`([^`]+)`", first)
+    tree = re.search(r"tree (\S.*)$", second)
+    if not first.startswith("#") or not command or not tree:
+        _fail(path, "no first lines naming its command and tree")
+    return f"`{command.group(1)}` on tree {tree.group(1)}"
 
 
 def _crossing_rows(rows: list) -> list:
