@@ -280,9 +280,6 @@ def render(root: str = ".") -> str:
             "is a listed miss in signoff/pending.", "", "Table 8. Faults, run 1.", ""]
     out += _table(["Fault", "Verdict", "What run 1 said"],
                   [[f["name"], "caught" if f["status"] == "pass" else "not caught", f["text"].split("; see ")[0]] for f in faults]) + [""]
-    out += ["Table 9 gives the three recorded attempts of run 4: three sizings that meet every binding row, each "
-            "measured clean and with MN and MP of both branches at half width.", "",
-            "Table 9. Worst figures of the three attempts, run 4.", ""]
     half = [r for r in attempts if r["variant"] == "half"]
     s11_half = max((float(r["worst"]), r["attempt"], r["corner"]) for r in half if r["row"] == "s11")
     gain_half = min((float(r["worst"]), r["attempt"], r["corner"]) for r in half if r["row"] == "gain")
@@ -294,6 +291,9 @@ def render(root: str = ".") -> str:
             f"{s11_half[2]}) and its least gain {_num(gain_half[0])} dB ({gain_half[1]}, {gain_half[2]}), so neither row "
             f"catches it. The NF row catches it in every attempt, and so does the saturation row, because MN's VGS and "
             f"MP's VSG rise with the doubled current density and take the stack's headroom.", ""]
+    out += ["Table 9 gives the three recorded attempts of run 4: three sizings that meet every binding row, each "
+            "measured clean and with MN and MP of both branches at half width.", "",
+            "Table 9. Worst figures of the three attempts, run 4.", ""]
     names, pivot = attempt_table(attempts)
     head = ["Row"] + [f"{n}, {v}" for n in names for v in ("clean", "half width")]
     out += _table(head, pivot) + [""]
