@@ -246,7 +246,7 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        probe used this form, so its figures stand.
      - A test that runs the same deck code on a matched resistive attenuator of loss L at -40, 27
        and 125 C and expects F = 1 + (L - 1) T / 290 K.
-     - Held, tests/test_lna_benches.py at __COMMIT__: the ``ac`` bench's own NF lines, read from
+     - Held, tests/test_lna_benches.py at c19c042: the ``ac`` bench's own NF lines, read from
        the deck, give F = 1 + (L - 1) T / 290 K on a matched attenuator of L = 2 and L = 10 at -40,
        27 and 125 C within 0.05 dB (2.5623, 3.0856 and 3.7529 dB at L = 2), and the form with the
        circuit's temperature in place of 290 K is told apart by 0.45 and 0.74 dB.
@@ -263,7 +263,7 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        under the T law and scales IREF by 1/R in the resistor crossings. Sizing checks ss_lv_cold
        (stack headroom) and the hot low-supply corners (MP's VSD, NF) together.
      - Those corners in CI.
-     - Held in the sign-off run of ``signoff/lna_ihp.toml`` at __COMMIT__: its 35 corners are the
+     - Held in the sign-off run of ``signoff/lna_ihp.toml`` at c19c042: its 35 corners are the
        21 of the specification, the resistor and MIM crossings against ss_lv_cold and ff_hv_hot
        with IREF scaled by 260/234 and 260/286, sf_lv_hot_res_bcs (a crossing outside CI where the
        saturation row first missed), and the five hot low-supply corners under the T law. The sizing
@@ -281,7 +281,7 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - Both body nets are labelled in the LNA's top cell. Each deck prints the DC difference between
        each capacitor's node and its body net, held under 1 mV by a [[goal]].
      - That goal in every run, and a planted misnamed node that must fail it.
-     - Held on the schematic at __COMMIT__. Each deck ties each well load through a 0 V source to its
+     - Held on the schematic at c19c042. Each deck ties each well load through a 0 V source to its
        body net and prints the difference, and the config's goals hold each deck's largest under
        1 mV. tests/test_lna_benches.py plants a load on a misnamed node (1160 mV) and on a node of
        another net (430 mV). A body net that loses its name leaves the load and its source floating
@@ -299,10 +299,10 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        20 uA at 27 C. The Release 2 figure is labelled as the bench's law, and Release 3 measures
        the cell's own.
      - That test of the B source.
-     - Held, tests/test_lna_benches.py at __COMMIT__: the B source gives 13.692 uA at -40 C and
+     - Held, tests/test_lna_benches.py at c19c042: the B source gives 13.692 uA at -40 C and
        30.556 uA at 125 C for 20 uA at 27 C, and the ``drift`` bench's figure equals one computed
        from three operating points. bias_drift reads the bench's law (66.9 % at tt in the sign-off
-       run at __COMMIT__) and stays a missed stretch row until the constant-gm cell of step 8.
+       run at c19c042) and stays a missed stretch row until the constant-gm cell of step 8.
 
    * - 18
      - The area row is missed as planned.
@@ -330,7 +330,7 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        every current source's VDS - VDSAT at 50 mV or more at every corner (architecture,
        section 6).
      - That row in CI.
-     - Held on the schematic in the sign-off run of ``signoff/lna_ihp.toml`` at __COMMIT__: the
+     - Held on the schematic in the sign-off run of ``signoff/lna_ihp.toml`` at c19c042: the
        LNA's mirror leaves its cascodes out (``cascodes=False``) and makes VBG one VSG of the diode
        MREP under VDD (``rep_diode=True``), MREP at MP's length of 0.13 um (``l_rep``) so that it
        follows MP over the pfet corners, and the row saturation_mv holds its least, 58.6 mV (Mbp at
@@ -354,7 +354,7 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - Written out from runs at c236d3f. On SG13G2 every leg misses at every corner at the
        Release 1 sizes, the output leg by up to 395.3 mV at ss. No size studied keeps the mirror's
        cascodes, and both mirror legs hold without them. On SKY130 every leg holds, the least by
-       103.1 mV (output leg, sf). The LNA's sizing at __COMMIT__ leaves the cascodes out and prints
+       103.1 mV (output leg, sf). The LNA's sizing at c19c042 leaves the cascodes out and prints
        the three legs at 1.08 V and 125 C as its limits ("Sizing of the SFBCG LNA on IHP SG13G2",
        section 4).
 
@@ -372,7 +372,7 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
        ``primitives_sky130:spec:saturation_mv`` give the worst figure and device, and the sign-off
        run that prints them.
      - Held. No primitive's default size changed. The LNA's row is first met on its ``ac`` bench
-       at __COMMIT__ under the reference law, the T-law corners and the 1/R crossings; the
+       at c19c042 under the reference law, the T-law corners and the 1/R crossings; the
        primitives' rows stand in ``signoff/pending`` until their defaults take the LNA's sizes.
 
    * - 23

@@ -187,7 +187,7 @@ class Sizes:
 DC_FIELDS = ("wn", "wp", "wbp", "ngbp", "wbn", "k", "units", "wf_n", "l_n", "wf_p", "l_p", "ng_dp", "ng_rep", "wf_rep",
              "l_rep", "rvbg_l", "iref27")
 
-STUDY = Sizes()  # the circuit study's sizing of the architecture, section 6
+STUDY = Sizes()  # the circuit study's sizing, set beside the answer
 # the probe's sizing, with the mirror of the headroom study and MREP of the circuit study at L 0.13 um
 START = Sizes(wn=60.0, wp=60.0, ng=16, wbp=640.0, ngbp=32, wbn=3.0, rf_l=6.0, iref27=12e-6, coupler_units=15,
               bridge_units=2, l_rep=REP_L, wf_rep=REP_FINGER, ng_rep=2, rvbg_l=9.5)

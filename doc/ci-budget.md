@@ -37,6 +37,7 @@ Table 1. Wall-clock time of `.ci/run`.
 | 2026-12-23 | 3a4afe9 | as 993ec78, with pytest run beside the layout check and the sign-off runs                                                                      | 824 s   | not timed                           |
 | 2026-12-24 | c236d3f | as 3a4afe9, the reuse bench biased by the mirror with the saturation row and 1 % points on both kits, 103 more tests (SKY130 sigma, saturation, leg budgets) | 884 s   | not timed                           |
 | 2026-12-24 | b3b2570 | as c236d3f, with the datasheets and passive crossings regenerated (documents only beside one reader fix)                                        | 1031 s  | not timed                           |
+| 2026-12-24 | c19c042 | adds lna_ihp: sfbcg_lna and sfbcg_lna_nobg judged on the schematic, benches ac, iip3, drift and bgc at 35 corners and ac in 40 samples, five faults; 11 more SG13G2 and 7 more SKY130 primitive cells, 293 more tests | 1339 s  | not timed                           |
 
 ## 4. Where the time went
 
@@ -99,6 +100,12 @@ pytest took 616 s beside the sign-off runs. Alone on 2 cores the same pytest too
 b3b2570, with the SKY130 sigma test the longest case at 75 s and the SKY130 datasheet cases, each
 loading the kit's models for the junction deck, at 12 to 17 s each. The two runs' difference is
 the spread of pytest beside the sign-off runs, which now ends after them and sets the run's time.
+
+The run at c19c042 adds the LNA's config, whose spec check took 104 s and faults check 81 s in
+that run, beside the primitives' two configs. It took 1339 s on 2 cores: `make all` 194 s and `make test` 1145 s, with pytest
+(1136 passed, 2 xfailed) at 609 s beside the sign-off runs. While it ran, the machine's other six
+cores ran the sign-off runs and the crossing runs that the documents of c19c042 name, so it may read
+longer than a run on an idle machine would.
 
 ## 5. The fault that failed on all cores
 
