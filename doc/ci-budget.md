@@ -38,6 +38,7 @@ Table 1. Wall-clock time of `.ci/run`.
 | 2026-12-24 | c236d3f | as 3a4afe9, the reuse bench biased by the mirror with the saturation row and 1 % points on both kits, 103 more tests (SKY130 sigma, saturation, leg budgets) | 884 s   | not timed                           |
 | 2026-12-24 | b3b2570 | as c236d3f, with the datasheets and passive crossings regenerated (documents only beside one reader fix)                                        | 1031 s  | not timed                           |
 | 2026-12-24 | c19c042 | adds lna_ihp: sfbcg_lna and sfbcg_lna_nobg judged on the schematic, benches ac, iip3, drift and bgc at 35 corners and ac in 40 samples, five faults; 11 more SG13G2 and 7 more SKY130 primitive cells, 293 more tests | 1339 s  | not timed                           |
+| 2026-12-24 | 8266c17 | as c19c042 (lna_ihp and both primitives configs), with the LNA's datasheet, its runs' reports and two changes of comments, run with the other cores idle | 1215 s  | not timed                           |
 
 ## 4. Where the time went
 
@@ -106,6 +107,10 @@ that run, beside the primitives' two configs. It took 1339 s on 2 cores: `make a
 (1136 passed, 2 xfailed) at 609 s beside the sign-off runs. While it ran, the machine's other six
 cores ran the sign-off runs and the crossing runs that the documents of c19c042 name, so it may read
 longer than a run on an idle machine would.
+
+The run at 8266c17, whose sources differ from c19c042's by the LNA datasheet's generator and two
+comments, took 1215 s on 2 cores with the other cores idle: `make all` 177 s and `make test`
+1038 s, with pytest (1137 passed, 2 xfailed) at 577 s beside the sign-off runs.
 
 ## 5. The fault that failed on all cores
 
