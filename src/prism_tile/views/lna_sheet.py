@@ -226,8 +226,11 @@ def render(root: str = ".") -> str:
                       f"{_num(row.margin(worst_v))}{unit}", "met" if row.margin(worst_v) >= 0 else "missed"])
     out += ["## 5. Rows on the schematic", "",
             "Table 4 gives every row of the specification and of the project's config on the schematic, at tt and at "
-            f"its worst corner of the {n_corners}, with the margin there, from run 1. The Monte Carlo rows give their worst "
-            "sample at tt. Stretch rows gate nothing.", "", "Table 4. Rows on the schematic, run 1.", ""]
+            f"its worst corner of the {n_corners}, with the margin there, from run 1. Table 4 holds the schematic alone. "
+            "With the extracted layouts of the primitives that the LNA places under the schematic top, band_hi fails at "
+            "ss_lv_cold_res_wcs, because the reuse stack's wiring capacitance on OUT_A and OUT_B takes more than the "
+            "schematic's margin. The Monte Carlo rows give their worst sample at tt. Stretch rows gate nothing.", "",
+            "Table 4. Rows on the schematic, run 1.", ""]
     out += _table(["Row", "Limit", "tt", "Worst", "Margin", "State"], table) + [""]
 
     # 6. saturation

@@ -63,7 +63,7 @@ Table 3. Runs.
 
 ## 5. Rows on the schematic
 
-Table 4 gives every row of the specification and of the project's config on the schematic, at tt and at its worst corner of the 35, with the margin there, from run 1. The Monte Carlo rows give their worst sample at tt. Stretch rows gate nothing.
+Table 4 gives every row of the specification and of the project's config on the schematic, at tt and at its worst corner of the 35, with the margin there, from run 1. Table 4 holds the schematic alone. With the extracted layouts of the primitives that the LNA places under the schematic top, band_hi fails at ss_lv_cold_res_wcs, because the reuse stack's wiring capacitance on OUT_A and OUT_B takes more than the schematic's margin. The Monte Carlo rows give their worst sample at tt. Stretch rows gate nothing.
 
 Table 4. Rows on the schematic, run 1.
 
