@@ -681,9 +681,10 @@ Table 1 lists the findings in the order of the reviews, the review of the plan f
      - On SG13G2 the generator frames a row where a size needs it, as it always does on SKY130: the
        pfet row takes n-tap bars under its drains and over its sources when a point of its diffusion
        lies past 20 um of the open row's taps, grown with square corners as the kit's deck grows
-       them (LU.a), and both nfet rows take p-tap bars when a cascode lies past 20 um of every tap
-       of row 1 (LU.b). Past the tallest fingers that a frame holds, the size is refused by name
-       with LU.a. Every cell of both configs that was clean before is unchanged.
+       them (LU.a), and both nfet rows take p-tap bars when any part of either row's diffusion lies
+       past 20 um, in a straight line, of every tap of row 1 (LU.b). Past the tallest fingers that a
+       frame holds, the size is refused by name with LU.a. Every cell of both configs that was
+       clean before is unchanged.
      - The four sets on the size list of each kit, drawn and signed off or refused by name.
      - Met. The four sets are drawn on both kits with the pfet row framed, and pass DRC, LVS,
        extraction and the layout check in the clean-clone ``.ci/run`` at 3a4afe9 on 2 cores, beside

@@ -313,3 +313,64 @@ def test_a_size_list_cell_is_unchanged(kit_name, name):
     layout, netlist = SIZE_DIGESTS[(kit_name, name)]
     assert _digest(part.layout, part.cell) == layout
     assert hashlib.sha256(_netlist(part.module).encode()).hexdigest() == netlist
+
+
+# --- the nfet rows' reach to a substrate tie (LU.b) ----------------------------------------------
+
+DBU  = 0.001
+TIE  = db.DBox(0.0, -0.36, 1.0, 0.0)
+FAR  = db.DBox(100.0, 100.0, 101.0, 101.0)
+
+
+def _area(region: db.Region) -> float:
+    return region.area() * DBU * DBU
+
+
+@pytest.mark.parametrize("top, left", [(20.0, 0.0), (20.005, 0.005)])
+def test_a_finger_over_a_tie_is_reached_to_the_tie_distance(top, left):
+    unreached = cascode_mirror._unreached([TIE], [db.DBox(0.0, 0.0, 1.0, top)], 20.0, DBU)
+    assert _area(unreached) == pytest.approx(left, abs=1e-9)
+
+
+# corner to corner: the nearest points touch, the far corner lies sqrt(2) x 14.15 = 20.011 um off
+@pytest.mark.parametrize("side, reached", [(14.1, True), (14.15, False)])
+def test_the_far_corner_is_measured_in_a_straight_line(side, reached):
+    tie = db.DBox(-1.0, -1.0, 0.0, 0.0)
+    unreached = cascode_mirror._unreached([tie], [db.DBox(0.0, 0.0, side, side)], 20.0, DBU)
+    assert unreached.is_empty() == reached
+
+
+@pytest.mark.parametrize("ties", [[TIE, FAR], [FAR, TIE]], ids=["near first", "far first"])
+def test_the_nearest_of_two_ties_reaches_in_either_order(ties):
+    finger = db.DBox(0.0, 0.0, 1.0, 19.0)
+    assert cascode_mirror._unreached(ties, [finger], 20.0, DBU).is_empty()
+    assert not cascode_mirror._unreached([FAR], [finger], 20.0, DBU).is_empty()
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["short first", "tall first"])
+def test_only_the_tall_finger_is_out_of_reach_in_either_order(order):
+    fingers = [db.DBox(0.0, 0.0, 1.0, 10.0), db.DBox(0.0, 0.0, 1.0, 25.0)][::order]
+    unreached = cascode_mirror._unreached([TIE], fingers, 20.0, DBU)
+    assert _area(unreached) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_without_a_tie_every_finger_is_out_of_reach():
+    finger = db.DBox(0.0, 0.0, 1.0, 1.0)
+    assert _area(cascode_mirror._unreached([], [finger], 20.0, DBU)) == pytest.approx(1.0)
+
+
+# the sets whose cascodes' tops lay past 20 um of row 1's taps, their feet well within
+@pytest.mark.parametrize("name", ["cascode_mirror_wfc16", "cascode_mirror_k1_units4_wfn0p5_ln0p5_wfc20_lc1_ngdp8_rbiasl50_rvbgl10"])
+def test_no_part_of_the_nfet_rows_lies_past_a_substrate_tie(name):
+    part = cascode_mirror.build(cascode_mirror.from_name(name, K), K)
+    ly, top = part.layout, part.cell
+
+    def region(role):
+        return db.Region(top.begin_shapes_rec(ly.layer(*K.layers[role]))).merged()
+
+    substrate = region("diff") - region("nwell")
+    ties = (substrate & region("pimp")) - region("poly")
+    nfets = substrate - region("pimp")
+    assert not nfets.is_empty() and not ties.is_empty()
+    boxes = lambda r: [p.bbox().to_dtype(ly.dbu) for p in r.decompose_trapezoids_to_region().each()]
+    assert cascode_mirror._unreached(boxes(ties), boxes(nfets), K.rules.tie_distance, ly.dbu).is_empty()

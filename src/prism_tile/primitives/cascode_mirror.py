@@ -40,6 +40,7 @@ RES_PAD   = 0.43  # um, a resistor's body end to the middle of rppd's pad; the l
 FRAME_GAP = 0.3   # um, a row's drain side to the tap bar over it
 END_GAP   = 0.6   # um, row ends to the Metal1 that joins the frame's bars
 REACH_CUT = 0.1   # um, off the tie distance: Magic grows a tie's reach to 14.915 um of the 15
+CIRCLE    = 128   # corners of the polygon that stands for a tie's reach in a straight line
 
 
 @dataclass
@@ -242,10 +243,18 @@ def _beyond(ties: list, activs: list, reach: float, dbu: float) -> db.Region:
     return left - grown
 
 
-def _apart(a: db.DBox, b: db.DBox) -> float:
-    """The distance between two boxes in a straight line, which KLayout's octagons round a p-tie
-    never fall short of (LU.b)."""
-    return math.hypot(max(a.left - b.right, b.left - a.right, 0.0), max(a.bottom - b.top, b.bottom - a.top, 0.0))
+def _unreached(ties: list, activs: list, reach: float, dbu: float) -> db.Region:
+    """The parts of `activs` over `reach` in a straight line from every box of `ties` (LU.b)."""
+    # grow by a polygon inside the circle: a part past the reach is never taken in it
+    radius = reach / dbu
+    circle = db.Polygon([db.Point(math.trunc(radius * math.cos(2 * math.pi * i / CIRCLE)),
+                                  math.trunc(radius * math.sin(2 * math.pi * i / CIRCLE))) for i in range(CIRCLE)])
+    grown, left = db.Region(), db.Region()
+    for t in ties:
+        grown.insert(t.to_itype(dbu))
+    for a in activs:
+        left.insert(a.to_itype(dbu))
+    return left if grown.is_empty() else left - grown.minkowski_sum(circle)
 
 
 def _segment(ly, kit, flavour, wf, l, ng, name, tap=False):
@@ -483,10 +492,10 @@ def build(params: CascodeMirrorParams, kit) -> Part:
         highs = [_segment(ly, kit, "n", p.wf_c, p.l_c, p.k * u, "mc2_half"), _segment(ly, kit, "n", p.wf_c, p.l_c, u, "mc1_half")]
     r1, r2 = _rows(lows, highs)
 
-    # frame the rows too where a cascode segment lies over the tie distance from every tap of row 1,
-    # rather than count on the ring (LU.b)
+    # frame the rows too where any part of either row lies over the tie distance from every tap of
+    # row 1, rather than count on the ring (LU.b)
     taps = [t["tap"] for *_, t in r1 if "tap" in t]
-    rows_framed = framed or any(min(_apart(t["activ"], b) for b in taps) > r.tie_distance for *_, t in r2)
+    rows_framed = framed or not _unreached(taps, [t["activ"] for *_, t in r1 + r2], r.tie_distance, ly.dbu).is_empty()
     if rows_framed and not framed:
         for c, _ in lows:
             ly.prune_cell(c.cell_index(), -1)
