@@ -359,7 +359,7 @@ def test_without_a_tie_every_finger_is_out_of_reach():
     assert _area(cascode_mirror._unreached([], [finger], 20.0, DBU)) == pytest.approx(1.0)
 
 
-# the sets whose cascodes' tops lay past 20 um of row 1's taps, their feet well within
+# sets whose cascode tops lie past 20 um of row 1's taps, their feet within: both rows framed
 @pytest.mark.parametrize("name", ["cascode_mirror_wfc16", "cascode_mirror_k1_units4_wfn0p5_ln0p5_wfc20_lc1_ngdp8_rbiasl50_rvbgl10"])
 def test_no_part_of_the_nfet_rows_lies_past_a_substrate_tie(name):
     part = cascode_mirror.build(cascode_mirror.from_name(name, K), K)
